@@ -1,0 +1,26 @@
+* Transistor SNDR, fast mode, -6 dBFS at bin 5 of 4096
+.include cells/integrator1.spice
+.include cells/integrator2.spice
+.include cells/sapct.spice
+.param fclk=10.24e6 fastpin={vdd} ten=0.2u
+.param ain={0.8*10**(-6/20)} fin={5*10.24e6/4096}
+.include benches/sources.inc
+
+* coherent differential tone through 100 ohm
+Vinp inp_src 0 sin(0.9 {ain/2} {fin})
+Rinp inp_src inp 100
+Vinn inn_src 0 sin(0.9 {-ain/2} {fin})
+Rinn inn_src inn 100
+
+.tran 5n 429u
+.control
+save v(bs) xdut.ready
+run
+meas tran t_ready when v(xdut.ready)=0.9 rise=1
+let t_start = t_ready + 256/10.24e6
+echo "window_start_s = $&t_start"
+set wr_singlescale
+linearize v(bs)
+wrdata bits.txt v(bs)
+.endc
+.end

@@ -1,0 +1,46 @@
+* First integrator input-referred noise, fast mode
+.param ibias_fast=10u
+
+* supply, references and controls
+Vsup vdd 0 {vdd}
+Vrefp refp 0 1.3
+Vrefn refn 0 0.5
+Vvcm vcm 0 0.9
+Vctl ctl 0 {vdd}
+
+* bias current from a PMOS mirror, as the bias block gives it
+Iref vdd pref {ibias_fast}
+XMref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMout ibias pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* balanced input from a noiseless source, at +FS to balance the DAC at DC
+Vin inp cmi dc 0.4 ac 1
+Vcmi cmi 0 0.9
+Ebal inn cmi inp cmi -1
+
+* DAC held in one state, second integrator output at mid-scale
+Xdac vdd 0 refp refn ctl ctl 0 o1p o1n o2p o2n dac
+Rl2p o2p vcm 313k noisy=0
+Rl2n o2n vcm 313k noisy=0
+Vx2p x2p 0 0.9
+Vx2n x2n 0 0.9
+
+* first integrator, held at DC by a noiseless 10 M across each bank
+Xamp vdd 0 sump sumn x1p x1n vcm ibias ctl ota
+Xnet vdd 0 inp inn o1p o1n x2p x2n x1p x1n sump sumn vcm ctl ctl ctl network1
+Rdcp x1n sump 10M noisy=0
+Rdcn x1p sumn 10M noisy=0
+Cl1p x1p 0 30f
+Cl1n x1n 0 30f
+
+.options sparse
+.control
+op
+let offset_mv = (v(sump) - v(sumn)) * 1e3
+print offset_mv
+noise v(x1p,x1n) Vin dec 50 10 80k
+setplot noise2
+let noise_uv = 2 * inoise_total * 1e6
+print noise_uv
+.endc
+.end

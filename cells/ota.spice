@@ -1,0 +1,75 @@
+* Two-stage Miller OTA with CMFB
+.subckt ota vdd vss inp inn outp outn vcm ibias en
+
+* enable inverter
+XMie enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static control
+XMiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* bias input and NMOS mirrors
+* Ratios that set the CMFB balance use repeated unit devices, because the
+* kit's width-dependent threshold spoils ratios of unequal widths.
+XMb1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA units in fast mode
+XMb2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 40 uA for the input pair
+XMt2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt4 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt5 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt6 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt7 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt8 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsp outp ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; about 90 uA, the output pole needs this gm2 for 55 degrees in slow mode
+XMsn outn ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMct1 ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 uA for the CMFB pair
+XMct2 ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMct3 ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMct4 ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkp o1p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bleed pulls o1 down while the pair is off, so a low start cannot latch
+XMkn o1n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+XMip o1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; LVT keeps the tail in saturation at 1.7 V and -40 C
+XMin o1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+
+* first-stage loads driven by the CMFB, 2.5 times its diode
+XMlp1 o1p pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMlp2 o1p pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMlp3 o1p pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMlp4 o1p pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMlp5 o1p pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMln1 o1n pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMln2 o1n pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMln3 o1n pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMln4 o1n pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMln5 o1n pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* output stage
+XMop outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; LVT leaves 0.5 V of swing headroom at 1.7 V and -40 C
+XMon outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* Miller compensation
+XRzp o1p zp vss sky130_fd_pr__res_high_po w=0.69 l=7.39 ; about 4 k, zero moved into the left half plane
+XRzn o1n zn vss sky130_fd_pr__res_high_po w=0.69 l=7.39
+XCcp zp outp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF with the input pair sets GBW
+XCcn zn outn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* common-mode sense
+XRsp outp cms vss sky130_fd_pr__res_high_po w=0.69 l=1060.6 ; 500 k, light load on the second stage
+XRsn outn cms vss sky130_fd_pr__res_high_po w=0.69 l=1060.6
+XCsp cms outp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 ; 100 fF lead keeps the sense flat past the CM crossover
+XCsn cms outn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+* CMFB amplifier
+XMca pc cms ctail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low gm keeps the CM crossover well below the diode pole
+XMcb pr vcm ctail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcd1 pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMcd2 pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMcr1 pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMcr2 pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* power-down switches
+XMxb ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, gates only
+XMxc pc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMxop o1p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeps the output PMOS off
+XMxon o1n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ota

@@ -1,0 +1,31 @@
+* SAPCT modulator
+.subckt sapct vdd vss inp inn refp refn clk en fast bs
+
+* bias, reference midpoint
+Xbias vdd vss en fast ib1 ib2 ready bias
+Xvcm vdd vss refp refn en vcm vcm
+
+* loop filter
+Xint1 vdd vss inp inn o1p o1n x2p x2n x1p x1n vcm ib1 en ready fast integrator1
+Xint2 vdd vss x1p x1n o2p o2n x2p x2n vcm ib2 en ready fast integrator2
+
+* quantizer and feedback
+Xcmp vdd vss x2p x2n clk en ready fast bs dp dn comparator
+Xdac vdd vss refp refn en dp dn o1p o1n o2p o2n dac
+
+* estimated wire loads
+Cw1p x1p vss 30f
+Cw1n x1n vss 30f
+Cw2p x2p vss 20f
+Cw2n x2n vss 20f
+Cwo1p o1p vss 25f
+Cwo1n o1n vss 25f
+Cwo2p o2p vss 25f
+Cwo2n o2n vss 25f
+Cwdp dp vss 15f
+Cwdn dn vss 15f
+Cwib1 ib1 vss 30f
+Cwib2 ib2 vss 30f
+Cwcm vcm vss 40f
+Cwrdy ready vss 40f
+.ends sapct

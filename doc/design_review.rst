@@ -1,0 +1,116 @@
+Plan review
+===========
+
+The plan was reviewed before any circuit was designed. The reviewers had only the
+specification and the plan, worked concrete cases through an idealised Python model of the
+loop, and reported only faults that they could show. A second reading of the plan and the
+specification, with no simulation, added the cases R1 to R3. The table gives each fault, the
+change that answers it and the run that covers it. Where the run is not built yet, the case
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The SR latch drove the DAC directly, so every DAC edge moved with the comparator's
+       regeneration time. 30 ps of regeneration constant cost 2.8 dB of SQNR at -6 dBFS.
+     - serious
+     - A retiming latch clocked by an RC-delayed clock (four times longer in slow mode) sets
+       the DAC edge 0.1 Ts after the sampling edge.
+     - ``comparator`` bench at every corner: DAC edge at 10 uV, 1 mV, 100 mV and 300 mV,
+       rows ``dac_edge_mean`` and ``dac_edge_spread``.
+   * - DR2
+     - Enable released the bank shorts, the input and DAC paths and the clock together while
+       the bias was still starting, and the first integrator charged to about 0.6 V.
+     - serious
+     - The bias block's ready output holds the shorts, the paths and the clock until the
+       bias and both CMFB loops have settled.
+     - ``wakeup`` at every corner and with mismatch. ``make crossings`` runs enable at four
+       clock phases and once with a +FS DC input.
+   * - DR3
+     - The K spread left out the resistor's temperature coefficient. At K = 1.39 the second
+       integrator reached 0.64 to 0.78 V.
+     - serious
+     - F1 = 0.85 and Fq = 0.6 with new element values.
+     - ``swing_fast`` and ``swing_slow`` with a 64-cycle pre-roll from reset, at every
+       corner. Model peaks at K = 0.75 and 1.39 wait for the model.
+   * - DR4
+     - Two free-running loops part within tens of cycles, so comparing their x1 peaks failed
+       an accurate model about one run in three.
+     - serious
+     - The agreement bench replays the transistor run's own input and bitstream through the
+       model's loop filter.
+     - Not built yet (agreement bench), listed in ``signoff/pending``.
+   * - DR5
+     - A 2048-cycle Hann periodogram read 66.4 to 73.4 dB for one loop, depending on tone
+       bin and start cycle.
+     - serious
+     - 4096 cycles after a 256-cycle pre-roll, a coherent tone, and a sine fit with DC whose
+       in-band residual is integrated. The fit is weighted by the same Hann window as the
+       residual spectrum (see the design notes).
+     - ``tests/test_measure.py``: records cut from a 65,536-cycle ideal-loop bitstream read
+       within 1 dB of the long record.
+   * - DR6
+     - OTA2 at 20 MHz added about 8 ns of lag, so the loop delay reached 0.17 Ts at the slow
+       corner.
+     - minor
+     - OTA2 GBW of at least 40 MHz. Both integrators use the same OTA at the same current.
+     - ``stability_int2`` and ``ota_ac`` at every corner.
+   * - DR7
+     - Rs with C2 and the summing-node capacitance puts a pole in OTA2's feedback factor that
+       costs 8 to 13 degrees.
+     - minor
+     - OTA open-loop phase margin of at least 65 degrees.
+     - ``stability_int2`` with Rs and the real summing node.
+   * - DR8
+     - The run-time figures left out slow mode.
+     - minor
+     - Corrected figures. Planted circuit faults go on fast-mode rows.
+     - The time of one whole CI run, in the README.
+   * - DR9
+     - Changing from slow to fast while running gives every K four times its value and both
+       integrators clip for about 120 cycles.
+     - minor
+     - The fast pin changes only while en is low.
+     - Port table of the datasheet. The mode-change recording is not built yet and is listed.
+   * - DR10
+     - A clock buffer toggling 100 fF in power-down draws about 2 uA.
+     - minor
+     - The clock is gated by en and ready at the first gate after the pin.
+     - ``power_down`` with the clock running at 10.24 MHz at 1.7, 1.8 and 1.9 V and 85 C.
+   * - DR11
+     - The kit's resistor model puts its substrate capacitance at the ends, hiding the
+       distributed delay of long DAC resistors.
+     - minor
+     - Every resistor in a DAC path is four series devices, each far under 1.5 ns of RC/6.
+     - ``comparator`` bench at the slow corner, with the DAC resistors as its load.
+   * - R1
+     - A slow mode whose ready never rises passes every row, because the slow swing rows have
+       only upper limits.
+     - serious
+     - ready comes from a bias leg that is not cut to a quarter. The slow swing record is
+       also fitted for its tone.
+     - Project row ``tone_gain_slow`` (0.97 to 1.03) at every corner, and
+       ``startup.ready_slow_us``.
+   * - R2
+     - Both OTAs can start with their outputs at ground during reset, where CMFB cannot pull
+       the first stage down, and ready releases the loop with both common modes wrong.
+     - serious
+     - While ready is low every summing node is tied to vcm and every bank is shorted, so the
+       OTA inputs start at 0.9 V whatever the outputs held. The OTA also bleeds its first
+       stage down while its pair is off.
+     - ``make crossings`` runs ``wakeup`` from integrator nodes at 0 V and at vdd.
+   * - R3
+     - The transistor SNDR tone at 32.5 kHz puts its third harmonic at 97.5 kHz, outside the
+       band, so the row saw almost no distortion.
+     - serious
+     - The function bench uses bin 5 of 4096 (12.5 kHz), so the third and fifth harmonics lie
+       in the band.
+     - ``function`` (row ``sndr_transistors``). The model's tone rule waits for the model and
+       is listed.

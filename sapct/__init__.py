@@ -1,0 +1,1 @@
+"""SAPCT measurement and model code."""

@@ -1,0 +1,93 @@
+"""Bitstream measurements for the SAPCT benches."""
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """Raised when a record cannot give a trustworthy figure."""
+
+
+def read_columns(path, columns):
+    """Read an ngspice wrdata file as an array of shape (rows, columns)."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != columns:
+                raise MeasureError(f"{path}:{number}: expected {columns} columns, found {len(words)}")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return data
+
+
+def sample_bits(time, level, clock_hz, start, count, high, phase=0.6):
+    """Take one decision a clock cycle, as +1 or -1, at the given phase after each edge."""
+    instants = start + (np.arange(count) + phase) / clock_hz
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError("the record does not cover the requested cycles")
+    values = np.interp(instants, time, level)
+    undecided = (values > 0.2 * high) & (values < 0.8 * high)
+    if np.any(undecided):
+        raise MeasureError(f"{int(undecided.sum())} decisions are between logic levels")
+    return np.where(values > 0.5 * high, 1.0, -1.0), instants
+
+
+def fit_tone(samples, cycles_per_sample, weights=None):
+    """Least-squares fit of a sine of known frequency plus DC; returns amplitude, phase, dc and the fit."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 8:
+        raise MeasureError("a tone fit needs at least 8 samples")
+    if not 0 < cycles_per_sample < 0.5:
+        raise MeasureError("the tone frequency must lie between DC and half the sample rate")
+    angle = 2 * math.pi * cycles_per_sample * np.arange(len(samples))
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    root = np.ones_like(angle) if weights is None else np.sqrt(weights)
+    (sine, cosine, dc), *_ = np.linalg.lstsq(basis * root[:, None], samples * root, rcond=None)
+    return math.hypot(sine, cosine), math.atan2(cosine, sine), dc, basis @ np.array([sine, cosine, dc])
+
+
+def tone_gain(bits, inputs, cycles_per_sample):
+    """Bitstream tone amplitude over input tone amplitude, both in units of full scale."""
+    bit_amplitude = fit_tone(bits, cycles_per_sample)[0]
+    input_amplitude = fit_tone(inputs, cycles_per_sample)[0]
+    if input_amplitude <= 0:
+        raise MeasureError("the input carries no tone")
+    return bit_amplitude / input_amplitude
+
+
+def sndr_db(bits, tone_bin, oversampling):
+    """In-band SNDR of a coherent record: fit and remove the tone and DC, then integrate the residual.
+
+    The fit is weighted by the analysis window. A plain fit removes the record's own mean, which a
+    1-bit record quantises to steps of 2/N, and the Hann window then turns that step into in-band
+    power: an ideal loop read 53 dB in one record of three instead of 73 dB.
+    """
+    bits = np.asarray(bits, dtype=float)
+    count = len(bits)
+    if count < 4 * oversampling:
+        raise MeasureError("the record is too short for the band")
+    band = count // (2 * oversampling)
+    if not 1 <= tone_bin < band:
+        raise MeasureError(f"tone bin {tone_bin} is outside the band of {band} bins")
+    # fit under the same Hann window that the residual spectrum uses
+    window = np.hanning(count)
+    amplitude, _, _, fit = fit_tone(bits, tone_bin / count, window)
+
+    # residual spectrum, scaled to mean-square power
+    spectrum = np.abs(np.fft.rfft((bits - fit) * window)) ** 2
+    noise = 2 * spectrum[1:band + 1].sum() / (count * np.sum(window ** 2))
+    if noise <= 0:
+        raise MeasureError("the in-band residual is zero")
+    return 10 * math.log10(amplitude ** 2 / 2 / noise)

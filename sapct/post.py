@@ -1,0 +1,105 @@
+"""Figures that the SAPCT decks cannot take with meas, from the data they write."""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sapct.measure import MeasureError, read_columns, sample_bits, sndr_db, tone_gain
+
+FULL_SCALE = 0.8
+
+
+def run_value(folder, name):
+    """A figure that the deck printed in its log, as name = number."""
+    log = Path(folder, "run.log")
+    if not log.exists():
+        raise MeasureError(f"{log} is missing")
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log.read_text(), re.M)
+    if not found:
+        raise MeasureError(f"the deck printed no {name}")
+    return float(found[-1])
+
+
+def swing(folder, clock_hz, tone_hz, cycles, high):
+    """Tone gain of the bitstream over the swing record."""
+    start = run_value(folder, "window_start_s")
+    data = read_columns(Path(folder, "bits.txt"), 3)
+    bits, instants = sample_bits(data[:, 0], data[:, 1], clock_hz, start, cycles, high)
+    inputs = np.interp(instants - 0.6 / clock_hz, data[:, 0], data[:, 2]) / FULL_SCALE
+    print(f"tone_gain = {tone_gain(bits, inputs, tone_hz / clock_hz):.5f}")
+
+
+def function(folder, clock_hz, tone_bin, cycles, high):
+    """SNDR of the coherent record."""
+    start = run_value(folder, "window_start_s")
+    data = read_columns(Path(folder, "bits.txt"), 2)
+    bits, _ = sample_bits(data[:, 0], data[:, 1], clock_hz, start, cycles, high)
+    np.savetxt(Path(folder, "bitstream.txt"), bits, fmt="%d")
+    print(f"sndr_db = {sndr_db(bits, tone_bin, 64):.2f}")
+
+
+def wakeup(folder, clock_hz, cycles, high, limit_s=4e-6, band_v=0.020):
+    """Common-mode settling after enable and the bitstream mean over the cycles that follow."""
+    enable = run_value(folder, "enable_s")
+    data = read_columns(Path(folder, "wake.txt"), 7)
+    time = data[:, 0]
+
+    # cycle-averaged output common modes
+    edges = np.arange(time[0], time[-1], 1 / clock_hz)
+    if len(edges) < cycles + 16:
+        raise MeasureError("the record is too short for the settling window")
+    modes = []
+    for first, second in ((3, 4), (5, 6)):
+        level = (data[:, first] + data[:, second]) / 2
+        cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (level[1:] + level[:-1]) / 2)])
+        modes.append(np.diff(np.interp(edges, time, cumulative)) * clock_hz)
+    centres = edges[:-1] + 0.5 / clock_hz
+
+    # settled value from the last 32 cycles, settling time from the last excursion
+    after = centres > enable
+    wake, error = 0.0, 0.0
+    for mode in modes:
+        settled = mode[-32:].mean()
+        outside = np.flatnonzero(after & (np.abs(mode - settled) > band_v))
+        if len(outside):
+            wake = max(wake, centres[outside[-1]] + 0.5 / clock_hz - enable)
+        late = after & (centres >= enable + limit_s)
+        error = max(error, np.abs(mode[late] - settled).max())
+
+    # bitstream mean against the input over the cycles after the limit
+    start = edges[np.searchsorted(edges, enable + limit_s)]
+    bits, instants = sample_bits(time, data[:, 1], clock_hz, start, cycles, high)
+    target = np.interp(instants, time, data[:, 2]).mean() / FULL_SCALE
+    print(f"wake_time_us = {wake * 1e6:.4f}")
+    print(f"cm_error_mv = {error * 1e3:.3f}")
+    print(f"mean_error_pct = {abs(bits.mean() - target) * 100:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["swing", "function", "wakeup"])
+    parser.add_argument("--clock", type=float, required=True, help="clock frequency in Hz")
+    parser.add_argument("--tone", type=float, help="tone frequency in Hz (swing)")
+    parser.add_argument("--bin", type=int, help="tone bin (function)")
+    parser.add_argument("--cycles", type=int, required=True)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    high = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        if args.bench == "swing":
+            swing(args.folder, args.clock, args.tone, args.cycles, high)
+        elif args.bench == "function":
+            function(args.folder, args.clock, args.bin, args.cycles, high)
+        else:
+            wakeup(args.folder, args.clock, args.cycles, high)
+    except (MeasureError, OSError) as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

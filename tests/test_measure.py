@@ -1,0 +1,88 @@
+"""Tests of the bitstream measurements."""
+import math
+
+import numpy as np
+import pytest
+
+from sapct.loop import Coefficients, simulate, tone
+from sapct.measure import MeasureError, fit_tone, read_columns, sample_bits, sndr_db, tone_gain
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_fit_tone_recovers_amplitude_phase_and_dc():
+    n = np.arange(500)
+    samples = 0.3 * np.sin(2 * math.pi * 0.013 * n + 0.7) - 0.1
+    amplitude, phase, dc, _ = fit_tone(samples, 0.013)
+    assert amplitude == pytest.approx(0.3, rel=1e-9)
+    assert phase == pytest.approx(0.7, abs=1e-9)
+    assert dc == pytest.approx(-0.1, abs=1e-9)
+
+
+def test_tone_gain_in_both_orders():
+    n = np.arange(320)
+    high = 0.5 * np.sin(2 * math.pi * 0.006 * n)
+    low = 0.25 * np.sin(2 * math.pi * 0.006 * n + 0.3)
+    assert tone_gain(high, low, 0.006) == pytest.approx(2.0, rel=1e-9)
+    assert tone_gain(low, high, 0.006) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_tone_gain_ignores_sign_of_a_fixed_delay_but_not_amplitude():
+    n = np.arange(320)
+    inputs = 0.7 * np.sin(2 * math.pi * 0.006 * n)
+    assert tone_gain(-inputs, inputs, 0.006) == pytest.approx(1.0, rel=1e-9)
+    assert tone_gain(2 * inputs, inputs, 0.006) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_sndr_of_a_known_in_band_spur():
+    n = np.arange(4096)
+    signal = 0.5 * np.sin(2 * math.pi * 5 / 4096 * n + 0.2)
+    spur = 0.5e-3 * np.sin(2 * math.pi * 15 / 4096 * n)
+    outside = 0.2 * np.sin(2 * math.pi * 900 / 4096 * n)
+    assert sndr_db(signal + spur + outside, 5, 64) == pytest.approx(60.0, abs=0.05)
+    assert sndr_db(signal + 2 * spur + outside, 5, 64) == pytest.approx(60.0 - 20 * math.log10(2), abs=0.05)
+
+
+def test_sndr_counts_a_third_harmonic_in_band():
+    n = np.arange(4096)
+    signal = 0.5 * np.sin(2 * math.pi * 5 / 4096 * n)
+    third = 0.5e-3 * np.sin(3 * 2 * math.pi * 5 / 4096 * n)
+    assert sndr_db(signal + third, 5, 64) == pytest.approx(60.0, abs=0.05)
+
+
+def test_sndr_of_short_records_cut_from_a_long_ideal_bitstream():
+    count = 65536
+    bits, _, _ = simulate(Coefficients(), tone(count, 80 / count, -6))
+    reference = sndr_db(bits, 80, 64)
+    cuts = [sndr_db(bits[start:start + 4096], 5, 64) for start in range(256, count - 4096, 2048)]
+    assert reference > 70
+    assert abs(np.mean(cuts) - reference) < 1.0
+    assert min(cuts) > reference - 4
+
+
+def test_sndr_rejects_a_tone_outside_the_band():
+    with pytest.raises(MeasureError):
+        sndr_db(np.ones(4096), 40, 64)
+
+
+def test_sample_bits_takes_levels_and_rejects_undecided():
+    time = np.linspace(0, 1e-6, 1001)
+    level = np.where((time * 10e6).astype(int) % 2 == 0, 1.8, 0.0)
+    bits, _ = sample_bits(time, level, 10e6, 0.0, 8, 1.8, phase=0.5)
+    assert list(bits) == [1, -1, 1, -1, 1, -1, 1, -1]
+    with pytest.raises(MeasureError):
+        sample_bits(time, np.full_like(time, 0.9), 10e6, 0.0, 8, 1.8)
+    with pytest.raises(MeasureError):
+        sample_bits(time, level, 10e6, 0.0, 20, 1.8)
+
+
+def test_read_columns_reads_a_good_record():
+    data = read_columns(CASES / "record_good.txt", 2)
+    assert data.shape == (4, 2)
+    assert data[2, 1] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("name", ["record_garbled.txt", "record_short_row.txt", "record_empty.txt", "record_missing.txt"])
+def test_read_columns_rejects_bad_records(name):
+    with pytest.raises((MeasureError, OSError)):
+        read_columns(CASES / name, 2)

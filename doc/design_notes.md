@@ -1,0 +1,51 @@
+# Design notes
+
+Each note records a failure met while designing SAPCT, its cause and the fix. Figures come from schematic simulations unless a note says otherwise.
+
+## Loop and measurement
+
+**SNDR estimator read 20 dB low in one record of three.** Records cut from a 65,536-cycle ideal-loop bitstream read 73 dB in most 4096-cycle windows and 53.5 dB in the rest. The cause was a fit without weights. A 1-bit record's mean is quantised to steps of 2/N, so the plain fit removed a DC that was 1/2048 off the window's own weighted mean. The Hann window then spread that step into bin 1. The fix weights the least-squares fit by the analysis window. The mean over 120 windows is now within 0.6 dB of the long record, and `tests/test_measure.py` holds the case.
+
+**Swing record shorter than its window.** The first fast swing deck stopped at 38.5 us, but ready at 2 us plus 384 cycles ends at 39.5 us, and the post script refused the record. The deck now runs to 40.5 us. The slow deck runs to 155 us for the same reason.
+
+**meas could not read a difference of two saved inner nodes.** `meas ... v(xdut.x1p,xdut.x1n)` found no vector when the nodes were saved by name. The decks now form the difference with `let` and measure that.
+
+**Whole-modulator runs were eight times slower than planned.** With reltol = 1e-4, Gear integration and a 1 ns step limit, a fast-mode run cost 20 s of CPU per simulated microsecond, so the 4352-cycle record would have taken more than two hours. The default tolerances, trapezoidal integration and a 5 ns step limit bring it to about 4.3 s per microsecond. The step count is then set by the circuit's own edges, about 55 points a clock cycle.
+
+## Integrators
+
+**Summing-node switches opened up at the slow corner.** The always-on unit switch (nfet w=8 with pfet w=16, regular threshold) measured 16.8 kOhm at ss, -40 C, 1.7 V against 846 Ohm at tt. At 0.9 V the PMOS is off there, and the NMOS has about 0.8 V of gate drive. The series resistance cut the feedback factor, so the first integrator's crossover fell to 28 MHz and its phase margin to 56 degrees. The input, DAC and coupling switches would have added about 34 kOhm to 160 kOhm, a 20% coefficient error. Every switch that carries signal current is now an LVT pair (nfet_01v8_lvt w=8, pfet_01v8_lvt w=8 l=0.35). The phase margin at the slow corner is now 78 degrees in fast mode and 66 degrees in slow mode.
+
+## OTA
+
+**Regular PMOS loads left no headroom.** A pfet_01v8 at 2.5 uA/um needs 1.15 V (tt) to 1.27 V (ss, -40 C) of gate drive, which leaves no headroom for the first stage. The loads, output devices and CMFB diodes are now pfet_01v8_lvt.
+
+**The OTA could latch with its outputs at ground.** In unity feedback, with the pair off, the loads pulled the first stage to vdd and the output PMOS stayed off. The loads are now driven only by CMFB, and a 5 uA bleed on each first-stage output pulls it down while the pair is off.
+
+**The CMFB pair starved its tail.** A narrow, long CMFB pair left a 140 mV output common-mode offset. It was widened and built from w=2 l=1 unit devices.
+
+**Mirrors of unequal width missed their ratio.** The width-dependent threshold gave 4.0 where 5 was drawn, a 62 mV CM offset. Every ratio that sets the CMFB balance is now built from repeated unit devices.
+
+**Open-loop gain was only 50 dB.** With L = 0.5 um loads and output devices, the output conductance was 23 uS at 67 uA. The output PMOS is now L = 1, the loads L = 0.75, the pair L = 1.5, the sinks L = 2 and the sense resistors 500 kOhm.
+
+**The CM loop had about 45 degrees of margin.** The CMFB diode pole (13 PMOS units on a 5 uA diode) sat near 12 MHz. A 10 uA diode with a ratio of 2.5 and shorter loads gives at least 59 degrees.
+
+**Slow-mode margin fell with a fixed zero resistor.** With Rz = 2.5 kOhm the slow-mode DM margin was 55 to 60 degrees, because 1/gm2 is about four times larger there. Rz is 4 kOhm. At 4.5 kOhm a gain shelf near 0 dB appeared at the slow corner.
+
+**A 60 uA output stage left 51 to 54 degrees.** The output stage runs about 90 uA a side. The OTA draws 263 uA at tt, above the plan's 190 uA, and the power rows still hold.
+
+**The CMFB loop cannot be opened at the OTA ports.** In-phase injection at an output break sees only the network's own CM loop. The stability benches read the CM loop as T = H/(1 - H) from the OTA's vcm pin. A break inside the cell read 2 to 4 degrees higher, so this reading is slightly pessimistic.
+
+**Open-loop gain from the injection run read 5 dB high.** The injected current flowed through the OTA's output resistance. A0 now comes from a separate AC run driven from the input.
+
+## Bias
+
+**Trapezoidal integration faked a settling tail.** Point-to-point ringing on the 0 V meter currents into the diode loads made start_time_us read 1.49 us at the slow corner. The startup bench uses Gear integration.
+
+**The ready timer fired at 0.35 us.** A pfet w=1 l=4 leg into 0.5 pF charged about 2.5 times faster than sized. The leg is now w=0.42 l=8 into a 0.65 pF MIM capacitor.
+
+**Power-down current of 0.16 uA at the fast corner.** It came mostly from the l=0.15 ready buffer. The buffer now uses l=0.35 and the block draws 2.2 nA.
+
+**A temperature-correcting resistor killed the core.** A resistor across the core NMOS diode let the core fall to zero current at every corner, and it pushed the wrong way. It was removed.
+
+**Bias current spread is -31% to +45% over the corners.** The beta multiplier's current goes as 1/(mu R^2), and both extreme corners push it the same way. Its gm still tracks 1/R, which is what the OTAs need. OTA power at the fast corner is therefore about 45% above tt, and the power rows are set at tt. A threshold-referenced share of the current would narrow the spread and is not built.
