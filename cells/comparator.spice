@@ -81,28 +81,26 @@ XMt1 delayn delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=
 XMt2 delayn delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel limits crowbar current on the slow ramp
 XMt3p clkd delayn vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
 XMt3n clkd delayn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
-XMt4p clkdb clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMt4n clkdb clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
+* retiming latch, static NAND gates
+* A latch of transmission gates and a weak keeper lost its state at the closing edge in one
+* mismatch sample of the whole loop, so dp fell half a period late. Static gates cannot.
+XMrs1 setn q vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMrs2 setn clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMrs3 setn q gs1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
+XMrs4 gs1 clkd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
+XMrr1 resetn qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMrr2 resetn clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMrr3 resetn qb gr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
+XMrr4 gr1 clkd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
+XMh1 heldb setn vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMh2 heldb heldq vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMh3 heldb setn gh1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, wide so dp and dn cross together
+XMh4 gh1 heldq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series
+XMh5 heldq resetn vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMh6 heldq heldb vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMh7 heldq resetn gh2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, wide so dp and dn cross together
+XMh8 gh2 heldb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series
 
-* retiming latch for q
-XMlq1 q clkd latchq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
-XMlq2 q clkdb latchq vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMlq3 heldq latchq vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMlq4 heldq latchq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide so dp and dn cross together
-XMlq5 keepq heldq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
-XMlq6 keepq heldq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
-XMlq7 keepq clkdb latchq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
-XMlq8 keepq clkd latchq vdd sky130_fd_pr__pfet_01v8 w=0.56 l=0.2 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 ; logic, long against leakage
-
-* retiming latch for qb
-XMlb1 qb clkd latchb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
-XMlb2 qb clkdb latchb vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMlb3 heldb latchb vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMlb4 heldb latchb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide so dp and dn cross together
-XMlb5 keepb heldb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
-XMlb6 keepb heldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
-XMlb7 keepb clkdb latchb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
-XMlb8 keepb clkd latchb vdd sky130_fd_pr__pfet_01v8 w=0.56 l=0.2 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 ; logic, long against leakage
 
 * buffer dp
 XMa1p outq1 heldq vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.2 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 ; fan-out of four

@@ -95,7 +95,7 @@ def main(argv=None):
             function(args.folder, args.clock, args.bin, args.cycles, high)
         else:
             wakeup(args.folder, args.clock, args.cycles, high)
-    except (MeasureError, OSError) as error:
+    except (MeasureError, OSError, ValueError) as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
     return 0

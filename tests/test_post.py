@@ -1,0 +1,87 @@
+"""Tests of the post scripts on records with a known answer."""
+import math
+
+import numpy as np
+import pytest
+
+from sapct import post
+from sapct.measure import MeasureError
+
+CLOCK = 10.24e6
+PERIOD = 1 / CLOCK
+
+
+def write_wakeup(folder, first_mode, second_mode, pattern, input_v):
+    """A wake-up record on a 5 ns grid with the given common modes and repeating bit pattern."""
+    time = np.arange(0, 30.5e-6, 5e-9)
+    cycle = np.floor(time / PERIOD).astype(int)
+    bits = np.array(pattern)[cycle % len(pattern)]
+    level = np.where(bits > 0, 1.8, 0.0)
+    columns = [time, level, np.full_like(time, input_v),
+               first_mode(time) + 0.1, first_mode(time) - 0.1,
+               second_mode(time) + 0.05, second_mode(time) - 0.05]
+    np.savetxt(folder / "wake.txt", np.column_stack(columns))
+    (folder / "run.log").write_text("enable_s = 1e-6\n")
+
+
+def settling(start, tau):
+    return lambda t: 0.9 + np.where(t > 1e-6, start * np.exp(-(t - 1e-6) / tau), start)
+
+
+def figures(capsys):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+
+
+@pytest.mark.parametrize("order", ["slow second", "slow first"])
+def test_wakeup_takes_the_slower_integrator_in_either_order(tmp_path, capsys, order):
+    fast, slow = settling(0.3, 0.5e-6), settling(-0.2, 0.8e-6)
+    modes = (fast, slow) if order == "slow second" else (slow, fast)
+    write_wakeup(tmp_path, *modes, [1, 1, 1, -1], 0.4)
+    post.wakeup(tmp_path, CLOCK, 256, 1.8)
+    found = figures(capsys)
+    assert found["wake_time_us"] == pytest.approx(0.8 * math.log(10), abs=PERIOD * 1e6 * 1.5)
+    assert found["cm_error_mv"] == pytest.approx(0.2e3 * math.exp(-4 / 0.8), rel=0.1)
+    assert found["mean_error_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_wakeup_mean_error_has_its_size_and_no_sign(tmp_path, capsys):
+    write_wakeup(tmp_path, settling(0.0, 1e-6), settling(0.0, 1e-6), [1, 1, 1, -1], 0.36)
+    post.wakeup(tmp_path, CLOCK, 256, 1.8)
+    assert figures(capsys)["mean_error_pct"] == pytest.approx(5.0, abs=0.01)
+    write_wakeup(tmp_path, settling(0.0, 1e-6), settling(0.0, 1e-6), [-1, -1, -1, 1], -0.36)
+    post.wakeup(tmp_path, CLOCK, 256, 1.8)
+    assert figures(capsys)["mean_error_pct"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_swing_tone_gain_of_a_known_bitstream(tmp_path, capsys):
+    time = np.arange(0, 40e-6, 5e-9)
+    tone = 0.4 * np.sin(2 * math.pi * 60e3 * time)
+    edges = np.floor(time / PERIOD) * PERIOD
+    # a first-order 1-bit coder of half the input gives a tone gain of 0.5
+    samples = 0.5 * 0.4 * np.sin(2 * math.pi * 60e3 * np.arange(0, 40e-6, PERIOD)) / 0.8
+    state, bits = 0.0, []
+    for sample in samples:
+        bit = 1.0 if state >= 0 else -1.0
+        state += sample - bit
+        bits.append(bit)
+    level = np.where(np.array(bits)[(edges / PERIOD).round().astype(int)] > 0, 1.8, 0.0)
+    np.savetxt(tmp_path / "bits.txt", np.column_stack([time, level, tone]))
+    (tmp_path / "run.log").write_text("window_start_s = 2e-6\n")
+    post.swing(tmp_path, CLOCK, 60e3, 320, 1.8)
+    assert figures(capsys)["tone_gain"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.run_value(tmp_path, "window_start_s")
+
+
+def test_command_line_fails_on_a_missing_record(tmp_path):
+    (tmp_path / "run.log").write_text("window_start_s = 2e-6\n")
+    assert post.main(["function", "--clock", "10.24e6", "--bin", "5", "--cycles", "4096", "--folder", str(tmp_path)]) == 1
+
+
+def test_command_line_fails_on_a_garbled_record(tmp_path):
+    (tmp_path / "run.log").write_text("enable_s = 1e-6\n")
+    (tmp_path / "wake.txt").write_text("0 1.8 0.4 0.9 0.9 0.9\n")
+    assert post.main(["wakeup", "--clock", "10.24e6", "--cycles", "256", "--folder", str(tmp_path)]) == 1

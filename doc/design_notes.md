@@ -49,3 +49,23 @@ Each note records a failure met while designing SAPCT, its cause and the fix. Fi
 **A temperature-correcting resistor killed the core.** A resistor across the core NMOS diode let the core fall to zero current at every corner, and it pushed the wrong way. It was removed.
 
 **Bias current spread is -31% to +45% over the corners.** The beta multiplier's current goes as 1/(mu R^2), and both extreme corners push it the same way. Its gm still tracks 1/R, which is what the OTAs need. OTA power at the fast corner is therefore about 45% above tt, and the power rows are set at tt. A threshold-referenced share of the current would narrow the spread and is not built.
+
+## Comparator and DAC
+
+**The DAC pull-up measured 796 Ohm at the slow corner.** With W = 24 and the n-well on vdd, body effect weakened the PMOS whose source sits at refp. The n-well is now tied to refp, and the PMOS is W = 56 for the first integrator's DAC and W = 28 for the second's, with NMOS of W = 12 and 6. The paths now measure 270 Ohm and 539 Ohm there, under 0.2% of Rdac1 and Rdac2.
+
+**The falling DAC edge lagged the rising one by 62 ps.** The NMOS driver, with its source at refn, turned on only near 1.1 V of gate voltage. The drivers are LVT.
+
+**dp and dn were 37 ps apart.** The transmission-gate latch passed a one late, because the delayed clock's complement lags it by one inverter. Widening the latch output inverter's NMOS to 1 um brings the skew to 18 to 24 ps.
+
+**A 1 mV decision came out wrong at the fast corner.** With a 50 ps step ceiling the regeneration was integrated badly. The comparator benches use trapezoidal integration with a 20 ps ceiling, checked against a 5 ps step.
+
+**Power-down leakage was 1.97 uA at ff, 85 C.** A 0.15 um PMOS leaks about 45 nA/um there. The logic PMOS are now L = 0.2 um (about 0.12 nA/um), and the block draws 3.2 nA. The StrongARM PMOS stay at 0.15 um because they see no drain-source voltage in power-down.
+
+**The retiming delay spread too far with a MIM load.** A MIM capacitor on the RC delay gave edges from 0.0685 to 0.128 Ts over the crossings, outside 0.1 Ts ± 30%. PMOS gate-oxide capacitors, whose spread partly cancels the resistor's, give 0.0775 to 0.1187 Ts.
+
+**The slow-mode delay was only 3.0 times the fast one.** The fixed gate and junction loads do not scale with the switched units. The switched capacitor units are now larger than the fixed unit.
+
+**The retiming latch lost its state in one mismatch sample.** In the whole loop at tt with mismatch, dp sometimes fell at 0.6 Ts instead of holding, so the bitstream changed half a period late and 35 of 256 decisions were read between logic levels. The transmission-gate latch with a weak keeper flipped when it closed, through charge sharing while the feedback gate turned on one inverter after the input gate turned off. The retiming latch is now a static gated latch of NAND gates. dp and dn are now about 80 ps apart, which moves both DAC edges but leaves the differential pulse area unchanged, since the differential output passes through zero for the same time in either order.
+
+**The comparator bench's edge figures are void under mismatch.** With an offset larger than the overdrive, a 10 uV or 1 mV step does not flip the output, so the measured edge is the next transition. The edge rows are therefore judged without mismatch, and the loop's behaviour with mismatch is judged by the wakeup row.

@@ -1,0 +1,39 @@
+# SAPCT datasheet
+
+SAPCT is a second-order continuous-time sigma-delta modulator for SKY130 with a 1-bit NRZ output. You clock it at 10.24 MHz for an 80 kHz band or at 2.56 MHz for a 20 kHz band, both at an oversampling ratio of 64, and decimate its bitstream in your own logic. It wakes within 4 us of enable, so it suits a sensor channel that is powered in bursts.
+
+## Ports
+
+| Pin | Type | Function |
+|---|---|---|
+| vdd, vss | supply | 1.7 V to 1.9 V, ground |
+| inp, inn | analog input | full scale 1.6 Vpp differential (±0.8 V), common mode 0.9 V, 160 kOhm to a virtual ground on each side |
+| refp, refn | reference | 1.3 V and 0.5 V, 0.8 V differential; the DAC draws switched current from both |
+| clk | digital input | 10.24 MHz in fast mode, 2.56 MHz in slow mode, 50% duty; sampled on the rising edge |
+| en | digital input | high runs the modulator; low powers it down and opens the input, DAC and reference paths |
+| fast | digital input | high selects fast mode, low selects slow mode; change it only while en is low |
+| bs | digital output | NRZ bitstream, high when the input is positive; it changes 0.1 Ts after each rising clk edge |
+
+## Operation
+
+While en is low every current source is off, the clock is stopped at the first gate after the pin, both capacitor banks are shorted, the summing nodes are tied to the reference midpoint, and the input, DAC and reference paths are open. When you raise en the bias starts within about 0.3 us. Its ready output rises about 1.5 us later, once both CMFB loops have settled, and only then are the banks released, the paths closed and the comparator clock started. The loop therefore starts from zero state about 2 us after enable.
+
+The bitstream is valid from about 64 clock cycles after ready. Its mean equals the input over full scale, so an input of +0.4 V differential gives a bitstream that is high 75% of the time. Offset is not trimmed.
+
+You must change the fast pin only while en is low. A change from slow to fast while running, with the clock still at 2.56 MHz, gives every coefficient four times its value, and both integrators clip for about 120 cycles.
+
+## Results
+
+DATASHEET_RESULTS
+
+## Loop coefficients
+
+All coefficients are normalised to the clock, K = 1/(Fs R C). Every bank holds one unit in fast mode and four in slow mode, so every K is the same in both modes.
+
+| Coefficient | Value | Element in fast mode | Slow mode |
+|---|---|---|---|
+| input and first DAC | 0.170 | R1 = Rdac1 = 160 kOhm, C1 = 3.59 pF | C1 = 14.4 pF |
+| first to second integrator | 0.246 | R12 = 99 kOhm, C2 = 4.0 pF | C2 = 16.0 pF |
+| second DAC | 0.078 | Rdac2 = 313 kOhm | same |
+| delay zero, Fs Rs C2 | 0.103 | Rs = 2.2 kOhm plus the unit switch, in series with the C2 bank | same |
+| resonator | 3.27e-3 | Rg = 8.3 MOhm as a T: 1 MOhm + 1 MOhm a side, 317 kOhm bridge | same |
