@@ -14,7 +14,7 @@ Rinn inn_src inn 100
 
 .tran 5n 30.5u
 .control
-save v(bs) v(inp) v(inn) xdut.x1p xdut.x1n xdut.x2p xdut.x2n
+save v(bs) v(inp) v(inn) xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.ready
 run
 let t_stop = 1u + 4u + 256/10.24e6
 let x1d = v(xdut.x1p) - v(xdut.x1n)
@@ -25,6 +25,13 @@ meas tran x2_hi max x2d from=1u to=$&t_stop
 meas tran x2_lo min x2d from=1u to=$&t_stop
 let peak_v = max(max(abs(x1_hi), abs(x1_lo)), max(abs(x2_hi), abs(x2_lo)))
 print peak_v
+
+* loop state when ready releases it
+meas tran t_ready when v(xdut.ready)=0.9 rise=1
+meas tran x1_start find x1d at=$&t_ready
+meas tran x2_start find x2d at=$&t_ready
+let start_state_mv = max(abs(x1_start), abs(x2_start)) * 1e3
+print start_state_mv
 echo "enable_s = 1e-6"
 set wr_singlescale
 linearize v(bs) v(inp) v(inn) xdut.x1p xdut.x1n xdut.x2p xdut.x2n

@@ -71,7 +71,10 @@ def configuration(decks):
 
 
 def run(config, bench, corner):
-    """One signoff sim; returns its figures line or the reason it failed."""
+    """One signoff sim; returns its figures line or the reason it failed.
+
+    Each case has a bench of its own, because signoff empties a bench's folder when it starts.
+    """
     print(f"crossings: {bench} at {corner}", flush=True)
     done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner],
                           cwd=ROOT, capture_output=True, text=True)
@@ -97,11 +100,11 @@ def main():
     cases.append((wakeup_variant("wakeup_from_supply", start=1.8), wake_post, "tt"))
 
     # shortest benches at the crossings of the ranges, K = 1.39 and K = 0.75 among them
-    (WORK / "swing_fast.sp").write_text((ROOT / "benches" / "swing_fast.sp").read_text())
     swing_post = "python3 -m sapct.post swing --clock 10.24e6 --tone 60e3 --cycles 320"
     for corner in ("slow_rclow", "fast_low_supply", "typical_hot"):
-        cases.append(("wakeup_phase0", wake_post, corner))
-        cases.append(("swing_fast", swing_post, corner))
+        cases.append((wakeup_variant(f"wakeup_{corner}"), wake_post, corner))
+        (WORK / f"swing_fast_{corner}.sp").write_text((ROOT / "benches" / "swing_fast.sp").read_text())
+        cases.append((f"swing_fast_{corner}", swing_post, corner))
     config = configuration(sorted({(name, post) for name, post, _ in cases}))
 
     with ThreadPoolExecutor(max_workers=4) as pool:
