@@ -12,6 +12,8 @@ Rinp inp_src inp 100
 Vinn inn_src 0 sin(0.9 {-ain/2} {fin})
 Rinn inn_src inn 100
 
+* Gear integration: the trapezoidal rule rang on the retiming latch and flipped it
+.options method=gear
 .tran 5n 429u
 .control
 save v(bs) xdut.ready

@@ -12,6 +12,8 @@ Rinp inp_src inp 100
 Vinn inn_src 0 sin(0.9 {-ain/2} {fin})
 Rinn inn_src inn 100
 
+* Gear integration: the trapezoidal rule rang on the retiming latch and flipped it
+.options method=gear
 .tran 10n 155u
 .control
 save v(bs) v(inp) v(inn) xdut.ready xdut.x1p xdut.x1n xdut.x2p xdut.x2n

@@ -12,6 +12,8 @@ Rinp inp_src inp 100
 Vinn inn_src 0 {0.9-udc/2}
 Rinn inn_src inn 100
 
+* Gear integration: the trapezoidal rule rang on the retiming latch and flipped it
+.options method=gear
 .tran 5n 30.5u
 .control
 save v(bs) v(inp) v(inn) xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.ready

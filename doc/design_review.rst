@@ -31,8 +31,9 @@ stands in ``signoff/pending``.
      - serious
      - The bias block's ready output holds the shorts, the paths and the clock until the
        bias and both CMFB loops have settled.
-     - ``wakeup`` at every corner and with mismatch. ``make crossings`` runs enable at four
-       clock phases and once with a +FS DC input.
+     - ``wakeup`` at every corner and with mismatch, with the project row ``wake_start_state``
+       (both integrators under 20 mV when ready releases the loop). ``make crossings`` runs
+       enable at four clock phases and once with a +FS DC input (doc/crossings.md).
    * - DR3
      - The K spread left out the resistor's temperature coefficient. At K = 1.39 the second
        integrator reached 0.64 to 0.78 V.
@@ -105,7 +106,9 @@ stands in ``signoff/pending``.
      - While ready is low every summing node is tied to vcm and every bank is shorted, so the
        OTA inputs start at 0.9 V whatever the outputs held. The OTA also bleeds its first
        stage down while its pair is off.
-     - ``make crossings`` runs ``wakeup`` from integrator nodes at 0 V and at vdd.
+     - ``make crossings`` runs ``wakeup`` from integrator nodes at 0 V and at vdd
+       (doc/crossings.md), and the project rows ``ota_start_*`` start the OTA from either rail
+       in both modes at every corner.
    * - R3
      - The transistor SNDR tone at 32.5 kHz puts its third harmonic at 97.5 kHz, outside the
        band, so the row saw almost no distortion.

@@ -66,6 +66,8 @@ Each note records a failure met while designing SAPCT, its cause and the fix. Fi
 
 **The slow-mode delay was only 3.0 times the fast one.** The fixed gate and junction loads do not scale with the switched units. The switched capacitor units are now larger than the fixed unit.
 
-**The retiming latch lost its state in one mismatch sample.** In the whole loop at tt with mismatch, dp sometimes fell at 0.6 Ts instead of holding, so the bitstream changed half a period late and 35 of 256 decisions were read between logic levels. The transmission-gate latch with a weak keeper flipped when it closed, through charge sharing while the feedback gate turned on one inverter after the input gate turned off. The retiming latch is now a static gated latch of NAND gates. dp and dn are now about 80 ps apart, which moves both DAC edges but leaves the differential pulse area unchanged, since the differential output passes through zero for the same time in either order.
+**The retiming latch lost its state, and the transistor SNDR read 38.5 dB.** In the whole loop at tt with mismatch, dp sometimes fell at 0.6 Ts instead of holding, so the bitstream changed half a period late and 35 of 256 decisions were read between logic levels. The same happened three times in the 4352-cycle function record without mismatch, and each flipped bit put white noise into the band, so that record read 38.5 dB instead of about 73 dB. The transmission-gate latch with a weak keeper flipped when it closed, through charge sharing while the feedback gate turned on one inverter after the input gate turned off. The retiming latch is now a static gated latch of NAND gates. dp and dn are now about 80 ps apart, which moves both DAC edges but leaves the differential pulse area unchanged, since the differential output passes through zero for the same time in either order.
 
 **The comparator bench's edge figures are void under mismatch.** With an offset larger than the overdrive, a 10 uV or 1 mV step does not flip the output, so the measured edge is the next transition. The edge rows are therefore judged without mismatch, and the loop's behaviour with mismatch is judged by the wakeup row.
+
+**The trapezoidal rule flipped the retiming latch.** After the latch became static, the fast swing run still showed one 20 ns pulse on bs at 0.55 Ts in its pre-roll. The latch's two outputs alternated between 0.6 V and 0.9 V from one time point to the next after the closing edge, which is the trapezoidal rule's numerical ringing on a stiff node, and the latch then resolved late. The same run with Gear integration, or with trapezoidal damping (xmu = 0.4), shows no late edge. Every whole-modulator deck now uses Gear integration, which costs about 1.3 times the run time, so the function bench is allowed 150 minutes.
