@@ -61,10 +61,10 @@ XMr2 clkr clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * delay the clock by 0.1 Ts
 * Gate-oxide capacitors load the RC delay instead of MIM because their spread partly cancels
 * that of the poly resistor, which keeps the DAC edge inside 0.1 Ts +/- 30% at every crossing.
-XRd1 clkr delay1 vss sky130_fd_pr__res_high_po w=0.69 l=76 ; four pieces of about 36 kohm set 0.1 Ts at typical
-XRd2 delay1 delay2 vss sky130_fd_pr__res_high_po w=0.69 l=76 ; four pieces of about 36 kohm set 0.1 Ts at typical
-XRd3 delay2 delay3 vss sky130_fd_pr__res_high_po w=0.69 l=76 ; four pieces of about 36 kohm set 0.1 Ts at typical
-XRd4 delay3 delay4 vss sky130_fd_pr__res_high_po w=0.69 l=76 ; four pieces of about 36 kohm set 0.1 Ts at typical
+XRd1 clkr delay1 vss sky130_fd_pr__res_high_po w=0.69 l=64 ; four pieces of about 30 kohm, with the slow last stage, set 0.1 Ts at typical
+XRd2 delay1 delay2 vss sky130_fd_pr__res_high_po w=0.69 l=64 ; four pieces of about 30 kohm, with the slow last stage, set 0.1 Ts at typical
+XRd3 delay2 delay3 vss sky130_fd_pr__res_high_po w=0.69 l=64 ; four pieces of about 30 kohm, with the slow last stage, set 0.1 Ts at typical
+XRd4 delay3 delay4 vss sky130_fd_pr__res_high_po w=0.69 l=64 ; four pieces of about 30 kohm, with the slow last stage, set 0.1 Ts at typical
 XMk0 vdd delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 100 fF, inverted over the whole ramp up to the trip point
 
 * add three units in slow mode
@@ -77,10 +77,12 @@ XMm1 delay4 fastb slow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMm2 delay4 fast slow vdd sky130_fd_pr__pfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92 ; a few kohm against 145 kohm
 
 * square up the delayed clock
+* The last stage is slow on purpose. With a sharp edge the simulator stepped across the whole
+* closing of the retiming latch and found it in the wrong state, a few times in 400 cycles.
 XMt1 delayn delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel limits crowbar current on the slow ramp
 XMt2 delayn delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel limits crowbar current on the slow ramp
-XMt3p clkd delayn vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMt3n clkd delayn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
+XMt3p clkd delayn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the latch's clock edge takes about 1 ns
+XMt3n clkd delayn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the latch's clock edge takes about 1 ns
 * retiming latch, static NAND gates
 * A latch of transmission gates and a weak keeper lost its state at the closing edge in one
 * mismatch sample of the whole loop, so dp fell half a period late. Static gates cannot.

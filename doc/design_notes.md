@@ -71,3 +71,5 @@ Each note records a failure met while designing SAPCT, its cause and the fix. Fi
 **The comparator bench's edge figures are void under mismatch.** With an offset larger than the overdrive, a 10 uV or 1 mV step does not flip the output, so the measured edge is the next transition. The edge rows are therefore judged without mismatch, and the loop's behaviour with mismatch is judged by the wakeup row.
 
 **The trapezoidal rule flipped the retiming latch.** After the latch became static, the fast swing run still showed one 20 ns pulse on bs at 0.55 Ts in its pre-roll. The latch's two outputs alternated between 0.6 V and 0.9 V from one time point to the next after the closing edge, which is the trapezoidal rule's numerical ringing on a stiff node, and the latch then resolved late. The same run with Gear integration, or with trapezoidal damping (xmu = 0.4), shows no late edge. Every whole-modulator deck now uses Gear integration, which costs about 1.3 times the run time, so the function bench is allowed 150 minutes.
+
+**Gear integration alone did not stop the late flips.** With Gear and a 5 ns step limit, the fast corner still showed bs changing at 0.57 Ts in about one cycle of ten. The trace showed the retiming latch flipping within one 0.45 ns step as its clock fell, although neither NAND gate had a path to flip it. A 1 ns or 2 ns step limit hid it, but 1.5 ns did not, so the step size only moved the luck. The last stage of the delayed clock is now a weak inverter (w=0.42, l=1.5) whose edge takes about 1 ns, so the step control follows the latch through its closing, and no late edge is left in the same traces at 1.5, 2 and 5 ns. The slow edge delayed the DAC edge to 0.116 Ts at tt and 0.130 Ts at the slow corner, so the delay resistors were shortened from 76 um to 64 um, giving 0.102, 0.114 and 0.090 Ts at tt, slow and fast.
