@@ -11,8 +11,6 @@ Rinp inp_src inp 100
 Vinn inn_src 0 0.9
 Rinn inn_src inn 100
 
-* Gear integration: the trapezoidal rule rang on the retiming latch and flipped it
-.options method=gear
 .tran 1n 4u
 .control
 save vsup#branch vrefp#branch vrefn#branch vinp#branch vinn#branch

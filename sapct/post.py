@@ -1,5 +1,6 @@
 """Figures that the SAPCT decks cannot take with meas, from the data they write."""
 import argparse
+import math
 import os
 import re
 import sys
@@ -23,9 +24,14 @@ def run_value(folder, name):
     return float(found[-1])
 
 
+def first_edge(time_s, clock_hz):
+    """The first clock edge at or after a time, since the bench clock rises at whole periods."""
+    return math.ceil(time_s * clock_hz - 1e-6) / clock_hz
+
+
 def swing(folder, clock_hz, tone_hz, cycles, high):
     """Tone gain of the bitstream over the swing record."""
-    start = run_value(folder, "window_start_s")
+    start = first_edge(run_value(folder, "window_start_s"), clock_hz)
     data = read_columns(Path(folder, "bits.txt"), 3)
     bits, instants = sample_bits(data[:, 0], data[:, 1], clock_hz, start, cycles, high)
     inputs = np.interp(instants - 0.6 / clock_hz, data[:, 0], data[:, 2]) / FULL_SCALE
@@ -34,7 +40,7 @@ def swing(folder, clock_hz, tone_hz, cycles, high):
 
 def function(folder, clock_hz, tone_bin, cycles, high):
     """SNDR of the coherent record."""
-    start = run_value(folder, "window_start_s")
+    start = first_edge(run_value(folder, "window_start_s"), clock_hz)
     data = read_columns(Path(folder, "bits.txt"), 2)
     bits, _ = sample_bits(data[:, 0], data[:, 1], clock_hz, start, cycles, high)
     np.savetxt(Path(folder, "bitstream.txt"), bits, fmt="%d")

@@ -85,3 +85,25 @@ def test_command_line_fails_on_a_garbled_record(tmp_path):
     (tmp_path / "run.log").write_text("enable_s = 1e-6\n")
     (tmp_path / "wake.txt").write_text("0 1.8 0.4 0.9 0.9 0.9\n")
     assert post.main(["wakeup", "--clock", "10.24e6", "--cycles", "256", "--folder", str(tmp_path)]) == 1
+
+
+def test_swing_window_starting_between_edges_samples_after_each_edge(tmp_path, capsys):
+    time = np.arange(0, 40e-6, 1e-9)
+    cycle = np.floor(time / PERIOD + 1e-9).astype(int)
+    phase = time / PERIOD - cycle
+    level = np.where(np.sin(2 * math.pi * 60e3 * cycle * PERIOD) > 0, 1.8, 0.0)
+    # the retimed output passes mid-level from 0.03 to 0.1 Ts after each edge
+    level = np.where((phase > 0.03) & (phase < 0.1), 0.9, level)
+    tone = 0.4 * np.sin(2 * math.pi * 60e3 * time)
+    np.savetxt(tmp_path / "bits.txt", np.column_stack([time, level, tone]))
+    gains = []
+    for offset in (0.0, 0.47):
+        (tmp_path / "run.log").write_text(f"window_start_s = {2e-6 + offset * PERIOD}\n")
+        post.swing(tmp_path, CLOCK, 60e3, 320, 1.8)
+        gains.append(figures(capsys)["tone_gain"])
+    assert gains[1] == pytest.approx(gains[0], rel=0.02)
+
+
+def test_first_edge_rounds_up_to_a_whole_period():
+    assert post.first_edge(2.5 * PERIOD, CLOCK) == pytest.approx(3 * PERIOD)
+    assert post.first_edge(3 * PERIOD, CLOCK) == pytest.approx(3 * PERIOD)

@@ -8,6 +8,8 @@ Each note records a failure met while designing SAPCT, its cause and the fix. Fi
 
 **Swing record shorter than its window.** The first fast swing deck stopped at 38.5 us, but ready at 2 us plus 384 cycles ends at 39.5 us, and the post script refused the record. The deck now runs to 40.5 us. The slow deck runs to 155 us for the same reason.
 
+**The swing post sampled the bitstream on its own edges.** The swing and function windows start 64 or 256 cycles after ready, and ready rises at any phase of the clock. The post script took its samples 0.6 Ts after that start rather than after each clock edge, so in one fast swing run every sample fell on a bit change and 45 decisions were read between logic levels. The window start is now rounded up to the next clock edge, and `tests/test_post.py` holds a record whose window starts 0.47 Ts after an edge.
+
 **meas could not read a difference of two saved inner nodes.** `meas ... v(xdut.x1p,xdut.x1n)` found no vector when the nodes were saved by name. The decks now form the difference with `let` and measure that.
 
 **Whole-modulator runs were eight times slower than planned.** With reltol = 1e-4, Gear integration and a 1 ns step limit, a fast-mode run cost 20 s of CPU per simulated microsecond, so the 4352-cycle record would have taken more than two hours. The default tolerances, trapezoidal integration and a 5 ns step limit bring it to about 4.3 s per microsecond. The step count is then set by the circuit's own edges, about 55 points a clock cycle.
@@ -73,3 +75,9 @@ Each note records a failure met while designing SAPCT, its cause and the fix. Fi
 **The trapezoidal rule flipped the retiming latch.** After the latch became static, the fast swing run still showed one 20 ns pulse on bs at 0.55 Ts in its pre-roll. The latch's two outputs alternated between 0.6 V and 0.9 V from one time point to the next after the closing edge, which is the trapezoidal rule's numerical ringing on a stiff node, and the latch then resolved late. The same run with Gear integration, or with trapezoidal damping (xmu = 0.4), shows no late edge. Every whole-modulator deck now uses Gear integration, which costs about 1.3 times the run time, so the function bench is allowed 150 minutes.
 
 **Gear integration alone did not stop the late flips.** With Gear and a 5 ns step limit, the fast corner still showed bs changing at 0.57 Ts in about one cycle of ten. The trace showed the retiming latch flipping within one 0.45 ns step as its clock fell, although neither NAND gate had a path to flip it. A 1 ns or 2 ns step limit hid it, but 1.5 ns did not, so the step size only moved the luck. The last stage of the delayed clock is now a weak inverter (w=0.42, l=1.5) whose edge takes about 1 ns, so the step control follows the latch through its closing, and no late edge is left in the same traces at 1.5, 2 and 5 ns. The slow edge delayed the DAC edge to 0.116 Ts at tt and 0.130 Ts at the slow corner, so the delay resistors were shortened from 76 um to 64 um, giving 0.102, 0.114 and 0.090 Ts at tt, slow and fast.
+
+## Open
+
+**The second integrator peaks at 0.673 V in slow mode at the fast corner.** In the last whole sign-off run (schematic, after the retiming changes above) swing_slow at ff, 85 C, 1.9 V with res and cap low gave x1 at 0.633 V and x2 at 0.673 V, against 0.64 V. The same bench gave 0.452 V and 0.235 V for x1 and x2 in the run before the retiming clock was slowed. That record still holds one bitstream edge at 0.54 Ts and two just before a sampling edge, so the slow-mode retiming path at that corner is the first suspect. The trace of that corner shows the cause: after the retiming latch closed, its two outputs sat at 0.83 V each for about 170 ns and resolved only at the next sampling edge. With time steps much longer than the latch's regeneration time, the implicit integration damps the latch's unstable mode, so the simulator can hold a latch with feedback at its balance point. A dynamic retiming latch (charge on a 30 fF gate, no feedback) removed every late edge in the same traces, but with both stores emptied in power-down the whole chip drew 18 to 39 uA there, and there was no time left to find that path, so it was not adopted. This is the first attempt on this row, and it stands in signoff/pending with its figure.
+
+**Gear integration read 95 uA of power-down current.** With Gear integration the power-down deck averaged 63 to 133 uA from the supply, against 0.06 uA from the same netlist with the trapezoidal rule. Nothing in the circuit toggles in power-down, so the power-down deck keeps the trapezoidal rule, and its figure is the trapezoidal one.
