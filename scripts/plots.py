@@ -9,7 +9,8 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
-from sapct.measure import read_columns, sndr_db
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sapct.measure import sndr_db  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -18,7 +19,9 @@ CLOCK_HZ = 10.24e6
 
 
 def main(folder, output):
-    bits = read_columns(Path(folder, "bitstream.txt"), 1)[:, 0]
+    bits = np.loadtxt(Path(folder, "bitstream.txt"), ndmin=1)
+    if bits.size < 4096 or not np.all(np.abs(bits) == 1):
+        sys.exit("plots: bitstream.txt must hold at least 4096 values of +1 or -1")
     count = len(bits)
 
     # Hann-windowed spectrum in dB of full scale
