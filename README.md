@@ -30,7 +30,7 @@ Every figure below is from a schematic simulation of the whole transistor circui
 | Second integrator peak, slow mode | at most 0.64 V | 0.673 V | fast | missed, pending |
 | Tone gain, fast mode (1) | 0.97 to 1.03 | 0.990 to 1.009 | all | met |
 | Tone gain, slow mode (1) | 0.97 to 1.03 | 0.978 to 1.003 | all | met |
-| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles | at least 68 dB | SNDR_FIGURE | tt | SNDR_STATUS |
+| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles (1) | at least 68 dB | 46.2 dB | tt | missed, pending |
 | Wake-up time | at most 4 us | 1.93 us | tt | met |
 | Common-mode error 4 us after enable | at most 20 mV | 0.37 mV | fast | met |
 | Peak over 256 cycles after wake-up | at most 0.64 V | 0.417 V | fast | met |
@@ -47,7 +47,7 @@ Every figure below is from a schematic simulation of the whole transistor circui
 (1) Read by the final post script from the records of that run. The run itself read the fast-mode tt record with an earlier post script whose sampling did not follow the clock edges (see doc/design_notes.md).
 (2) From `signoff sim signoff/sapct.toml power_down --corner tt` at the final commit. The run above used Gear integration in that deck, which read a false 63 to 133 uA.
 
-A whole `signoff run` takes about CI_MINUTES minutes on 8 cores, most of it the 4352-cycle SNDR record at tt.
+A whole `signoff run` takes about 72 minutes on 8 cores, most of it the 4352-cycle SNDR record at tt.
 
 ## Using it
 

@@ -81,3 +81,5 @@ Each note records a failure met while designing SAPCT, its cause and the fix. Fi
 **The second integrator peaks at 0.673 V in slow mode at the fast corner.** In the last whole sign-off run (schematic, after the retiming changes above) swing_slow at ff, 85 C, 1.9 V with res and cap low gave x1 at 0.633 V and x2 at 0.673 V, against 0.64 V. The same bench gave 0.452 V and 0.235 V for x1 and x2 in the run before the retiming clock was slowed. That record still holds one bitstream edge at 0.54 Ts and two just before a sampling edge, so the slow-mode retiming path at that corner is the first suspect. The trace of that corner shows the cause: after the retiming latch closed, its two outputs sat at 0.83 V each for about 170 ns and resolved only at the next sampling edge. With time steps much longer than the latch's regeneration time, the implicit integration damps the latch's unstable mode, so the simulator can hold a latch with feedback at its balance point. A dynamic retiming latch (charge on a 30 fF gate, no feedback) removed every late edge in the same traces, but with both stores emptied in power-down the whole chip drew 18 to 39 uA there, and there was no time left to find that path, so it was not adopted. This is the first attempt on this row, and it stands in signoff/pending with its figure.
 
 **Gear integration read 95 uA of power-down current.** With Gear integration the power-down deck averaged 63 to 133 uA from the supply, against 0.06 uA from the same netlist with the trapezoidal rule. Nothing in the circuit toggles in power-down, so the power-down deck keeps the trapezoidal rule, and its figure is the trapezoidal one.
+
+**The transistor SNDR reads 46.2 dB at tt.** The last whole run's 4352-cycle record, read by the final post script, gives 46.2 dB against 68 dB, with the tone at the right amplitude (0.499 of full scale) and no bitstream edge away from 0.1 Ts in the 5 ns record. The in-band residual is flat near -60 dB a bin instead of rising with frequency, so something white enters the loop. Short DAC glitches under 5 ns, which that record cannot show, and the time-step dependence seen above are the first suspects. This is the first attempt on this row, and it stands in signoff/pending with its figure.
