@@ -76,7 +76,7 @@ def wakeup(folder, clock_hz, cycles, high, limit_s=4e-6, band_v=0.020):
         error = max(error, np.abs(mode[late] - settled).max())
 
     # bitstream mean against the input over the cycles after the limit
-    start = edges[np.searchsorted(edges, enable + limit_s)]
+    start = first_edge(enable + limit_s, clock_hz)
     bits, instants = sample_bits(time, data[:, 1], clock_hz, start, cycles, high)
     target = np.interp(instants, time, data[:, 2]).mean() / FULL_SCALE
     print(f"wake_time_us = {wake * 1e6:.4f}")
