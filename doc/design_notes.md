@@ -10,6 +10,12 @@ Each note records a failure met while designing SAPCT, its cause and the fix. Fi
 
 **The swing post sampled the bitstream on its own edges.** The swing and function windows start 64 or 256 cycles after ready, and ready rises at any phase of the clock. The post script took its samples 0.6 Ts after that start rather than after each clock edge, so in one fast swing run every sample fell on a bit change and 45 decisions were read between logic levels. The window start is now rounded up to the next clock edge, and `tests/test_post.py` holds a record whose window starts 0.47 Ts after an edge.
 
+**The first swing and SNDR decks drove the loop 6 dB over full scale.** The tone amplitude was written as 1.6 V times the level in dBFS, which is the peak-to-peak full scale, so -3 dBFS became a 1.13 V differential peak. Both integrators then sat at the rails (1.75 V) and the tone gain read 0.89. The decks now use 0.8 V, the differential peak full scale.
+
+**The first noise run read 4.2 mV.** The DAC held in one state drove 2.5 uA into the first integrator, and the 1 GOhm DC path let the OTA saturate, with the summing nodes 0.37 V apart. The input is now held at +FS so it balances the DAC at DC, and the DC path is 10 MOhm, whose pole at 4.4 kHz changes the input-referred figure very little. The run now reads 32 uV at tt, close to the 16kTR estimate for the four 160 kOhm resistors.
+
+**Corner cases of make crossings overwrote each other.** signoff empties a bench's folder when a run starts, so four cases of one deck at different corners, run in parallel, destroyed each other's records. Each case now has a deck of its own.
+
 **meas could not read a difference of two saved inner nodes.** `meas ... v(xdut.x1p,xdut.x1n)` found no vector when the nodes were saved by name. The decks now form the difference with `let` and measure that.
 
 **Whole-modulator runs were eight times slower than planned.** With reltol = 1e-4, Gear integration and a 1 ns step limit, a fast-mode run cost 20 s of CPU per simulated microsecond, so the 4352-cycle record would have taken more than two hours. The default tolerances, trapezoidal integration and a 5 ns step limit bring it to about 4.3 s per microsecond. The step count is then set by the circuit's own edges, about 55 points a clock cycle.
