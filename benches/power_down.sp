@@ -13,8 +13,22 @@ Rinn inn_src inn 100
 
 .tran 1n 4u
 .control
-save vsup#branch vrefp#branch vrefn#branch vinp#branch vinn#branch
+save vsup#branch vrefp#branch vrefn#branch vinp#branch vinn#branch xdut.xcmp.q xdut.xcmp.qb xdut.xcmp.heldq xdut.xcmp.heldb xdut.dp xdut.dn
 run
+
+* latch states at the operating point and at the end
+let q_op_v = v(xdut.xcmp.q)[0]
+let qb_op_v = v(xdut.xcmp.qb)[0]
+let heldq_op_v = v(xdut.xcmp.heldq)[0]
+let heldb_op_v = v(xdut.xcmp.heldb)[0]
+let dp_op_v = v(xdut.dp)[0]
+let dn_op_v = v(xdut.dn)[0]
+print q_op_v qb_op_v heldq_op_v heldb_op_v dp_op_v dn_op_v
+let last = length(v(xdut.dp)) - 1
+let split_op = min(abs(qb_op_v - q_op_v), abs(heldq_op_v - heldb_op_v))
+let split_end = min(abs(v(xdut.xcmp.qb)[last] - v(xdut.xcmp.q)[last]), abs(v(xdut.xcmp.heldq)[last] - v(xdut.xcmp.heldb)[last]))
+let latch_split_v = min(split_op, split_end)
+print latch_split_v
 meas tran i_sup avg vsup#branch from=2u to=4u
 meas tran i_refp avg vrefp#branch from=2u to=4u
 meas tran i_refn avg vrefn#branch from=2u to=4u

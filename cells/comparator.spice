@@ -40,15 +40,19 @@ XMb3n r1 rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMb4p rb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
 XMb4n rb r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
 
-* SR latch
+* SR latch, q held low until ready
+* Without the ready input the latch sat at its balance point in power-down, where the
+* simulator's integration method decided whether it drew crowbar current.
 XMs1 q sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
 XMs2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
 XMs3 q sb set1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
 XMs4 set1 qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
 XMs5 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
 XMs6 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMs7 qb rb reset1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
-XMs8 reset1 q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
+XMs9 qb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; sets qb while ready is low
+XMs7 qb rb reset1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; three in series
+XMs8 reset1 q reset2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; three in series
+XMs10 reset2 ready vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; three in series
 
 * invert the mode pin
 XMf1 fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
@@ -59,33 +63,38 @@ XMr1 clkr clkn vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 
 XMr2 clkr clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; well under 1% of the delay resistor
 
 * delay the clock by 0.1 Ts
-* Gate-oxide capacitors load the RC delay instead of MIM because their spread partly cancels
-* that of the poly resistor, which keeps the DAC edge inside 0.1 Ts +/- 30% at every crossing.
-XRd1 clkr delay1 vss sky130_fd_pr__res_high_po w=0.69 l=64 ; four pieces of about 30 kohm, with the slow last stage, set 0.1 Ts at typical
-XRd2 delay1 delay2 vss sky130_fd_pr__res_high_po w=0.69 l=64 ; four pieces of about 30 kohm, with the slow last stage, set 0.1 Ts at typical
-XRd3 delay2 delay3 vss sky130_fd_pr__res_high_po w=0.69 l=64 ; four pieces of about 30 kohm, with the slow last stage, set 0.1 Ts at typical
-XRd4 delay3 delay4 vss sky130_fd_pr__res_high_po w=0.69 l=64 ; four pieces of about 30 kohm, with the slow last stage, set 0.1 Ts at typical
-XMk0 vdd delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 100 fF, inverted over the whole ramp up to the trip point
+* The fixed load is half gate oxide, whose spread partly cancels that of the poly resistor,
+* and half MIM, which the solver's bypass cannot misplace (see the design notes). The edge
+* stays inside 0.1 Ts +/- 30% at every corner and crossing.
+XRd1 clkr delay1 vss sky130_fd_pr__res_high_po w=0.69 l=56.5 ; four pieces of about 26.5 kohm, with the slow last stage, set 0.1 Ts at typical
+XRd2 delay1 delay2 vss sky130_fd_pr__res_high_po w=0.69 l=56.5 ; four pieces of about 26.5 kohm, with the slow last stage, set 0.1 Ts at typical
+XRd3 delay2 delay3 vss sky130_fd_pr__res_high_po w=0.69 l=56.5 ; four pieces of about 26.5 kohm, with the slow last stage, set 0.1 Ts at typical
+XRd4 delay3 delay4 vss sky130_fd_pr__res_high_po w=0.69 l=56.5 ; four pieces of about 26.5 kohm, with the slow last stage, set 0.1 Ts at typical
+XMk0 vdd delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; about 45 fF, half the fixed load, inverted over the whole ramp up to the trip point
+XCk0 delay4 vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 ; about 45 fF, half the fixed load, which bypass cannot misplace
 
-* add three units in slow mode
-* The switched units are larger than the fixed one because the fixed gate and junction
-* loads on delay4 do not scale with the mode.
-XMk1 vdd slow vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=4 ad=1.334 as=1.334 pd=9.78 ps=9.78 ; switched unit, four times the delay in slow mode
-XMk2 vdd slow vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=4 ad=1.334 as=1.334 pd=9.78 ps=9.78 ; switched unit
-XMk3 vdd slow vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=4 ad=1.334 as=1.334 pd=9.78 ps=9.78 ; switched unit
+* add a MIM load in slow mode
+* MIM, not gate oxide: the solver's bypass misplaced the slow-mode edge by up to 74 ps on a
+* gate-oxide load this size, and 15 ps on MIM (see the design notes).
+XCk1 slow vss sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 ; about 0.48 pF, four times the delay in slow mode
 XMm1 delay4 fastb slow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a few kohm against 145 kohm
 XMm2 delay4 fast slow vdd sky130_fd_pr__pfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92 ; a few kohm against 145 kohm
 
 * square up the delayed clock
-* The last stage is slow on purpose. With a sharp edge the simulator stepped across the whole
-* closing of the retiming latch and found it in the wrong state, a few times in 400 cycles.
+* The last stage is weak on purpose. Its 1 ns edge keeps the rising and falling DAC edges about
+* 20 ps apart at tt, against 34 ps with a sharp edge, and the delay resistors are set with it.
 XMt1 delayn delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel limits crowbar current on the slow ramp
 XMt2 delayn delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel limits crowbar current on the slow ramp
+
+* hold the retiming latch open until ready
+* While ready is low the latch follows q, which the SR latch holds low, so dp is low and dn
+* high in power-down and at the first cycle. The first clkd fall then closes it on that state.
 XMt3p clkd delayn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the latch's clock edge takes about 1 ns
-XMt3n clkd delayn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the latch's clock edge takes about 1 ns
-* retiming latch, static NAND gates
-* A latch of transmission gates and a weak keeper lost its state at the closing edge in one
-* mismatch sample of the whole loop, so dp fell half a period late. Static gates cannot.
+XMt4p clkd ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static while running
+XMt3n clkd delayn open1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the latch's clock edge takes about 1 ns
+XMt4n open1 ready vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide, so the weak device still sets the edge
+
+* retiming latch, set and reset while clkd is high
 XMrs1 setn q vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
 XMrs2 setn clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
 XMrs3 setn q gs1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
@@ -94,15 +103,20 @@ XMrr1 resetn qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248
 XMrr2 resetn clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
 XMrr3 resetn qb gr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
 XMrr4 gr1 clkd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
-XMh1 heldb setn vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMh2 heldb heldq vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMh3 heldb setn gh1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, wide so dp and dn cross together
-XMh4 gh1 heldq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series
-XMh5 heldq resetn vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMh6 heldq heldb vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMh7 heldq resetn gh2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, wide so dp and dn cross together
-XMh8 gh2 heldb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series
+XMsi1 set setn vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMsi2 set setn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
+XMri1 reset resetn vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMri2 reset resetn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
 
+* store on the buffer gates
+* The store has no feedback. A static latch of cross-coupled NAND gates was found by the
+* simulator in its other state during long time steps, with its clock low and both inputs
+* high, which moved about one DAC edge in five in slow mode. While clkd is low both stores
+* are driven by nothing for up to 0.9 Ts, so the pull-downs are long against leakage.
+XMhq1 heldq resetn vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; about 0.1 nA off at ff and 85 C
+XMhq2 heldq set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long against leakage, one gate after setn like the rising side of heldb
+XMhb1 heldb setn vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; about 0.1 nA off at ff and 85 C
+XMhb2 heldb reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long against leakage
 
 * buffer dp
 XMa1p outq1 heldq vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.2 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 ; fan-out of four
