@@ -11,15 +11,10 @@ XMpr run runb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMns slow fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; static mode line
 XMps slow fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input resistors, four pieces a side
-XRip1 inp rip1 vss sky130_fd_pr__res_high_po w=0.69 l=83.8 ; 40 k a piece, 160 k sets kin1 with C1
-XRip2 rip1 rip2 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRip3 rip2 rip3 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRip4 rip3 rip vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRin1 inn rin1 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRin3 rin2 rin3 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRin4 rin3 rin vss sky130_fd_pr__res_high_po w=0.69 l=83.8
+* input resistors
+* One piece a side, because nothing on the input moves within a clock period.
+XRip inp rip vss sky130_fd_pr__res_high_po w=0.69 l=338.55 ; 160 k sets kin1 with C1, equal to the four DAC pieces with their heads
+XRin inn rin vss sky130_fd_pr__res_high_po w=0.69 l=338.55
 
 * input switches at the summing nodes
 XMsip rip run sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; LVT: 0.8 V of gate drive at the slow corner still gives a few hundred ohm
@@ -44,52 +39,27 @@ XMsdn rdn run sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd
 XMsdnp rdn runb sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * resonator T network from the second integrator
-XRgp1 x2p rgp1 vss sky130_fd_pr__res_high_po w=0.69 l=529.7 ; 1 M a leg in four pieces
-XRgp2 rgp1 rgp2 vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgp3 rgp2 rgp3 vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgp4 rgp3 tp vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgp5 tp rgp5 vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgp6 rgp5 rgp6 vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgp7 rgp6 rgp7 vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgp8 rgp7 sumn vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgn1 x2n rgn1 vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgn2 rgn1 rgn2 vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgn3 rgn2 rgn3 vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgn4 rgn3 tn vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgn5 tn rgn5 vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgn6 rgn5 rgn6 vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgn7 rgn6 rgn7 vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgn8 rgn7 sump vss sky130_fd_pr__res_high_po w=0.69 l=529.7
-XRgb1 tp rgb1 vss sky130_fd_pr__res_high_po w=0.69 l=335.4 ; 317 k bridge makes 8.3 M across the T
-XRgb2 rgb1 tn vss sky130_fd_pr__res_high_po w=0.69 l=335.4
+XRgp1 x2p tp vss sky130_fd_pr__res_high_po w=0.69 l=2122.15 ; 1 M a leg, one piece because the resonator path is slow
+XRgp2 tp sumn vss sky130_fd_pr__res_high_po w=0.69 l=2122.15
+XRgn1 x2n tn vss sky130_fd_pr__res_high_po w=0.69 l=2122.15
+XRgn2 tn sump vss sky130_fd_pr__res_high_po w=0.69 l=2122.15
+XRgb tp tn vss sky130_fd_pr__res_high_po w=0.69 l=671.92 ; 317 k bridge makes 8.3 M across the T
 
 * C1 bank, one unit in fast mode and four in slow mode
 XC1p0 c1p0 x1n sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37 ; 3.59 pF sets K = 0.170 with 160 k at 10.24 MHz, bottom plate on the driven side
-XC1p1 c1p1 x1n sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37
-XC1p2 c1p2 x1n sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37
-XC1p3 c1p3 x1n sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37
+XC1p1 c1p1 x1n sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37 m=3 mult=3 ; three slow-mode units as one
 XC1n0 c1n0 x1p sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37
-XC1n1 c1n1 x1p sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37
-XC1n2 c1n2 x1p sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37
-XC1n3 c1n3 x1p sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37
+XC1n1 c1n1 x1p sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37 m=3 mult=3 ; three slow-mode units as one
 
 * unit switches on the summing-node side
 XMkp0 c1p0 vdd sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; always on, gives unit 0 the same Ron as the others
 XMkp0p c1p0 vss sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkp1 c1p1 slow sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; LVT keeps Ron low at the slow corner, where a regular device reached 17 k
-XMkp1p c1p1 fast sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkp2 c1p2 slow sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkp2p c1p2 fast sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkp3 c1p3 slow sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkp3p c1p3 fast sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMkp1 c1p1 slow sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3 ; LVT keeps Ron low at the slow corner, where a regular device reached 17 k, three slow-mode units as one
+XMkp1p c1p1 fast sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3 ; three slow-mode units as one
 XMkn0 c1n0 vdd sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMkn0p c1n0 vss sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkn1 c1n1 slow sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkn1p c1n1 fast sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkn2 c1n2 slow sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkn2p c1n2 fast sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkn3 c1n3 slow sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkn3p c1n3 fast sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMkn1 c1n1 slow sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3 ; three slow-mode units as one
+XMkn1p c1n1 fast sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3 ; three slow-mode units as one
 
 * bank shorts and summing nodes held at vcm until run
 XMrp x1n runb sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties 14 pF well inside 1 us

@@ -12,14 +12,8 @@ XMns slow fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 XMps slow fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * coupling resistors from the first integrator
-XRrcp1 x1p rcp1 vss sky130_fd_pr__res_high_po w=0.69 l=51.4 ; 24.75 k a piece, 99 k sets k12 with C2
-XRrcp2 rcp1 rcp2 vss sky130_fd_pr__res_high_po w=0.69 l=51.4
-XRrcp3 rcp2 rcp3 vss sky130_fd_pr__res_high_po w=0.69 l=51.4
-XRrcp4 rcp3 rcpe vss sky130_fd_pr__res_high_po w=0.69 l=51.4
-XRrcn1 x1n rcn1 vss sky130_fd_pr__res_high_po w=0.69 l=51.4
-XRrcn2 rcn1 rcn2 vss sky130_fd_pr__res_high_po w=0.69 l=51.4
-XRrcn3 rcn2 rcn3 vss sky130_fd_pr__res_high_po w=0.69 l=51.4
-XRrcn4 rcn3 rcne vss sky130_fd_pr__res_high_po w=0.69 l=51.4
+XRrcp x1p rcpe vss sky130_fd_pr__res_high_po w=0.69 l=208.95 ; 99 k sets k12 with C2, one piece because x1 moves slowly
+XRrcn x1n rcne vss sky130_fd_pr__res_high_po w=0.69 l=208.95
 
 * coupling switches at the summing nodes
 XMscp rcpe run sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same switch as the DAC path
@@ -49,31 +43,19 @@ XRsn x2p bn vss sky130_fd_pr__res_high_po w=0.69 l=3.56
 
 * C2 bank, one unit in fast mode and four in slow mode
 XC2p0 c2p0 bp sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 ; 4.0 pF sets k12 = 0.246 with 99 k, bottom plate on the driven side
-XC2p1 c2p1 bp sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-XC2p2 c2p2 bp sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-XC2p3 c2p3 bp sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
+XC2p1 c2p1 bp sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 m=3 mult=3 ; three slow-mode units as one
 XC2n0 c2n0 bn sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-XC2n1 c2n1 bn sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-XC2n2 c2n2 bn sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-XC2n3 c2n3 bn sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
+XC2n1 c2n1 bn sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 m=3 mult=3 ; three slow-mode units as one
 
 * unit switches on the summing-node side
 XMkp0 c2p0 vdd sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; always on, gives unit 0 the same Ron as the others
 XMkp0p c2p0 vss sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkp1 c2p1 slow sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; LVT keeps Ron small beside Rs at the slow corner
-XMkp1p c2p1 fast sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkp2 c2p2 slow sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkp2p c2p2 fast sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkp3 c2p3 slow sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkp3p c2p3 fast sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMkp1 c2p1 slow sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3 ; LVT keeps Ron small beside Rs at the slow corner, three slow-mode units as one
+XMkp1p c2p1 fast sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3 ; three slow-mode units as one
 XMkn0 c2n0 vdd sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMkn0p c2n0 vss sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkn1 c2n1 slow sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkn1p c2n1 fast sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkn2 c2n2 slow sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkn2p c2n2 fast sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkn3 c2n3 slow sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkn3p c2n3 fast sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMkn1 c2n1 slow sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3 ; three slow-mode units as one
+XMkn1p c2n1 fast sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3 ; three slow-mode units as one
 
 * bank shorts and summing nodes held at vcm until run
 XMrp x2n runb sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties 16 pF well inside 1 us

@@ -7,23 +7,14 @@ XMiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 
 * bias input and NMOS mirrors
 * Ratios that set the CMFB balance use repeated unit devices, because the
-* kit's width-dependent threshold spoils ratios of unequal widths.
-XMb1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA units in fast mode
-XMb2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 40 uA for the input pair
-XMt2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt4 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt5 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt6 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt7 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt8 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* kit's width-dependent threshold spoils ratios of unequal widths. Each group of
+* units is one kit device with m and mult equal, which the simulator evaluates
+* once while the kit draws the mismatch of all the units.
+XMb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 ; two 5 uA units in fast mode
+XMt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 ; eight units, 40 uA for the input pair
 XMsp outp ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; about 90 uA, the output pole needs this gm2 for 55 degrees in slow mode
 XMsn outn ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMct1 ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 uA for the CMFB pair
-XMct2 ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMct3 ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMct4 ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMct ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 ; four units, 20 uA for the CMFB pair
 XMkp o1p ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bleed pulls o1 down while the pair is off, so a low start cannot latch
 XMkn o1n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -31,17 +22,9 @@ XMkn o1n ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XMip o1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; LVT keeps the tail in saturation at 1.7 V and -40 C
 XMin o1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* first-stage loads driven by the CMFB, 2.5 times its diode
-XMlp1 o1p pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMlp2 o1p pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMlp3 o1p pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMlp4 o1p pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMlp5 o1p pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMln1 o1n pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMln2 o1n pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMln3 o1n pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMln4 o1n pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMln5 o1n pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* first-stage loads driven by the CMFB
+XMlp o1p pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5 mult=5 ; five units
+XMln o1n pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5 mult=5
 
 * output stage
 XMop outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; LVT leaves 0.5 V of swing headroom at 1.7 V and -40 C
@@ -62,10 +45,8 @@ XCsn cms outn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 * CMFB amplifier
 XMca pc cms ctail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low gm keeps the CM crossover well below the diode pole
 XMcb pr vcm ctail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcd1 pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMcd2 pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMcr1 pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMcr2 pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMcd pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2 ; two units, the loads are 2.5 times this diode
+XMcr pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2
 
 * power-down switches
 XMxb ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, gates only

@@ -9,16 +9,8 @@ XMENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 p
 XMSWP top enb refp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 1 kOhm with body effect, close to the n switch
 XMSWN bottom en refn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 1 kOhm at 1.3 V drive
 
-* upper half, 4 x 50 kOhm
-XRU1 top u1 vss sky130_fd_pr__res_high_po w=0.69 l=105 ; 50 kOhm piece
-XRU2 u1 u2 vss sky130_fd_pr__res_high_po w=0.69 l=105 ; 50 kOhm piece
-XRU3 u2 u3 vss sky130_fd_pr__res_high_po w=0.69 l=105 ; 50 kOhm piece
-XRU4 u3 vcm vss sky130_fd_pr__res_high_po w=0.69 l=105 ; 50 kOhm piece
-
-* lower half, 4 x 50 kOhm
-XRL1 vcm l1 vss sky130_fd_pr__res_high_po w=0.69 l=105 ; 50 kOhm piece
-XRL2 l1 l2 vss sky130_fd_pr__res_high_po w=0.69 l=105 ; 50 kOhm piece
-XRL3 l2 l3 vss sky130_fd_pr__res_high_po w=0.69 l=105 ; 50 kOhm piece
-XRL4 l3 bottom vss sky130_fd_pr__res_high_po w=0.69 l=105 ; 50 kOhm piece
+* divider halves
+XRU top vcm vss sky130_fd_pr__res_high_po w=0.69 l=423.35 ; 200 kOhm, 2 uA from the reference
+XRL vcm bottom vss sky130_fd_pr__res_high_po w=0.69 l=423.35 ; 200 kOhm
 
 .ends
