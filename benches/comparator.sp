@@ -1,5 +1,4 @@
 Comparator and DAC timing, fast mode
-.option method=trap
 
 * supplies and references
 Vdd vdd 0 {vdd}

@@ -12,16 +12,20 @@ Rinp inp_src inp 100
 Vinn inn_src 0 sin(0.9 {-ain/2} {fin})
 Rinn inn_src inn 100
 
-* Gear integration: the trapezoidal rule rang on the retiming latch and flipped it
-.options method=gear
 .tran 5n 429u
 .control
-save v(bs) xdut.ready
+save v(bs) xdut.ready xdut.dp xdut.dn
 run
 meas tran t_ready when v(xdut.ready)=0.9 rise=1
 let t_start = t_ready + 256/10.24e6
 echo "window_start_s = $&t_start"
 set wr_singlescale
+
+* DAC drive at the simulator's own time points, for the edge times
+let dac_drive = v(xdut.dp) - v(xdut.dn)
+wrdata dac.txt dac_drive
+
+* other records on a fixed grid
 linearize v(bs)
 wrdata bits.txt v(bs)
 .endc

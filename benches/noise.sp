@@ -33,6 +33,7 @@ Rdcn x1p sumn 10M noisy=0
 Cl1p x1p 0 30f
 Cl1n x1n 0 30f
 
+* KLU gives wrong noise figures, so this deck alone takes the sparse solver
 .options sparse
 .control
 op

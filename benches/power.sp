@@ -32,8 +32,6 @@ Vclks clks 0 pulse(0 {vdd} 0 100p 100p {0.5/2.56e6-100p} {1/2.56e6})
 Xslow vdds 0 inp inn rps rns clks en 0 bss sapct
 Cbss bss 0 50f
 
-* Gear integration: the trapezoidal rule rang on the retiming latch and flipped it
-.options method=gear
 .tran 5n 16u
 .control
 save v(vddf) v(vdds) vsupf#branch vsups#branch vtapfp#branch vtapsp#branch

@@ -55,10 +55,6 @@ CLd1 l1d 0 50f
 CLd2 ib2d 0 50f
 CRd readyd 0 200f
 
-* Use gear integration because trapezoidal steps ring on the meter
-* currents and fake a slow settling tail.
-.option method=gear
-
 .control
 set num_threads=1
 save i(vm1a) i(vm2a) i(vsupa) v(readya) v(vdda) i(vm1b) v(readyb) i(vm1c) i(vm1d) v(ib1c) v(ib1d)

@@ -12,11 +12,9 @@ Rinp inp_src inp 100
 Vinn inn_src 0 sin(0.9 {-ain/2} {fin})
 Rinn inn_src inn 100
 
-* Gear integration: the trapezoidal rule rang on the retiming latch and flipped it
-.options method=gear
 .tran 10n 155u
 .control
-save v(bs) v(inp) v(inn) xdut.ready xdut.x1p xdut.x1n xdut.x2p xdut.x2n
+save v(bs) v(inp) v(inn) xdut.ready xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.dp xdut.dn
 run
 meas tran t_ready when v(xdut.ready)=0.9 rise=1
 let t_start = t_ready + 64/2.56e6
@@ -32,6 +30,12 @@ let x2_peak_v = max(abs(x2_hi), abs(x2_lo))
 print x1_peak_v x2_peak_v
 echo "window_start_s = $&t_start"
 set wr_singlescale
+
+* DAC drive at the simulator's own time points, for the edge times
+let dac_drive = v(xdut.dp) - v(xdut.dn)
+wrdata dac.txt dac_drive
+
+* other records on a fixed grid
 linearize v(bs) v(inp) v(inn)
 wrdata bits.txt v(bs) v(inp,inn)
 .endc

@@ -11,8 +11,6 @@ Ren en0 en 100
 Xdut vdd 0 refp refn en vcm vcm
 Cload vcm 0 200f
 
-.option method=gear
-
 .control
 set num_threads=1
 tran 5n 10u

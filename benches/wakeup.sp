@@ -12,11 +12,9 @@ Rinp inp_src inp 100
 Vinn inn_src 0 {0.9-udc/2}
 Rinn inn_src inn 100
 
-* Gear integration: the trapezoidal rule rang on the retiming latch and flipped it
-.options method=gear
 .tran 5n 30.5u
 .control
-save v(bs) v(inp) v(inn) xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.ready
+save v(bs) v(inp) v(inn) xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.ready xdut.dp xdut.dn
 run
 let t_stop = 1u + 4u + 256/10.24e6
 let x1d = v(xdut.x1p) - v(xdut.x1n)
@@ -36,6 +34,12 @@ let start_state_mv = max(abs(x1_start), abs(x2_start)) * 1e3
 print start_state_mv
 echo "enable_s = 1e-6"
 set wr_singlescale
+
+* DAC drive at the simulator's own time points, for the edge times
+let dac_drive = v(xdut.dp) - v(xdut.dn)
+wrdata dac.txt dac_drive
+
+* other records on a fixed grid
 linearize v(bs) v(inp) v(inn) xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 wrdata wake.txt v(bs) v(inp,inn) xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 .endc

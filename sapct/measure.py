@@ -44,6 +44,54 @@ def sample_bits(time, level, clock_hz, start, count, high, phase=0.6):
     return np.where(values > 0.5 * high, 1.0, -1.0), instants
 
 
+def dac_edges(time, difference, clock_hz, start, count, window=0.5):
+    """Zero crossings of dp - dn after each sampling edge: seconds after that edge, and +1 or -1.
+
+    Crossings are interpolated between the simulator's own time points, and the sign is that of
+    dp - dn after the crossing. A cycle whose decision holds has no crossing. Every crossing in
+    the record must fall early in a cycle, at most one a cycle, or the edges cannot be trusted.
+    """
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    first, last = start, start + count / clock_hz
+    if time[0] > first or time[-1] < last:
+        raise MeasureError("the record does not cover the requested cycles")
+
+    # every sign change in the span
+    inside = np.flatnonzero((time >= first) & (time <= last))
+    span = slice(max(inside[0] - 1, 0), inside[-1] + 1)
+    t, d = time[span], difference[span]
+    t, d = t[d != 0], d[d != 0]
+    changes = np.flatnonzero(np.sign(d[1:]) != np.sign(d[:-1]))
+    crossings = t[changes] - d[changes] * (t[changes + 1] - t[changes]) / (d[changes + 1] - d[changes])
+    direction = np.sign(d[changes + 1])
+    kept = (crossings >= first) & (crossings < last)
+    crossings, direction = crossings[kept], direction[kept]
+
+    # one crossing at most, early in its cycle
+    cycle = np.floor((crossings - first) * clock_hz).astype(int)
+    delay = crossings - first - cycle / clock_hz
+    late = delay > window / clock_hz
+    if np.any(late):
+        raise MeasureError(f"{int(late.sum())} DAC edges fall later than {window} Ts after their clock edge")
+    if len(np.unique(cycle)) != len(cycle):
+        raise MeasureError("a cycle holds more than one DAC edge")
+    if np.sum(direction > 0) < 2 or np.sum(direction < 0) < 2:
+        raise MeasureError("the record holds fewer than two DAC edges each way")
+    return delay, direction
+
+
+def edge_figures(delay, direction):
+    """Mean edge, spread about each direction's own mean, and rising minus falling, in seconds.
+
+    The rising and falling edges differ by a fixed skew that mismatch sets. The spread leaves it
+    out, so that it measures how far each edge moves from cycle to cycle.
+    """
+    rising, falling = delay[direction > 0], delay[direction < 0]
+    residual = np.concatenate([rising - rising.mean(), falling - falling.mean()])
+    return delay.mean(), math.sqrt(np.mean(residual ** 2)), rising.mean() - falling.mean()
+
+
 def fit_tone(samples, cycles_per_sample, weights=None):
     """Least-squares fit of a sine of known frequency plus DC; returns amplitude, phase, dc and the fit."""
     samples = np.asarray(samples, dtype=float)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sapct.measure import MeasureError, read_columns, sample_bits, sndr_db, tone_gain
+from sapct.measure import MeasureError, dac_edges, edge_figures, read_columns, sample_bits, sndr_db, tone_gain
 
 FULL_SCALE = 0.8
 
@@ -29,6 +29,15 @@ def first_edge(time_s, clock_hz):
     return math.ceil(time_s * clock_hz - 1e-6) / clock_hz
 
 
+def dac_edge(folder, clock_hz, start, cycles):
+    """Mean, spread and rise-fall skew of the DAC edge over the window, from the record of dp - dn."""
+    data = read_columns(Path(folder, "dac.txt"), 2)
+    mean, spread, skew = edge_figures(*dac_edges(data[:, 0], data[:, 1], clock_hz, start, cycles))
+    print(f"dac_edge_mean_ts = {mean * clock_hz:.5f}")
+    print(f"dac_edge_spread_ps = {spread * 1e12:.3f}")
+    print(f"dac_edge_skew_ps = {skew * 1e12:.3f}")
+
+
 def swing(folder, clock_hz, tone_hz, cycles, high):
     """Tone gain of the bitstream over the swing record."""
     start = first_edge(run_value(folder, "window_start_s"), clock_hz)
@@ -36,6 +45,7 @@ def swing(folder, clock_hz, tone_hz, cycles, high):
     bits, instants = sample_bits(data[:, 0], data[:, 1], clock_hz, start, cycles, high)
     inputs = np.interp(instants - 0.6 / clock_hz, data[:, 0], data[:, 2]) / FULL_SCALE
     print(f"tone_gain = {tone_gain(bits, inputs, tone_hz / clock_hz):.5f}")
+    dac_edge(folder, clock_hz, start, cycles)
 
 
 def function(folder, clock_hz, tone_bin, cycles, high):
@@ -45,6 +55,7 @@ def function(folder, clock_hz, tone_bin, cycles, high):
     bits, _ = sample_bits(data[:, 0], data[:, 1], clock_hz, start, cycles, high)
     np.savetxt(Path(folder, "bitstream.txt"), bits, fmt="%d")
     print(f"sndr_db = {sndr_db(bits, tone_bin, 64):.2f}")
+    dac_edge(folder, clock_hz, start, cycles)
 
 
 def wakeup(folder, clock_hz, cycles, high, limit_s=4e-6, band_v=0.020):
@@ -82,6 +93,7 @@ def wakeup(folder, clock_hz, cycles, high, limit_s=4e-6, band_v=0.020):
     print(f"wake_time_us = {wake * 1e6:.4f}")
     print(f"cm_error_mv = {error * 1e3:.3f}")
     print(f"mean_error_pct = {abs(bits.mean() - target) * 100:.3f}")
+    dac_edge(folder, clock_hz, start, cycles)
 
 
 def main(argv=None):

@@ -11,6 +11,11 @@ CLOCK = 10.24e6
 PERIOD = 1 / CLOCK
 
 
+def write_drive(folder, time, level, high=1.8):
+    """A DAC drive record that follows the bitstream 0.1 Ts later, as the retiming latch does."""
+    np.savetxt(folder / "dac.txt", np.column_stack([time + 0.1 * PERIOD, 2 * level - high]))
+
+
 def write_wakeup(folder, first_mode, second_mode, pattern, input_v):
     """A wake-up record on a 5 ns grid with the given common modes and repeating bit pattern."""
     time = np.arange(0, 30.5e-6, 5e-9)
@@ -21,6 +26,7 @@ def write_wakeup(folder, first_mode, second_mode, pattern, input_v):
                first_mode(time) + 0.1, first_mode(time) - 0.1,
                second_mode(time) + 0.05, second_mode(time) - 0.05]
     np.savetxt(folder / "wake.txt", np.column_stack(columns))
+    write_drive(folder, time, level)
     (folder / "run.log").write_text("enable_s = 1e-6\n")
 
 
@@ -53,19 +59,26 @@ def test_wakeup_mean_error_has_its_size_and_no_sign(tmp_path, capsys):
     assert figures(capsys)["mean_error_pct"] == pytest.approx(5.0, abs=0.01)
 
 
+def first_order_bits(samples):
+    """A first-order 1-bit coder, whose bitstream follows its input in the mean."""
+    state, bits = 0.0, []
+    for sample in samples:
+        bit = 1.0 if state >= 0 else -1.0
+        state += sample - bit
+        bits.append(bit)
+    return np.array(bits)
+
+
 def test_swing_tone_gain_of_a_known_bitstream(tmp_path, capsys):
     time = np.arange(0, 40e-6, 5e-9)
     tone = 0.4 * np.sin(2 * math.pi * 60e3 * time)
     edges = np.floor(time / PERIOD) * PERIOD
     # a first-order 1-bit coder of half the input gives a tone gain of 0.5
     samples = 0.5 * 0.4 * np.sin(2 * math.pi * 60e3 * np.arange(0, 40e-6, PERIOD)) / 0.8
-    state, bits = 0.0, []
-    for sample in samples:
-        bit = 1.0 if state >= 0 else -1.0
-        state += sample - bit
-        bits.append(bit)
-    level = np.where(np.array(bits)[(edges / PERIOD).round().astype(int)] > 0, 1.8, 0.0)
+    bits = first_order_bits(samples)
+    level = np.where(bits[(edges / PERIOD).round().astype(int)] > 0, 1.8, 0.0)
     np.savetxt(tmp_path / "bits.txt", np.column_stack([time, level, tone]))
+    write_drive(tmp_path, time, level)
     (tmp_path / "run.log").write_text("window_start_s = 2e-6\n")
     post.swing(tmp_path, CLOCK, 60e3, 320, 1.8)
     assert figures(capsys)["tone_gain"] == pytest.approx(0.5, abs=0.02)
@@ -91,11 +104,12 @@ def test_swing_window_starting_between_edges_samples_after_each_edge(tmp_path, c
     time = np.arange(0, 40e-6, 1e-9)
     cycle = np.floor(time / PERIOD + 1e-9).astype(int)
     phase = time / PERIOD - cycle
-    level = np.where(np.sin(2 * math.pi * 60e3 * cycle * PERIOD) > 0, 1.8, 0.0)
+    level = np.where(first_order_bits(0.5 * np.sin(2 * math.pi * 60e3 * np.arange(cycle[-1] + 1) * PERIOD))[cycle] > 0, 1.8, 0.0)
     # the retimed output passes mid-level from 0.03 to 0.1 Ts after each edge
     level = np.where((phase > 0.03) & (phase < 0.1), 0.9, level)
     tone = 0.4 * np.sin(2 * math.pi * 60e3 * time)
     np.savetxt(tmp_path / "bits.txt", np.column_stack([time, level, tone]))
+    write_drive(tmp_path, time, level)
     gains = []
     for offset in (0.0, 0.47):
         (tmp_path / "run.log").write_text(f"window_start_s = {2e-6 + offset * PERIOD}\n")
