@@ -1,123 +1,276 @@
-"""Recorded runs outside CI: wake-up cases and corner crossings.
-
-Writes variant decks and a configuration under build/crossings, runs each case with
-signoff sim, and writes doc/crossings.md from what the runs printed.
-"""
+"""Recorded runs at corners that the locked three do not cross."""
+import dataclasses
+import itertools
+import json
+import math
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "crossings"
+PROJECT = ROOT / "signoff" / "sapct.toml"
+LIMITS = ROOT / "signoff" / "sapct.limits.toml"
+DOCUMENT = ROOT / "doc" / "crossings.md"
+WORKERS = 4
 PERIOD_US = 1 / 10.24
 INTEGRATOR_NODES = ["xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n",
                     "xdut.xint1.sump", "xdut.xint1.sumn", "xdut.xint2.sump", "xdut.xint2.sumn"]
+COPIED_TABLES = ("spice", "library")
 
-# corners that the locked three do not cross
-EXTRA_CORNERS = """
-[[corner]]
-name = "slow_rclow"
-process = "ss"
-vdd = 1.7
-temp = -40
-res = "low"
-cap = "low"
+# Crossing corners
+# ss_rc_low and ff_rc_high set the passives against the transistors, for the largest and the smallest
+# loop coefficients.
+CROSSINGS = [
+    {"name": "ss_cold", "process": "ss", "vdd": 1.7, "temp": -40},
+    {"name": "ff_hot_low_supply", "process": "ff", "vdd": 1.7, "temp": 85},
+    {"name": "ss_rc_low", "process": "ss", "vdd": 1.7, "temp": -40, "res": "low", "cap": "low"},
+    {"name": "ff_rc_high", "process": "ff", "vdd": 1.9, "temp": 85, "res": "high", "cap": "high"},
+]
 
-[[corner]]
-name = "fast_low_supply"
-process = "ff"
-vdd = 1.7
-temp = 85
-res = "high"
-cap = "high"
-
-[[corner]]
-name = "typical_hot"
-process = "tt"
-vdd = 1.8
-temp = 85
-"""
+# Shortest bench of each block
+# The whole loop comes first, since its runs are the longest.
+SHORTEST = ["swing_fast", "wakeup", "startup", "ota_ac", "ota_start", "stability_int1", "stability_int2",
+            "comparator", "comparator_slow", "dac_ron", "vcm", "noise"]
 
 
-def wakeup_variant(name, enable_us=1.0, level_fs=0.5, start=None):
+@dataclasses.dataclass(frozen=True)
+class Case:
+    bench: str
+    deck: str
+    corner: str
+    path: str
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(map(toml_value, value)) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    raise TypeError(f"crossings: no TOML form for {value!r}")
+
+
+def toml_table(header, table):
+    return [header, *(f"{key} = {toml_value(value)}" for key, value in table.items()), ""]
+
+
+def replace(text, pattern, new, count=1):
+    changed, found = re.subn(pattern, new, text, count=count, flags=re.M)
+    if not found:
+        sys.exit(f"crossings: benches/wakeup.sp no longer matches {pattern!r}, so the variant would be the plain deck")
+    return changed
+
+
+def wakeup_variant(name, enable_us=1.0, full_scale=False, start=None):
     """A copy of the wakeup deck with its enable time, input level or starting node voltages changed."""
     text = (ROOT / "benches" / "wakeup.sp").read_text()
-    text = text.replace(".param fclk=10.24e6 fastpin={vdd} ten=1u", f".param fclk=10.24e6 fastpin={{vdd}} ten={enable_us}u")
-    text = text.replace(".param udc={0.8*10**(-6/20)}", f".param udc={0.8 * level_fs}")
-    text = text.replace('echo "enable_s = 1e-6"', f'echo "enable_s = {enable_us}e-6"')
-    text = text.replace("from=1u", f"from={enable_us}u").replace("let t_stop = 1u", f"let t_stop = {enable_us}u")
-    text = re.sub(r"\.tran 5n \S+", f".tran 5n {enable_us + 29.5:.4f}u", text)
+    if enable_us != 1.0:
+        text = replace(text, r"^(\.param fclk=\S+ fastpin=\S+ ten=)1u", rf"\g<1>{enable_us}u")
+        text = replace(text, r'^echo "enable_s = 1e-6"', f'echo "enable_s = {enable_us}e-6"')
+        text = replace(text, r"^(let t_stop = )1u", rf"\g<1>{enable_us}u")
+        text = replace(text, r"^\.tran 5n \S+", f".tran 5n {enable_us + 29.5:.4f}u")
+        text = replace(text, r"\bfrom=1u", f"from={enable_us}u", count=0)
+    if full_scale:
+        text = replace(text, r"^\.param udc=.*$", ".param udc=0.8")
     if start is not None:
-        text = text.replace(".tran", ".ic " + " ".join(f"v({node})={start}" for node in INTEGRATOR_NODES) + "\n.tran")
+        nodes = " ".join(f"v({node})={start}" for node in INTEGRATOR_NODES)
+        text = replace(text, r"^\.tran", f".ic {nodes}\n.tran")
     (WORK / f"{name}.sp").write_text(text)
-    return name
+    return Case(name, "wakeup", "tt", f"build/crossings/{name}.sp")
 
 
-def configuration(decks):
-    """A configuration holding the project's cells, the extra corners and each variant deck."""
-    project = (ROOT / "signoff" / "sapct.toml").read_text()
-    library = re.search(r"\[library\].*?(?=\n\n)", project, re.S)[0]
-    lines = ['include = "signoff/sapct.limits.toml"', "", library, EXTRA_CORNERS]
-    for name, post in decks:
-        lines += ["[[bench]]", f'name = "{name}"', f'deck = "build/crossings/{name}.sp"']
-        if post:
-            lines.append(f'post = "{post}"')
-        lines.append("")
+def configuration(project, cases):
+    """The project's settings, the crossing corners and a bench for each case."""
+    benches = {entry["name"]: entry for entry in project["bench"]}
+    lines = [f"include = {toml_value(project['include'])}", ""]
+    for table in COPIED_TABLES:
+        lines += toml_table(f"[{table}]", project[table])
+    for corner in CROSSINGS:
+        lines += toml_table("[[corner]]", corner)
+    for case in cases:
+        lines += toml_table("[[bench]]", benches[case.deck] | {"name": case.bench, "deck": case.path})
+    text = "\n".join(lines)
+
+    # Check the copied tables
+    copy = tomllib.loads(text)
+    if any(copy[table] != project[table] for table in COPIED_TABLES):
+        sys.exit("crossings: the generated configuration does not read back with the project's tables")
     path = WORK / "crossings.toml"
-    path.write_text("\n".join(lines))
+    path.write_text(text)
     return path
 
 
-def run(config, bench, corner):
-    """One signoff sim; returns its figures line or the reason it failed.
+def printed(case):
+    """Every figure that the case's deck and post script printed, the last value of each name.
 
-    Each case has a bench of its own, because signoff empties a bench's folder when it starts.
+    Read from the run folder, because signoff's summary line shortens a long list of figures.
     """
-    print(f"crossings: {bench} at {corner}", flush=True)
-    done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner],
-                          cwd=ROOT, capture_output=True, text=True)
-    found = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", done.stdout, re.M)
-    if done.returncode or not found:
-        return "failed: " + (done.stdout + done.stderr).strip().splitlines()[-1]
-    return found[1]
+    folder = ROOT / "build" / "signoff" / f"crossings.sim.{case.bench}" / "spec" / case.bench / case.corner
+    figures = {}
+    for log in ("run.log", "post.log"):
+        if (folder / log).exists():
+            for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", (folder / log).read_text(), re.M):
+                figures[name.lower()] = value.rstrip(",")
+    if not figures:
+        return figures, f"no figures in {folder.relative_to(ROOT)}"
+    return figures, ""
+
+
+def run(config, case, finished):
+    """One signoff sim, with the figures it printed and why it failed."""
+    print(f"crossings: {case.bench} at {case.corner} started", flush=True)
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), case.bench, "--corner", case.corner, "-j", "1"]
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        figures, reason = {}, f"signoff could not start: {error}"
+    else:
+        found = re.search(rf"^{re.escape(case.bench)} {re.escape(case.corner)}: (.*)$", done.stdout, re.M)
+        lines = (done.stdout + done.stderr).strip().splitlines()
+        if done.returncode or not found:
+            figures = {}
+            reason = found[1] if found else lines[-1] if lines else f"signoff exited with {done.returncode}"
+        else:
+            figures, reason = printed(case)
+    print(f"crossings: {case.bench} at {case.corner} {'failed' if reason else 'done'} ({next(finished)} finished)", flush=True)
+    return figures, reason
+
+
+def numbers(text):
+    """The values of a figure as signoff prints it, a range for a name printed more than once."""
+    try:
+        return [float(part) for part in text.split("..")]
+    except ValueError:
+        return []
+
+
+def limits_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}"
+    return f"min {row['min']}" if "min" in row else f"max {row['max']}"
+
+
+def judge(case, figures, rows, benches):
+    """Each row that judges a figure of this case, and whether the figure is within its limits."""
+    as_printed = [str(name).lower() for name in benches[case.deck].get("as_printed", [])]
+    verdicts = []
+    for row in rows:
+        deck, _, name = row["figure"].lower().partition(".")
+        if deck != case.deck or row.get("stretch") or case.corner not in row.get("corners", [case.corner]):
+            continue
+        values = numbers(figures.get(name, "none"))
+        low, high = row.get("min", -math.inf), row.get("max", math.inf)
+        within = bool(values) and all(low <= value <= high for value in values)
+
+        # As signoff does, a lone max met by the sign alone fails, unless the bench lists the figure in as_printed.
+        sign_alone = "min" not in row and 0 < high < max(map(abs, values), default=0)
+        printed, bound = figures.get(name, "not printed"), limits_text(row)
+        words = "within" if within else f"outside ({printed} against {bound})"
+        if within and sign_alone and name not in as_printed and "db" not in row.get("unit", "").lower() + name:
+            within, words = False, f"outside ({printed} meets {bound} by its sign alone)"
+        verdicts.append((within, f"{row['name']} {words}"))
+    return verdicts
+
+
+def cell(text):
+    return text.replace("|", r"\|")
+
+
+def document(cases, results, verdicts, config):
+    project, limits = PROJECT.relative_to(ROOT), LIMITS.relative_to(ROOT)
+    lines = [
+        "# Recorded runs outside CI",
+        "",
+        f"scripts/crossings.py generated this file from the runs of {config.relative_to(ROOT)}, a configuration it "
+        f"writes with the [spice] and [library] tables of {project}. Each case is one `signoff sim`, and its records "
+        "are in build/signoff/crossings.sim.CASE. Run `make crossings` to record them again.",
+        "",
+        "Each block's shortest bench, and the whole loop's swing_fast and wakeup, ran once at each corner below, "
+        "none of which the locked three cross. "
+        "The wakeup bench also ran at tt with enable at four clock phases, with a full-scale DC input, and with "
+        "the integrator nodes starting at 0 V and at vdd.",
+        "",
+        "| Corner | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner in CROSSINGS:
+        values = [corner["name"], corner["process"], corner["vdd"], corner["temp"],
+                  corner.get("res", "nominal"), corner.get("cap", "nominal")]
+        lines.append("| " + " | ".join(map(str, values)) + " |")
+    lines += [
+        "",
+        "The figures are as the run printed them, and a failed run shows its reason in their place. The last column "
+        f"judges each figure that a row of {project} or {limits} names against that row's limits.",
+        "",
+        "| Case | Corner | Status | Figures | Rows |",
+        "|---|---|---|---|---|",
+    ]
+    for case, (figures, reason), judged in zip(cases, results, verdicts):
+        if reason:
+            status, shown = "failed", reason
+        else:
+            status = "outside" if not all(within for within, _ in judged) else "within" if judged else "not judged"
+            shown = ", ".join(f"{name}={value}" for name, value in figures.items())
+        rows = ", ".join(words for _, words in judged) or "none"
+        lines.append(f"| {case.bench} | {case.corner} | {status} | {cell(shown)} | {cell(rows)} |")
+    return "\n".join(lines) + "\n"
+
+
+def cases_of(project, limits):
+    """The wake-up cases at tt, then each shortest bench at each crossing corner."""
+    cases = []
+
+    # Enable at four clock phases
+    for quarter in range(4):
+        cases.append(wakeup_variant(f"wakeup_phase{quarter}", enable_us=round(1.0 + quarter * PERIOD_US / 4, 5)))
+
+    # Full-scale input and either rail
+    typical = next(corner for corner in limits["corner"] if corner["name"] == "tt")
+    cases.append(wakeup_variant("wakeup_full_scale", full_scale=True))
+    cases.append(wakeup_variant("wakeup_from_ground", start=0))
+    cases.append(wakeup_variant("wakeup_from_supply", start=typical["vdd"]))
+
+    # Shortest benches at the crossings
+    project_decks = {entry["name"]: entry["deck"] for entry in project["bench"]}
+    for deck in SHORTEST:
+        for corner in CROSSINGS:
+            cases.append(Case(f"{deck}_{corner['name']}", deck, corner["name"], project_decks[deck]))
+    return cases
 
 
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
-    wake_post = "python3 -m sapct.post wakeup --clock 10.24e6 --cycles 256"
-    cases = []
+    project = tomllib.loads(PROJECT.read_text())
+    limits = tomllib.loads(LIMITS.read_text())
+    benches = {entry["name"]: entry for entry in project["bench"]}
+    rows = [*project.get("spec", []), *limits.get("spec", [])]
 
-    # enable at four clock phases and a full-scale input, typical corner
-    for quarter in range(4):
-        name = wakeup_variant(f"wakeup_phase{quarter}", enable_us=round(1.0 + quarter * PERIOD_US / 4, 5))
-        cases.append((name, wake_post, "tt"))
-    cases.append((wakeup_variant("wakeup_full_scale", level_fs=1.0), wake_post, "tt"))
+    # Write decks and configuration
+    cases = cases_of(project, limits)
+    config = configuration(project, cases)
+    print(f"crossings: {len(cases)} cases in {config.relative_to(ROOT)}, {WORKERS} at a time", flush=True)
 
-    # integrator nodes starting at either rail
-    cases.append((wakeup_variant("wakeup_from_ground", start=0), wake_post, "tt"))
-    cases.append((wakeup_variant("wakeup_from_supply", start=1.8), wake_post, "tt"))
+    # Run every case
+    finished = itertools.count(1)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda case: run(config, case, finished), cases))
 
-    # shortest benches at the crossings of the ranges, K = 1.39 and K = 0.75 among them
-    swing_post = "python3 -m sapct.post swing --clock 10.24e6 --tone 60e3 --cycles 320"
-    for corner in ("slow_rclow", "fast_low_supply", "typical_hot"):
-        cases.append((wakeup_variant(f"wakeup_{corner}"), wake_post, corner))
-        (WORK / f"swing_fast_{corner}.sp").write_text((ROOT / "benches" / "swing_fast.sp").read_text())
-        cases.append((f"swing_fast_{corner}", swing_post, corner))
-    config = configuration(sorted({(name, post) for name, post, _ in cases}))
-
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        results = list(pool.map(lambda case: run(config, case[0], case[2]), cases))
-
-    rows = ["# Recorded runs outside CI", "",
-            "Generated by `make crossings` (scripts/crossings.py) from schematic runs of the wakeup and swing_fast decks. "
-            "Each line is what the run printed; a failed run is written as failed.", "",
-            "| Case | Corner | Figures |", "|---|---|---|"]
-    rows += [f"| {name} | {corner} | {result} |" for (name, _, corner), result in zip(cases, results)]
-    (ROOT / "doc" / "crossings.md").write_text("\n".join(rows) + "\n")
-    print("\n".join(rows))
-    return 1 if any(result.startswith("failed") for result in results) else 0
+    # Judge and write the document
+    verdicts = [[] if reason else judge(case, figures, rows, benches) for case, (figures, reason) in zip(cases, results)]
+    DOCUMENT.write_text(document(cases, results, verdicts, config))
+    failed = sum(bool(reason) for _, reason in results)
+    outside = sum(not within for judged in verdicts for within, _ in judged)
+    print(f"crossings: wrote {DOCUMENT.relative_to(ROOT)}, {failed} of {len(cases)} runs failed and {outside} judged figures are outside")
+    return 1 if failed or outside else 0
 
 
 if __name__ == "__main__":
