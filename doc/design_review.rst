@@ -4,9 +4,10 @@ Plan review
 The plan was reviewed before any circuit was designed. The reviewers had only the
 specification and the plan, worked concrete cases through an idealised Python model of the
 loop, and reported only faults that they could show. A second reading of the plan and the
-specification, with no simulation, added the cases R1 to R3. The table gives each fault, the
-change that answers it and the run that covers it. Where the run is not built yet, the case
-stands in ``signoff/pending``.
+specification, with no simulation, added the cases R1 to R3. A review of the first landed
+design, which reran its whole-loop decks with more nodes saved and other integration
+settings, added RV1 to RV5. The table gives each fault, the change that answers it and the
+run that covers it. Where the run is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +118,42 @@ stands in ``signoff/pending``.
        in the band.
      - ``function`` (row ``sndr_transistors``). The model's tone rule waits for the model and
        is listed.
+   * - RV1
+     - The simulator placed the DAC edge on its own time grid, 0.049 to 0.101 Ts after the
+       clock (std 709 ps), so the transistor SNDR read 46.2 dB. The static retiming latch was
+       also found in its other state during long time steps, with its clock low.
+     - serious
+     - The retiming latch stores its decision on the buffer gates, with no feedback, and
+       every deck takes Gear with trtol = 1, bypass and KLU from the ``[spice]`` table (the
+       noise deck alone keeps the sparse solver, because KLU breaks .noise).
+     - Rows ``dac_edge_loop_spread``, ``dac_edge_swing_spread``,
+       ``dac_edge_swing_spread_slow``, ``dac_edge_wake_spread`` and
+       ``dac_edge_wake_spread_mismatch`` read the edge at the simulator's own time points in
+       each whole-loop run. ``tests/test_edges.py`` tests the measurement.
+   * - RV2
+     - In power-down both latches sat at their balance point, so the operating point was not
+       unique. Gear read 133 uA of power-down current and the trapezoidal rule 0.06 uA.
+     - serious
+     - ready holds the SR latch with q low and holds the retiming latch open, so dp is low
+       and dn high while the modulator is off and at the first cycle.
+     - ``power_down`` with the settings of every other deck, rows
+       ``power_down_current`` and ``latch_state_off`` at 85 C from 1.7 to 1.9 V.
+   * - RV3
+     - The slow-mode swing miss (x2 at 0.673 V at the fast corner) came from the same
+       misplaced edges.
+     - serious
+     - As RV1.
+     - ``swing_slow`` at every corner with the row ``dac_edge_swing_spread_slow``.
+   * - RV4
+     - Accurate edges cost about twice the time points, and CI already took 60 minutes.
+     - minor
+     - KLU and bypass, repeated kit devices merged with m and mult, one resistor piece
+       where no distributed delay matters, and the SNDR record listed first.
+     - The time of one whole CI run, in the README, and the cost table in the design notes.
+   * - RV5
+     - The datasheet gives neither the largest input that converts nor how the loop recovers
+       from overload.
+     - minor
+     - Not answered yet.
+     - Listed in ``signoff/pending``.
+
