@@ -21,8 +21,9 @@ let t_start = t_ready + 256/10.24e6
 echo "window_start_s = $&t_start"
 set wr_singlescale
 
-* DAC drive at the simulator's own time points, for the edge times
+* DAC drive at the simulator's own time points, every digit of time kept
 let dac_drive = v(xdut.dp) - v(xdut.dn)
+set numdgt=15
 wrdata dac.txt dac_drive
 
 * other records on a fixed grid

@@ -31,8 +31,9 @@ print x1_peak_v x2_peak_v
 echo "window_start_s = $&t_start"
 set wr_singlescale
 
-* DAC drive at the simulator's own time points, for the edge times
+* DAC drive at the simulator's own time points, every digit of time kept
 let dac_drive = v(xdut.dp) - v(xdut.dn)
+set numdgt=15
 wrdata dac.txt dac_drive
 
 * other records on a fixed grid

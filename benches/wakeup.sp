@@ -35,8 +35,9 @@ print start_state_mv
 echo "enable_s = 1e-6"
 set wr_singlescale
 
-* DAC drive at the simulator's own time points, for the edge times
+* DAC drive at the simulator's own time points, every digit of time kept
 let dac_drive = v(xdut.dp) - v(xdut.dn)
+set numdgt=15
 wrdata dac.txt dac_drive
 
 * other records on a fixed grid

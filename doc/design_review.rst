@@ -125,7 +125,9 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
      - serious
      - The retiming latch stores its decision on the buffer gates, with no feedback, and
        every deck takes Gear with trtol = 1, bypass and KLU from the ``[spice]`` table (the
-       noise deck alone keeps the sparse solver, because KLU breaks .noise).
+       noise deck alone keeps the sparse solver, because KLU breaks .noise). The delay
+       line's slow-mode load and half its fixed load are MIM, because bypass misplaced the
+       edge on gate-oxide loads.
      - Rows ``dac_edge_loop_spread``, ``dac_edge_swing_spread``,
        ``dac_edge_swing_spread_slow``, ``dac_edge_wake_spread`` and
        ``dac_edge_wake_spread_mismatch`` read the edge at the simulator's own time points in
@@ -147,8 +149,10 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
    * - RV4
      - Accurate edges cost about twice the time points, and CI already took 60 minutes.
      - minor
-     - KLU and bypass, repeated kit devices merged with m and mult, one resistor piece
-       where no distributed delay matters, and the SNDR record listed first.
+     - KLU and bypass, repeated kit devices merged with m and mult (the OTA and bias units,
+       and the three slow-mode units of each capacitor bank), one resistor piece where no
+       distributed delay matters, and the SNDR record listed first. Other settings gained
+       at most a few percent at equal edge accuracy (design notes).
      - The time of one whole CI run, in the README, and the cost table in the design notes.
    * - RV5
      - The datasheet gives neither the largest input that converts nor how the loop recovers

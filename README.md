@@ -64,7 +64,7 @@ Other targets:
 |---|---|
 | `make sim BENCH=wakeup CORNER=slow` | One bench at one corner |
 | `make signoff` | `signoff run signoff/sapct.toml`: every row at every corner, with mismatch where a row asks for it |
-| `make crossings` | Wake-up at four clock phases, with a full-scale input and from either rail, and the shortest benches at corners that the locked three do not cross; writes doc/crossings.md |
+| `make crossings` | Wake-up at four clock phases, with a full-scale input and from either rail, and the shortest benches at corners that the locked three do not cross, 4 runs at a time (about 40 minutes); writes doc/crossings.md |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row still missed, with its best figure, and every part not built yet.
 

@@ -88,9 +88,9 @@ Each note records a failure met while designing SAPCT, its cause and the fix. Fi
 
 **Default tolerances still misplaced the edge by half a nanosecond.** With the new store and Gear at the default trtol, swing_fast at tt read 217 ps and swing_slow at the fast corner 933 ps, with every edge within 1 ns of its place. The edge starts where an RC ramp crosses an inverter's threshold, and nothing before that point tells the step control that it is coming. trtol = 1 is therefore kept. trtol = 2 with bypass and KLU read 1831 ps, and chgtol = 1e-16 read 674 ps with 242 time points a cycle, so neither is a cheaper way.
 
-**The slow-mode edge spread came from bypass on the gate-oxide delay load.** With the settings above, swing_slow read 30.9 ps at tt, 74.5 ps at the slow corner and about 42 ps at the fast corner. The idealised loop of sapct/loop.py with a random DAC edge error (65,536 cycles, -6 dBFS) shows how much spread matters: 73.3 dB with none, 73.7 dB at 1e-4 Ts, 72.6 dB at 2e-4 Ts, 69.5 dB at 5e-4 Ts and 64.6 dB at 1e-3 Ts, so timing error stays a tenth of the quantisation noise up to about 1.4e-4 Ts. At the slow corner the same run read 11.3 ps without bypass (1.30 times the run time) and 14.5 ps with reltol = 1e-4. Bypass reuses a device's charges while its terminal voltages move by less than the voltage tolerance, and in slow mode the ramp into the delay inverter climbs only about 23 mV/ns, so the three gate-oxide units of the slow-mode load carried stale charge over whole steps. The slow-mode load is now one MIM capacitor (15.1 um square, about 0.46 pF), a linear element that bypass does not touch. swing_slow now reads 16.0, 13.7 and 11.4 ps at tt, slow and fast (`signoff sim` of swing_slow at each corner, schematic), against a row of 50 ps (1.3e-4 Ts of the slow clock), and the slow-mode edge sits at 0.088 to 0.113 Ts.
+**The slow-mode edge spread came from bypass on the gate-oxide delay load.** With the settings above, swing_slow read 30.9 ps at tt, 74.5 ps at the slow corner and about 42 ps at the fast corner. The idealised loop of sapct/loop.py with a random DAC edge error (65,536 cycles, -6 dBFS) shows how much spread matters: 73.3 dB with none, 73.7 dB at 1e-4 Ts, 72.6 dB at 2e-4 Ts, 69.5 dB at 5e-4 Ts and 64.6 dB at 1e-3 Ts, so timing error stays a tenth of the quantisation noise up to about 1.4e-4 Ts. At the slow corner the same run read 11.3 ps without bypass (1.30 times the run time) and 14.5 ps with reltol = 1e-4. Bypass reuses a device's charges while its terminal voltages move by less than the voltage tolerance, and in slow mode the ramp into the delay inverter climbs only about 23 mV/ns, so the three gate-oxide units of the slow-mode load carried stale charge over whole steps. The slow-mode load is now one MIM capacitor (15.1 um square, about 0.46 pF; 15.4 um after the change below), a linear element that bypass does not touch. swing_slow now reads 16.0, 13.7 and 11.4 ps at tt, slow and fast (`signoff sim` of swing_slow at each corner, schematic), against a row of 50 ps (1.3e-4 Ts of the slow clock), and the slow-mode edge sits at 0.088 to 0.113 Ts.
 
-**The fast-mode spread at the slow corner is 6 to 10 ps.** The fixed delay load is still gate oxide, and bypass misplaces the fast-mode edge there too, though its ramp is four times steeper: swing_fast reads 5.7, 9.1 and 3.7 ps at tt, slow and fast, and the five wakeup mismatch samples at the slow corner 6.0 to 10.0 ps (one at 9.98 ps), against the 10 ps row. A MIM fixed load read 0.2 to 0.6 ps in the comparator bench, but its delay no longer tracks the resistor: the edge moved to 0.155 Ts at the slow corner and 0.093 Ts at the fast one, and over the crossings an earlier MIM load spread 0.0685 to 0.128 Ts (below). Turning bypass off costs 1.30 times the run time, which CI cannot afford. The gate-oxide load is kept, and the row holds with little margin at the slow corner.
+**The fast-mode spread at the slow corner reached 10 ps.** With the whole fixed delay load in gate oxide, bypass misplaced the fast-mode edge there too, though its ramp is four times steeper: swing_fast read 5.7, 9.1 and 3.7 ps at tt, slow and fast, and the five wakeup mismatch samples at the slow corner 6.0 to 9.99 ps, against the 10 ps row. The first 12 us of swing_fast at the slow corner read 8.8 ps with bypass and 4.0 ps without, at 1.3 times the run time, which CI cannot afford. A MIM fixed load would remove the error, but its delay does not track the resistor: with the same resistors the edge moved to 0.155 Ts at the slow corner and 0.093 Ts at the fast one, and over the crossings an earlier MIM load spread 0.0685 to 0.128 Ts (below). The fixed load is now half gate oxide (w=1.5 l=4) and half MIM (4.7 um square), with the delay resistors shortened from 64 um to 56.5 um and the slow-mode MIM grown to 15.4 um. The comparator bench reads the fast-mode edge at 0.097, 0.122 and 0.080 Ts at tt, slow and fast, and 0.091 to 0.110 Ts at the four crossings; the slow-mode edge at 0.079 to 0.115 Ts over all seven. The wakeup samples at the slow corner now read 5.95 to 7.08 ps (`signoff sim` of wakeup at the slow corner, schematic).
 
 **Mismatch sets a rise-fall skew of up to 70 ps.** In the wakeup mismatch samples the rising and falling DAC edges differ by up to 69 ps (sample 4), while each kind alone spreads 4 to 6 ps. The skew is the circuit's, not the simulator's. The edge figures now give the spread of each kind about its own mean, and print the skew apart (dac_edge_skew_ps).
 
@@ -133,7 +133,9 @@ The spread column uses the plain standard deviation of the static latch's edges.
 
 trtol = 1.5 saves 12% of the points but only 4% of the time side by side (batch C), and in slow mode at the slow corner it read 34.5 ps against 15.5 ps. The trapezoidal rule at trtol = 0.7 resolves the edge at tt, but it rang on the retiming latch before (above), so it was not taken for a gain of a few percent.
 
-**Where the time goes.** Of the 184 time points a cycle, about 40 fall in the 0.75 ns after the rising clock edge, 37 after the falling one, 38 around the DAC edge and 16 at the delay line's falling crossing; the rest of the cycle takes about 50. In 6 us of swing_fast at tt, 25% of the time points were rejected, each point took 3.7 Newton iterations, and the analysis time split into 49% device evaluation, 31% factoring and 9% solving. Each kit MOS carries the body resistor network and source and drain resistances of the kit's model, and the circuit has 243 of them. The SNDR record of 4352 cycles therefore took XX minutes at tt with the other benches running beside it, and a whole CI run about YY minutes, under the 90 minutes allowed but not the 30 aimed at.
+**Where the time goes.** Of the 184 time points a cycle, about 40 fall in the 0.75 ns after the rising clock edge, 37 after the falling one, 38 around the DAC edge and 16 at the delay line's falling crossing; the rest of the cycle takes about 50. In 6 us of swing_fast at tt, 25% of the time points were rejected, each point took 3.7 Newton iterations, and the analysis time split into 49% device evaluation, 31% factoring and 9% solving. Each kit MOS carries the body resistor network and source and drain resistances of the kit's model, and the circuit has 243 of them. The SNDR record of 4352 cycles therefore takes about an hour at tt, and it sets the time of a whole CI run (64 minutes in the last one, under the 90 allowed but not the 30 aimed at).
+
+**The edge post refused the SNDR record for a repeated time stamp.** In the first CI run of this design the function post read 71.55 dB and then stopped: two time points 361.4 us into the record were less than 1e-14 s apart, and signoff's ngspice settings print 11 digits, so dac.txt held the same time twice and the reader refused it as garbled. The whole-loop decks now set numdgt = 15 before they write the DAC drive. The same record with the repeated point removed reads a mean edge of 0.098 Ts and a spread of 4.2 ps.
 
 **The comparator's power-down figure went negative with Gear.** Averaged over ten clock periods, the supply current of the comparator and DAC with en low read -0.47 nA at tt, and -2.3 nA with a 10 ps step limit. Each clock edge pushes charge through the gate capacitance at the pin and pulls it back, and the average of the simulator's current over whole periods keeps a residue of a few nA that depends on the step sizes. The leakage now comes from two operating points, with the clock pin low and high, and a second row checks that the buffered clock does not move while the pin toggles.
 
