@@ -20,34 +20,33 @@ The loop is two fully differential active-RC integrators in a cascade with distr
 
 ## Results
 
-Every figure below is from a schematic simulation of the whole transistor circuit (estimated wire loads and junction areas, no extracted layout). Unless a row says otherwise it comes from `signoff run signoff/sapct.toml` in a clean clone of commit bd981b5, which is the design of this release; the worst value over the three corners (tt; ss, 1.7 V, -40 C with res and cap high; ff, 1.9 V, 85 C with res and cap low) is given. The model rows have no figure yet. doc/results.md holds the full table of that run, and doc/crossings.md the runs outside CI.
+Every figure below is from a schematic simulation of the whole transistor circuit (estimated wire loads and junction areas, no extracted layout), made by `signoff run signoff/sapct.toml` in CI on a clean clone of commit 0b9e117 (2026-12-22), the design of this release. The worst value over the three corners (tt; ss, 1.7 V, -40 C with res and cap high; ff, 1.9 V, 85 C with res and cap low) is given. The model rows have no figure yet. doc/results.md holds the full table of that run, and doc/crossings.md the runs outside CI.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.439 V | fast | met |
-| Second integrator peak, fast mode | at most 0.64 V | 0.255 V | fast | met |
-| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.633 V | fast | met |
-| Second integrator peak, slow mode | at most 0.64 V | 0.673 V | fast | missed, pending |
-| Tone gain, fast mode (1) | 0.97 to 1.03 | 0.990 to 1.009 | all | met |
-| Tone gain, slow mode (1) | 0.97 to 1.03 | 0.978 to 1.003 | all | met |
-| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles (1) | at least 68 dB | 46.2 dB | tt | missed, pending |
+| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.396 V | fast | met |
+| Second integrator peak, fast mode | at most 0.64 V | 0.192 V | fast | met |
+| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.412 V | fast | met |
+| Second integrator peak, slow mode | at most 0.64 V | 0.198 V | fast | met |
+| Tone gain, fast mode | 0.97 to 1.03 | 0.998 to 1.006 | all | met |
+| Tone gain, slow mode | 0.97 to 1.03 | 0.987 to 1.008 | all | met |
+| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles | at least 68 dB | 71.55 dB | tt | met |
+| DAC edge spread over that record (project row) | at most 10 ps | 4.2 ps | tt | met |
+| DAC edge spread, fast / slow swing records (project rows) | at most 10 / 50 ps | 5.9 / 17.1 ps | slow | met |
 | Wake-up time | at most 4 us | 1.93 us | tt | met |
-| Common-mode error 4 us after enable | at most 20 mV | 0.37 mV | fast | met |
-| Peak over 256 cycles after wake-up | at most 0.64 V | 0.417 V | fast | met |
-| Bitstream mean error after wake-up, 5 mismatch samples | at most 2% | 1.65% | tt sample 2 | met |
-| First integrator phase margin, fast / slow mode | at least 55 deg | 74.5 / 59.8 deg | tt / fast | met |
+| Common-mode error 4 us after enable | at most 20 mV | 0.29 mV | fast | met |
+| Peak over 256 cycles after wake-up | at most 0.64 V | 0.386 V | fast | met |
+| Bitstream mean error after wake-up, 5 mismatch samples | at most 2% | 0.87% | tt sample 1 | met |
+| First integrator phase margin, fast / slow mode | at least 55 deg | 74.1 / 59.5 deg | tt / fast | met |
 | Second integrator phase margin, fast / slow mode | at least 55 deg | 70.8 / 59.3 deg | fast | met |
 | Bias start-up time | at most 2 us | 0.29 us | slow | met |
 | Input-referred noise, 10 Hz to 80 kHz (.noise estimate) | at most 60 uV | 34.3 uV | fast | met |
 | Power, fast / slow mode | at most 1.2 / 0.4 mW | 1.00 / 0.30 mW | tt | met |
-| Power-down current, 85 C, 1.7 to 1.9 V (2) | at most 2 uA | 0.063 uA | 1.9 V | met |
+| Power-down current, 85 C, 1.7 to 1.9 V | at most 2 uA | 0.064 uA | 1.9 V | met |
 | SNDR from the model, both modes | at least 68 dB | none | | pending, model not built |
 | Model against transistors, first integrator peak | within 10% | none | | pending, model not built |
 
-(1) Read by the final post script from the records of that run. The run itself read the fast-mode tt record with an earlier post script whose sampling did not follow the clock edges (see doc/design_notes.md).
-(2) From `signoff sim signoff/sapct.toml power_down --corner tt` at the final commit. The run above used Gear integration in that deck, which read a false 63 to 133 uA.
-
-A whole `signoff run` takes about 72 minutes on 8 cores, most of it the 4352-cycle SNDR record at tt.
+That whole CI run (`.ci/run`: set-up, tests and `signoff run`) took 61 minutes on 8 cores, most of it the 4352-cycle SNDR record at tt, which runs on one core.
 
 ## Using it
 

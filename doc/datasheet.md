@@ -24,7 +24,7 @@ You must change the fast pin only while en is low. A change from slow to fast wh
 
 ## Results
 
-The table of results, with the run that made each figure, is in the README, and the full sign-off table is in doc/results.md. Every figure comes from a schematic simulation of the transistor circuit. The plot below is the bitstream spectrum of the 4352-cycle SNDR record at the typical corner, from the schematic run of `signoff run signoff/sapct.toml` in a clean clone of commit bd981b5, read by the final post script and drawn by scripts/plots.py. It reads 46.2 dB, under the 68 dB required, and that row stands in signoff/pending.
+The table of results, with the run that made each figure, is in the README, and the full sign-off table is in doc/results.md. Every figure comes from a schematic simulation of the transistor circuit. The plot below is the bitstream spectrum of the 4352-cycle SNDR record at the typical corner, from the schematic run of `signoff run signoff/sapct.toml` in CI on a clean clone of commit 0b9e117, drawn by scripts/plots.py. It reads 71.55 dB against the 68 dB required, with the DAC edge at 0.098 Ts after the clock and a spread of 4.2 ps over the record.
 
 ![Bitstream spectrum](spectrum.png)
 
