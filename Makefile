@@ -1,11 +1,12 @@
 # SAPCT build and verification
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/sapct.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all setup main test signoff sim crossings wakeup-phases clean
+.PHONY: all setup layout layout-png extracted main test signoff sim crossings wakeup-phases clean
 
 all: main
 
@@ -15,8 +16,29 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	mkdir -p build && touch $@
 
+# first integrator core drawn from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ota.gds
+build/layout/ota.gds: layout/integrator1.tcl layout/core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	$(MAGIC) layout/integrator1.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	! grep -n "^Error" build/layout/magic.log
+	test -s build/layout/ota.gds && test -s build/layout/network1.gds && test -s build/layout/integrator1.gds
+
+# layout plot for the datasheet
+layout-png: build/layout/ota.gds
+	$(PYTHON_EXE) scripts/layout_png.py
+
+# its extraction by signoff, reduced for the whole-loop benches
+extracted: build/reduced/ota.spice
+build/reduced/ota.spice: build/layout/ota.gds scripts/reduce_extracted.py cells/ota.spice cells/network1.spice
+	signoff extract signoff/integrator1.toml ota network1
+	mkdir -p build/reduced
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/ota.spice build/reduced/ota.spice
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/network1.spice build/reduced/network1.spice
+
 # whole modulator at the typical corner in fast mode
-main: setup
+main: setup extracted
 	signoff sim $(CONFIG) swing_fast --corner $(CORNER)
 
 # measurement and model tests
@@ -24,11 +46,11 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # every row at every corner
-signoff: setup
+signoff: setup extracted
 	signoff run $(CONFIG)
 
 # one bench at one corner, e.g. make sim BENCH=wakeup CORNER=slow
-sim: setup
+sim: setup extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # recorded runs too long or too many for CI

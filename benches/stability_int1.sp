@@ -57,6 +57,7 @@ Xnet vdd 0 inp inn dacp dacn x2p x2n x1p x1n sump sumn vcm en ready fast network
 
 .control
 * run each mode in turn, fast first
+let pm_both = 360
 foreach slow 0 1
   if $slow = 1
     alter vfast dc=0
@@ -134,9 +135,14 @@ foreach slow 0 1
   echo "a0_{$mode}_db = $a0"
   echo "out_cm_{$mode}_v = $ocm"
   echo "pm_{$mode}_deg = $&pm"
+  if pm < pm_both
+    let pm_both = pm
+  end
   if $slow = 0
     echo "a0_db = $a0"
   end
 end
+* the smaller margin of the two modes
+echo "pm_deg = $&pm_both"
 .endc
 .end

@@ -1,4 +1,46 @@
 * First integrator network
+
+* Resonator leg, 1 M in 25 matched strips
+.subckt network1_leg a b sub
+XR1 a n1 sub sky130_fd_pr__res_high_po w=0.69 l=82.955 ; strip length with its heads gives the piece's resistance
+XR2 n1 n2 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR3 n2 n3 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR4 n3 n4 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR5 n4 n5 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR6 n5 n6 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR7 n6 n7 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR8 n7 n8 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR9 n8 n9 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR10 n9 n10 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR11 n10 n11 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR12 n11 n12 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR13 n12 n13 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR14 n13 n14 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR15 n14 n15 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR16 n15 n16 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR17 n16 n17 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR18 n17 n18 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR19 n18 n19 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR20 n19 n20 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR21 n20 n21 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR22 n21 n22 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR23 n22 n23 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR24 n23 n24 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR25 n24 b sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+.ends network1_leg
+
+* Resonator bridge, 317 k in eight matched strips
+.subckt network1_bridge a b sub
+XR1 a n1 sub sky130_fd_pr__res_high_po w=0.69 l=82.23 ; strip length with its heads gives the piece's resistance
+XR2 n1 n2 sub sky130_fd_pr__res_high_po w=0.69 l=82.23
+XR3 n2 n3 sub sky130_fd_pr__res_high_po w=0.69 l=82.23
+XR4 n3 n4 sub sky130_fd_pr__res_high_po w=0.69 l=82.23
+XR5 n4 n5 sub sky130_fd_pr__res_high_po w=0.69 l=82.23
+XR6 n5 n6 sub sky130_fd_pr__res_high_po w=0.69 l=82.23
+XR7 n6 n7 sub sky130_fd_pr__res_high_po w=0.69 l=82.23
+XR8 n7 b sub sky130_fd_pr__res_high_po w=0.69 l=82.23
+.ends network1_bridge
+
 .subckt network1 vdd vss inp inn dacp dacn x2p x2n x1p x1n sump sumn vcm en ready fast
 
 * run and mode controls
@@ -11,10 +53,15 @@ XMpr run runb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMns slow fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; static mode line
 XMps slow fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input resistors
-* One piece a side, because nothing on the input moves within a clock period.
-XRip inp rip vss sky130_fd_pr__res_high_po w=0.69 l=338.55 ; 160 k sets kin1 with C1, equal to the four DAC pieces with their heads
-XRin inn rin vss sky130_fd_pr__res_high_po w=0.69 l=338.55
+* input resistors, four strips equal to the DAC's
+XRip1 inp rip1 vss sky130_fd_pr__res_high_po w=0.69 l=83.8 ; 160 k sets kin1 with C1, strips matched to the DAC pieces
+XRip2 rip1 rip2 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
+XRip3 rip2 rip3 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
+XRip4 rip3 rip vss sky130_fd_pr__res_high_po w=0.69 l=83.8
+XRin1 inn rin1 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
+XRin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
+XRin3 rin2 rin3 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
+XRin4 rin3 rin vss sky130_fd_pr__res_high_po w=0.69 l=83.8
 
 * input switches at the summing nodes
 XMsip rip run sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; LVT: 0.8 V of gate drive at the slow corner still gives a few hundred ohm
@@ -39,17 +86,18 @@ XMsdn rdn run sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd
 XMsdnp rdn runb sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * resonator T network from the second integrator
-XRgp1 x2p tp vss sky130_fd_pr__res_high_po w=0.69 l=2122.15 ; 1 M a leg, one piece because the resonator path is slow
-XRgp2 tp sumn vss sky130_fd_pr__res_high_po w=0.69 l=2122.15
-XRgn1 x2n tn vss sky130_fd_pr__res_high_po w=0.69 l=2122.15
-XRgn2 tn sump vss sky130_fd_pr__res_high_po w=0.69 l=2122.15
-XRgb tp tn vss sky130_fd_pr__res_high_po w=0.69 l=671.92 ; 317 k bridge makes 8.3 M across the T
+XRgp1 x2p tp vss network1_leg ; 1 M a leg
+XRgp2 tp sumn vss network1_leg
+XRgn1 x2n tn vss network1_leg
+XRgn2 tn sump vss network1_leg
+XRgb tp tn vss network1_bridge ; 317 k bridge makes 8.3 M across the T
 
 * C1 bank, one unit in fast mode and four in slow mode
-XC1p0 c1p0 x1n sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37 ; 3.59 pF sets K = 0.170 with 160 k at 10.24 MHz, bottom plate on the driven side
-XC1p1 c1p1 x1n sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37 m=3 mult=3 ; three slow-mode units as one
-XC1n0 c1n0 x1p sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37
-XC1n1 c1n1 x1p sky130_fd_pr__cap_mim_m3_1 w=42.37 l=42.37 m=3 mult=3 ; three slow-mode units as one
+* Each unit is four 21.09 um squares, within the kit generator's 30 um.
+XC1p0 c1p0 x1n sky130_fd_pr__cap_mim_m3_1 w=21.09 l=21.09 m=4 mult=4 ; 3.59 pF sets K = 0.170 with 160 k at 10.24 MHz, bottom plate on the driven side
+XC1p1 c1p1 x1n sky130_fd_pr__cap_mim_m3_1 w=21.09 l=21.09 m=12 mult=12 ; three slow-mode units as one
+XC1n0 c1n0 x1p sky130_fd_pr__cap_mim_m3_1 w=21.09 l=21.09 m=4 mult=4
+XC1n1 c1n1 x1p sky130_fd_pr__cap_mim_m3_1 w=21.09 l=21.09 m=12 mult=12
 
 * unit switches on the summing-node side
 XMkp0 c1p0 vdd sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; always on, gives unit 0 the same Ron as the others

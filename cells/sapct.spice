@@ -13,9 +13,8 @@ Xint2 vdd vss x1p x1n o2p o2n x2p x2n vcm ib2 en ready fast integrator2
 Xcmp vdd vss x2p x2n clk en ready fast bs dp dn comparator
 Xdac vdd vss refp refn en dp dn o1p o1n o2p o2n dac
 
-* estimated wire loads
-Cw1p x1p vss 30f
-Cw1n x1n vss 30f
+* estimated wire loads between blocks
+* The first integrator's outputs carry the drawn core's extracted wiring.
 Cw2p x2p vss 20f
 Cw2n x2n vss 20f
 Cwo1p o1p vss 25f

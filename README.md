@@ -50,7 +50,7 @@ That whole CI run (`.ci/run`: set-up, tests and `signoff run`) took 61 minutes o
 
 ## Using it
 
-You need ngspice, GNU make, Python 3 with pip, the SKY130 kit under `$PDK_ROOT/sky130A`, and the `signoff` command, which is the project's sign-off tool. On a fresh machine these two commands do all the set-up that the project needs and then run:
+You need ngspice, Magic, GNU make, Python 3 with pip, the SKY130 kit under `$PDK_ROOT/sky130A`, KLayout's Python module for the layout plot, and the `signoff` command, which is the project's sign-off tool. On a fresh machine these two commands do all the set-up that the project needs and then run:
 
 | Command | What it does |
 |---|---|
@@ -61,8 +61,13 @@ Other targets:
 
 | Command | What it does |
 |---|---|
+| `make layout` | Draws the first integrator's core (ota, network1 and the placed and wired integrator1) in Magic from layout/integrator1.tcl into build/layout |
+| `make extracted` | Extracts the two drawn cells with `signoff extract` and writes the netlists that the whole-loop benches simulate (units merged, scripts/reduce_extracted.py) into build/reduced |
+| `make layout-png` | Redraws doc/layout.png from the drawn core |
 | `make sim BENCH=wakeup CORNER=slow` | One bench at one corner |
 | `make signoff` | `signoff run signoff/sapct.toml`: every row at every corner, with mismatch where a row asks for it |
+| `signoff run signoff/integrator1.toml` | DRC, LVS and the phase margin of the drawn OTA and network1 on Magic's extraction, and the planted layout fault |
+| `signoff run signoff/core.toml` | DRC, LVS and the C1 bank ratio of the placed and wired integrator1 |
 | `make crossings` | Wake-up at four clock phases, with a full-scale input and from either rail, and the shortest benches at corners that the locked three do not cross, 4 runs at a time (about 40 minutes); writes doc/crossings.md |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row still missed, with its best figure, and every part not built yet.
@@ -72,9 +77,10 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Path | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block: ota, network1, network2, integrator1, integrator2, bias, vcm, comparator, dac, and the top level sapct |
+| layout/ | The Magic Tcl script of the first integrator's core and its row-and-channel placement procedures |
 | benches/ | Plain ngspice decks, one a bench |
 | sapct/ | Measurement code (bitstream sampling, sine fit, SNDR) and the idealised loop |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, with the project's own inputs in tests/cases |
 | doc/ | Datasheet, plan review, design notes and recorded runs |
-| scripts/ | Recorded runs outside CI |
+| scripts/ | Recorded runs outside CI, the extracted-netlist reduction and the plots |

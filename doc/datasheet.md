@@ -28,6 +28,18 @@ The table of results, with the run that made each figure, is in the README, and 
 
 ![Bitstream spectrum](spectrum.png)
 
+## Layout
+
+The first integrator's core is drawn: the OTA (which also serves the second integrator) and network1, from the kit's device generators, by `make layout`. The input pair is four units a side in ABBA ABBA order with dummies, the NMOS mirror units, the PMOS loads with the CMFB diodes and the CMFB pair are interdigitated with dummies, the resistors are matched strips of about 84 um with a dummy strip at each end of a row, and C1 is an array of 21.09 um MIM squares, p and n units alternating, with the unit switches in the rows below. Both cells pass DRC and LVS in `signoff run signoff/integrator1.toml`, and the two placed and wired side by side as integrator1 pass in `signoff run signoff/core.toml`. Every bench of `signoff run signoff/sapct.toml` simulates the two cells' extraction (capacitance only); the second integrator's network, the bias, the midpoint, the comparator and the DAC are still schematics with estimated wire loads.
+
+| Cell | Area | Extracted wiring |
+|---|---|---|
+| ota | 21,009 um2 | from `signoff extract` |
+| network1 | 82,927 um2 | from `signoff extract` |
+| integrator1 (both, wired) | 130,190 um2 | checked by DRC and LVS |
+
+![Layout of the first integrator core: the OTA at the lower left, network1 to its right with its resistor rows, switch rows and the C1 array at the top](layout.png)
+
 ## Loop coefficients
 
 All coefficients are normalised to the clock, K = 1/(Fs R C). Every bank holds one unit in fast mode and four in slow mode, so every K is the same in both modes.

@@ -139,6 +139,34 @@ trtol = 1.5 saves 12% of the points but only 4% of the time side by side (batch 
 
 **The comparator's power-down figure went negative with Gear.** Averaged over ten clock periods, the supply current of the comparator and DAC with en low read -0.47 nA at tt, and -2.3 nA with a 10 ps step limit. Each clock edge pushes charge through the gate capacitance at the pin and pulls it back, and the average of the simulator's current over whole periods keeps a residue of a few nA that depends on the step sizes. The leakage now comes from two operating points, with the clock pin low and high, and a second row checks that the buffered clock does not move while the pin toggles.
 
+## Layout of the first integrator core
+
+layout/integrator1.tcl draws the OTA and network1 from the kit's device generators as rows of devices between wiring channels (layout/core.tcl), and places them side by side in integrator1. The figures here come from `signoff sim` of single benches at single corners on Magic's extraction, unless a note says otherwise.
+
+**Devices landed half a micron off their rails.** The first pfet row drew its devices 0.5 um below the rail and the gate vias away from the gates. Tcl divided the integer width 3 by 2 as an integer, so every w/2 and l/2 of a whole-micron size was truncated. Every half-size is now written w/2.0.
+
+**Abutted guard rings broke the contact spacing.** Rings of unlike devices placed edge to edge put their tap contacts 0.1 um apart (licon.2) and overlapped diffusion across cells, which Magic refuses. Rings now stand 0.9 um apart, and pfet rings 1.9 um apart, for the 1.27 um well spacing.
+
+**Via pads crowded the contact columns.** Square 0.38 um metal1 pads on a drain column came 0.135 um from the next column and 0.13 um from the gate contacts at the 0.44 um pitch of a 0.15 um device. The pads are now 0.26 um wide and 0.32 um tall, which meets the via enclosure in one direction.
+
+**The lower gate contacts of 0.15 um devices were under the metal1 area rule.** The generator's lower contact on a single short finger is 0.067 um2 against 0.083. Every device now joins its lower gate contacts with a bar 0.33 um tall.
+
+**One track served two sides of a channel and shorted vdd to sumn.** A net with terminals both below and above a channel was given two tracks, and the second overwrote the first, so lines from the row below ran up through the upper tracks. Nets on both sides now take the middle tracks of their channel.
+
+**The MIM banks came too close to the channel tracks.** capm.11 asks for 1.34 um between a MIM plate and unrelated metal3. Capacitor rows now keep 1.6 um below their plates.
+
+**The C1 units were larger than the generator draws.** The 42.37 um C1 units exceed the generator's 30 um. Each unit is now four 21.09 um squares, sized so that four squares keep the unit's area and perimeter capacitance (3.62 pF), and the schematic lists them with m = 4 and m = 12.
+
+**Resistor heads added 2% to the long resistors.** The kit's high-po model adds about 820 Ohm of heads to every piece, so the 1 MOhm resonator legs drawn as 25 strips of a single piece's length would read 2.3% high, beyond LVS's 1%. Each strip's length now makes the chain's resistance with its heads equal the single piece's (82.955 um a leg strip, 82.23 um a bridge strip, 86.54 um a CMFB sense strip), the input resistors are four 83.8 um strips like the DAC's, and the schematics list the strips.
+
+**Phase margins fell with the extracted wiring.** With both cells extracted, the first integrator's slow-mode common-mode margin read 48.3 degrees at tt (61.6 on the schematic) and its fast-mode loop crossover fell from 60 to 39 MHz. Removing the couplings did not restore it; zeroing each net's wiring in turn showed pc and pr (6 degrees), cms (5 degrees) and o1 (3 degrees) as the cause. Nets within the rows now join on a metal4 spine over their own terminals instead of one left of the rows, which brought the common-mode margin back to 62.7 degrees at tt. The differential slow-mode margin then read 59.0 degrees at tt. The CMFB sense lead Cs went from 100 fF to 300 fF, and Rz from 4.4 kOhm to 5.6 kOhm (7.39 um to 10 um), which a sweep placed between the slow-mode margin and the fast-mode margin at the slow corner (Rz of 11.5 um read 46.9 degrees there). With the port spines moved to the facing sides of the two cells, so that they can be wired at the top, the core's own row reads 62.6, 58.8 and 56.8 degrees at tt, slow and fast (integrator1.toml, stability_core, Magic's extraction at the bias block's nominal currents).
+
+**The drawn C1 reads 4.7% larger.** Magic extracts 170 fF between each fast-mode unit's plates and 553 fF across the three slow-mode units, beside the MIM devices. The placed and wired core's unity-gain frequency reads 260.5 kHz at tt in fast mode, against 277 kHz for 160 kOhm and 3.59 pF (core.toml, core_ac), so K of the input and first DAC paths is about 6% low on the extracted core. Both paths move together, which leaves the signal transfer alone; the slow-mode bank keeps the same K within 0.4% (bank_ratio).
+
+**The extracted core slowed every transient by 44%.** Magic writes each finger and each unit as its own device, about 90 MOS in each OTA where the schematic merges units with m, and the fast swing record's first 8 us took 146 s against 101 s on the schematic, at the same number of time points. scripts/reduce_extracted.py (make extracted) merges units that share all nets and size into one device with m and mult equal, drops dummies with every terminal on one net, and lumps each net's capacitors to ground into one. The whole-loop benches of sapct.toml simulate that netlist; the core's own phase-margin row reads Magic's. Moving couplings under 3 fF to ground as well saved another 20%, but then the power bench stopped at the clock's first edge with "timestep too small" (and with a 0.5 fF or 2 fF threshold, though not with 1 fF), so every coupling stays. With all couplings kept a run costs about 20% more than the schematic at equal time points.
+
+**The top cell lost the resistor implant.** integrator1 written from the cells in memory carried no rpm layer on network1's resistors, which then extracted as generic poly. The script now reads the two cells back from their own GDS with `gds readonly true` before it places them. The placed and wired core is checked by core.toml (DRC, LVS and bank_ratio).
+
 ## Latch states in power-down
 
 **Both latches sat at their balance point in power-down.** With en low the SR latch and the retiming latch had both inputs inactive and no reset, so the operating point left q and qb at 0.85 V and dp and dn both high. Gear held them there and drew 133 uA through both sides, while the trapezoidal rule's ringing knocked them over and read 0.06 uA. ready now holds qb high through a third input of its NAND gate, so q is low, and holds clkd high through a NAND gate in the delay line's last stage, so the retiming latch follows q. dp is then low and dn high while the modulator is off and at the first cycle after ready, and the first fall of clkd closes the latch on that state. The power_down deck runs with the settings of every other deck, prints both latches at the operating point and after 4 us, and reads 0.051 to 0.065 uA at 85 C from 1.7 to 1.9 V with a latch split equal to the supply.
