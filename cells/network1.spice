@@ -1,44 +1,18 @@
 * First integrator network
 
-* Resonator leg, 1 M in 25 matched strips
+* Resonator leg, 1 M in five matched strips
 .subckt network1_leg a b sub
-XR1 a n1 sub sky130_fd_pr__res_high_po w=0.69 l=82.955 ; strip length with its heads gives the piece's resistance
-XR2 n1 n2 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR3 n2 n3 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR4 n3 n4 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR5 n4 n5 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR6 n5 n6 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR7 n6 n7 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR8 n7 n8 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR9 n8 n9 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR10 n9 n10 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR11 n10 n11 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR12 n11 n12 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR13 n12 n13 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR14 n13 n14 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR15 n14 n15 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR16 n15 n16 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR17 n16 n17 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR18 n17 n18 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR19 n18 n19 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR20 n19 n20 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR21 n20 n21 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR22 n21 n22 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR23 n22 n23 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR24 n23 n24 sub sky130_fd_pr__res_high_po w=0.69 l=82.955
-XR25 n24 b sub sky130_fd_pr__res_high_po w=0.69 l=82.955
+XR1 a n1 sub sky130_fd_pr__res_high_po w=0.69 l=422.82 ; strip length with its heads gives the piece's resistance
+XR2 n1 n2 sub sky130_fd_pr__res_high_po w=0.69 l=422.82
+XR3 n2 n3 sub sky130_fd_pr__res_high_po w=0.69 l=422.82
+XR4 n3 n4 sub sky130_fd_pr__res_high_po w=0.69 l=422.82
+XR5 n4 b sub sky130_fd_pr__res_high_po w=0.69 l=422.82
 .ends network1_leg
 
-* Resonator bridge, 317 k in eight matched strips
+* Resonator bridge, 317 k in two matched strips
 .subckt network1_bridge a b sub
-XR1 a n1 sub sky130_fd_pr__res_high_po w=0.69 l=82.23 ; strip length with its heads gives the piece's resistance
-XR2 n1 n2 sub sky130_fd_pr__res_high_po w=0.69 l=82.23
-XR3 n2 n3 sub sky130_fd_pr__res_high_po w=0.69 l=82.23
-XR4 n3 n4 sub sky130_fd_pr__res_high_po w=0.69 l=82.23
-XR5 n4 n5 sub sky130_fd_pr__res_high_po w=0.69 l=82.23
-XR6 n5 n6 sub sky130_fd_pr__res_high_po w=0.69 l=82.23
-XR7 n6 n7 sub sky130_fd_pr__res_high_po w=0.69 l=82.23
-XR8 n7 b sub sky130_fd_pr__res_high_po w=0.69 l=82.23
+XR1 a n1 sub sky130_fd_pr__res_high_po w=0.69 l=334.95 ; strip length with its heads gives the piece's resistance
+XR2 n1 b sub sky130_fd_pr__res_high_po w=0.69 l=334.95
 .ends network1_bridge
 
 .subckt network1 vdd vss inp inn dacp dacn x2p x2n x1p x1n sump sumn vcm en ready fast

@@ -1,19 +1,10 @@
 * Two-stage Miller OTA with CMFB
 
-* Common-mode sense resistor, 500 k in twelve matched strips
+* Common-mode sense resistor, 500 k in three matched strips
 .subckt ota_sense a b sub
-XR1 a n1 sub sky130_fd_pr__res_high_po w=0.69 l=86.54 ; strip length with its heads gives the piece's resistance
-XR2 n1 n2 sub sky130_fd_pr__res_high_po w=0.69 l=86.54
-XR3 n2 n3 sub sky130_fd_pr__res_high_po w=0.69 l=86.54
-XR4 n3 n4 sub sky130_fd_pr__res_high_po w=0.69 l=86.54
-XR5 n4 n5 sub sky130_fd_pr__res_high_po w=0.69 l=86.54
-XR6 n5 n6 sub sky130_fd_pr__res_high_po w=0.69 l=86.54
-XR7 n6 n7 sub sky130_fd_pr__res_high_po w=0.69 l=86.54
-XR8 n7 n8 sub sky130_fd_pr__res_high_po w=0.69 l=86.54
-XR9 n8 n9 sub sky130_fd_pr__res_high_po w=0.69 l=86.54
-XR10 n9 n10 sub sky130_fd_pr__res_high_po w=0.69 l=86.54
-XR11 n10 n11 sub sky130_fd_pr__res_high_po w=0.69 l=86.54
-XR12 n11 b sub sky130_fd_pr__res_high_po w=0.69 l=86.54
+XR1 a n1 sub sky130_fd_pr__res_high_po w=0.69 l=352.19 ; strip length with its heads gives the piece's resistance
+XR2 n1 n2 sub sky130_fd_pr__res_high_po w=0.69 l=352.19
+XR3 n2 b sub sky130_fd_pr__res_high_po w=0.69 l=352.19
 .ends ota_sense
 
 .subckt ota vdd vss inp inn outp outn vcm ibias en
@@ -50,8 +41,8 @@ XMon outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=
 * Miller compensation
 XRzp o1p zp vss sky130_fd_pr__res_high_po w=0.69 l=10 ; about 5.6 k, zero in the left half plane, set with the drawn core's output load
 XRzn o1n zn vss sky130_fd_pr__res_high_po w=0.69 l=10
-XCcp zp outp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF with the input pair sets GBW
-XCcn zn outn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCcp zp outp sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7 ; 1.1 pF with the input pair sets GBW, margin kept with the drawn core
+XCcn zn outn sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7
 
 * common-mode sense
 XRsp outp cms vss ota_sense ; 500 k, light load on the second stage

@@ -9,12 +9,6 @@ set NL sky130_fd_pr__nfet_01v8_lvt
 set PL sky130_fd_pr__pfet_01v8_lvt
 set P sky130_fd_pr__pfet_01v8
 
-# unit lists: name prefix, spec after the name, count
-proc units {prefix spec n} {
-    set out {}
-    for {set i 1} {$i <= $n} {incr i} {lappend out [linsert $spec 1 ${prefix}_$i]}
-    return $out
-}
 # lay out units by a pattern of keys
 proc pattern {keys table} {
     set out {}
@@ -63,12 +57,12 @@ set loads [pattern {Mdp Mlp Mln Mcd Mlp Mln Mcr Mlp Mln Mcr Mln Mlp Mcd Mln Mlp 
 
 cell ota [list \
     [list n [list \
-        {r XRd1 86.54 1 vss vss} \
+        {r XRd1 352.19 1 vss vss} \
         {r XRzp 10 1 o1p zp} \
-        {r XRsp 86.54 12 outp cms} \
-        {r XRsn 86.54 12 outn cms} \
+        {r XRsp 352.19 3 outp cms} \
+        {r XRsn 352.19 3 outn cms} \
         {r XRzn 10 1 o1n zn} \
-        {r XRd2 86.54 1 vss vss}]] \
+        {r XRd2 352.19 1 vss vss}]] \
     [list n [concat \
         [list [list m XMsp $N 6 2 8 outp ibias vss]] \
         $mirror \
@@ -86,8 +80,8 @@ cell ota [list \
               [list m XMxon $P 0.42 0.15 1 o1n en vdd]]]] \
     [list c { \
         {c XCsp 12.06 12.06 cms outp} \
-        {c XCcp 22.4 22.4 zp outp} \
-        {c XCcn 22.4 22.4 zn outn} \
+        {c XCcp 23.7 23.7 zp outp} \
+        {c XCcn 23.7 23.7 zn outn} \
         {c XCsn 12.06 12.06 cms outn}}] \
 ] {vdd vss inp inn outp outn vcm ibias en}
 file mkdir build/layout
@@ -123,13 +117,13 @@ cell network1 [list \
         {r XRdn 83.8 4 dacn rdn} \
         {r XRd2 83.8 1 vss vss}}] \
     [list n { \
-        {r XRd3 82.955 1 vss vss} \
-        {r XRgp1 82.955 25 x2p tp} \
-        {r XRgp2 82.955 25 sumn tp} \
-        {r XRgb 82.23 8 tp tn} \
-        {r XRgn2 82.955 25 sump tn} \
-        {r XRgn1 82.955 25 x2n tn} \
-        {r XRd4 82.955 1 vss vss}}] \
+        {r XRd3 422.82 1 vss vss} \
+        {r XRgp1 422.82 5 x2p tp} \
+        {r XRgp2 422.82 5 sumn tp} \
+        {r XRgb 334.95 2 tp tn} \
+        {r XRgn2 422.82 5 sump tn} \
+        {r XRgn1 422.82 5 x2n tn} \
+        {r XRd4 422.82 1 vss vss}}] \
     [list n [concat \
         [list [list m XMsip $NL 8 0.15 1 rip run sump] \
               [list m XMsdn $NL 8 0.15 1 rdn run sump] \

@@ -2,7 +2,6 @@
 import dataclasses
 import itertools
 import json
-import math
 import re
 import subprocess
 import sys
@@ -19,7 +18,7 @@ WORKERS = 4
 PERIOD_US = 1 / 10.24
 INTEGRATOR_NODES = ["xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n",
                     "xdut.xint1.sump", "xdut.xint1.sumn", "xdut.xint2.sump", "xdut.xint2.sumn"]
-COPIED_TABLES = ("spice", "library")
+COPIED_TABLES = ("spice", "library", "cell")
 
 # Crossing corners
 # ss_rc_low and ff_rc_high set the passives against the transistors, for the largest and the smallest
@@ -88,16 +87,35 @@ def wakeup_variant(name, enable_us=1.0, full_scale=False, start=None):
     return Case(name, "wakeup", "tt", f"build/crossings/{name}.sp")
 
 
-def configuration(project, cases):
-    """The project's settings, the crossing corners and a bench for each case."""
+def rows_of(case, rows):
+    """The rows that judge a figure of the case's deck at its corner, mismatch and stretch rows left out."""
+    return [row for row in rows
+            if row["figure"].partition(".")[0] == case.deck and not row.get("stretch") and not row.get("samples")
+            and case.corner in row.get("corners", [case.corner])]
+
+
+def configuration(project, cases, rows):
+    """The project's settings, the crossing corners, a bench for each case and its rows."""
     benches = {entry["name"]: entry for entry in project["bench"]}
     lines = [f"include = {toml_value(project['include'])}", ""]
     for table in COPIED_TABLES:
-        lines += toml_table(f"[{table}]", project[table])
+        if isinstance(project[table], list):
+            for entry in project[table]:
+                lines += toml_table(f"[[{table}]]", entry)
+        else:
+            lines += toml_table(f"[{table}]", project[table])
     for corner in CROSSINGS:
         lines += toml_table("[[corner]]", corner)
     for case in cases:
         lines += toml_table("[[bench]]", benches[case.deck] | {"name": case.bench, "deck": case.path})
+
+    # Each row of the case's deck, renamed to the case, so signoff judges it
+    for case in cases:
+        for row in rows_of(case, rows):
+            deck, _, name = row["figure"].partition(".")
+            copy = {"name": f"{row['name']}__{case.bench}", "figure": f"{case.bench}.{name}", "corners": [case.corner]}
+            copy |= {key: row[key] for key in ("min", "max", "unit") if key in row}
+            lines += toml_table("[[spec]]", copy)
     text = "\n".join(lines)
 
     # Check the copied tables
@@ -125,8 +143,8 @@ def printed(case):
     return figures, ""
 
 
-def run(config, case, finished):
-    """One signoff sim, with the figures it printed and why it failed."""
+def run(config, case, finished, rows):
+    """One signoff sim, with the figures it printed, signoff's verdicts and why it failed."""
     print(f"crossings: {case.bench} at {case.corner} started", flush=True)
     command = ["signoff", "sim", str(config.relative_to(ROOT)), case.bench, "--corner", case.corner, "-j", "1"]
     try:
@@ -136,49 +154,30 @@ def run(config, case, finished):
     else:
         found = re.search(rf"^{re.escape(case.bench)} {re.escape(case.corner)}: (.*)$", done.stdout, re.M)
         lines = (done.stdout + done.stderr).strip().splitlines()
-        if done.returncode or not found:
+        # A missed row also makes signoff exit non-zero; only a run with no summary line failed.
+        if not found:
             figures = {}
-            reason = found[1] if found else lines[-1] if lines else f"signoff exited with {done.returncode}"
+            reason = lines[-1] if lines else f"signoff exited with {done.returncode}"
         else:
             figures, reason = printed(case)
-    print(f"crossings: {case.bench} at {case.corner} {'failed' if reason else 'done'} ({next(finished)} finished)", flush=True)
-    return figures, reason
-
-
-def numbers(text):
-    """The values of a figure as signoff prints it, a range for a name printed more than once."""
-    try:
-        return [float(part) for part in text.split("..")]
-    except ValueError:
-        return []
-
-
-def limits_text(row):
-    if "min" in row and "max" in row:
-        return f"{row['min']} to {row['max']}"
-    return f"min {row['min']}" if "min" in row else f"max {row['max']}"
-
-
-def judge(case, figures, rows, benches):
-    """Each row that judges a figure of this case, and whether the figure is within its limits."""
-    as_printed = [str(name).lower() for name in benches[case.deck].get("as_printed", [])]
     verdicts = []
-    for row in rows:
-        deck, _, name = row["figure"].lower().partition(".")
-        if deck != case.deck or row.get("stretch") or case.corner not in row.get("corners", [case.corner]):
-            continue
-        values = numbers(figures.get(name, "none"))
-        low, high = row.get("min", -math.inf), row.get("max", math.inf)
-        within = bool(values) and all(low <= value <= high for value in values)
+    if not reason:
+        verdicts, reason = judged(case, done.stdout, rows)
+    print(f"crossings: {case.bench} at {case.corner} {'failed' if reason else 'done'} ({next(finished)} finished)", flush=True)
+    return figures, reason, verdicts
 
-        # As signoff does, a lone max met by the sign alone fails, unless the bench lists the figure in as_printed.
-        sign_alone = "min" not in row and 0 < high < max(map(abs, values), default=0)
-        printed, bound = figures.get(name, "not printed"), limits_text(row)
-        words = "within" if within else f"outside ({printed} against {bound})"
-        if within and sign_alone and name not in as_printed and "db" not in row.get("unit", "").lower() + name:
-            within, words = False, f"outside ({printed} meets {bound} by its sign alone)"
-        verdicts.append((within, f"{row['name']} {words}"))
-    return verdicts
+
+def judged(case, stdout, rows):
+    """signoff's verdict on each row of the case, read from its 'row NAME, met ...' lines."""
+    verdicts = []
+    for row in rows_of(case, rows):
+        name = f"{row['name']}__{case.bench}"
+        found = re.search(rf"^row {re.escape(name)}, (.*)$", stdout, re.M)
+        if not found:
+            return [], f"signoff printed no verdict for {name}"
+        words = found[1]
+        verdicts.append((words.startswith("met"), f"{row['name']} {words}"))
+    return verdicts, ""
 
 
 def cell(text):
@@ -209,7 +208,8 @@ def document(cases, results, verdicts, config):
     lines += [
         "",
         "The figures are as the run printed them, and a failed run shows its reason in their place. The last column "
-        f"judges each figure that a row of {project} or {limits} names against that row's limits.",
+        f"is signoff's verdict on each row of {project} or {limits} that names a figure of the case's deck, copied "
+        "into the configuration under the case's name at the case's corner (mismatch and stretch rows left out).",
         "",
         "| Case | Corner | Status | Figures | Rows |",
         "|---|---|---|---|---|",
@@ -251,21 +251,21 @@ def main():
     WORK.mkdir(parents=True, exist_ok=True)
     project = tomllib.loads(PROJECT.read_text())
     limits = tomllib.loads(LIMITS.read_text())
-    benches = {entry["name"]: entry for entry in project["bench"]}
     rows = [*project.get("spec", []), *limits.get("spec", [])]
 
     # Write decks and configuration
     cases = cases_of(project, limits)
-    config = configuration(project, cases)
+    config = configuration(project, cases, rows)
     print(f"crossings: {len(cases)} cases in {config.relative_to(ROOT)}, {WORKERS} at a time", flush=True)
 
     # Run every case
     finished = itertools.count(1)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda case: run(config, case, finished), cases))
+        runs = list(pool.map(lambda case: run(config, case, finished, rows), cases))
 
-    # Judge and write the document
-    verdicts = [[] if reason else judge(case, figures, rows, benches) for case, (figures, reason) in zip(cases, results)]
+    # Write the document
+    results = [(figures, reason) for figures, reason, _ in runs]
+    verdicts = [judged for _, _, judged in runs]
     DOCUMENT.write_text(document(cases, results, verdicts, config))
     failed = sum(bool(reason) for _, reason in results)
     outside = sum(not within for judged in verdicts for within, _ in judged)

@@ -4,9 +4,10 @@ Magic extracts each finger and each unit of the drawn core as its own
 device. Units that share all their nets, model and size are one device
 with m and mult equal, which the simulator evaluates once while the kit
 draws the mismatch of all the units. Dummies with every terminal on one
-net carry no current and are dropped. Each net's capacitors to ground are
-one capacitor. Couplings between nets, the nets and every other line are
-kept as Magic wrote them.
+net carry no current and are dropped. Couplings under COUPLING farad go
+to ground at both ends, and each net's capacitors to ground are one
+capacitor, so the total capacitance is kept. Larger couplings, the nets
+and every other line are kept as Magic wrote them.
 
 Usage: python3 scripts/reduce_extracted.py IN.spice OUT.spice
 """
@@ -16,6 +17,7 @@ import sys
 MOS = re.compile(r"sky130_fd_pr__[np]fet")
 CAP = re.compile(r"sky130_fd_pr__cap_mim")
 RES = re.compile(r"sky130_fd_pr__res")
+COUPLING = 1e-15   # smaller couplings go to ground
 GROUND = "vss"
 
 
@@ -72,6 +74,9 @@ def merge(lines):
             if GROUND in (a, b):
                 net = b if a == GROUND else a
                 ground[net] = ground.get(net, 0.0) + c
+            elif c < COUPLING:
+                ground[a] = ground.get(a, 0.0) + c
+                ground[b] = ground.get(b, 0.0) + c
             else:
                 out.append(line)
             continue

@@ -41,12 +41,12 @@ def test_capacitor_units_merge():
     assert line(merged(), "X7").endswith("m=2 mult=2")
 
 
-def test_ground_capacitors_lumped_couplings_kept():
+def test_small_couplings_go_to_ground_large_stay():
     out = merged()
-    # 2 fF and 3 fF from a to vss make one 5 fF; couplings stay
-    assert "Cw0 a b 1e-15" in out and "Cw1 b g 5e-15" in out
-    assert "Cg0 a vss 5e-15" in out
-    assert not any(l.startswith("Cw2 ") or l.startswith("Cw3 ") for l in out)
+    # 0.5 fF a-b goes to both ends; 2 fF and 3 fF a-vss add; 5 fF b-g stays
+    assert "Cw1 b g 5e-15" in out
+    assert "Cg0 a vss 5.5e-15" in out and "Cg1 b vss 5e-16" in out
+    assert not any(l.split()[0] in ("Cw0", "Cw2", "Cw3") for l in out)
 
 
 def test_garbled_capacitor_fails():

@@ -9,7 +9,7 @@ X5 n1 b vss sky130_fd_pr__res_high_po_0p69 l=10
 X6 vss vss vss sky130_fd_pr__res_high_po_0p69 l=10
 X7 a b sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X8 a b sky130_fd_pr__cap_mim_m3_1 l=5 w=5
-Cw0 a b 1e-15
+Cw0 a b 5e-16
 Cw1 b g 5e-15
 Cw2 a vss 2e-15
 Cw3 vss a 3e-15
