@@ -20,33 +20,35 @@ The loop is two fully differential active-RC integrators in a cascade with distr
 
 ## Results
 
-Every figure below is from a schematic simulation of the whole transistor circuit (estimated wire loads and junction areas, no extracted layout), made by `signoff run signoff/sapct.toml` in CI on a clean clone of commit 0b9e117 (2026-12-22), the design of this release. The worst value over the three corners (tt; ss, 1.7 V, -40 C with res and cap high; ff, 1.9 V, 85 C with res and cap low) is given. The model rows have no figure yet. doc/results.md holds the full table of that run, and doc/crossings.md the runs outside CI.
+Every figure below is from a transistor simulation made by `signoff run signoff/sapct.toml` in CI on a clean clone of commit e4f7bc3 (2026-12-22), the design of this release. The OTA (in both integrators) and the first integrator's network are their extracted layout (Magic, capacitance only, parallel units merged by scripts/reduce_extracted.py); the second integrator's network, the bias, the midpoint, the comparator and the DAC are schematics with estimated wire loads and junction areas. The worst value over the three corners (tt; ss, 1.7 V, -40 C with res and cap high; ff, 1.9 V, 85 C with res and cap low) is given. The model rows have no figure yet. doc/results.md holds the full table of that run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.396 V | fast | met |
-| Second integrator peak, fast mode | at most 0.64 V | 0.192 V | fast | met |
-| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.412 V | fast | met |
-| Second integrator peak, slow mode | at most 0.64 V | 0.198 V | fast | met |
+| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.429 V | fast | met |
+| Second integrator peak, fast mode | at most 0.64 V | 0.253 V | fast | met |
+| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.403 V | fast | met |
+| Second integrator peak, slow mode | at most 0.64 V | 0.184 V | fast | met |
 | Tone gain, fast mode | 0.97 to 1.03 | 0.998 to 1.006 | all | met |
-| Tone gain, slow mode | 0.97 to 1.03 | 0.987 to 1.008 | all | met |
-| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles | at least 68 dB | 71.55 dB | tt | met |
-| DAC edge spread over that record (project row) | at most 10 ps | 4.2 ps | tt | met |
-| DAC edge spread, fast / slow swing records (project rows) | at most 10 / 50 ps | 5.9 / 17.1 ps | slow | met |
-| Wake-up time | at most 4 us | 1.93 us | tt | met |
-| Common-mode error 4 us after enable | at most 20 mV | 0.29 mV | fast | met |
-| Peak over 256 cycles after wake-up | at most 0.64 V | 0.386 V | fast | met |
-| Bitstream mean error after wake-up, 5 mismatch samples | at most 2% | 0.87% | tt sample 1 | met |
-| First integrator phase margin, fast / slow mode | at least 55 deg | 74.1 / 59.5 deg | tt / fast | met |
-| Second integrator phase margin, fast / slow mode | at least 55 deg | 70.8 / 59.3 deg | fast | met |
+| Tone gain, slow mode | 0.97 to 1.03 | 1.003 to 1.009 | all | met |
+| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles | at least 68 dB | 72.68 dB | tt | met |
+| DAC edge spread over that record (project row) | at most 10 ps | 3.8 ps | tt | met |
+| DAC edge spread, fast / slow swing records (project rows) | at most 10 / 50 ps | 5.6 / 17.8 ps | slow | met |
+| Wake-up time | at most 4 us | 2.03 us | tt | met |
+| Common-mode error 4 us after enable | at most 20 mV | 0.32 mV | fast | met |
+| Peak over 256 cycles after wake-up | at most 0.64 V | 0.394 V | fast | met |
+| Bitstream mean error after wake-up, 5 mismatch samples | at most 2% | 1.65% | tt sample 3 | met |
+| First integrator phase margin, fast / slow mode | at least 55 deg | 67.6 / 58.5 deg | fast | met |
+| Second integrator phase margin, fast / slow mode | at least 55 deg | 62.0 / 61.5 deg | fast | met |
 | Bias start-up time | at most 2 us | 0.29 us | slow | met |
-| Input-referred noise, 10 Hz to 80 kHz (.noise estimate) | at most 60 uV | 34.3 uV | fast | met |
-| Power, fast / slow mode | at most 1.2 / 0.4 mW | 1.00 / 0.30 mW | tt | met |
-| Power-down current, 85 C, 1.7 to 1.9 V | at most 2 uA | 0.064 uA | 1.9 V | met |
+| Input-referred noise, 10 Hz to 80 kHz (.noise estimate) | at most 60 uV | 34.4 uV | fast | met |
+| Power, fast / slow mode | at most 1.2 / 0.4 mW | 0.98 / 0.29 mW | tt | met |
+| Power-down current, 85 C, 1.7 to 1.9 V | at most 2 uA | 0.066 uA | 1.9 V | met |
 | SNDR from the model, both modes | at least 68 dB | none | | pending, model not built |
 | Model against transistors, first integrator peak | within 10% | none | | pending, model not built |
 
-That whole CI run (`.ci/run`: set-up, tests and `signoff run`) took 61 minutes on 8 cores, most of it the 4352-cycle SNDR record at tt, which runs on one core.
+The same CI run passed `signoff run signoff/integrator1.toml` (DRC and LVS of ota and network1, their phase margin on Magic's extraction, the planted layout fault caught) and `signoff run signoff/core.toml` (DRC and LVS of the placed and wired integrator1, bank_ratio within 1.005 of one at every corner).
+
+That whole CI run (`.ci/run`: set-up, tests, layout and extraction, and `signoff run` on each configuration) took 62 minutes on 8 cores, most of it the 4352-cycle SNDR record at tt, which runs on one core. The run before it, on commit 86e24f3 with the long resistors drawn as many short strips, timed out on that record and failed after 87 minutes.
 
 ## Using it
 
@@ -69,6 +71,8 @@ Other targets:
 | `signoff run signoff/integrator1.toml` | DRC, LVS and the phase margin of the drawn OTA and network1 on Magic's extraction, and the planted layout fault |
 | `signoff run signoff/core.toml` | DRC, LVS and the C1 bank ratio of the placed and wired integrator1 |
 | `make crossings` | Wake-up at four clock phases, with a full-scale input and from either rail, and the shortest benches at corners that the locked three do not cross, 4 runs at a time (about 40 minutes); writes doc/crossings.md |
+
+doc/crossings.md was last recorded by `make crossings` on the design of commit 86e24f3, before the long resistors were redrawn as fewer strips and the Miller capacitors widened, and it has not been recorded again on this design. Its two failed cases (wakeup_full_scale and ota_start_ff_hot_low_supply) are runs in which signoff printed its figures and then exited non-zero, as it does when a row is missed or not measured; that version of scripts/crossings.py listed them as failed and read no verdict. The script now reads signoff's verdict on each row instead.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row still missed, with its best figure, and every part not built yet.
 

@@ -24,19 +24,19 @@ You must change the fast pin only while en is low. A change from slow to fast wh
 
 ## Results
 
-The table of results, with the run that made each figure, is in the README, and the full sign-off table is in doc/results.md. Every figure comes from a schematic simulation of the transistor circuit. The plot below is the bitstream spectrum of the 4352-cycle SNDR record at the typical corner, from the schematic run of `signoff run signoff/sapct.toml` in CI on a clean clone of commit 0b9e117, drawn by scripts/plots.py. It reads 71.55 dB against the 68 dB required, with the DAC edge at 0.098 Ts after the clock and a spread of 4.2 ps over the record.
+The table of results, with the run that made each figure, is in the README, and the full sign-off table is in doc/results.md. Every figure comes from a transistor simulation in which the OTA and the first integrator's network are their extracted layout and the other blocks are schematics. The plot below is the bitstream spectrum of the 4352-cycle SNDR record at the typical corner, from the run of `signoff run signoff/sapct.toml` in CI on a clean clone of commit e4f7bc3, drawn by scripts/plots.py. It reads 72.68 dB against the 68 dB required, with the DAC edge at 0.098 Ts after the clock and a spread of 3.8 ps over the record. The drawn core's own phase margin, on Magic's extraction, is at least 57.8 degrees over the three corners in that run (integrator1.toml).
 
 ![Bitstream spectrum](spectrum.png)
 
 ## Layout
 
-The first integrator's core is drawn: the OTA (which also serves the second integrator) and network1, from the kit's device generators, by `make layout`. The input pair is four units a side in ABBA ABBA order with dummies, the NMOS mirror units, the PMOS loads with the CMFB diodes and the CMFB pair are interdigitated with dummies, the resistors are matched strips of about 84 um with a dummy strip at each end of a row, and C1 is an array of 21.09 um MIM squares, p and n units alternating, with the unit switches in the rows below. Both cells pass DRC and LVS in `signoff run signoff/integrator1.toml`, and the two placed and wired side by side as integrator1 pass in `signoff run signoff/core.toml`. Every bench of `signoff run signoff/sapct.toml` simulates the two cells' extraction (capacitance only); the second integrator's network, the bias, the midpoint, the comparator and the DAC are still schematics with estimated wire loads.
+The first integrator's core is drawn: the OTA (which also serves the second integrator) and network1, from the kit's device generators, by `make layout`. The input pair is four units a side in ABBA ABBA order with dummies, the NMOS mirror units, the PMOS loads with the CMFB diodes and the CMFB pair are interdigitated with dummies, the resistors are matched strips (four 83.8 um strips for each input and DAC resistor, five 422.82 um strips a resonator leg, three 352.19 um strips a CMFB sense resistor) with a dummy strip at each end of a row, and C1 is an array of 21.09 um MIM squares, p and n units alternating, with the unit switches in the rows below. Both cells pass DRC and LVS in `signoff run signoff/integrator1.toml`, and the two placed and wired side by side as integrator1 pass in `signoff run signoff/core.toml`. Every bench of `signoff run signoff/sapct.toml` simulates the two cells' extraction (capacitance only); the second integrator's network, the bias, the midpoint, the comparator and the DAC are still schematics with estimated wire loads. The long resistor strips make the core tall and narrow; they are not folded yet.
 
-| Cell | Area | Extracted wiring |
+| Cell | Area (CI run of commit e4f7bc3) | Extracted wiring |
 |---|---|---|
-| ota | 21,009 um2 | from `signoff extract` |
-| network1 | 82,927 um2 | from `signoff extract` |
-| integrator1 (both, wired) | 130,190 um2 | checked by DRC and LVS |
+| ota | 52,336 um2 | from `signoff extract` |
+| network1 | 157,820 um2 | from `signoff extract` |
+| integrator1 (both, wired) | 247,770 um2 | checked by DRC and LVS |
 
 ![Layout of the first integrator core: the OTA at the lower left, network1 to its right with its resistor rows, switch rows and the C1 array at the top](layout.png)
 

@@ -157,13 +157,15 @@ layout/integrator1.tcl draws the OTA and network1 from the kit's device generato
 
 **The C1 units were larger than the generator draws.** The 42.37 um C1 units exceed the generator's 30 um. Each unit is now four 21.09 um squares, sized so that four squares keep the unit's area and perimeter capacitance (3.62 pF), and the schematic lists them with m = 4 and m = 12.
 
-**Resistor heads added 2% to the long resistors.** The kit's high-po model adds about 820 Ohm of heads to every piece, so the 1 MOhm resonator legs drawn as 25 strips of a single piece's length would read 2.3% high, beyond LVS's 1%. Each strip's length now makes the chain's resistance with its heads equal the single piece's (82.955 um a leg strip, 82.23 um a bridge strip, 86.54 um a CMFB sense strip), the input resistors are four 83.8 um strips like the DAC's, and the schematics list the strips.
+**Resistor heads added 2% to the long resistors.** The kit's high-po model adds about 820 Ohm of heads to every piece, so a 1 MOhm resonator leg drawn as strips of a single piece's length would read about 2% high, beyond LVS's 1%. Each strip's length now makes the chain's resistance with its heads equal the single piece's: five 422.82 um strips a leg, two 334.95 um strips in the bridge, three 352.19 um strips in each CMFB sense resistor. The input resistors are four 83.8 um strips like the DAC's, and the schematics list every strip.
 
-**Phase margins fell with the extracted wiring.** With both cells extracted, the first integrator's slow-mode common-mode margin read 48.3 degrees at tt (61.6 on the schematic) and its fast-mode loop crossover fell from 60 to 39 MHz. Removing the couplings did not restore it; zeroing each net's wiring in turn showed pc and pr (6 degrees), cms (5 degrees) and o1 (3 degrees) as the cause. Nets within the rows now join on a metal4 spine over their own terminals instead of one left of the rows, which brought the common-mode margin back to 62.7 degrees at tt. The differential slow-mode margin then read 59.0 degrees at tt. The CMFB sense lead Cs went from 100 fF to 300 fF, and Rz from 4.4 kOhm to 5.6 kOhm (7.39 um to 10 um), which a sweep placed between the slow-mode margin and the fast-mode margin at the slow corner (Rz of 11.5 um read 46.9 degrees there). With the port spines moved to the facing sides of the two cells, so that they can be wired at the top, the core's own row reads 62.6, 58.8 and 56.8 degrees at tt, slow and fast (integrator1.toml, stability_core, Magic's extraction at the bias block's nominal currents).
+**Phase margins fell with the extracted wiring.** With both cells extracted, the first integrator's slow-mode common-mode margin read 48.3 degrees at tt (61.6 on the schematic) and its fast-mode loop crossover fell from 60 to 39 MHz. Removing the couplings did not restore it; zeroing each net's wiring in turn showed pc and pr (6 degrees), cms (5 degrees) and o1 (3 degrees) as the cause. Nets within the rows now join on a metal4 spine over their own terminals instead of one left of the rows, which brought the common-mode margin back to 62.7 degrees at tt. The differential slow-mode margin then read 59.0 degrees at tt. The CMFB sense lead Cs went from 100 fF to 300 fF, and Rz from 4.4 kOhm to 5.6 kOhm (7.39 um to 10 um), which a sweep placed between the slow-mode margin and the fast-mode margin at the slow corner (Rz of 11.5 um read 46.9 degrees there). With the port spines moved to the facing sides of the two cells, so that they can be wired at the top, the core's own row read 62.6, 58.8 and 56.8 degrees at tt, slow and fast (integrator1.toml, stability_core, Magic's extraction at the bias block's nominal currents); the next note gives its figures after the last change.
 
-**The drawn C1 reads 4.7% larger.** Magic extracts 170 fF between each fast-mode unit's plates and 553 fF across the three slow-mode units, beside the MIM devices. The placed and wired core's unity-gain frequency reads 260.5 kHz at tt in fast mode, against 277 kHz for 160 kOhm and 3.59 pF (core.toml, core_ac), so K of the input and first DAC paths is about 6% low on the extracted core. Both paths move together, which leaves the signal transfer alone; the slow-mode bank keeps the same K within 0.4% (bank_ratio).
+**The drawn C1 reads 4.7% larger.** Magic extracts 170 fF between each fast-mode unit's plates and 553 fF across the three slow-mode units, beside the MIM devices. The placed and wired core's unity-gain frequency reads 260.0 kHz at tt in fast mode, against 277 kHz for 160 kOhm and 3.59 pF (core.toml, core_ac), so K of the input and first DAC paths is about 6% low on the extracted core. Both paths move together, which leaves the signal transfer alone; the slow-mode bank keeps the same K within 0.5% (bank_ratio).
 
-**The extracted core slowed every transient by 44%.** Magic writes each finger and each unit as its own device, about 90 MOS in each OTA where the schematic merges units with m, and the fast swing record's first 8 us took 146 s against 101 s on the schematic, at the same number of time points. scripts/reduce_extracted.py (make extracted) merges units that share all nets and size into one device with m and mult equal, drops dummies with every terminal on one net, and lumps each net's capacitors to ground into one. The whole-loop benches of sapct.toml simulate that netlist; the core's own phase-margin row reads Magic's. Moving couplings under 3 fF to ground as well saved another 20%, but then the power bench stopped at the clock's first edge with "timestep too small" (and with a 0.5 fF or 2 fF threshold, though not with 1 fF), so every coupling stays. With all couplings kept a run costs about 20% more than the schematic at equal time points.
+**The extracted core slowed every transient by 44%.** Magic writes each finger and each unit as its own device, about 90 MOS in each OTA where the schematic merges units with m, and the fast swing record's first 8 us took 146 s against 101 s on the schematic, at the same number of time points. scripts/reduce_extracted.py (make extracted) merges units that share all nets and size into one device with m and mult equal, drops dummies with every terminal on one net, and lumps each net's capacitors to ground into one. The whole-loop benches of sapct.toml simulate that netlist; the core's own phase-margin row reads Magic's. Moving couplings under 3 fF to ground as well saved another 20%, but then the power bench stopped at the clock's first edge with "timestep too small", and with 0.5 fF and 2 fF thresholds too, though not with 1 fF.
+
+**The first CI run on the extracted core timed out.** With the resistors drawn as 25-, 12- and 8-strip chains and every coupling kept, the 4352-cycle SNDR record had not finished after its 85 minutes, and the whole CI run took 87 minutes and failed (clean clone of commit 86e24f3). Each strip is three elements and two inner nodes in the kit's model, so about 130 strips added some 400 nodes. The long resistors are now 5, 3 and 2 strips, and couplings under 1 fF go to ground at both ends. The first 8 us of the fast swing record then took 52.8 s against 70.5 s before (same batch). The Miller capacitors went from 1.0 pF to 1.1 pF (22.4 um to 23.7 um), because the redrawn core's slow-mode margin at the fast corner had fallen to 55.0 degrees; the core's own row now reads 63.7, 60.7 and 57.8 degrees at tt, slow and fast, and the fast-mode GBW 41 MHz at tt, where the plan assumed 40 MHz. With this netlist the power bench at the fast corner stopped with "timestep too small" at 1.8 us; the power rows are judged at tt alone, but the step failure's cause is not found.
 
 **The top cell lost the resistor implant.** integrator1 written from the cells in memory carried no rpm layer on network1's resistors, which then extracted as generic poly. The script now reads the two cells back from their own GDS with `gds readonly true` before it places them. The placed and wired core is checked by core.toml (DRC, LVS and bank_ratio).
 
