@@ -6,7 +6,7 @@ CONFIG := signoff/sapct.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all setup layout layout-png extracted main test signoff sim crossings wakeup-phases clean
+.PHONY: all setup layout layout-png extracted main test signoff sim crossings wakeup-phases curves model-curves overload mode-change clean
 
 all: main
 
@@ -56,6 +56,26 @@ sim: setup extracted
 # recorded runs too long or too many for CI
 crossings: setup
 	$(PYTHON) scripts/crossings.py
+
+# overload and mode-change records on the transistors, written to doc/
+overload: setup
+	$(PYTHON) scripts/records.py overload
+
+mode-change: setup
+	$(PYTHON) scripts/records.py mode-change
+
+# wake-up and loop filter plots for the datasheet, at the typical corner without mismatch samples
+curves: setup extracted
+	signoff sim $(CONFIG) wakeup --corner tt --samples 0 --out build/curves/wakeup
+	signoff sim $(CONFIG) swing_fast --corner tt --out build/curves/swing_fast
+	$(PYTHON) scripts/plots.py wakeup build/curves/wakeup/spec/wakeup/tt doc/wakeup.png
+	$(PYTHON) scripts/plots.py swing build/curves/swing_fast/spec/swing_fast/tt doc/swing.png
+
+# model SNDR against input level and the model spectrum, from the block runs at tt
+# signoff sim exits non-zero on a missed row too, so the script checks the figures itself
+model-curves: setup extracted
+	signoff sim $(CONFIG) model --corner tt --out build/curves/model || true
+	$(PYTHON) scripts/model_curves.py build/curves/model/spec/model/tt "the model bench at tt (make model-curves)"
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ Vvcm vcm 0 0.9
 Vctl ctl 0 {vdd}
 
 * bias current from a PMOS mirror, as the bias block gives it
-Iref vdd pref {ibias_fast}
+Iref pref 0 {ibias_fast}
 XMref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMout ibias pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -28,8 +28,8 @@ Vx2n x2n 0 0.9
 * first integrator, held at DC by a noiseless 10 M across each bank
 Xamp vdd 0 sump sumn x1p x1n vcm ibias ctl ota
 Xnet vdd 0 inp inn o1p o1n x2p x2n x1p x1n sump sumn vcm ctl ctl ctl network1
-Rdcp x1n sump 10M noisy=0
-Rdcn x1p sumn 10M noisy=0
+Rdcp x1n sump 10meg noisy=0
+Rdcn x1p sumn 10meg noisy=0
 Cl1p x1p 0 30f
 Cl1n x1n 0 30f
 

@@ -35,6 +35,7 @@ set wr_singlescale
 let dac_drive = v(xdut.dp) - v(xdut.dn)
 set numdgt=15
 wrdata dac.txt dac_drive
+wrdata swing.txt x1d x2d
 
 * other records on a fixed grid
 linearize v(bs) v(inp) v(inn)

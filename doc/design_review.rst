@@ -41,14 +41,18 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
      - serious
      - F1 = 0.85 and Fq = 0.6 with new element values.
      - ``swing_fast`` and ``swing_slow`` with a 64-cycle pre-roll from reset, at every
-       corner. Model peaks at K = 0.75 and 1.39 wait for the model.
+       corner. ``make model-curves`` gives the model's peaks over 16,384 cycles at K = 0.75
+       and 1.39 (doc/model_curves.md).
    * - DR4
      - Two free-running loops part within tens of cycles, so comparing their x1 peaks failed
        an accurate model about one run in three.
      - serious
      - The agreement bench replays the transistor run's own input and bitstream through the
        model's loop filter.
-     - Not built yet (agreement bench), listed in ``signoff/pending``.
+     - ``agreement`` at every corner (row ``swing_agreement``), which also starts the replay
+       from the transistors' own x1 at the window and takes their own x2 in the resonator
+       path (design notes). ``tests/test_agreement.py``: a 10% coefficient error reads about
+       10%, unequal peaks give one figure in both orders, a missing or garbled record fails.
    * - DR5
      - A 2048-cycle Hann periodogram read 66.4 to 73.4 dB for one loop, depending on tone
        bin and start cycle.
@@ -57,7 +61,9 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
        in-band residual is integrated. The fit is weighted by the same Hann window as the
        residual spectrum (see the design notes).
      - ``tests/test_measure.py``: records cut from a 65,536-cycle ideal-loop bitstream read
-       within 1 dB of the long record.
+       within 1 dB of the long record. With thermal noise and the blocks' own errors, the
+       ``model`` bench reads the first 4096 cycles 2.74 dB from the whole at the slow corner
+       (rows ``model_record_gap_fast`` and ``_slow``, listed in ``signoff/pending``).
    * - DR6
      - OTA2 at 20 MHz added about 8 ns of lag, so the loop delay reached 0.17 Ts at the slow
        corner.
@@ -80,7 +86,9 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
        integrators clip for about 120 cycles.
      - minor
      - The fast pin changes only while en is low.
-     - Port table of the datasheet. The mode-change recording is not built yet and is listed.
+     - Port table of the datasheet, and ``make mode-change`` on the transistors in both
+       directions (doc/mode_change.md). With the clock left at 2.56 MHz the loop did not
+       recover within 149 cycles; it converted again 35 cycles after the clock changed.
    * - DR10
      - A clock buffer toggling 100 fF in power-down draws about 2 uA.
      - minor
@@ -116,8 +124,8 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
      - serious
      - The function bench uses bin 5 of 4096 (12.5 kHz), so the third and fifth harmonics lie
        in the band.
-     - ``function`` (row ``sndr_transistors``). The model's tone rule waits for the model and
-       is listed.
+     - ``function`` (row ``sndr_transistors``). The ``model`` bench reads bin 80 of 65,536,
+       the same tone, and refuses a tone at or above a fifth of the band.
    * - RV1
      - The simulator placed the DAC edge on its own time grid, 0.049 to 0.101 Ts after the
        clock (std 709 ps), so the transistor SNDR read 46.2 dB. The static retiming latch was
@@ -158,6 +166,8 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
      - The datasheet gives neither the largest input that converts nor how the loop recovers
        from overload.
      - minor
-     - Not answered yet.
-     - Listed in ``signoff/pending``.
+     - The datasheet's overload section, from ``make overload`` on the transistors
+       (doc/overload.md) and the model's SNDR against input level (``make model-curves``).
+     - ``make overload``: DC up to 0.95 of full scale and a sine up to 0 dBFS convert, and
+       the loop recovers 57 to 58 cycles after a 1.5 times full-scale overload.
 

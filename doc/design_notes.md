@@ -14,11 +14,21 @@ Each note records a failure met while designing SAPCT, its cause and the fix. Fi
 
 **The first noise run read 4.2 mV.** The DAC held in one state drove 2.5 uA into the first integrator, and the 1 GOhm DC path let the OTA saturate, with the summing nodes 0.37 V apart. The input is now held at +FS so it balances the DAC at DC, and the DC path is 10 MOhm, whose pole at 4.4 kHz changes the input-referred figure very little. The run now reads 32 uV at tt, close to the 16kTR estimate for the four 160 kOhm resistors.
 
+**The noise bench read 32 uV with its first integrator shorted and its OTA unbiased.** The DC path across each bank was written 10M, which SPICE reads as 10 milliohm, and the reference current source pushed its current into the PMOS mirror's diode instead of drawing it out, so the mirror was off (ibias at 0.11 V). The 32 uV was therefore the resistors' noise into a shorted integrator. The paths are now 10meg and the source draws from the diode. The bench then reads 53.25 uV at tt (signoff sim, schematic with the extracted OTA and network1), against 60 uV, and the model's own noise run with the bias block reads 53.2 uV.
+
 **Corner cases of make crossings overwrote each other.** signoff empties a bench's folder when a run starts, so four cases of one deck at different corners, run in parallel, destroyed each other's records. Each case now has a deck of its own.
 
 **meas could not read a difference of two saved inner nodes.** `meas ... v(xdut.x1p,xdut.x1n)` found no vector when the nodes were saved by name. The decks now form the difference with `let` and measure that.
 
 **Whole-modulator runs were eight times slower than planned.** With reltol = 1e-4, Gear integration and a 1 ns step limit, a fast-mode run cost 20 s of CPU per simulated microsecond, so the 4352-cycle record would have taken more than two hours. The default tolerances, trapezoidal integration and a 5 ns step limit bring it to about 4.3 s per microsecond. The step count is then set by the circuit's own edges, about 55 points a clock cycle.
+
+## Error-and-noise model
+
+**An open replay of the loop filter failed the agreement row by itself.** The first replay drove both integrators with the transistor run's input and bitstream from release. x2 is the quantizer input, which only the closed loop holds near zero, so in the replay it walked away: on the model's own record a 5% coefficient error took x2 to 0.44 V against 0.14 V, and through the resonator a 10% error read 25% on x1. The first integrator now takes the transistors' own x2 in its resonator path. The replay also started from zero at release, and the first cycle's path closing differs from the model's, which left a constant 0.05 V offset that an integrator never forgets. It now starts at the last clock edge before the window from the transistors' own x1, with its rate settled. The agreement bench then reads 3.46% at tt (signoff sim agreement, coefficients from its block runs).
+
+**The agreement bench's own transistor run read a different peak.** Run as a plain ngspice deck, the swing record read x1 at 0.336 V against 0.312 V from signoff's run of the same deck, because signoff sets ngbehavior=hsa for the kit's models. The bench now runs its decks with the .spiceinit that signoff uses.
+
+**A 4096-cycle record does not read the loop within 2 dB at every corner.** The model's first 4096 cycles of its 65,536-cycle record read 2.74 dB under the whole at the slow corner in fast mode, and 2.03 dB over it at tt in slow mode. Over 16 consecutive 4096-cycle segments the readings spread from 67 to 74 dB, at every corner. Three attempts were recorded. Separate runs at bin 5 of 4096 and bin 81 of 65,536 gave 2.47 dB at the slow corner. The same two runs without thermal noise, as a transient has none, gave 3.59 dB at tt in slow mode. The first 4096 cycles of one run with the tone at bin 80 of 65,536, the same tone as bin 5 of 4096, gave the figures above. The spread of a single record is that of 32 in-band bins, so about four times the record would be needed. The transistor SNDR record at tt is one such record, so its reading carries this spread. The rows stay pending with these figures.
 
 ## Integrators
 

@@ -1,0 +1,71 @@
+# Overload
+
+The modulator's loop is second order, so an input near full scale can drive its integrators out of range, and the bitstream then no longer follows the input. This page gives the largest DC and sine input that still converts in fast mode, and how the loop recovers after an overload. Every figure comes from the transistors at the typical corner (tt, 1.8 V, 27 C), with the OTA and network1 as their extracted layout and the other blocks as schematics.
+
+## Criteria
+
+An input still converts when, over 256 clock cycles for DC or 512 for a sine, starting 64 cycles after ready, the bitstream mean is within 2% of full scale of the input mean (DC) or the tone gain is within 0.97 to 1.03 (sine), and no integrator output comes within 100 mV of either rail. Full scale is 0.8 V differential, and only positive inputs were recorded. The integrator peaks x1 and x2 are differential (xdut.x1p - xdut.x1n and xdut.x2p - xdut.x2n), and 0.64 V is their design swing limit. An input can convert while a peak exceeds that limit, but then the loop filter is outside the range its linearity was designed for.
+
+## DC input
+
+| Input (full scale) | Bitstream mean | Error (% of full scale) | x1 peak (V) | x2 peak (V) | Closest to a rail (V) | Longest run (cycles) | Converts |
+|---|---|---|---|---|---|---|---|
+| 0.6 | 0.5938 | -0.59 | 0.306 | 0.113 | 0.738 | 6 | yes |
+| 0.8 | 0.7969 | -0.26 | 0.363 | 0.171 | 0.709 | 12 | yes |
+| 0.85 | 0.8516 | 0.21 | 0.347 | 0.147 | 0.718 | 13 | yes |
+| 0.9 | 0.8984 | -0.10 | 0.390 | 0.284 | 0.696 | 24 | yes |
+| 0.95 | 0.9375 | -1.19 | 0.412 | 0.520 | 0.630 | 45 | yes |
+| 1.0 | 0.9844 | -1.50 | 0.460 | 1.720 | 0.038 | 114 | no |
+| 1.2 | 1.0000 | -19.93 | 1.744 | 1.776 | 0.001 | 256 | no |
+
+The largest DC input that converts is 0.95 of full scale. The largest that converts with both peaks within 0.64 V is 0.95 of full scale.
+
+## Sine input
+
+The tone is at 20 kHz, so its record of 512 cycles holds exactly one period.
+
+| Level (dBFS) | Tone gain | x1 peak (V) | x2 peak (V) | Closest to a rail (V) | Longest run (cycles) | Converts |
+|---|---|---|---|---|---|---|
+| -3 | 0.9996 | 0.354 | 0.144 | 0.713 | 8 | yes |
+| -2 | 0.9992 | 0.339 | 0.131 | 0.721 | 9 | yes |
+| -1 | 0.9988 | 0.374 | 0.213 | 0.704 | 19 | yes |
+| 0 | 0.9975 | 0.444 | 1.296 | 0.242 | 63 | yes |
+
+The largest sine input that converts is 0 dBFS. The largest that converts with both peaks within 0.64 V is -1 dBFS.
+
+## Recovery
+
+Each recovery run holds the input at zero until 129 cycles after the clock starts and steps it to 1.5 times full scale for 100 cycles. The input then returns to zero, or to zero with a 20 kHz tone at -6 dBFS starting from its zero crossing. The loop has recovered at the first cycle after which both integrators stay within 0.64 V and the bitstream mean of every 64-cycle window from that cycle on is within 5% of full scale of the input mean. The 64-cycle mean of a loop in normal operation moves by a few percent, so this tolerance is wider than the DC criterion. Cycles are counted from the first clock edge after the step back.
+
+| Run | Interval | Cycles | x1 peak (V) | x2 peak (V) | Closest to a rail (V) | Largest window error (% of full scale) |
+|---|---|---|---|---|---|---|
+| overload_recovery_tone | before the step | 91 | 0.199 | 0.105 | 0.791 | 3.1 |
+| overload_recovery_tone | overload | 100 | 1.757 | 1.776 | 0.001 | 53.0 |
+| overload_recovery_tone | back to tone | 322 | 1.740 | 1.777 | 0.000 | 21.5 |
+| overload_recovery_zero | before the step | 91 | 0.199 | 0.105 | 0.791 | 3.1 |
+| overload_recovery_zero | overload | 100 | 1.757 | 1.776 | 0.001 | 53.0 |
+| overload_recovery_zero | back to zero | 322 | 1.739 | 1.777 | 0.000 | 18.8 |
+
+After the step back to the -6 dBFS tone, the loop recovered in 57 cycles. After the input returns to zero, the loop recovered in 58 cycles.
+
+## Record
+
+![Integrator outputs and input of the recovery runs](overload.png)
+
+The figure shows x1, x2 and the input of both recovery runs. scripts/records.py drew it from the run of `make overload` at tt (transistors, OTA and network1 extracted). Each case is one `signoff sim` of build/records/overload.toml, a configuration with the project's [spice], [library] and [[cell]] tables, and its records are in build/records/runs/CASE. The decks are in benches/records. Run `make overload` to record them again. With 3 runs at a time they took 32 minutes in all, and each run took the wall time below.
+
+| Run | Wall time (min) |
+|---|---|
+| overload_tone_minus3dbfs | 9.4 |
+| overload_tone_minus2dbfs | 8.6 |
+| overload_tone_minus1dbfs | 8.9 |
+| overload_tone_0dbfs | 9.7 |
+| overload_recovery_tone | 9.0 |
+| overload_recovery_zero | 9.0 |
+| overload_dc_60 | 5.5 |
+| overload_dc_80 | 5.1 |
+| overload_dc_85 | 5.0 |
+| overload_dc_90 | 5.1 |
+| overload_dc_95 | 5.1 |
+| overload_dc_100 | 4.7 |
+| overload_dc_120 | 4.2 |
