@@ -1,5 +1,4 @@
 * First integrator input-referred noise, fast mode
-.param ibias_fast=10u
 
 * supply, references and controls
 Vsup vdd 0 {vdd}
@@ -8,10 +7,10 @@ Vrefn refn 0 0.5
 Vvcm vcm 0 0.9
 Vctl ctl 0 {vdd}
 
-* bias current from a PMOS mirror, as the bias block gives it
-Iref pref 0 {ibias_fast}
-XMref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMout ibias pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias block, ib2 into a diode as the second OTA would take it
+Vfast fast 0 {vdd}
+Xbias vdd 0 ctl fast ibias ib2 ready bias
+XMl2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 
 * balanced input from a noiseless source, at +FS to balance the DAC at DC
 Vin inp cmi dc 0.4 ac 1

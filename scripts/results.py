@@ -1,18 +1,90 @@
-"""Write doc/results.md from the table of the last `signoff run signoff/sapct.toml`.
+"""Write doc/results.md and the datasheet's results table from the last `signoff run signoff/sapct.toml`.
 
 Usage: python3 scripts/results.py [RUN_NAME]
-RUN_NAME names the run in the document, for example the date and commit it was made at.
+RUN_NAME names the run in the documents, for example the date and commit it was made at.
 """
+import csv
+import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLE = ROOT / "build" / "signoff" / "sapct" / "spec" / "table.md"
+SPEC = ROOT / "build" / "signoff" / "sapct" / "spec"
+DATASHEET = ROOT / "doc" / "datasheet.md"
+BEGIN, END = "<!-- results table, written by scripts/results.py -->", "<!-- end of results table -->"
+CORNERS = ("tt", "slow", "fast")
+
+# Datasheet rows: specification row, words, limit, which run
+ROWS = [
+    ("swing_fast_int1", "First integrator peak, fast mode, -3 dBFS at 60 kHz", "at most 0.64 V", "transistors"),
+    ("swing_fast_int2", "Second integrator peak, fast mode", "at most 0.64 V", "transistors"),
+    ("swing_slow_int1", "First integrator peak, slow mode, -3 dBFS at 15 kHz", "at most 0.64 V", "transistors"),
+    ("swing_slow_int2", "Second integrator peak, slow mode", "at most 0.64 V", "transistors"),
+    ("tone_gain", "Tone gain, fast mode", "0.97 to 1.03", "transistors"),
+    ("tone_gain_slow", "Tone gain, slow mode", "0.97 to 1.03", "transistors"),
+    ("sndr_transistors", "SNDR at -6 dBFS, 12.5 kHz, 4096 cycles", "at least 68 dB", "transistors"),
+    ("sndr_fast", "SNDR at -6 dBFS, 80 kHz band, 65,536 cycles", "at least 68 dB", "model"),
+    ("sndr_slow", "SNDR at -6 dBFS, 20 kHz band, 65,536 cycles", "at least 68 dB", "model"),
+    ("sndr_fast_stretch", "Stretch: SNDR at -6 dBFS, fast mode", "at least 72 dB", "model"),
+    ("swing_agreement", "First integrator peak, model against transistors", "within 10%", "model and transistors"),
+    ("wake_time", "Wake-up time", "at most 4 us", "transistors"),
+    ("wake_cm_error", "Common-mode error 4 us after enable", "at most 20 mV", "transistors"),
+    ("wake_peak", "Peak over 256 cycles after wake-up", "at most 0.64 V", "transistors"),
+    ("wake_mean_error_mismatch", "Bitstream mean error after wake-up, worst of 5 mismatch samples", "at most 2%",
+     "transistors"),
+    ("pm_int1_fast", "First integrator phase margin, fast mode", "at least 55 deg", "transistors"),
+    ("pm_int1_slow", "First integrator phase margin, slow mode", "at least 55 deg", "transistors"),
+    ("pm_int2_fast", "Second integrator phase margin, fast mode", "at least 55 deg", "transistors"),
+    ("pm_int2_slow", "Second integrator phase margin, slow mode", "at least 55 deg", "transistors"),
+    ("bias_start_time", "Bias start-up time", "at most 2 us", "transistors"),
+    ("noise_fast", "Input-referred noise, 10 Hz to 80 kHz", "at most 60 uV", ".noise estimate"),
+    ("power_fast", "Power, fast mode", "at most 1.2 mW", "transistors"),
+    ("power_slow", "Power, slow mode", "at most 0.4 mW", "transistors"),
+    ("power_down_current", "Power-down current, 85 C, worst of 1.7 to 1.9 V", "at most 2 uA", "transistors"),
+]
+
+
+def read_values():
+    """Every row's values at each corner, from signoff's values.csv."""
+    path = SPEC / "values.csv"
+    if not path.exists():
+        sys.exit(f"results: {path} is missing; run make signoff first")
+    values = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            corner = re.split(r"[\s,]+", record["where"].strip())[0]
+            try:
+                number = float(record["value"])
+            except ValueError:
+                sys.exit(f"results: row {record['row']} at {record['where']} has no number ({record['value']!r})")
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(number)
+    return values
+
+
+def worst(row, numbers):
+    """The value nearest its limit: the largest for an upper limit, the smallest for a lower one."""
+    lower = "at least" in row[2]
+    return min(numbers) if lower else max(numbers)
+
+
+def table(values, run_name):
+    lines = [f"Figures from {run_name}. A dash marks a corner where the row is not judged.", "",
+             "| Row | Limit | tt | slow | fast | Run |", "|---|---|---|---|---|---|"]
+    for row in ROWS:
+        if row[0] not in values:
+            sys.exit(f"results: row {row[0]} has no value in the run")
+        cells = []
+        for corner in CORNERS:
+            numbers = values[row[0]].get(corner)
+            cells.append(f"{worst(row, numbers):.4g}" if numbers else "-")
+        lines.append(f"| {row[1]} | {row[2]} | {' | '.join(cells)} | {row[3]} |")
+    return "\n".join(lines)
 
 
 def main(run_name):
-    if not TABLE.exists():
-        sys.exit(f"results: {TABLE} is missing; run make signoff first")
+    full = SPEC / "table.md"
+    if not full.exists():
+        sys.exit(f"results: {full} is missing; run make signoff first")
     lines = [
         "# Sign-off results",
         "",
@@ -20,14 +92,24 @@ def main(run_name):
         "Every figure comes from a transistor simulation in which the OTA (in both integrators) and the first",
         "integrator's network are their extracted layout (Magic, capacitance only, parallel units merged by",
         "scripts/reduce_extracted.py), and the other blocks are schematics with estimated wire loads and junction",
-        "areas; signoff marks such rows 'on the schematic' because some blocks are not drawn yet. The model rows",
-        "have no figure until the model is built.",
+        "areas; signoff marks such rows 'on the schematic' because some blocks are not drawn yet. Rows of the model",
+        "bench come from the error-and-noise model, whose block figures are simulated on the same netlists at each",
+        "corner, and the agreement row compares that model with the transistors.",
         "",
-        TABLE.read_text().strip(),
+        full.read_text().strip(),
         "",
     ]
     (ROOT / "doc" / "results.md").write_text("\n".join(lines))
     print("results: wrote doc/results.md")
+
+    # datasheet table between its markers
+    text = DATASHEET.read_text()
+    if BEGIN not in text or END not in text:
+        sys.exit("results: the datasheet has no results table markers")
+    head, rest = text.split(BEGIN, 1)
+    tail = rest.split(END, 1)[1]
+    DATASHEET.write_text(f"{head}{BEGIN}\n{table(read_values(), run_name)}\n{END}{tail}")
+    print("results: wrote the results table of doc/datasheet.md")
 
 
 if __name__ == "__main__":

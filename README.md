@@ -20,35 +20,23 @@ The loop is two fully differential active-RC integrators in a cascade with distr
 
 ## Results
 
-Every figure below is from a transistor simulation made by `signoff run signoff/sapct.toml` in CI on a clean clone of commit e4f7bc3 (2026-12-22), the design of this release. The OTA (in both integrators) and the first integrator's network are their extracted layout (Magic, capacitance only, parallel units merged by scripts/reduce_extracted.py); the second integrator's network, the bias, the midpoint, the comparator and the DAC are schematics with estimated wire loads and junction areas. The worst value over the three corners (tt; ss, 1.7 V, -40 C with res and cap high; ff, 1.9 V, 85 C with res and cap low) is given. The model rows have no figure yet. doc/results.md holds the full table of that run.
+The last whole CI run (`.ci/run` on a clean clone of commit d847de4, 2026-12-23) took 74 minutes on 8 cores, most of it the 4352-cycle SNDR record at tt, which runs on one core. Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. In short:
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.429 V | fast | met |
-| Second integrator peak, fast mode | at most 0.64 V | 0.253 V | fast | met |
-| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.403 V | fast | met |
-| Second integrator peak, slow mode | at most 0.64 V | 0.184 V | fast | met |
-| Tone gain, fast mode | 0.97 to 1.03 | 0.998 to 1.006 | all | met |
-| Tone gain, slow mode | 0.97 to 1.03 | 1.003 to 1.009 | all | met |
-| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles | at least 68 dB | 72.68 dB | tt | met |
-| DAC edge spread over that record (project row) | at most 10 ps | 3.8 ps | tt | met |
-| DAC edge spread, fast / slow swing records (project rows) | at most 10 / 50 ps | 5.6 / 17.8 ps | slow | met |
-| Wake-up time | at most 4 us | 2.03 us | tt | met |
-| Common-mode error 4 us after enable | at most 20 mV | 0.32 mV | fast | met |
-| Peak over 256 cycles after wake-up | at most 0.64 V | 0.394 V | fast | met |
-| Bitstream mean error after wake-up, 5 mismatch samples | at most 2% | 1.65% | tt sample 3 | met |
-| First integrator phase margin, fast / slow mode | at least 55 deg | 67.6 / 58.5 deg | fast | met |
-| Second integrator phase margin, fast / slow mode | at least 55 deg | 62.0 / 61.5 deg | fast | met |
-| Bias start-up time | at most 2 us | 0.29 us | slow | met |
-| Input-referred noise, 10 Hz to 80 kHz (.noise estimate) | at most 60 uV | 34.4 uV | fast | met |
-| Power, fast / slow mode | at most 1.2 / 0.4 mW | 0.98 / 0.29 mW | tt | met |
-| Power-down current, 85 C, 1.7 to 1.9 V | at most 2 uA | 0.066 uA | 1.9 V | met |
-| SNDR from the model, both modes | at least 68 dB | none | | pending, model not built |
-| Model against transistors, first integrator peak | within 10% | none | | pending, model not built |
+| Row | Limit | Worst figure | Run |
+|---|---|---|---|
+| SNDR at -6 dBFS, fast mode, 65,536 cycles | at least 68 dB | 70.03 dB (fast) | model |
+| SNDR at -6 dBFS, slow mode, 65,536 cycles | at least 68 dB | 70.32 dB (slow) | model |
+| Stretch: SNDR, fast mode, tt | at least 72 dB | 70.95 dB | model, missed |
+| Model against transistors, first integrator peak | within 10% | 4.41% (slow) | model and transistors |
+| SNDR at -6 dBFS, 4096 cycles, tt | at least 68 dB | 72.68 dB | transistors |
+| Integrator peaks, both modes | at most 0.64 V | 0.429 V (fast) | transistors |
+| Wake-up time | at most 4 us | 2.03 us (tt) | transistors |
+| Phase margins | at least 55 deg | 58.5 deg (fast) | transistors |
+| Input-referred noise, 10 Hz to 80 kHz | at most 60 uV | 54.9 uV (fast) | .noise estimate |
+| Power, fast / slow mode | at most 1.2 / 0.4 mW | 0.98 / 0.29 mW (tt) | transistors |
+| Power-down current | at most 2 uA | 0.066 uA | transistors |
 
-The same CI run passed `signoff run signoff/integrator1.toml` (DRC and LVS of ota and network1, their phase margin on Magic's extraction, the planted layout fault caught) and `signoff run signoff/core.toml` (DRC and LVS of the placed and wired integrator1, bank_ratio within 1.005 of one at every corner).
-
-That whole CI run (`.ci/run`: set-up, tests, layout and extraction, and `signoff run` on each configuration) took 62 minutes on 8 cores, most of it the 4352-cycle SNDR record at tt, which runs on one core. The run before it, on commit 86e24f3 with the long resistors drawn as many short strips, timed out on that record and failed after 87 minutes.
+That run ended SIGNOFF FAIL for sapct.toml for one reason outside the pending list: the noise bench, with its bias from an ideal mirror, read 2.3e7 uV at the slow corner. The bench now takes its bias from the bias block and reads 51.8 to 53.8 uV at the three corners (signoff sim noise, design notes); the commit with that change was not yet through a whole CI run when this README was written. core.toml and integrator1.toml ended SIGNOFF PASS, and all three planted faults were caught (the retiming clock gate and the copied Rs strip in sapct.toml, the swapped CMFB gates in integrator1.toml). The rows model_record_gap_fast and _slow, and the stretch row, stand in signoff/pending with their figures.
 
 ## Using it
 
@@ -70,9 +58,13 @@ Other targets:
 | `make signoff` | `signoff run signoff/sapct.toml`: every row at every corner, with mismatch where a row asks for it |
 | `signoff run signoff/integrator1.toml` | DRC, LVS and the phase margin of the drawn OTA and network1 on Magic's extraction, and the planted layout fault |
 | `signoff run signoff/core.toml` | DRC, LVS and the C1 bank ratio of the placed and wired integrator1 |
+| `make model-curves` | The model bench at tt, then the model's SNDR against input level in both modes, its spectrum and its peaks over the K spread (doc/sndr_amplitude.png, doc/spectrum_model.png, doc/model_curves.md) |
+| `make curves` | The wakeup and swing_fast benches at tt and their plots (doc/wakeup.png, doc/swing.png) |
+| `make overload` | DC and sine inputs up to and beyond full scale and two overload recoveries on the transistors at tt, 3 runs at a time (about 32 minutes); writes doc/overload.md |
+| `make mode-change` | A change of the fast pin while running, in both directions, on the transistors at tt (about 7 minutes); writes doc/mode_change.md |
 | `make crossings` | Wake-up at four clock phases, with a full-scale input and from either rail, and the shortest benches at corners that the locked three do not cross, 4 runs at a time (about 40 minutes); writes doc/crossings.md |
 
-doc/crossings.md was last recorded by `make crossings` on the design of commit 86e24f3, before the long resistors were redrawn as fewer strips and the Miller capacitors widened, and it has not been recorded again on this design. Its two failed cases (wakeup_full_scale and ota_start_ff_hot_low_supply) are runs in which signoff printed its figures and then exited non-zero, as it does when a row is missed or not measured; that version of scripts/crossings.py listed them as failed and read no verdict. The script now reads signoff's verdict on each row instead.
+doc/crossings.md was last recorded by `make crossings` on the design of commit 86e24f3, before the long resistors were redrawn as fewer strips and the Miller capacitors widened, and it has not been recorded again on this design. Its two failed cases (wakeup_full_scale and ota_start_ff_hot_low_supply) are runs in which signoff printed its figures and then exited non-zero, as it does when a row is missed or not measured; that version of scripts/crossings.py listed them as failed and read no verdict. The script now reads signoff's verdict on each row instead. Its noise cases also came from the noise bench before its bias and DC paths were corrected (design notes), so they read the resistors into a shorted integrator.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row still missed, with its best figure, and every part not built yet.
 
@@ -82,8 +74,8 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 |---|---|
 | cells/ | One SPICE subcircuit a block: ota, network1, network2, integrator1, integrator2, bias, vcm, comparator, dac, and the top level sapct |
 | layout/ | The Magic Tcl script of the first integrator's core and its row-and-channel placement procedures |
-| benches/ | Plain ngspice decks, one a bench |
-| sapct/ | Measurement code (bitstream sampling, sine fit, SNDR) and the idealised loop |
+| benches/ | Plain ngspice decks, one a bench; benches/model holds the model's block runs and benches/records the recorded overload and mode-change runs |
+| sapct/ | Measurement code (bitstream sampling, sine fit, SNDR), the idealised loop, the error-and-noise model with its block runs, and the model and agreement benches |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, with the project's own inputs in tests/cases |
 | doc/ | Datasheet, plan review, design notes and recorded runs |

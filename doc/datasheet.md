@@ -20,13 +20,90 @@ While en is low every current source is off, the clock is stopped at the first g
 
 The bitstream is valid from about 64 clock cycles after ready. Its mean equals the input over full scale, so an input of +0.4 V differential gives a bitstream that is high 75% of the time. Offset is not trimmed.
 
-You must change the fast pin only while en is low. A change from slow to fast while running, with the clock still at 2.56 MHz, gives every coefficient four times its value, and both integrators clip for about 120 cycles.
+You must change the fast pin only while en is low. A change from slow to fast while running, with the clock still at 2.56 MHz, gives every coefficient four times its value. On the transistors both integrators then clip and the loop does not convert again while the clock stays at 2.56 MHz (149 cycles were recorded); it converts again 35 cycles after the clock moves to 10.24 MHz. A change from fast to slow while running at 10.24 MHz gives every coefficient a quarter of its value, which is stable, and the loop converts throughout (doc/mode_change.md, `make mode-change`, tt).
+
+![Wake-up from enable at the typical corner](wakeup.png)
+
+The plot shows a wake-up at tt with a -6 dBFS DC input: en, ready and the bitstream, both integrators' output common modes with their 20 mV bands, and the differential outputs. Both common modes settle 2.03 us after enable. It comes from the wakeup bench run by `make curves` (transistors, OTA and network1 extracted, other blocks schematics), drawn by scripts/plots.py.
+
+## Input range and overload
+
+The loop converts a DC input up to 0.95 of full scale and a sine up to 0 dBFS on the transistors at tt, in fast mode. A sine up to -1 dBFS keeps both integrators within their 0.64 V design swing, and at 0 dBFS the second integrator reaches 1.30 V while the bitstream still follows the input. At a DC input of full scale the second integrator runs into the rail, and at 1.2 times full scale the bitstream sticks high. After 100 cycles at 1.5 times full scale, which rails both integrators, the loop converts again 57 to 58 cycles after the input returns to range. The criteria and every case are in doc/overload.md (`make overload`, transistors, OTA and network1 extracted).
+
+| Input | Largest that converts | Largest within 0.64 V swing | Run |
+|---|---|---|---|
+| DC, fast mode | 0.95 of full scale | 0.95 of full scale | `make overload`, transistors, tt |
+| Sine at 20 kHz, fast mode | 0 dBFS | -1 dBFS | `make overload`, transistors, tt |
+| Sine at 12.5 kHz, fast and slow mode | -1 dBFS | -1 dBFS | `make model-curves`, model, tt |
+
+The model's SNDR against input level, in both modes, is below. The SNDR meets 68 dB from -10 dBFS to -1 dBFS in both modes and falls to 47 dB at 0 dBFS, where the loop overloads. doc/model_curves.md holds its table. The model's OTA outputs are not held by the rails, so its peaks above full scale are larger than the circuit's.
+
+![Model SNDR against input level in both modes](sndr_amplitude.png)
 
 ## Results
 
-The table of results, with the run that made each figure, is in the README, and the full sign-off table is in doc/results.md. Every figure comes from a transistor simulation in which the OTA and the first integrator's network are their extracted layout and the other blocks are schematics. The plot below is the bitstream spectrum of the 4352-cycle SNDR record at the typical corner, from the run of `signoff run signoff/sapct.toml` in CI on a clean clone of commit e4f7bc3, drawn by scripts/plots.py. It reads 72.68 dB against the 68 dB required, with the DAC edge at 0.098 Ts after the clock and a spread of 3.8 ps over the record. The drawn core's own phase margin, on Magic's extraction, is at least 57.8 degrees over the three corners in that run (integrator1.toml).
+Every transistor figure comes from a simulation in which the OTA (in both integrators) and the first integrator's network are their extracted layout and the other blocks are schematics with estimated wire loads. Model figures come from the model bench, whose block figures are simulated on those same netlists at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run.
 
-![Bitstream spectrum](spectrum.png)
+<!-- results table, written by scripts/results.py -->
+Figures from clean clone of commit d847de4, 2026-12-23, 74 minutes; its noise row at the slow corner came from the bench before its bias was taken from the bias block. A dash marks a corner where the row is not judged.
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.3116 | 0.296 | 0.4294 | transistors |
+| Second integrator peak, fast mode | at most 0.64 V | 0.1112 | 0.09864 | 0.2531 | transistors |
+| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.3478 | 0.321 | 0.4032 | transistors |
+| Second integrator peak, slow mode | at most 0.64 V | 0.1322 | 0.1055 | 0.1839 | transistors |
+| Tone gain, fast mode | 0.97 to 1.03 | 0.9976 | 1.001 | 1.006 | transistors |
+| Tone gain, slow mode | 0.97 to 1.03 | 1.006 | 1.003 | 1.009 | transistors |
+| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles | at least 68 dB | 72.68 | - | - | transistors |
+| SNDR at -6 dBFS, 80 kHz band, 65,536 cycles | at least 68 dB | 70.95 | 70.14 | 70.03 | model |
+| SNDR at -6 dBFS, 20 kHz band, 65,536 cycles | at least 68 dB | 70.78 | 70.32 | 70.52 | model |
+| Stretch: SNDR at -6 dBFS, fast mode | at least 72 dB | 70.95 | - | - | model |
+| First integrator peak, model against transistors | within 10% | 3.457 | 4.408 | 1.756 | model and transistors |
+| Wake-up time | at most 4 us | 2.027 | 0.5625 | 1.539 | transistors |
+| Common-mode error 4 us after enable | at most 20 mV | 0.231 | 0.215 | 0.32 | transistors |
+| Peak over 256 cycles after wake-up | at most 0.64 V | 0.281 | 0.2674 | 0.3944 | transistors |
+| Bitstream mean error after wake-up, worst of 5 mismatch samples | at most 2% | 1.65 | - | - | transistors |
+| First integrator phase margin, fast mode | at least 55 deg | 74.25 | 78.83 | 67.62 | transistors |
+| First integrator phase margin, slow mode | at least 55 deg | 63.78 | 69.94 | 58.53 | transistors |
+| Second integrator phase margin, fast mode | at least 55 deg | 69.57 | 78.1 | 62.05 | transistors |
+| Second integrator phase margin, slow mode | at least 55 deg | 67.09 | 71.7 | 61.52 | transistors |
+| Bias start-up time | at most 2 us | 0.2721 | 0.2917 | 0.2481 | transistors |
+| Input-referred noise, 10 Hz to 80 kHz | at most 60 uV | 53.25 | 2.296e+07 | 54.92 | .noise estimate |
+| Power, fast mode | at most 1.2 mW | 0.9804 | - | - | transistors |
+| Power, slow mode | at most 0.4 mW | 0.2902 | - | - | transistors |
+| Power-down current, 85 C, worst of 1.7 to 1.9 V | at most 2 uA | 0.06607 | - | - | transistors |
+<!-- end of results table -->
+
+The plot below is the bitstream spectrum of the transistor SNDR record at tt, from the function bench of the same run, drawn by scripts/plots.py. The model's spectrum of the same tone over 65,536 cycles is in the Model section.
+
+![Transistor bitstream spectrum, fast mode, tt](spectrum.png)
+
+The integrator swing over the fast swing record at tt is below, from the swing_fast bench run by `make curves` (transistors, OTA and network1 extracted), drawn by scripts/plots.py.
+
+![First and second integrator outputs over the fast swing record](swing.png)
+
+## Model
+
+The specification's SNDR rows in both modes come from the error-and-noise model (sapct/model.py), because a transistor record of 65,536 cycles is out of reach. The model is the loop of two active-RC integrators, the resonator, the Rs delay zero and the NRZ DAC. Each integrator's OTA has its own DC gain, its unity-gain frequency as a one-pole lag and tanh compression of its output, the comparator has its offset, and the first integrator's input-referred thermal noise is injected as a seeded sequence with the density of the .noise estimate in the band. The model bench (`python3 -m sapct.modelbench`, bench model) simulates the blocks at the corner it runs at, on the same netlists as every other bench (benches/model), and then runs 256 cycles of pre-roll and 65,536 cycles of a -6 dBFS tone at bin 80, which is bin 5 of 4096 and lies below a fifth of the band. The coefficients come from the resistors and capacitors measured in the networks, so they move with the corner as the kit gives them.
+
+| Block figure (benches/model) | tt | slow | fast |
+|---|---|---|---|
+| OTA1 DC gain, fast / slow mode | 1055 / 545 | 1047 / 520 | 911 / 492 |
+| OTA1 unity-gain frequency, fast / slow mode | 33.6 / 5.6 MHz | 30.7 / 4.8 MHz | 38.6 / 6.9 MHz |
+| OTA2 unity-gain frequency, fast / slow mode | 40.5 / 6.0 MHz | 32.8 / 4.7 MHz | 54.2 / 8.2 MHz |
+| OTA1 compression alpha, fast mode | 0.075 /V | 0.137 /V | 0.071 /V |
+| Input-referred noise, fast (80 kHz) / slow (20 kHz) band | 53.2 / 45.3 uV | 51.8 / 45.6 uV | 53.8 / 45.1 uV |
+| R1 and C1 (fast mode) | 160.3 kOhm, 3.78 pF | 175.6 kOhm, 4.23 pF | 143.4 kOhm, 3.36 pF |
+| K of the input path | 0.161 | 0.131 | 0.203 |
+| Rs and the delay zero Fs Rs C2 | 2.54 kOhm, 0.105 | 3.80 kOhm, 0.176 | 2.20 kOhm, 0.080 |
+| DAC edge, fast / slow mode | 0.097 / 0.097 Ts | 0.121 / 0.110 Ts | 0.080 / 0.082 Ts |
+
+The agreement bench (`python3 -m sapct.agreement`) runs the swing_fast deck itself and replays its input and bitstream through the model's first integrator, with the record's own DAC edge and the transistors' own x2 in the resonator path, from the last clock edge before the 320-cycle window. It compares the first integrator's peak over that window with the transistors'. The replay starts from the transistors' x1 because an integrator keeps any difference from the start-up, and takes their x2 because an open replay of the second integrator walks away from the record (design notes).
+
+The thermal noise and the quantisation noise are about equal at -6 dBFS, so the stretch row of 72 dB at tt is missed by about 1 dB. A single 4096-cycle record reads the loop only within about 3 dB: 16 consecutive 4096-cycle segments of the model's record spread from 67 to 74 dB at every corner, and its first segment reads 2.74 dB under the whole at the slow corner. The transistor SNDR record is one such record, so its 72.7 dB at tt carries that spread.
+
+![Model bitstream spectrum, fast mode, tt](spectrum_model.png)
 
 ## Layout
 

@@ -14,7 +14,7 @@ Each note records a failure met while designing SAPCT, its cause and the fix. Fi
 
 **The first noise run read 4.2 mV.** The DAC held in one state drove 2.5 uA into the first integrator, and the 1 GOhm DC path let the OTA saturate, with the summing nodes 0.37 V apart. The input is now held at +FS so it balances the DAC at DC, and the DC path is 10 MOhm, whose pole at 4.4 kHz changes the input-referred figure very little. The run now reads 32 uV at tt, close to the 16kTR estimate for the four 160 kOhm resistors.
 
-**The noise bench read 32 uV with its first integrator shorted and its OTA unbiased.** The DC path across each bank was written 10M, which SPICE reads as 10 milliohm, and the reference current source pushed its current into the PMOS mirror's diode instead of drawing it out, so the mirror was off (ibias at 0.11 V). The 32 uV was therefore the resistors' noise into a shorted integrator. The paths are now 10meg and the source draws from the diode. The bench then reads 53.25 uV at tt (signoff sim, schematic with the extracted OTA and network1), against 60 uV, and the model's own noise run with the bias block reads 53.2 uV.
+**The noise bench read 32 uV with its first integrator shorted and its OTA unbiased.** The DC path across each bank was written 10M, which SPICE reads as 10 milliohm, and the reference current source pushed its current into the PMOS mirror's diode instead of drawing it out, so the mirror was off (ibias at 0.11 V). The 32 uV was therefore the resistors' noise into a shorted integrator. The paths are now 10meg and the source draws from the diode. With the ideal mirror corrected the bench read 53.25 uV at tt, but the CI run of commit d847de4 read 2.3e7 uV at the slow corner, with the summing nodes balanced, so the mirror's operating point there was not trustworthy. The bench now takes its bias from the bias block, as the model's noise run does, and reads 53.20, 51.82 and 53.82 uV at tt, slow and fast (signoff sim noise), against 60 uV.
 
 **Corner cases of make crossings overwrote each other.** signoff empties a bench's folder when a run starts, so four cases of one deck at different corners, run in parallel, destroyed each other's records. Each case now has a deck of its own.
 
