@@ -36,7 +36,7 @@ The last whole CI run (`.ci/run` on a clean clone of commit d847de4, 2026-12-23)
 | Power, fast / slow mode | at most 1.2 / 0.4 mW | 0.98 / 0.29 mW (tt) | transistors |
 | Power-down current | at most 2 uA | 0.066 uA | transistors |
 
-That run ended SIGNOFF FAIL for sapct.toml for one reason outside the pending list: the noise bench, with its bias from an ideal mirror, read 2.3e7 uV at the slow corner. The bench now takes its bias from the bias block and reads 51.8 to 53.8 uV at the three corners (signoff sim noise, design notes); the commit with that change was not yet through a whole CI run when this README was written. core.toml and integrator1.toml ended SIGNOFF PASS, and all three planted faults were caught (the retiming clock gate and the copied Rs strip in sapct.toml, the swapped CMFB gates in integrator1.toml). The rows model_record_gap_fast and _slow, and the stretch row, stand in signoff/pending with their figures.
+That run ended SIGNOFF FAIL for sapct.toml for one reason outside the pending list: the noise bench, with its bias from an ideal mirror, read 2.3e7 uV at the slow corner. The bench now takes its bias from the bias block and reads 51.8 to 53.8 uV at the three corners (signoff sim noise, design notes); with that change, the CI run on a clean clone of commit 661acc5 (71 minutes, the same design and benches as this commit) ended SIGNOFF OPEN for sapct.toml, with every failed item in signoff/pending, and SIGNOFF PASS for core.toml and integrator1.toml. core.toml and integrator1.toml ended SIGNOFF PASS, and all three planted faults were caught (the retiming clock gate and the copied Rs strip in sapct.toml, the swapped CMFB gates in integrator1.toml). The rows model_record_gap_fast and _slow, and the stretch row, stand in signoff/pending with their figures.
 
 ## Using it
 
