@@ -6,7 +6,7 @@ CONFIG := signoff/sapct.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all setup layout layout-png extracted main test signoff sim crossings wakeup-phases curves model-curves overload mode-change clean
+.PHONY: all setup layout layout-png extracted main test signoff sim crossings wakeup-phases curves model-curves noise-breakdown overload mode-change clean
 
 all: main
 
@@ -76,6 +76,13 @@ curves: setup extracted
 model-curves: setup extracted
 	signoff sim $(CONFIG) model --corner tt --out build/curves/model || true
 	$(PYTHON) scripts/model_curves.py build/curves/model/spec/model/tt "the model bench at tt (make model-curves)"
+
+# noise of the first integrator by device group at tt, written to doc/noise.md
+# a missed row also makes signoff sim exit non-zero, so the script checks the run itself
+noise-breakdown: setup extracted
+	rm -rf build/noise
+	signoff sim $(CONFIG) noise --corner tt --out build/noise || true
+	$(PYTHON) scripts/noise_breakdown.py build/noise tt
 
 clean:
 	rm -rf build

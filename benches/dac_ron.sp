@@ -16,8 +16,8 @@ Vs1p o1p a1p 0
 Vs1n o1n a1n 0
 Vs2p o2p a2p 0
 Vs2n o2n a2n 0
-R1p a1p sum 160k
-R1n a1n sum 160k
+R1p a1p sum 128k
+R1n a1n sum 128k
 R2p a2p sum 313k
 R2n a2n sum 313k
 

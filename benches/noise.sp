@@ -26,7 +26,7 @@ Vx2n x2n 0 0.9
 
 * first integrator, held at DC by a noiseless 10 M across each bank
 Xamp vdd 0 sump sumn x1p x1n vcm ibias ctl ota
-Xnet vdd 0 inp inn o1p o1n x2p x2n x1p x1n sump sumn vcm ctl ctl ctl network1
+Xnet vdd 0 inp inn o1p o1n x2p x2n x1p x1n sump sumn ctl ctl ctl network1
 Rdcp x1n sump 10meg noisy=0
 Rdcn x1p sumn 10meg noisy=0
 Cl1p x1p 0 30f
@@ -38,9 +38,11 @@ Cl1n x1n 0 30f
 op
 let offset_mv = (v(sump) - v(sumn)) * 1e3
 print offset_mv
-noise v(x1p,x1n) Vin dec 50 10 80k
+* the trailing 1 keeps each device's integrated noise, which print all writes for make noise-breakdown
+noise v(x1p,x1n) Vin dec 50 10 80k 1
 setplot noise2
 let noise_uv = 2 * inoise_total * 1e6
 print noise_uv
+print all > noise_devices.txt
 .endc
 .end

@@ -52,7 +52,7 @@ Cwn x1n 0 10f
 .nodeset v(yp)=0.9 v(yn)=0.9 v(sump)=0.9 v(sumn)=0.9
 
 Xamp vdd 0 sump sumn yp yn vcmo ibias en ota
-Xnet vdd 0 inp inn dacp dacn x2p x2n x1p x1n sump sumn vcm en ready fast network1
+Xnet vdd 0 inp inn dacp dacn x2p x2n x1p x1n sump sumn en ready fast network1
 
 .control
 * run each mode in turn, fast first

@@ -43,7 +43,7 @@ Cqn x2n 0 30f
 .nodeset v(yp)=0.9 v(yn)=0.9 v(sump)=0.9 v(sumn)=0.9
 
 Xamp vdd 0 sump sumn yp yn vcmo ibias en ota
-Xnet vdd 0 x1p x1n dacp dacn x2p x2n sump sumn vcm en ready fast network2
+Xnet vdd 0 x1p x1n dacp dacn x2p x2n sump sumn en ready fast network2
 
 .control
 * run each mode in turn, fast first

@@ -14,7 +14,7 @@ Rinn inn_src inn 100
 
 .tran 5n 30.5u
 .control
-save v(bs) v(inp) v(inn) xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.ready xdut.dp xdut.dn
+save v(bs) v(inp) v(inn) xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.ready xdut.vcm xdut.dp xdut.dn
 run
 let t_stop = 1u + 4u + 256/10.24e6
 let x1d = v(xdut.x1p) - v(xdut.x1n)
@@ -41,7 +41,8 @@ set numdgt=15
 wrdata dac.txt dac_drive
 
 * other records on a fixed grid
-linearize v(bs) v(inp) v(inn) xdut.x1p xdut.x1n xdut.x2p xdut.x2n
+linearize v(bs) v(inp) v(inn) xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.vcm xdut.ready
 wrdata wake.txt v(bs) v(inp,inn) xdut.x1p xdut.x1n xdut.x2p xdut.x2n
+wrdata reset.txt xdut.vcm xdut.ready
 .endc
 .end

@@ -8,16 +8,16 @@ XMenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * first integrator, reference switches
 * Every PMOS sits in an n-well tied to refp. The body effect with the well on vdd would cost
 * about a quarter more PMOS width for the same on-resistance.
-XMs1p high1 enb refp refp sky130_fd_pr__pfet_01v8 w=56 l=0.15 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; with the driver, 270 ohm at ss and -40 C against 320 ohm
-XMs1n low1 en refn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; with the driver, 215 ohm at ss and -40 C against 320 ohm
+XMs1p high1 enb refp refp sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; with the driver, under 0.2% of Rdac1 (256 ohm) at ss and -40 C
+XMs1n low1 en refn vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; with the driver, under 0.2% of Rdac1 at ss and -40 C
 
 * first integrator, drivers
 * LVT NMOS bring the input threshold of the drivers close to mid-supply, so the rising and
 * falling DAC edges arrive together.
-XMd1pp o1p dn high1 refp sky130_fd_pr__pfet_01v8 w=56 l=0.15 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; same as the switch, so each takes half of Ron
-XMd1pn o1p dn low1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; same as the switch
-XMd1np o1n dp high1 refp sky130_fd_pr__pfet_01v8 w=56 l=0.15 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; same as the switch
-XMd1nn o1n dp low1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; same as the switch
+XMd1pp o1p dn high1 refp sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; same as the switch, so each takes half of Ron
+XMd1pn o1p dn low1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; same as the switch
+XMd1np o1n dp high1 refp sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=20.3 as=20.3 pd=140.6 ps=140.6 ; same as the switch
+XMd1nn o1n dp low1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; same as the switch
 
 * second integrator, reference switches
 XMs2p high2 enb refp refp sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; with the driver, 540 ohm at ss and -40 C against 600 ohm

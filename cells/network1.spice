@@ -9,13 +9,13 @@ XR4 n3 n4 sub sky130_fd_pr__res_high_po w=0.69 l=422.82
 XR5 n4 b sub sky130_fd_pr__res_high_po w=0.69 l=422.82
 .ends network1_leg
 
-* Resonator bridge, 317 k in two matched strips
+* Resonator bridge, 431 k in two matched strips
 .subckt network1_bridge a b sub
-XR1 a n1 sub sky130_fd_pr__res_high_po w=0.69 l=334.95 ; strip length with its heads gives the piece's resistance
-XR2 n1 b sub sky130_fd_pr__res_high_po w=0.69 l=334.95
+XR1 a n1 sub sky130_fd_pr__res_high_po w=0.69 l=458.3 ; strip length with its heads gives the piece's resistance
+XR2 n1 b sub sky130_fd_pr__res_high_po w=0.69 l=458.3
 .ends network1_bridge
 
-.subckt network1 vdd vss inp inn dacp dacn x2p x2n x1p x1n sump sumn vcm en ready fast
+.subckt network1 vdd vss inp inn dacp dacn x2p x2n x1p x1n sump sumn en ready fast
 
 * run and mode controls
 XMna1 runb en na vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stacked pair, sized to the pull-up
@@ -28,14 +28,14 @@ XMns slow fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 XMps slow fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input resistors, four strips equal to the DAC's
-XRip1 inp rip1 vss sky130_fd_pr__res_high_po w=0.69 l=83.8 ; 160 k sets kin1 with C1, strips matched to the DAC pieces
-XRip2 rip1 rip2 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRip3 rip2 rip3 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRip4 rip3 rip vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRin1 inn rin1 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRin3 rin2 rin3 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRin4 rin3 rin vss sky130_fd_pr__res_high_po w=0.69 l=83.8
+XRip1 inp rip1 vss sky130_fd_pr__res_high_po w=0.69 l=66.69 ; 128 k sets kin1 with C1, strips matched to the DAC pieces
+XRip2 rip1 rip2 vss sky130_fd_pr__res_high_po w=0.69 l=66.69
+XRip3 rip2 rip3 vss sky130_fd_pr__res_high_po w=0.69 l=66.69
+XRip4 rip3 rip vss sky130_fd_pr__res_high_po w=0.69 l=66.69
+XRin1 inn rin1 vss sky130_fd_pr__res_high_po w=0.69 l=66.69
+XRin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.69 l=66.69
+XRin3 rin2 rin3 vss sky130_fd_pr__res_high_po w=0.69 l=66.69
+XRin4 rin3 rin vss sky130_fd_pr__res_high_po w=0.69 l=66.69
 
 * input switches at the summing nodes
 XMsip rip run sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; LVT: 0.8 V of gate drive at the slow corner still gives a few hundred ohm
@@ -44,14 +44,14 @@ XMsin rin run sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd
 XMsinp rin runb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DAC resistors, crossed so feedback subtracts
-XRdp1 dacp rdp1 vss sky130_fd_pr__res_high_po w=0.69 l=83.8 ; 160 k in four pieces keeps the distributed delay visible
-XRdp2 rdp1 rdp2 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRdp3 rdp2 rdp3 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRdp4 rdp3 rdp vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRdn1 dacn rdn1 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRdn2 rdn1 rdn2 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRdn3 rdn2 rdn3 vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRdn4 rdn3 rdn vss sky130_fd_pr__res_high_po w=0.69 l=83.8
+XRdp1 dacp rdp1 vss sky130_fd_pr__res_high_po w=0.69 l=66.69 ; 128 k in four pieces keeps the distributed delay visible
+XRdp2 rdp1 rdp2 vss sky130_fd_pr__res_high_po w=0.69 l=66.69
+XRdp3 rdp2 rdp3 vss sky130_fd_pr__res_high_po w=0.69 l=66.69
+XRdp4 rdp3 rdp vss sky130_fd_pr__res_high_po w=0.69 l=66.69
+XRdn1 dacn rdn1 vss sky130_fd_pr__res_high_po w=0.69 l=66.69
+XRdn2 rdn1 rdn2 vss sky130_fd_pr__res_high_po w=0.69 l=66.69
+XRdn3 rdn2 rdn3 vss sky130_fd_pr__res_high_po w=0.69 l=66.69
+XRdn4 rdn3 rdn vss sky130_fd_pr__res_high_po w=0.69 l=66.69
 
 * DAC switches at the summing nodes
 XMsdp rdp run sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to the input switch
@@ -64,14 +64,14 @@ XRgp1 x2p tp vss network1_leg ; 1 M a leg
 XRgp2 tp sumn vss network1_leg
 XRgn1 x2n tn vss network1_leg
 XRgn2 tn sump vss network1_leg
-XRgb tp tn vss network1_bridge ; 317 k bridge makes 8.3 M across the T
+XRgb tp tn vss network1_bridge ; 431 k bridge makes 6.64 M across the T
 
 * C1 bank, one unit in fast mode and four in slow mode
 * Each unit is four 21.09 um squares, within the kit generator's 30 um.
-XC1p0 c1p0 x1n sky130_fd_pr__cap_mim_m3_1 w=21.09 l=21.09 m=4 mult=4 ; 3.59 pF sets K = 0.170 with 160 k at 10.24 MHz, bottom plate on the driven side
-XC1p1 c1p1 x1n sky130_fd_pr__cap_mim_m3_1 w=21.09 l=21.09 m=12 mult=12 ; three slow-mode units as one
-XC1n0 c1n0 x1p sky130_fd_pr__cap_mim_m3_1 w=21.09 l=21.09 m=4 mult=4
-XC1n1 c1n1 x1p sky130_fd_pr__cap_mim_m3_1 w=21.09 l=21.09 m=12 mult=12
+XC1p0 c1p0 x1n sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58 m=4 mult=4 ; 4.49 pF sets K = 0.170 with 128 k at 10.24 MHz, bottom plate on the driven side
+XC1p1 c1p1 x1n sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58 m=12 mult=12 ; three slow-mode units as one
+XC1n0 c1n0 x1p sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58 m=4 mult=4
+XC1n1 c1n1 x1p sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58 m=12 mult=12
 
 * unit switches on the summing-node side
 XMkp0 c1p0 vdd sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; always on, gives unit 0 the same Ron as the others
@@ -83,13 +83,11 @@ XMkn0p c1n0 vss sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 
 XMkn1 c1n1 slow sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3 ; three slow-mode units as one
 XMkn1p c1n1 fast sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3 ; three slow-mode units as one
 
-* bank shorts and summing nodes held at vcm until run
+* bank shorts until run
+* Each output is tied to its own summing node, so the OTA holds both at the common mode that
+* its CMFB sets, and nothing loads the reference midpoint.
 XMrp x1n runb sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties 14 pF well inside 1 us
 XMrpp x1n run sump vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrn x1p runb sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrnp x1p run sumn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMvp sump runb vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sets the OTA inputs, so a rail start cannot latch
-XMvpp sump run vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvn sumn runb vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMvnp sumn run vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends network1

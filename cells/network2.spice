@@ -1,5 +1,5 @@
 * Second integrator network
-.subckt network2 vdd vss x1p x1n dacp dacn x2p x2n sump sumn vcm en ready fast
+.subckt network2 vdd vss x1p x1n dacp dacn x2p x2n sump sumn en ready fast
 
 * run and mode controls
 XMna1 runb en na vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stacked pair, sized to the pull-up
@@ -57,13 +57,11 @@ XMkn0p c2n0 vss sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 
 XMkn1 c2n1 slow sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3 ; three slow-mode units as one
 XMkn1p c2n1 fast sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3 ; three slow-mode units as one
 
-* bank shorts and summing nodes held at vcm until run
+* bank shorts until run
+* Each output is tied to its own summing node, so the OTA holds both at the common mode that
+* its CMFB sets, and nothing loads the reference midpoint.
 XMrp x2n runb sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties 16 pF well inside 1 us
 XMrpp x2n run sump vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrn x2p runb sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrnp x2p run sumn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMvp sump runb vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sets the OTA inputs, so a rail start cannot latch
-XMvpp sump run vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMvn sumn runb vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMvnp sumn run vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends network2

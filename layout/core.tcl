@@ -239,6 +239,7 @@ proc cell {name rows ports} {
                     set yt $trk([expr {$i+1}],$net)
                     v1 $x $yp; r m2 [expr {$x-0.1}] $yp [expr {$x+0.1}] $yt; v2 $x $yt
                     lappend tx([expr {$i+1}],$net) $x
+                    lappend rise([expr {$i+1}]) [list $net $x $yt]
                 }
                 down {
                     set yt $trk($i,$net)
@@ -248,12 +249,27 @@ proc cell {name rows ports} {
                     } else {
                         if {$x > -0.5} {v1 $x $yp}
                         r m2 [expr {$x-0.1}] $yp [expr {$x+0.1}] $yt; v2 $x $yt
+                        lappend fall($i) [list $net $x $yt]
                     }
                     lappend tx($i,$net) $x
                 }
             }
         }
     }
+    # metal2 stubs from both sides of a channel must not meet
+    foreach c [array names rise] {
+        if {![info exists fall($c)]} {continue}
+        foreach a $rise($c) {
+            lassign $a na xa ya
+            foreach b $fall($c) {
+                lassign $b nb xb yb
+                if {$na ne $nb && abs($xa - $xb) < 0.48 && $ya > $yb - 0.5} {
+                    error "$name: stubs of $na and $nb meet at x = $xa in channel $c"
+                }
+            }
+        }
+    }
+
     # rail vias at the left end of each rail
     for {set i 0} {$i < $nrow} {incr i} {
         if {[lindex [lindex $rows $i] 0] ne "c"} {v1 -0.8 $base($i)}

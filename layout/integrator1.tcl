@@ -29,47 +29,51 @@ set PORTSIDE right
 set mir [dict create \
     Mb  [list m $N 2 1 1 ibias ibias vss] \
     Mt  [list m $N 2 1 1 tail ibias vss] \
-    Mct [list m $N 2 1 1 ctail ibias vss] \
-    Mkp [list m $N 2 1 1 o1p ibias vss] \
-    Mkn [list m $N 2 1 1 o1n ibias vss] \
+    Mcta [list m $N 2 1 1 ctaila ibias vss] \
+    Mctb [list m $N 2 1 1 ctailb ibias vss] \
     Mdn [list m $N 2 1 1 vss vss vss]]
-set mirror [pattern {Mdn Mkp Mt Mct Mt Mb Mt Mct Mt Mt Mct Mt Mb Mt Mct Mt Mkn Mdn} $mir]
+set mirror [pattern {Mdn Mt Mcta Mt Mb Mt Mctb Mt Mt Mctb Mt Mb Mt Mcta Mt Mdn} $mir]
 
 # input pair, ABBA ABBA with dummies; CMFB pair ABBA
 set pair [dict create \
-    Mip [list m $NL 4.5 1.5 2 o1p inp tail] \
-    Min [list m $NL 4.5 1.5 2 o1n inn tail] \
-    Mdi [list m $NL 4.5 1.5 2 vss vss vss] \
-    Mca [list m $NL 1 1 1 pc cms ctail] \
-    Mcb [list m $NL 1 1 1 pr vcm ctail] \
-    Mdc [list m $NL 1 1 1 vss vss vss]]
+    Mip [list m $NL 9 1.5 2 o1p inp tail] \
+    Min [list m $NL 9 1.5 2 o1n inn tail] \
+    Mdi [list m $NL 9 1.5 2 vss vss vss] \
+    Mca [list m $NL 3 1 1 pc cms ctaila] \
+    Mcb [list m $NL 3 1 1 pr vcm ctailb] \
+    Mdc [list m $NL 3 1 1 vss vss vss]]
 set inputs [pattern {Mdi Mip Min Min Mip Mip Min Min Mip Mdi} $pair]
 set cmfb [pattern {Mdc Mca Mcb Mcb Mca Mdc} $pair]
 
 # PMOS loads and CMFB diodes, interdigitated
 set ld [dict create \
-    Mlp [list m $PL 3 0.75 1 o1p pc vdd] \
-    Mln [list m $PL 3 0.75 1 o1n pc vdd] \
-    Mcd [list m $PL 3 0.75 1 pc pc vdd] \
-    Mcr [list m $PL 3 0.75 1 pr pr vdd] \
-    Mdp [list m $PL 3 0.75 1 vdd vdd vdd]]
-set loads [pattern {Mdp Mlp Mln Mcd Mlp Mln Mcr Mlp Mln Mcr Mln Mlp Mcd Mln Mlp Mdp} $ld]
+    Mlp [list m $PL 3 1.5 1 o1p pc vdd] \
+    Mln [list m $PL 3 1.5 1 o1n pc vdd] \
+    Mcd [list m $PL 3 1.5 1 pc pc vdd] \
+    Mcr [list m $PL 3 1.5 1 pr pr vdd] \
+    Mdp [list m $PL 3 1.5 1 vdd vdd vdd]]
+set loads [pattern {Mdp Mlp Mln Mcd Mlp Mln Mcr Mcr Mln Mlp Mcd Mln Mlp Mdp} $ld]
 
 cell ota [list \
     [list n [list \
         {r XRd1 352.19 1 vss vss} \
-        {r XRzp 10 1 o1p zp} \
+        {r XRzp 8.5 1 o1p zp} \
         {r XRsp 352.19 3 outp cms} \
         {r XRsn 352.19 3 outn cms} \
-        {r XRzn 10 1 o1n zn} \
+        {r XRzn 8.5 1 o1n zn} \
+        {r XRdeg 40 1 ctaila ctailb} \
         {r XRd2 352.19 1 vss vss}]] \
     [list n [concat \
         [list [list m XMsp $N 6 2 8 outp ibias vss]] \
         $mirror \
         [list [list m XMsn $N 6 2 8 outn ibias vss] \
               [list m XMie $N 0.42 0.15 1 enb en vss] \
-              [list m XMxb $N 0.42 0.15 1 ibias enb vss]]]] \
-    [list n [concat $inputs {{g 2}} $cmfb]] \
+              [list m XMxb $N 0.42 0.15 1 ibias enb vss] \
+              [list m XMgp $N 1 0.5 1 o1p kick vss] \
+              [list m XMgn $N 1 0.5 1 o1n kick vss] \
+              [list m XMdn $N 1 0.5 1 kick cms vss] \
+              [list m XMdo $N 0.42 0.15 1 kick enb vss]]]] \
+    [list n [concat {{g 0.6}} $inputs {{g 2}} $cmfb]] \
     [list p [concat \
         [list [list m XMop $PL 6 1 8 outp o1p vdd]] \
         $loads \
@@ -77,11 +81,13 @@ cell ota [list \
               [list m XMiep $P 0.84 0.15 1 enb en vdd] \
               [list m XMxc $P 0.42 0.15 1 pc en vdd] \
               [list m XMxop $P 0.42 0.15 1 o1p en vdd] \
-              [list m XMxon $P 0.42 0.15 1 o1n en vdd]]]] \
+              [list m XMxon $P 0.42 0.15 1 o1n en vdd] \
+              [list m XMde $P 0.42 0.2 1 pe enb vdd] \
+              [list m XMdp $P 0.42 4 1 kick cms pe]]]] \
     [list c { \
         {c XCsp 12.06 12.06 cms outp} \
-        {c XCcp 23.7 23.7 zp outp} \
-        {c XCcn 23.7 23.7 zn outn} \
+        {c XCcp 30 30 zp outp} \
+        {c XCcn 30 30 zn outn} \
         {c XCsn 12.06 12.06 cms outn}}] \
 ] {vdd vss inp inn outp outn vcm ibias en}
 file mkdir build/layout
@@ -101,26 +107,26 @@ set kn1p [pattern {Kn1p Kn1p Kn1p} $sw]
 
 # C1 bank: p and n units alternate in each row
 set cu [dict create \
-    Cp0 {c 21.09 21.09 c1p0 x1n} \
-    Cp1 {c 21.09 21.09 c1p1 x1n} \
-    Cn0 {c 21.09 21.09 c1n0 x1p} \
-    Cn1 {c 21.09 21.09 c1n1 x1p}]
+    Cp0 {c 23.58 23.58 c1p0 x1n} \
+    Cp1 {c 23.58 23.58 c1p1 x1n} \
+    Cn0 {c 23.58 23.58 c1n0 x1p} \
+    Cn1 {c 23.58 23.58 c1n1 x1p}]
 set crowA {Cp1 Cn1 Cp0 Cn1 Cp1 Cn0 Cp1 Cn1}
 set crowB {Cn1 Cp1 Cn0 Cp1 Cn1 Cp0 Cn1 Cp1}
 
 cell network1 [list \
     [list n { \
-        {r XRd1 83.8 1 vss vss} \
-        {r XRdp 83.8 4 dacp rdp} \
-        {r XRip 83.8 4 inp rip} \
-        {r XRin 83.8 4 inn rin} \
-        {r XRdn 83.8 4 dacn rdn} \
-        {r XRd2 83.8 1 vss vss}}] \
+        {r XRd1 66.69 1 vss vss} \
+        {r XRdp 66.69 4 dacp rdp} \
+        {r XRip 66.69 4 inp rip} \
+        {r XRin 66.69 4 inn rin} \
+        {r XRdn 66.69 4 dacn rdn} \
+        {r XRd2 66.69 1 vss vss}}] \
     [list n { \
         {r XRd3 422.82 1 vss vss} \
         {r XRgp1 422.82 5 x2p tp} \
         {r XRgp2 422.82 5 sumn tp} \
-        {r XRgb 334.95 2 tp tn} \
+        {r XRgb 458.3 2 tp tn} \
         {r XRgn2 422.82 5 sump tn} \
         {r XRgn1 422.82 5 x2n tn} \
         {r XRd4 422.82 1 vss vss}}] \
@@ -130,8 +136,6 @@ cell network1 [list \
               [list m XMkp0 $NL 8 0.15 1 c1p0 vdd sump]] \
         $kp1 \
         [list [list m XMrp $N 2 0.15 1 x1n runb sump] \
-              [list m XMvp $N 1 0.15 1 sump runb vcm] \
-              [list m XMvn $N 1 0.15 1 sumn runb vcm] \
               [list m XMrn $N 2 0.15 1 x1p runb sumn]] \
         $kn1 \
         [list [list m XMkn0 $NL 8 0.15 1 c1n0 vdd sumn] \
@@ -147,8 +151,6 @@ cell network1 [list \
               [list m XMkp0p $PL 8 0.35 1 c1p0 vss sump]] \
         $kp1p \
         [list [list m XMrpp $P 4 0.15 1 x1n run sump] \
-              [list m XMvpp $P 2 0.15 1 sump run vcm] \
-              [list m XMvnp $P 2 0.15 1 sumn run vcm] \
               [list m XMrnp $P 4 0.15 1 x1p run sumn]] \
         $kn1p \
         [list [list m XMkn0p $PL 8 0.35 1 c1n0 vss sumn] \
@@ -162,13 +164,13 @@ cell network1 [list \
     [list c [pattern $crowB $cu]] \
     [list c [pattern $crowA $cu]] \
     [list c [pattern $crowB $cu]] \
-] {vdd vss inp inn dacp dacn x2p x2n x1p x1n sump sumn vcm en ready fast}
+] {vdd vss inp inn dacp dacn x2p x2n x1p x1n sump sumn en ready fast}
 gds write build/layout/network1.gds
 
 # ---- integrator1: the OTA left of network1 ----
 # Each joined net leaves its two port spines on metal3 at one of its own
 # tracks and crosses the gap on its own metal4 line.
-set joins {vss vss vdd vdd en en vcm vcm inp sump inn sumn outp x1p outn x1n}
+set joins {vss vss vdd vdd en en inp sump inn sumn outp x1p outn x1n}
 set orx -1e9
 set nlx 1e9
 foreach {a b} $joins {
@@ -224,8 +226,10 @@ foreach net {inp inn dacp dacn x2p x2n ready fast} {
     lassign $portinfo(network1,$net) x y
     set at($net) [list [expr {$x + $dx}] [lindex $y 0]]
 }
-lassign $portinfo(ota,ibias) x y
-set at(ibias) [list $x [lindex $y 0]]
+foreach net {ibias vcm} {
+    lassign $portinfo(ota,$net) x y
+    set at($net) [list $x [lindex $y 0]]
+}
 set idx 0
 foreach net {vdd vss inp inn dacp dacn x2p x2n x1p x1n vcm ibias en ready fast} {
     lassign $at($net) x y

@@ -58,8 +58,34 @@ def function(folder, clock_hz, tone_bin, cycles, high):
     dac_edge(folder, clock_hz, start, cycles)
 
 
-def wakeup(folder, clock_hz, cycles, high, limit_s=4e-6, band_v=0.020):
-    """Common-mode settling after enable and the bitstream mean over the cycles that follow."""
+def cycle_means(time, level, edges, clock_hz):
+    """Mean of a trace over each clock cycle between the given edges."""
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (level[1:] + level[:-1]) / 2)])
+    return np.diff(np.interp(edges, time, cumulative)) * clock_hz
+
+
+def rising_crossing(time, level, threshold):
+    """The first rising crossing of a threshold, interpolated between points."""
+    rises = np.flatnonzero((level[:-1] < threshold) & (level[1:] >= threshold))
+    if not len(rises):
+        return None
+    k = rises[0]
+    return time[k] + (threshold - level[k]) * (time[k + 1] - time[k]) / (level[k + 1] - level[k])
+
+
+def read_reset(folder, time):
+    """The reference midpoint and ready record, on the time points of the wake record."""
+    path = Path(folder, "reset.txt")
+    if not path.exists():
+        raise MeasureError(f"{path} is missing, so the deck wrote no vcm and ready record")
+    data = read_columns(path, 3)
+    if len(data) != len(time) or np.any(np.abs(data[:, 0] - time) > 1e-12):
+        raise MeasureError(f"{path} is not on the time points of wake.txt")
+    return data
+
+
+def wakeup(folder, clock_hz, cycles, high, limit_s=4e-6, band_v=0.020, vcm_after_s=1e-6):
+    """Common-mode settling after enable, the reset state when ready rises, and the bitstream mean after it."""
     enable = run_value(folder, "enable_s")
     data = read_columns(Path(folder, "wake.txt"), 7)
     time = data[:, 0]
@@ -68,23 +94,40 @@ def wakeup(folder, clock_hz, cycles, high, limit_s=4e-6, band_v=0.020):
     edges = np.arange(time[0], time[-1], 1 / clock_hz)
     if len(edges) < cycles + 16:
         raise MeasureError("the record is too short for the settling window")
-    modes = []
-    for first, second in ((3, 4), (5, 6)):
-        level = (data[:, first] + data[:, second]) / 2
-        cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (level[1:] + level[:-1]) / 2)])
-        modes.append(np.diff(np.interp(edges, time, cumulative)) * clock_hz)
+    reset = read_reset(folder, time)
+    levels = [(data[:, first] + data[:, second]) / 2 for first, second in ((3, 4), (5, 6))]
+    modes = [cycle_means(time, level, edges, clock_hz) for level in levels]
     centres = edges[:-1] + 0.5 / clock_hz
 
     # settled value from the last 32 cycles, settling time from the last excursion
     after = centres > enable
     wake, error = 0.0, 0.0
+    settled_modes = []
     for mode in modes:
         settled = mode[-32:].mean()
+        settled_modes.append(settled)
         outside = np.flatnonzero(after & (np.abs(mode - settled) > band_v))
         if len(outside):
             wake = max(wake, centres[outside[-1]] + 0.5 / clock_hz - enable)
         late = after & (centres >= enable + limit_s)
         error = max(error, np.abs(mode[late] - settled).max())
+
+    # compare vcm with its settled value
+    vcm_settled = cycle_means(time, reset[:, 1], edges, clock_hz)[-32:].mean()
+    window = time >= enable + vcm_after_s
+    if not window.any():
+        raise MeasureError("the record ends before the vcm window")
+    vcm_error = np.abs(reset[window, 1] - vcm_settled).max()
+
+    # take both common modes when ready rises
+    # The clock is stopped until ready, so the common mode there is the instantaneous one.
+    ready = rising_crossing(time, reset[:, 2], high / 2)
+    if ready is None:
+        raise MeasureError("ready never rises in the record")
+    if ready < enable:
+        raise MeasureError(f"ready rises at {ready * 1e6:.4f} us, before enable")
+    ready_error = max(abs(np.interp(ready, time, level) - settled)
+                      for level, settled in zip(levels, settled_modes))
 
     # bitstream mean against the input over the cycles after the limit
     start = first_edge(enable + limit_s, clock_hz)
@@ -93,6 +136,10 @@ def wakeup(folder, clock_hz, cycles, high, limit_s=4e-6, band_v=0.020):
     print(f"wake_time_us = {wake * 1e6:.4f}")
     print(f"cm_error_mv = {error * 1e3:.3f}")
     print(f"mean_error_pct = {abs(bits.mean() - target) * 100:.3f}")
+    print(f"vcm_settled_v = {vcm_settled:.5f}")
+    print(f"vcm_error_mv = {vcm_error * 1e3:.3f}")
+    print(f"ready_time_us = {(ready - enable) * 1e6:.4f}")
+    print(f"ready_cm_error_mv = {ready_error * 1e3:.3f}")
     dac_edge(folder, clock_hz, start, cycles)
 
 

@@ -37,9 +37,13 @@ ROWS = [
     ("pm_int2_fast", "Second integrator phase margin, fast mode", "at least 55 deg", "transistors"),
     ("pm_int2_slow", "Second integrator phase margin, slow mode", "at least 55 deg", "transistors"),
     ("bias_start_time", "Bias start-up time", "at most 2 us", "transistors"),
-    ("noise_fast", "Input-referred noise, 10 Hz to 80 kHz", "at most 60 uV", ".noise estimate"),
+    ("wake_vcm_hold", "Reference midpoint deviation from 1 us after enable", "at most 5 mV", "transistors"),
+    ("wake_ready_cm", "Output common-mode error when ready rises", "at most 20 mV", "transistors"),
+    ("noise_fast", "Input-referred noise, 10 Hz to 80 kHz", "at most 60 uV (budget 34 uV at tt)", ".noise estimate"),
     ("power_fast", "Power, fast mode", "at most 1.2 mW", "transistors"),
+    ("power_fast_corners", "Power, fast mode, every corner", "at most 1.5 mW", "transistors"),
     ("power_slow", "Power, slow mode", "at most 0.4 mW", "transistors"),
+    ("power_slow_corners", "Power, slow mode, every corner", "at most 0.45 mW", "transistors"),
     ("power_down_current", "Power-down current, 85 C, worst of 1.7 to 1.9 V", "at most 2 uA", "transistors"),
 ]
 

@@ -16,8 +16,12 @@ def write_drive(folder, time, level, high=1.8):
     np.savetxt(folder / "dac.txt", np.column_stack([time + 0.1 * PERIOD, 2 * level - high]))
 
 
-def write_wakeup(folder, first_mode, second_mode, pattern, input_v):
-    """A wake-up record on a 5 ns grid with the given common modes and repeating bit pattern."""
+def ramp(start, width=20e-9, high=1.8):
+    return lambda t: high * np.clip((t - start) / width, 0.0, 1.0)
+
+
+def write_wakeup(folder, first_mode, second_mode, pattern, input_v, vcm=None, ready=ramp(2.8e-6)):
+    """A wake-up record on a 5 ns grid with the given common modes, repeating bit pattern, vcm and ready."""
     time = np.arange(0, 30.5e-6, 5e-9)
     cycle = np.floor(time / PERIOD).astype(int)
     bits = np.array(pattern)[cycle % len(pattern)]
@@ -26,6 +30,8 @@ def write_wakeup(folder, first_mode, second_mode, pattern, input_v):
                first_mode(time) + 0.1, first_mode(time) - 0.1,
                second_mode(time) + 0.05, second_mode(time) - 0.05]
     np.savetxt(folder / "wake.txt", np.column_stack(columns))
+    midpoint = np.full_like(time, 0.9) if vcm is None else vcm(time)
+    np.savetxt(folder / "reset.txt", np.column_stack([time, midpoint, ready(time)]))
     write_drive(folder, time, level)
     (folder / "run.log").write_text("enable_s = 1e-6\n")
 
@@ -57,6 +63,75 @@ def test_wakeup_mean_error_has_its_size_and_no_sign(tmp_path, capsys):
     write_wakeup(tmp_path, settling(0.0, 1e-6), settling(0.0, 1e-6), [-1, -1, -1, 1], -0.36)
     post.wakeup(tmp_path, CLOCK, 256, 1.8)
     assert figures(capsys)["mean_error_pct"] == pytest.approx(5.0, abs=0.01)
+
+
+READY = 2.5112e-6
+
+
+def excursion(offset, end=3.0e-6):
+    """A common mode that is offset from 0.9 V when ready rises and ramps back by the given end."""
+    return lambda t: 0.9 + offset * np.clip((end - t) / (end - READY), 0.0, 2.0)
+
+
+def stepped_vcm(t):
+    """vcm far off until 1.8 us, 250 mV low, then 100 mV high, then settled with a clock-rate ripple."""
+    level = 0.9 + 0.01 * np.sin(2 * math.pi * CLOCK * t)
+    level = np.where(t < 4e-6, 1.0, level)
+    level = np.where(t < 3e-6, 0.65, level)
+    return np.where(t < 1.8e-6, 1.5, level)
+
+
+@pytest.mark.parametrize("order", ["larger first", "larger second"])
+def test_wakeup_reads_vcm_and_the_common_modes_at_ready(tmp_path, capsys, order):
+    larger, smaller = excursion(-0.060), excursion(0.035)
+    modes = (larger, smaller) if order == "larger first" else (smaller, larger)
+    write_wakeup(tmp_path, *modes, [1, 1, 1, -1], 0.4, vcm=stepped_vcm, ready=ramp(READY - 10e-9))
+    post.wakeup(tmp_path, CLOCK, 256, 1.8)
+    found = figures(capsys)
+    assert found["ready_time_us"] == pytest.approx(1.5112, abs=1e-4)
+    assert found["ready_cm_error_mv"] == pytest.approx(60.0, abs=0.05)
+    assert found["vcm_settled_v"] == pytest.approx(0.9, abs=1e-4)
+    assert found["vcm_error_mv"] == pytest.approx(250.0, abs=0.05)
+
+
+def test_wakeup_settled_vcm_is_the_mean_of_the_last_cycles(tmp_path, capsys):
+    write_wakeup(tmp_path, excursion(0.0), excursion(0.0), [1, 1, 1, -1], 0.4,
+                 vcm=lambda t: np.where(t < 30.5e-6 - 32 * PERIOD, 0.9, 0.95))
+    post.wakeup(tmp_path, CLOCK, 256, 1.8)
+    found = figures(capsys)
+    assert found["vcm_settled_v"] == pytest.approx(0.95, abs=2e-3)
+    assert found["vcm_error_mv"] == pytest.approx(50.0, abs=2)
+    assert found["ready_cm_error_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.8, 0.85])
+def test_wakeup_fails_when_ready_never_rises(tmp_path, level):
+    write_wakeup(tmp_path, excursion(0.0), excursion(0.0), [1, 1, 1, -1], 0.4,
+                 ready=lambda t: np.full_like(t, level))
+    with pytest.raises(MeasureError, match="ready never rises"):
+        post.wakeup(tmp_path, CLOCK, 256, 1.8)
+
+
+def test_wakeup_fails_when_ready_rises_before_enable(tmp_path):
+    write_wakeup(tmp_path, excursion(0.0), excursion(0.0), [1, 1, 1, -1], 0.4, ready=ramp(0.5e-6))
+    with pytest.raises(MeasureError, match="before enable"):
+        post.wakeup(tmp_path, CLOCK, 256, 1.8)
+
+
+@pytest.mark.parametrize("damage", ["missing", "no ready column", "truncated"])
+def test_wakeup_fails_on_a_reset_record_in_the_old_form(tmp_path, damage):
+    write_wakeup(tmp_path, excursion(0.0), excursion(0.0), [1, 1, 1, -1], 0.4)
+    record = tmp_path / "reset.txt"
+    if damage == "missing":
+        record.unlink()
+    elif damage == "no ready column":
+        np.savetxt(record, np.loadtxt(record)[:, :2])
+    else:
+        np.savetxt(record, np.loadtxt(record)[:-200])
+    with pytest.raises(MeasureError):
+        post.wakeup(tmp_path, CLOCK, 256, 1.8)
+    arguments = ["wakeup", "--clock", "10.24e6", "--cycles", "256", "--folder", str(tmp_path)]
+    assert post.main(arguments) == 1
 
 
 def first_order_bits(samples):

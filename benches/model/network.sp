@@ -25,8 +25,8 @@ Vs2n sum2n vcm 0
 
 * the second network's coupling input shares x1 with the first network's output, and its
 * DAC input shares dacp and dacn
-Xnet1 vdd 0 inp inn dacp dacn x2p x2n x1p x1n sum1p sum1n vcm en ready fast network1
-Xnet2 vdd 0 x1p x1n dacp dacn x2p x2n sum2p sum2n vcm en ready fast network2
+Xnet1 vdd 0 inp inn dacp dacn x2p x2n x1p x1n sum1p sum1n en ready fast network1
+Xnet2 vdd 0 x1p x1n dacp dacn x2p x2n sum2p sum2n en ready fast network2
 
 .control
 * Resistors are read at 100 Hz, where the banks carry no current from the held ports.

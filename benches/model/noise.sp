@@ -26,7 +26,7 @@ Vx2n x2n 0 0.9
 
 * first integrator, held at DC by a noiseless 10 M across each bank
 Xamp vdd 0 sump sumn x1p x1n vcm ibias ctl ota
-Xnet vdd 0 inp inn o1p o1n x2p x2n x1p x1n sump sumn vcm ctl ctl fast network1
+Xnet vdd 0 inp inn o1p o1n x2p x2n x1p x1n sump sumn ctl ctl fast network1
 Rdcp x1n sump 10meg noisy=0
 Rdcn x1p sumn 10meg noisy=0
 Cl1p x1p 0 30f
