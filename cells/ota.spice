@@ -26,11 +26,11 @@ XMcta ctaila ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 XMctb ctailb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 
 * input pair
-XMip o1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=1.5 ad=20.88 as=20.88 pd=144.6 ps=144.6 ; LVT keeps the tail in saturation at 1.7 V and -40 C
+XMip o1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=1.5 ad=20.88 as=20.88 pd=144.6 ps=144.6 ; LVT keeps the tail in saturation at 1.7 V and -40 C, wide for low flicker noise
 XMin o1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=1.5 ad=20.88 as=20.88 pd=144.6 ps=144.6
 
 * first-stage loads driven by the CMFB
-XMlp o1p pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4 ; four units, twice the CMFB diode, carry the pair's 20 uA
+XMlp o1p pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4 ; four units, twice the CMFB diode, carry the pair's 20 uA, l=1.5 for low flicker noise
 XMln o1n pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
 
 * output stage
@@ -38,9 +38,9 @@ XMop outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=
 XMon outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * Miller compensation
-XRzp o1p zp vss sky130_fd_pr__res_high_po w=0.69 l=8.5 ; about 5.6 k, zero in the left half plane, set with the drawn core's output load
+XRzp o1p zp vss sky130_fd_pr__res_high_po w=0.69 l=8.5 ; about 4.8 k, zero in the left half plane, set with the drawn core's output load
 XRzn o1n zn vss sky130_fd_pr__res_high_po w=0.69 l=8.5
-XCcp zp outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.1 pF with the input pair sets GBW, margin kept with the drawn core
+XCcp zp outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF with the wide pair sets GBW, margin kept at nominal current and -40 C
 XCcn zn outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * common-mode sense
