@@ -6,7 +6,11 @@ specification and the plan, worked concrete cases through an idealised Python mo
 loop, and reported only faults that they could show. A second reading of the plan and the
 specification, with no simulation, added the cases R1 to R3. A review of the first landed
 design, which reran its whole-loop decks with more nodes saved and other integration
-settings, added RV1 to RV5. The table gives each fault, the change that answers it and the
+settings, added RV1 to RV5. A review of the landed model, layout and corners, which reran its
+decks in copies with one part changed at a time, added RV6 to RV14, and a reading of the
+floorplan and noise target added FP1 to FP4. The rows of those cases that the present design
+answers are in the table; the others (RV8, RV10 to RV12, RV14, FP1, FP2 and FP4) are answered
+by later work. The table gives each fault, the change that answers it and the
 run that covers it. Where the run is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -88,7 +92,7 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
      - The fast pin changes only while en is low.
      - Port table of the datasheet, and ``make mode-change`` on the transistors in both
        directions (doc/mode_change.md). With the clock left at 2.56 MHz the loop did not
-       recover within 149 cycles; it converted again 35 cycles after the clock changed.
+       recover within 149 cycles; it converted again 28 cycles after the clock changed.
    * - DR10
      - A clock buffer toggling 100 fF in power-down draws about 2 uA.
      - minor
@@ -112,12 +116,13 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
      - Both OTAs can start with their outputs at ground during reset, where CMFB cannot pull
        the first stage down, and ready releases the loop with both common modes wrong.
      - serious
-     - While ready is low every summing node is tied to vcm and every bank is shorted, so the
-       OTA inputs start at 0.9 V whatever the outputs held. The OTA also bleeds its first
-       stage down while its pair is off.
-     - ``make crossings`` runs ``wakeup`` from integrator nodes at 0 V and at vdd
-       (doc/crossings.md), and the project rows ``ota_start_*`` start the OTA from either rail
-       in both modes at every corner.
+     - While ready is low every bank is shorted, each output tied to its own summing node,
+       and a start guard on each first-stage output pulls it down while the sensed common
+       mode is below about 0.5 V (RV6, RV13).
+     - The project rows ``ota_start_*`` start the OTA in its reset connection from the state
+       that power-down leaves with the outputs at 0 V, and from vdd, in both modes at every
+       corner. ``make crossings`` ran ``wakeup`` from integrator nodes at 0 V and at vdd on an
+       earlier design (doc/crossings.md).
    * - R3
      - The transistor SNDR tone at 32.5 kHz puts its third harmonic at 97.5 kHz, outside the
        band, so the row saw almost no distortion.
@@ -169,5 +174,44 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
      - The datasheet's overload section, from ``make overload`` on the transistors
        (doc/overload.md) and the model's SNDR against input level (``make model-curves``).
      - ``make overload``: DC up to 0.95 of full scale and a sine up to 0 dBFS convert, and
-       the loop recovers 57 to 58 cycles after a 1.5 times full-scale overload.
-
+       both integrators are back within 0.64 V 51 to 56 cycles after a 1.5 times full-scale overload.
+   * - RV6
+     - Half of the in-band noise power (38.1 of 53.2 uV at tt) came from the OTA's start-up
+       bleed, which is needed only before the loop runs.
+     - serious
+     - A start guard that conducts only while the sensed common mode is low replaces the
+       bleed. The loads are l = 1.5, the input pair w = 72, the CMFB pair degenerated, and
+       R1 and Rdac1 are 128 kOhm with C1 at 4.49 pF (design notes).
+     - ``noise`` at every corner (rows ``noise_budget``, 34 uV at tt, and ``noise_corners``,
+       38 uV), ``signoff/crossing.toml`` (row ``noise_crossing`` at ff, 85 C, res and cap
+       high) and ``make noise-breakdown`` (doc/noise.md). The ``ota_start_*`` rows keep the
+       start covered.
+   * - RV7
+     - The stretch row was set by thermal noise (70.95 dB at tt against 72 dB).
+     - minor
+     - As RV6. The path ratio was left at 1.87, because the noise alone meets the row.
+     - ``model`` at tt (row ``sndr_fast_stretch``) and at every corner, with ``sndr_fast``
+       and ``sndr_slow``.
+   * - RV9
+     - The power deck held two modulators and stopped with "timestep too small" at the fast
+       corner, so the datasheet had no maximum power.
+     - minor
+     - The ``power`` bench runs one deck for each mode, one modulator each (sapct/power.py).
+     - ``power`` at every corner, rows ``power_fast_corners`` and ``power_slow_corners``
+       beside the locked rows at tt. ``tests/test_power.py``.
+   * - RV13
+     - In reset the OTAs drove their own CMFB reference through the divider, so vcm and the
+       common modes wandered between 0.38 V and 1.74 V until ready.
+     - serious
+     - The summing nodes are no longer tied to vcm. Each output is tied to its own summing
+       node, so the CMFB holds the common mode and nothing loads the midpoint.
+     - ``wakeup`` at every corner and with mismatch, rows ``wake_vcm_hold`` (5 mV from 1 us
+       after enable) and ``wake_ready_cm`` (20 mV when ready rises), with their mismatch
+       rows. ``tests/test_post.py``.
+   * - FP3
+     - The noise target of 34 uV was asked for the stretch row, whose own formula allows
+       38 uV, and the bleed's share alone left 37.1 uV.
+     - serious
+     - The bleed's noise is cut first, then the OTA and the resistors, to 29.6 uV at tt and
+       at most 30.5 uV at the corners (34.95 uV at the crossing).
+     - The same rows as RV6, and the model at every corner.

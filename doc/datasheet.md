@@ -7,7 +7,7 @@ SAPCT is a second-order continuous-time sigma-delta modulator for SKY130 with a 
 | Pin | Type | Function |
 |---|---|---|
 | vdd, vss | supply | 1.7 V to 1.9 V, ground |
-| inp, inn | analog input | full scale 1.6 Vpp differential (±0.8 V), common mode 0.9 V, 160 kOhm to a virtual ground on each side |
+| inp, inn | analog input | full scale 1.6 Vpp differential (±0.8 V), common mode 0.9 V, 128 kOhm to a virtual ground on each side |
 | refp, refn | reference | 1.3 V and 0.5 V, 0.8 V differential; the DAC draws switched current from both |
 | clk | digital input | 10.24 MHz in fast mode, 2.56 MHz in slow mode, 50% duty; sampled on the rising edge |
 | en | digital input | high runs the modulator; low powers it down and opens the input, DAC and reference paths |
@@ -16,19 +16,19 @@ SAPCT is a second-order continuous-time sigma-delta modulator for SKY130 with a 
 
 ## Operation
 
-While en is low every current source is off, the clock is stopped at the first gate after the pin, both capacitor banks are shorted, the summing nodes are tied to the reference midpoint, and the input, DAC and reference paths are open. When you raise en the bias starts within about 0.3 us. Its ready output rises about 1.5 us later, once both CMFB loops have settled, and only then are the banks released, the paths closed and the comparator clock started. The loop therefore starts from zero state about 2 us after enable.
+While en is low every current source is off, the clock is stopped at the first gate after the pin, both capacitor banks are shorted with each integrator output tied to its own summing node, and the input, DAC and reference paths are open. When you raise en the reference midpoint settles within a few tens of nanoseconds and the bias starts within about 0.3 us. Each OTA then works as a unity-gain buffer, and its CMFB brings the outputs and summing nodes to the midpoint within about 0.6 us of enable. Nothing but the CMFB inputs loads the midpoint. The ready output rises 1.3 to 2.2 us after enable, by which time both common modes are within a few millivolts of their settled values, and only then are the banks released, the paths closed and the comparator clock started. The loop therefore starts from zero state with its common modes settled.
 
 The bitstream is valid from about 64 clock cycles after ready. Its mean equals the input over full scale, so an input of +0.4 V differential gives a bitstream that is high 75% of the time. Offset is not trimmed.
 
-You must change the fast pin only while en is low. A change from slow to fast while running, with the clock still at 2.56 MHz, gives every coefficient four times its value. On the transistors both integrators then clip and the loop does not convert again while the clock stays at 2.56 MHz (149 cycles were recorded); it converts again 35 cycles after the clock moves to 10.24 MHz. A change from fast to slow while running at 10.24 MHz gives every coefficient a quarter of its value, which is stable, and the loop converts throughout (doc/mode_change.md, `make mode-change`, tt).
+You must change the fast pin only while en is low. A change from slow to fast while running, with the clock still at 2.56 MHz, gives every coefficient four times its value. On the transistors both integrators then clip and the loop does not convert again while the clock stays at 2.56 MHz (149 cycles were recorded); it converts again 28 cycles after the clock moves to 10.24 MHz. A change from fast to slow while running at 10.24 MHz gives every coefficient a quarter of its value, which is stable, and the loop converts throughout (doc/mode_change.md, `make mode-change`, tt).
 
 ![Wake-up from enable at the typical corner](wakeup.png)
 
-The plot shows a wake-up at tt with a -6 dBFS DC input: en, ready and the bitstream, both integrators' output common modes with their 20 mV bands, and the differential outputs. Both common modes settle 2.03 us after enable. It comes from the wakeup bench run by `make curves` (transistors, OTA and network1 extracted, other blocks schematics), drawn by scripts/plots.py.
+The plot shows a wake-up at tt with a -6 dBFS DC input: en, ready and the bitstream, both integrators' output common modes with their 20 mV bands, and the differential outputs. Both common modes are within 20 mV of settled 0.37 us after enable, and ready rises at 1.79 us. It comes from the wakeup bench run by `make curves` (transistors, OTA and network1 extracted, other blocks schematics), drawn by scripts/plots.py.
 
 ## Input range and overload
 
-The loop converts a DC input up to 0.95 of full scale and a sine up to 0 dBFS on the transistors at tt, in fast mode. A sine up to -1 dBFS keeps both integrators within their 0.64 V design swing, and at 0 dBFS the second integrator reaches 1.30 V while the bitstream still follows the input. At a DC input of full scale the second integrator runs into the rail, and at 1.2 times full scale the bitstream sticks high. After 100 cycles at 1.5 times full scale, which rails both integrators, the loop converts again 57 to 58 cycles after the input returns to range. The criteria and every case are in doc/overload.md (`make overload`, transistors, OTA and network1 extracted).
+The loop converts a DC input up to 0.95 of full scale and a sine up to 0 dBFS on the transistors at tt, in fast mode. A sine up to -1 dBFS keeps both integrators within their 0.64 V design swing, and at 0 dBFS the second integrator reaches 1.25 V while the bitstream still follows the input. At a DC input of full scale the second integrator runs into the rail, and at 1.2 times full scale the bitstream sticks high. After 100 cycles at 1.5 times full scale, which rails both integrators, both integrators are back within 0.64 V 51 to 56 cycles after the input returns to range. The bitstream then tracks an input of zero after 64 cycles, and a -6 dBFS tone by the 5% criterion of every 64-cycle window after 233 cycles. The criteria and every case are in doc/overload.md (`make overload`, transistors, OTA and network1 extracted).
 
 | Input | Largest that converts | Largest within 0.64 V swing | Run |
 |---|---|---|---|
@@ -36,7 +36,7 @@ The loop converts a DC input up to 0.95 of full scale and a sine up to 0 dBFS on
 | Sine at 20 kHz, fast mode | 0 dBFS | -1 dBFS | `make overload`, transistors, tt |
 | Sine at 12.5 kHz, fast and slow mode | -1 dBFS | -1 dBFS | `make model-curves`, model, tt |
 
-The model's SNDR against input level, in both modes, is below. The SNDR meets 68 dB from -10 dBFS to -1 dBFS in both modes and falls to 47 dB at 0 dBFS, where the loop overloads. doc/model_curves.md holds its table. The model's OTA outputs are not held by the rails, so its peaks above full scale are larger than the circuit's.
+The model's SNDR against input level, in both modes, is below. The SNDR meets 68 dB from -10 dBFS to -1 dBFS in both modes and falls to 46 dB at 0 dBFS, where the loop overloads. doc/model_curves.md holds its table. The model's OTA outputs are not held by the rails, so its peaks above full scale are larger than the circuit's.
 
 ![Model SNDR against input level in both modes](sndr_amplitude.png)
 
@@ -75,6 +75,10 @@ Figures from clean clone of commit d847de4, 2026-12-23, 74 minutes; its noise ro
 | Power-down current, 85 C, worst of 1.7 to 1.9 V | at most 2 uA | 0.06607 | - | - | transistors |
 <!-- end of results table -->
 
+The input-referred noise is a .noise estimate of the first integrator in fast mode, 10 Hz to 80 kHz, since ngspice has no periodic noise analysis. It reads at most 34.95 uV at ff, 85 C with high resistors and capacitors, the crossing where the resistor noise is largest (`signoff run signoff/crossing.toml`). At tt about 85% of the noise power comes from R1, Rdac1 and the resonator T, and the OTA adds 11.7 uV. doc/noise.md gives the share of every group of devices (`make noise-breakdown`).
+
+The power rows of the specification are set at tt. The highest power over the three corners is at the fast corner (ff, 1.9 V, 85 C), where the bias current is about 40% above typical, and the table gives it in the rows for every corner.
+
 The plot below is the bitstream spectrum of the transistor SNDR record at tt, from the function bench of the same run, drawn by scripts/plots.py. The model's spectrum of the same tone over 65,536 cycles is in the Model section.
 
 ![Transistor bitstream spectrum, fast mode, tt](spectrum.png)
@@ -89,31 +93,31 @@ The specification's SNDR rows in both modes come from the error-and-noise model 
 
 | Block figure (benches/model) | tt | slow | fast |
 |---|---|---|---|
-| OTA1 DC gain, fast / slow mode | 1055 / 545 | 1047 / 520 | 911 / 492 |
-| OTA1 unity-gain frequency, fast / slow mode | 33.6 / 5.6 MHz | 30.7 / 4.8 MHz | 38.6 / 6.9 MHz |
-| OTA2 unity-gain frequency, fast / slow mode | 40.5 / 6.0 MHz | 32.8 / 4.7 MHz | 54.2 / 8.2 MHz |
-| OTA1 compression alpha, fast mode | 0.075 /V | 0.137 /V | 0.071 /V |
-| Input-referred noise, fast (80 kHz) / slow (20 kHz) band | 53.2 / 45.3 uV | 51.8 / 45.6 uV | 53.8 / 45.1 uV |
-| R1 and C1 (fast mode) | 160.3 kOhm, 3.78 pF | 175.6 kOhm, 4.23 pF | 143.4 kOhm, 3.36 pF |
-| K of the input path | 0.161 | 0.131 | 0.203 |
+| OTA1 DC gain, fast / slow mode | 1976 / 1106 | 1872 / 1018 | 1596 / 943 |
+| OTA1 unity-gain frequency, fast / slow mode | 30.2 / 4.7 MHz | 26.6 / 3.9 MHz | 35.5 / 5.9 MHz |
+| OTA2 unity-gain frequency, fast / slow mode | 31.5 / 4.6 MHz | 24.5 / 3.6 MHz | 43.8 / 6.2 MHz |
+| OTA1 compression alpha, fast mode | 0.055 /V | 0.139 /V | 0.055 /V |
+| Input-referred noise, fast (80 kHz) / slow (20 kHz) band | 29.6 / 17.7 uV | 27.6 / 17.0 uV | 30.5 / 17.9 uV |
+| R1 and C1 (fast mode) | 128.1 kOhm, 4.72 pF | 140.5 kOhm, 5.27 pF | 114.6 kOhm, 4.19 pF |
+| K of the input path | 0.162 | 0.132 | 0.203 |
 | Rs and the delay zero Fs Rs C2 | 2.54 kOhm, 0.105 | 3.80 kOhm, 0.176 | 2.20 kOhm, 0.080 |
-| DAC edge, fast / slow mode | 0.097 / 0.097 Ts | 0.121 / 0.110 Ts | 0.080 / 0.082 Ts |
+| DAC edge, fast / slow mode | 0.097 / 0.097 Ts | 0.122 / 0.110 Ts | 0.080 / 0.082 Ts |
 
 The agreement bench (`python3 -m sapct.agreement`) runs the swing_fast deck itself and replays its input and bitstream through the model's first integrator, with the record's own DAC edge and the transistors' own x2 in the resonator path, from the last clock edge before the 320-cycle window. It compares the first integrator's peak over that window with the transistors'. The replay starts from the transistors' x1 because an integrator keeps any difference from the start-up, and takes their x2 because an open replay of the second integrator walks away from the record (design notes).
 
-The thermal noise and the quantisation noise are about equal at -6 dBFS, so the stretch row of 72 dB at tt is missed by about 1 dB. A single 4096-cycle record reads the loop only within about 3 dB: 16 consecutive 4096-cycle segments of the model's record spread from 67 to 74 dB at every corner, and its first segment reads 2.74 dB under the whole at the slow corner. The transistor SNDR record is one such record, so its 72.7 dB at tt carries that spread.
+With 29.6 uV of thermal noise in the band, the model reads 72.84 dB at tt in fast mode on its record at bin 80, which meets the stretch row of 72 dB. Over tones at bins 72 to 92 the same blocks read 72.44 dB (power mean), against 73.04 dB without thermal noise, so the loop's own quantisation noise now sets most of the figure. A single 4096-cycle record reads the loop only within about 3 dB: 16 consecutive 4096-cycle segments of the model's record spread from 67 to 74 dB at every corner, and its first segment reads up to 2.96 dB from the whole (slow mode at tt). The transistor SNDR record is one such record, so its reading at tt carries that spread.
 
 ![Model bitstream spectrum, fast mode, tt](spectrum_model.png)
 
 ## Layout
 
-The first integrator's core is drawn: the OTA (which also serves the second integrator) and network1, from the kit's device generators, by `make layout`. The input pair is four units a side in ABBA ABBA order with dummies, the NMOS mirror units, the PMOS loads with the CMFB diodes and the CMFB pair are interdigitated with dummies, the resistors are matched strips (four 83.8 um strips for each input and DAC resistor, five 422.82 um strips a resonator leg, three 352.19 um strips a CMFB sense resistor) with a dummy strip at each end of a row, and C1 is an array of 21.09 um MIM squares, p and n units alternating, with the unit switches in the rows below. Both cells pass DRC and LVS in `signoff run signoff/integrator1.toml`, and the two placed and wired side by side as integrator1 pass in `signoff run signoff/core.toml`. Every bench of `signoff run signoff/sapct.toml` simulates the two cells' extraction (capacitance only); the second integrator's network, the bias, the midpoint, the comparator and the DAC are still schematics with estimated wire loads. The long resistor strips make the core tall and narrow; they are not folded yet.
+The first integrator's core is drawn: the OTA (which also serves the second integrator) and network1, from the kit's device generators, by `make layout`. The input pair is four units a side in ABBA ABBA order with dummies, the NMOS mirror units, the PMOS loads with the CMFB diodes and the CMFB pair are interdigitated with dummies, the resistors are matched strips (four 66.69 um strips for each input and DAC resistor, five 422.82 um strips a resonator leg, two 458.3 um strips in the bridge, three 352.19 um strips a CMFB sense resistor) with a dummy strip at each end of a row, and C1 is an array of 23.58 um MIM squares, p and n units alternating, with the unit switches in the rows below. Both cells pass DRC and LVS in `signoff run signoff/integrator1.toml`, and the two placed and wired side by side as integrator1 pass in `signoff run signoff/core.toml`. Every bench of `signoff run signoff/sapct.toml` simulates the two cells' extraction (capacitance only); the second integrator's network, the bias, the midpoint, the comparator and the DAC are still schematics with estimated wire loads. The long resistor strips make the core tall and narrow; they are not folded yet.
 
-| Cell | Area (CI run of commit e4f7bc3) | Extracted wiring |
+| Cell | Area (`signoff run` of integrator1.toml and core.toml) | Extracted wiring |
 |---|---|---|
-| ota | 52,336 um2 | from `signoff extract` |
-| network1 | 157,820 um2 | from `signoff extract` |
-| integrator1 (both, wired) | 247,770 um2 | checked by DRC and LVS |
+| ota | 60,573 um2 | from `signoff extract` |
+| network1 | 177,290 um2 | from `signoff extract` |
+| integrator1 (both, wired) | 279,230 um2 | checked by DRC and LVS |
 
 ![Layout of the first integrator core: the OTA at the lower left, network1 to its right with its resistor rows, switch rows and the C1 array at the top](layout.png)
 
@@ -123,8 +127,8 @@ All coefficients are normalised to the clock, K = 1/(Fs R C). Every bank holds o
 
 | Coefficient | Value | Element in fast mode | Slow mode |
 |---|---|---|---|
-| input and first DAC | 0.170 | R1 = Rdac1 = 160 kOhm, C1 = 3.59 pF | C1 = 14.4 pF |
+| input and first DAC | 0.170 | R1 = Rdac1 = 128 kOhm, C1 = 4.49 pF | C1 = 18.0 pF |
 | first to second integrator | 0.246 | R12 = 99 kOhm, C2 = 4.0 pF | C2 = 16.0 pF |
 | second DAC | 0.078 | Rdac2 = 313 kOhm | same |
 | delay zero, Fs Rs C2 | 0.103 | Rs = 2.2 kOhm plus the unit switch, in series with the C2 bank | same |
-| resonator | 3.27e-3 | Rg = 8.3 MOhm as a T: 1 MOhm + 1 MOhm a side, 317 kOhm bridge | same |
+| resonator | 3.27e-3 | Rg = 6.64 MOhm as a T: 1 MOhm + 1 MOhm a side, 431 kOhm bridge | same |

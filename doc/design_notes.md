@@ -38,7 +38,7 @@ Each note records a failure met while designing SAPCT, its cause and the fix. Fi
 
 **Regular PMOS loads left no headroom.** A pfet_01v8 at 2.5 uA/um needs 1.15 V (tt) to 1.27 V (ss, -40 C) of gate drive, which leaves no headroom for the first stage. The loads, output devices and CMFB diodes are now pfet_01v8_lvt.
 
-**The OTA could latch with its outputs at ground.** In unity feedback, with the pair off, the loads pulled the first stage to vdd and the output PMOS stayed off. The loads are now driven only by CMFB, and a 5 uA bleed on each first-stage output pulls it down while the pair is off.
+**The OTA could latch with its outputs at ground.** In unity feedback, with the pair off, the loads pulled the first stage to vdd and the output PMOS stayed off. The loads are now driven only by CMFB, and a 5 uA bleed on each first-stage output pulls it down while the pair is off. The bleed was later replaced by a start guard (next section).
 
 **The CMFB pair starved its tail.** A narrow, long CMFB pair left a 140 mV output common-mode offset. It was widened and built from w=2 l=1 unit devices.
 
@@ -55,6 +55,26 @@ Each note records a failure met while designing SAPCT, its cause and the fix. Fi
 **The CMFB loop cannot be opened at the OTA ports.** In-phase injection at an output break sees only the network's own CM loop. The stability benches read the CM loop as T = H/(1 - H) from the OTA's vcm pin. A break inside the cell read 2 to 4 degrees higher, so this reading is slightly pessimistic.
 
 **Open-loop gain from the injection run read 5 dB high.** The injected current flowed through the OTA's output resistance. A0 now comes from a separate AC run driven from the input.
+
+## Noise and reset
+
+The figures in this section come from `signoff sim` of single benches on Magic's extraction of the OTA and network1 (reduced), unless a note says otherwise. The noise breakdown of the final circuit is doc/noise.md (`make noise-breakdown`).
+
+**Half of the in-band noise came from the OTA's start-up bleed.** The bleed NMOS on each first-stage output (w=2 l=1, 5 uA from the bias mirror) added its flicker noise onto o1 for the whole conversion: 38.1 of 53.2 uV at tt in fast mode. It is needed only when a start leaves o1 high with the outputs low. It is now a start guard: an NMOS on each o1 whose gate (kick) is driven by a weak inverter from the sensed common mode cms, so it pulls o1 down only while cms is below about 0.5 V and carries no current once the OTA runs. The inverter is cut and kick held low while en is low. The first-stage loads went from five to four units, twice the CMFB diode, because they no longer carry the bleed current. The noise bench then read 36.35 uV at tt.
+
+**The old start bench never reached the latch it guards against.** benches/ota_start.sp started every node at 0 V or at vdd with en high, so o1 started at 0 V and the output PMOS on, and even an OTA without its guard started. It also pulled the inputs to vcm through 5 kOhm, which the new reset no longer does. The bench now ties the outputs back to the inputs through 1 kOhm as the reset does, and starts the low cases in the state that power-down leaves (o1, zp, zn, pc and pr at vdd, outputs and inputs at 0 V). Without the guard that case stays at ground at all three corners; with it the common mode settles within 0.35 to 0.48 us.
+
+**Longer loads cost 9 degrees of CM margin.** With the loads at l = 1.5 (same w) the load noise fell from 13.8 to 8 uV, but the larger gate of the CMFB-driven loads and its weaker diode lowered the diode pole, and the first integrator's slow-mode CM margin at the fast corner fell from 64.3 to 55.7 degrees. A first attempt at a split load (three quarters of the current from a fixed bias, a quarter from the CMFB) found a second operating point in reset: with the outputs tied to the inputs, a low common mode squeezed the tail, and the fixed loads then held the output low with the CMFB part fully off (cms 0.60 V at tt). It was dropped. The CMFB pair's sources are now split, each with its own tail, and joined through 20 kOhm, which sets the pair's gm and so the CM crossover without a DC drop. The pair is three times wider (w=6 a side), because the narrow pair's gate drive left the CMFB tail 68 mV above saturation and the output common mode 18 to 33 mV high in fast mode. A longer l for the CMFB pair (l=3) starved its tail the same way (output common mode 1.02 V at the fast corner).
+
+**The larger input pair lowered the margins at nominal current and cold.** The pair went from w=36 to w=72 (l = 1.5) for its flicker noise, and the OTA's noise fell to 11.7 uV at tt. Its gm rose with it, so the Miller capacitors went from 1.1 pF to 1.5 pF. The drawn core's own row (stability_core, the bias block's nominal 10 uA at every corner) then read 53.5 degrees in fast mode at the slow corner, where the bias block itself gives about 7 uA: the cold pair's gm pushed the crossover to 61 MHz. 1.8 pF alone gave 55.5 degrees, and a sweep of Rz at 1.8 pF read 80.7 (4.0 kOhm, l=7), 70.6 (4.8 kOhm, l=8.5), 55.5 (5.6 kOhm, l=10) and 31.4 degrees (7 kOhm, l=13) there, while the smallest Rz cost the slow-mode margin at the fast corner (59.4 degrees). Cc is 1.8 pF and Rz 4.8 kOhm. Every margin is then at least 62.7 degrees for the first integrator and 63.9 for the second (stability_int1, stability_int2), and 61.9 for the drawn core alone. The fast-mode GBW at tt fell from 43 to 32 MHz (first integrator in its loop) and OTA2's from 40.5 to 31.5 MHz (model bench).
+
+**Lower OTA bandwidth costs about 0.4 dB of quantisation noise.** The model without thermal noise at tt reads 73.04 dB with this circuit's block figures and 73.48 dB with the former GBW (33.6 and 40.5 MHz), each the power mean over tones at bins 72 to 92 of 65,536, because a single record moved by up to 1.6 dB with any small change of the blocks. The stretch row keeps about 0.4 dB of margin (72.44 dB on the same mean, 72.84 dB on the bench's own record at bin 80).
+
+**Resistor noise sets the crossing with hot, high-resistance passives.** With the new OTA at 11.7 uV, the resistors at 160 kOhm gave 30.7 uV at tt but 36.6 uV at ff, 85 C with res and cap high, where the total read 38.9 uV against 38. R1 and Rdac1 went to 128 kOhm (four 66.69 um strips each), C1 to 4.49 pF (four 23.58 um squares a unit) and the T network's bridge to 431 kOhm (two 458.3 um strips), which keep every K and the resonance. The noise then reads 29.6, 27.6 and 30.5 uV at tt, slow and fast, and 34.95 uV at the crossing. The cost is 25% more C1 (36 pF in both halves of the bank instead of 29 pF), DAC switches 25% wider to keep their on-resistance under 0.2% of the smaller Rdac1 (216 Ohm at the slow corner against 256 Ohm), and an input resistance of 128 kOhm. The OTA current does not change, since the OTA's noise gain of 2 does not depend on R1. The model at tt with this circuit's block figures reads 72.44 dB, and 72.33 dB with the noise of the 160 kOhm option (32.9 uV), the same tone mean as above. The gain in SNDR at tt is within the spread of one record, so the change is kept for the crossing's 38 uV, which the 160 kOhm option misses.
+
+**Reset dragged the reference midpoint.** While ready was low each OTA's outputs were shorted to its summing nodes and the summing nodes tied to vcm, the divider midpoint that is also the CMFB reference. The OTA then drove its own reference through about 100 kOhm, and the common mode and vcm wandered together between 0.38 V and 1.74 V until ready. The vcm ties are removed from both networks, which lose their vcm port. In reset each output is tied to its own summing node only, so the OTA is a unity-gain buffer in the differential mode and its CMFB sets the common mode of outputs and summing nodes alike. The wakeup bench at tt now reads vcm within 0.12 mV of its settled value from 1 us after enable, both output common modes within 2.3 mV of settled when ready rises, and a wake-up time of 0.37 us (common modes settled).
+
+**Two metal2 stubs of one channel shorted three nets.** With the input pair at l = 2.5 or 3, the pair's source stub (tail) ran down across the channel on the same column as a CMFB tail unit's drain stub running up, and LVS found tail, ctaila and ctailb as one net. layout/core.tcl now refuses two stubs of different nets from the two sides of a channel within 0.48 um of each other, and the pair row starts 0.6 um to the right.
 
 ## Bias
 
