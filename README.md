@@ -20,23 +20,24 @@ The loop is two fully differential active-RC integrators in a cascade with distr
 
 ## Results
 
-The last whole CI run (`.ci/run` on a clean clone of commit d847de4, 2026-12-23) took 74 minutes on 8 cores, most of it the 4352-cycle SNDR record at tt, which runs on one core. Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. In short:
+The last whole CI run (`.ci/run` on a clean clone of commit 55618ac, 2026-12-23, with an empty HOME) took 31 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 29 minutes). Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. In short:
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| SNDR at -6 dBFS, fast mode, 65,536 cycles | at least 68 dB | 70.03 dB (fast) | model |
-| SNDR at -6 dBFS, slow mode, 65,536 cycles | at least 68 dB | 70.32 dB (slow) | model |
-| Stretch: SNDR, fast mode, tt | at least 72 dB | 70.95 dB | model, missed |
-| Model against transistors, first integrator peak | within 10% | 4.41% (slow) | model and transistors |
-| SNDR at -6 dBFS, 4096 cycles, tt | at least 68 dB | 72.68 dB | transistors |
-| Integrator peaks, both modes | at most 0.64 V | 0.429 V (fast) | transistors |
-| Wake-up time | at most 4 us | 2.03 us (tt) | transistors |
-| Phase margins | at least 55 deg | 58.5 deg (fast) | transistors |
-| Input-referred noise, 10 Hz to 80 kHz | at most 60 uV | 54.9 uV (fast) | .noise estimate |
-| Power, fast / slow mode | at most 1.2 / 0.4 mW | 0.98 / 0.29 mW (tt) | transistors |
+| SNDR at -6 dBFS, fast mode, 65,536 cycles | at least 68 dB | 70.82 dB (slow) | model |
+| SNDR at -6 dBFS, slow mode, 65,536 cycles | at least 68 dB | 70.78 dB (fast) | model |
+| Stretch: SNDR, fast mode, tt | at least 72 dB | 72.84 dB | model |
+| Model against transistors, first integrator peak | within 10% | 4.54% (fast) | model and transistors |
+| SNDR at -6 dBFS, 4096 cycles, tt | at least 68 dB | 71.79 dB | transistors |
+| Integrator peaks, both modes | at most 0.64 V | 0.471 V (fast) | transistors |
+| Wake-up time | at most 4 us | 0.56 us (slow) | transistors |
+| Reference midpoint from 1 us after enable, and common modes when ready rises | within 5 mV and 20 mV of settled | 0.39 mV and 5.2 mV (mismatch samples) | transistors |
+| Phase margins | at least 55 deg | 62.7 deg (fast) | transistors |
+| Input-referred noise, 10 Hz to 80 kHz | at most 60 uV (34 uV budget at tt) | 29.6 uV (tt), 30.5 uV (fast), 34.95 uV (ff, 85 C, res and cap high) | .noise estimate |
+| Power, fast / slow mode | at most 1.2 / 0.4 mW at tt | 0.95 / 0.28 mW (tt), 1.36 / 0.41 mW (fast) | transistors |
 | Power-down current | at most 2 uA | 0.066 uA | transistors |
 
-That run ended SIGNOFF FAIL for sapct.toml for one reason outside the pending list: the noise bench, with its bias from an ideal mirror, read 2.3e7 uV at the slow corner. The bench now takes its bias from the bias block and reads 51.8 to 53.8 uV at the three corners (signoff sim noise, design notes); with that change, the CI run on a clean clone of commit 661acc5 (71 minutes, the same design and benches as this commit) ended SIGNOFF OPEN for sapct.toml, with every failed item in signoff/pending, and SIGNOFF PASS for core.toml and integrator1.toml. core.toml and integrator1.toml ended SIGNOFF PASS, and all three planted faults were caught (the retiming clock gate and the copied Rs strip in sapct.toml, the swapped CMFB gates in integrator1.toml). The rows model_record_gap_fast and _slow, and the stretch row, stand in signoff/pending with their figures.
+That run ended SIGNOFF OPEN for sapct.toml, with its one failed row (model_record_gap_slow) in signoff/pending, and SIGNOFF PASS for core.toml, integrator1.toml and crossing.toml. All three planted faults were caught (the retiming clock gate and the copied Rs strip in sapct.toml, the swapped CMFB gates in integrator1.toml). The last commit adds only the documents written from that run (results, datasheet table, spectrum plot, this section and a design note).
 
 ## Using it
 

@@ -45,34 +45,38 @@ The model's SNDR against input level, in both modes, is below. The SNDR meets 68
 Every transistor figure comes from a simulation in which the OTA (in both integrators) and the first integrator's network are their extracted layout and the other blocks are schematics with estimated wire loads. Model figures come from the model bench, whose block figures are simulated on those same netlists at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run.
 
 <!-- results table, written by scripts/results.py -->
-Figures from clean clone of commit d847de4, 2026-12-23, 74 minutes; its noise row at the slow corner came from the bench before its bias was taken from the bias block. A dash marks a corner where the row is not judged.
+Figures from clean clone of commit 55618ac, 2026-12-23, 31 minutes. A dash marks a corner where the row is not judged.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.3116 | 0.296 | 0.4294 | transistors |
-| Second integrator peak, fast mode | at most 0.64 V | 0.1112 | 0.09864 | 0.2531 | transistors |
-| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.3478 | 0.321 | 0.4032 | transistors |
-| Second integrator peak, slow mode | at most 0.64 V | 0.1322 | 0.1055 | 0.1839 | transistors |
-| Tone gain, fast mode | 0.97 to 1.03 | 0.9976 | 1.001 | 1.006 | transistors |
-| Tone gain, slow mode | 0.97 to 1.03 | 1.006 | 1.003 | 1.009 | transistors |
-| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles | at least 68 dB | 72.68 | - | - | transistors |
-| SNDR at -6 dBFS, 80 kHz band, 65,536 cycles | at least 68 dB | 70.95 | 70.14 | 70.03 | model |
-| SNDR at -6 dBFS, 20 kHz band, 65,536 cycles | at least 68 dB | 70.78 | 70.32 | 70.52 | model |
-| Stretch: SNDR at -6 dBFS, fast mode | at least 72 dB | 70.95 | - | - | model |
-| First integrator peak, model against transistors | within 10% | 3.457 | 4.408 | 1.756 | model and transistors |
-| Wake-up time | at most 4 us | 2.027 | 0.5625 | 1.539 | transistors |
-| Common-mode error 4 us after enable | at most 20 mV | 0.231 | 0.215 | 0.32 | transistors |
-| Peak over 256 cycles after wake-up | at most 0.64 V | 0.281 | 0.2674 | 0.3944 | transistors |
-| Bitstream mean error after wake-up, worst of 5 mismatch samples | at most 2% | 1.65 | - | - | transistors |
-| First integrator phase margin, fast mode | at least 55 deg | 74.25 | 78.83 | 67.62 | transistors |
-| First integrator phase margin, slow mode | at least 55 deg | 63.78 | 69.94 | 58.53 | transistors |
-| Second integrator phase margin, fast mode | at least 55 deg | 69.57 | 78.1 | 62.05 | transistors |
-| Second integrator phase margin, slow mode | at least 55 deg | 67.09 | 71.7 | 61.52 | transistors |
+| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.3368 | 0.2998 | 0.4709 | transistors |
+| Second integrator peak, fast mode | at most 0.64 V | 0.119 | 0.09448 | 0.3226 | transistors |
+| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.3555 | 0.3172 | 0.4349 | transistors |
+| Second integrator peak, slow mode | at most 0.64 V | 0.1264 | 0.09985 | 0.2187 | transistors |
+| Tone gain, fast mode | 0.97 to 1.03 | 1.001 | 1.001 | 0.9893 | transistors |
+| Tone gain, slow mode | 0.97 to 1.03 | 1.006 | 1.004 | 1.01 | transistors |
+| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles | at least 68 dB | 71.79 | - | - | transistors |
+| SNDR at -6 dBFS, 80 kHz band, 65,536 cycles | at least 68 dB | 72.84 | 70.82 | 70.99 | model |
+| SNDR at -6 dBFS, 20 kHz band, 65,536 cycles | at least 68 dB | 72.26 | 71.48 | 70.78 | model |
+| Stretch: SNDR at -6 dBFS, fast mode | at least 72 dB | 72.84 | - | - | model |
+| First integrator peak, model against transistors | within 10% | 1.457 | 3.288 | 4.542 | model and transistors |
+| Wake-up time | at most 4 us | 0.3672 | 0.5625 | 0.3672 | transistors |
+| Common-mode error 4 us after enable | at most 20 mV | 0.256 | 0.235 | 0.331 | transistors |
+| Peak over 256 cycles after wake-up | at most 0.64 V | 0.2781 | 0.272 | 0.3961 | transistors |
+| Bitstream mean error after wake-up, worst of 5 mismatch samples | at most 2% | 0.861 | - | - | transistors |
+| First integrator phase margin, fast mode | at least 55 deg | 76.52 | 79.09 | 75.16 | transistors |
+| First integrator phase margin, slow mode | at least 55 deg | 67.4 | 71.17 | 62.7 | transistors |
+| Second integrator phase margin, fast mode | at least 55 deg | 77.45 | 79.87 | 73.14 | transistors |
+| Second integrator phase margin, slow mode | at least 55 deg | 68.13 | 71.87 | 63.94 | transistors |
 | Bias start-up time | at most 2 us | 0.2721 | 0.2917 | 0.2481 | transistors |
-| Input-referred noise, 10 Hz to 80 kHz | at most 60 uV | 53.25 | 2.296e+07 | 54.92 | .noise estimate |
-| Power, fast mode | at most 1.2 mW | 0.9804 | - | - | transistors |
-| Power, slow mode | at most 0.4 mW | 0.2902 | - | - | transistors |
-| Power-down current, 85 C, worst of 1.7 to 1.9 V | at most 2 uA | 0.06607 | - | - | transistors |
+| Reference midpoint deviation from 1 us after enable | at most 5 mV | 0.118 | 0.112 | 0.28 | transistors |
+| Output common-mode error when ready rises | at most 20 mV | 2.084 | 0.711 | 3.265 | transistors |
+| Input-referred noise, 10 Hz to 80 kHz | at most 60 uV (budget 34 uV at tt) | 29.59 | 27.56 | 30.54 | .noise estimate |
+| Power, fast mode | at most 1.2 mW | 0.9493 | - | - | transistors |
+| Power, fast mode, every corner | at most 1.5 mW | 0.9493 | 0.6664 | 1.364 | transistors |
+| Power, slow mode | at most 0.4 mW | 0.282 | - | - | transistors |
+| Power, slow mode, every corner | at most 0.45 mW | 0.282 | 0.1975 | 0.4118 | transistors |
+| Power-down current, 85 C, worst of 1.7 to 1.9 V | at most 2 uA | 0.06637 | - | - | transistors |
 <!-- end of results table -->
 
 The input-referred noise is a .noise estimate of the first integrator in fast mode, 10 Hz to 80 kHz, since ngspice has no periodic noise analysis. It reads at most 34.95 uV at ff, 85 C with high resistors and capacitors, the crossing where the resistor noise is largest (`signoff run signoff/crossing.toml`). At tt about 85% of the noise power comes from R1, Rdac1 and the resonator T, and the OTA adds 11.7 uV. doc/noise.md gives the share of every group of devices (`make noise-breakdown`).
@@ -90,6 +94,8 @@ The integrator swing over the fast swing record at tt is below, from the swing_f
 ## Model
 
 The specification's SNDR rows in both modes come from the error-and-noise model (sapct/model.py), because a transistor record of 65,536 cycles is out of reach. The model is the loop of two active-RC integrators, the resonator, the Rs delay zero and the NRZ DAC. Each integrator's OTA has its own DC gain, its unity-gain frequency as a one-pole lag and tanh compression of its output, the comparator has its offset, and the first integrator's input-referred thermal noise is injected as a seeded sequence with the density of the .noise estimate in the band. The model bench (`python3 -m sapct.modelbench`, bench model) simulates the blocks at the corner it runs at, on the same netlists as every other bench (benches/model), and then runs 256 cycles of pre-roll and 65,536 cycles of a -6 dBFS tone at bin 80, which is bin 5 of 4096 and lies below a fifth of the band. The coefficients come from the resistors and capacitors measured in the networks, so they move with the corner as the kit gives them.
+
+The block figures below come from the model bench of the same CI run as the results table.
 
 | Block figure (benches/model) | tt | slow | fast |
 |---|---|---|---|

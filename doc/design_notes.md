@@ -74,6 +74,8 @@ The figures in this section come from `signoff sim` of single benches on Magic's
 
 **Reset dragged the reference midpoint.** While ready was low each OTA's outputs were shorted to its summing nodes and the summing nodes tied to vcm, the divider midpoint that is also the CMFB reference. The OTA then drove its own reference through about 100 kOhm, and the common mode and vcm wandered together between 0.38 V and 1.74 V until ready. The vcm ties are removed from both networks, which lose their vcm port. In reset each output is tied to its own summing node only, so the OTA is a unity-gain buffer in the differential mode and its CMFB sets the common mode of outputs and summing nodes alike. The wakeup bench at tt now reads vcm within 0.12 mV of its settled value from 1 us after enable, both output common modes within 2.3 mV of settled when ready rises, and a wake-up time of 0.37 us (common modes settled).
 
+**The power deck stopped at the fast corner.** The deck held a fast-mode and a slow-mode modulator, which shared enable, the references and the input, and at the fast corner the step collapsed with "timestep too small" at 1.807 us, at a falling edge of the fast clock about 0.3 us after both ready outputs had risen. Either modulator alone ran to the end. The power bench is now a command (sapct/power.py) that runs benches/power_fast.sp and benches/power_slow.sp, one modulator each, at the corner signoff gives it, and refuses a run that ends before its window or a ready that rises after the window starts. It reads 0.949 and 0.282 mW at tt, and 1.364 and 0.412 mW at the fast corner (`signoff sim power`).
+
 **Two metal2 stubs of one channel shorted three nets.** With the input pair at l = 2.5 or 3, the pair's source stub (tail) ran down across the channel on the same column as a CMFB tail unit's drain stub running up, and LVS found tail, ctaila and ctailb as one net. layout/core.tcl now refuses two stubs of different nets from the two sides of a channel within 0.48 um of each other, and the pair row starts 0.6 um to the right.
 
 ## Bias

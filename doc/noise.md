@@ -27,7 +27,7 @@ Devices are grouped by their connections in the netlists of the run, not by thei
 | Start guard | Drain or source on o1p or o1n with the gate on kick or ibias, or drain or source on kick |
 | Other OTA transistors | Every other MOS of the OTA |
 
-The ibias rule takes the present bleed NMOS on o1p and o1n, and the kick rules take a start guard driven from a node named kick. Every MOS of xnet is counted as a network switch and every MOS of xdac as the DAC. The last group holds the bias block and any other MOS of the testbench.
+The kick rules take the start guard, which pulls o1 down only while the sensed common mode is low, and the ibias rule takes a bleed NMOS biased from the mirror, as the OTA had before the guard. Every MOS of xnet is counted as a network switch and every MOS of xdac as the DAC. The last group holds the bias block and any other MOS of the testbench.
 
 The kit's poly resistors are not grouped. Their figure is the square root of the total power less the power of every listed transistor, and the script fails if the transistors alone exceed the total. The simulator also lists the resistors' own entries, which sum to 27.20 uV in this run, so you can check that the difference holds the resistors alone.
 
@@ -55,5 +55,5 @@ Nets are named as in the device's own block, and drain and source are as the net
 | Bench | noise (benches/noise.sp) |
 | Corner | tt |
 | Netlists | ota and network1 extracted, bias and dac schematic |
-| Commit | d2eb97f, with uncommitted changes |
+| Commit | 55618ac, clean tree |
 | Run folder | build/noise/spec/noise/tt |
