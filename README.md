@@ -20,7 +20,7 @@ The loop is two fully differential active-RC integrators in a cascade with distr
 
 ## Results
 
-The last whole CI run (`.ci/run` on a clean clone of commit 55618ac, 2026-12-23, with an empty HOME) took 31 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 29 minutes). Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. In short:
+The last whole CI run (`.ci/run` on a clean clone of commit 55618ac, 2026-12-23, with an empty HOME) took 31 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 29 minutes). Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. Transistor figures simulate the OTA and network1 as their extracted layout and the other blocks as schematics; model figures come from the model bench of the same run. In short:
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|

@@ -79,7 +79,7 @@ Figures from clean clone of commit 55618ac, 2026-12-23, 31 minutes. A dash marks
 | Power-down current, 85 C, worst of 1.7 to 1.9 V | at most 2 uA | 0.06637 | - | - | transistors |
 <!-- end of results table -->
 
-The input-referred noise is a .noise estimate of the first integrator in fast mode, 10 Hz to 80 kHz, since ngspice has no periodic noise analysis. It reads at most 34.95 uV at ff, 85 C with high resistors and capacitors, the crossing where the resistor noise is largest (`signoff run signoff/crossing.toml`). At tt about 85% of the noise power comes from R1, Rdac1 and the resonator T, and the OTA adds 11.7 uV. doc/noise.md gives the share of every group of devices (`make noise-breakdown`).
+The input-referred noise is a .noise estimate of the first integrator in fast mode, 10 Hz to 80 kHz, since ngspice has no periodic noise analysis. It reads at most 34.95 uV at ff, 85 C with high resistors and capacitors, the crossing where the resistor noise is largest (`signoff run signoff/crossing.toml` in the same CI run, OTA and network1 extracted). At tt about 85% of the noise power comes from R1, Rdac1 and the resonator T, and the OTA adds 11.7 uV. doc/noise.md gives the share of every group of devices (`make noise-breakdown`).
 
 The power rows of the specification are set at tt. The highest power over the three corners is at the fast corner (ff, 1.9 V, 85 C), where the bias current is about 40% above typical, and the table gives it in the rows for every corner.
 
@@ -111,7 +111,7 @@ The block figures below come from the model bench of the same CI run as the resu
 
 The agreement bench (`python3 -m sapct.agreement`) runs the swing_fast deck itself and replays its input and bitstream through the model's first integrator, with the record's own DAC edge and the transistors' own x2 in the resonator path, from the last clock edge before the 320-cycle window. It compares the first integrator's peak over that window with the transistors'. The replay starts from the transistors' x1 because an integrator keeps any difference from the start-up, and takes their x2 because an open replay of the second integrator walks away from the record (design notes).
 
-With 29.6 uV of thermal noise in the band, the model reads 72.84 dB at tt in fast mode on its record at bin 80, which meets the stretch row of 72 dB. Over tones at bins 72 to 92 the same blocks read 72.44 dB (power mean), against 73.04 dB without thermal noise, so the loop's own quantisation noise now sets most of the figure. A single 4096-cycle record reads the loop only within about 3 dB: 16 consecutive 4096-cycle segments of the model's record spread from 67 to 74 dB at every corner, and its first segment reads up to 2.96 dB from the whole (slow mode at tt). The transistor SNDR record is one such record, so its reading at tt carries that spread.
+With 29.6 uV of thermal noise in the band, the model reads 72.84 dB at tt in fast mode on its record at bin 80, which meets the stretch row of 72 dB. Over tones at bins 72 to 92 the same blocks read 72.44 dB (power mean), against 73.04 dB without thermal noise, so the loop's own quantisation noise now sets most of the figure. These two figures come from the model run outside CI with the block figures of that CI run (design notes). A single 4096-cycle record reads the loop only within about 3 dB: 16 consecutive 4096-cycle segments of the model's record spread from 67 to 74 dB at every corner, and its first segment reads up to 2.96 dB from the whole (slow mode at tt). The transistor SNDR record is one such record, so its reading at tt carries that spread.
 
 ![Model bitstream spectrum, fast mode, tt](spectrum_model.png)
 
@@ -119,7 +119,7 @@ With 29.6 uV of thermal noise in the band, the model reads 72.84 dB at tt in fas
 
 The first integrator's core is drawn: the OTA (which also serves the second integrator) and network1, from the kit's device generators, by `make layout`. The input pair is four units a side in ABBA ABBA order with dummies, the NMOS mirror units, the PMOS loads with the CMFB diodes and the CMFB pair are interdigitated with dummies, the resistors are matched strips (four 66.69 um strips for each input and DAC resistor, five 422.82 um strips a resonator leg, two 458.3 um strips in the bridge, three 352.19 um strips a CMFB sense resistor) with a dummy strip at each end of a row, and C1 is an array of 23.58 um MIM squares, p and n units alternating, with the unit switches in the rows below. Both cells pass DRC and LVS in `signoff run signoff/integrator1.toml`, and the two placed and wired side by side as integrator1 pass in `signoff run signoff/core.toml`. Every bench of `signoff run signoff/sapct.toml` simulates the two cells' extraction (capacitance only); the second integrator's network, the bias, the midpoint, the comparator and the DAC are still schematics with estimated wire loads. The long resistor strips make the core tall and narrow; they are not folded yet.
 
-| Cell | Area (`signoff run` of integrator1.toml and core.toml) | Extracted wiring |
+| Cell | Area (integrator1.toml and core.toml in the CI run of commit 55618ac) | Extracted wiring |
 |---|---|---|
 | ota | 60,573 um2 | from `signoff extract` |
 | network1 | 177,290 um2 | from `signoff extract` |

@@ -28,7 +28,7 @@ Each note records a failure met while designing SAPCT, its cause and the fix. Fi
 
 **The agreement bench's own transistor run read a different peak.** Run as a plain ngspice deck, the swing record read x1 at 0.336 V against 0.312 V from signoff's run of the same deck, because signoff sets ngbehavior=hsa for the kit's models. The bench now runs its decks with the .spiceinit that signoff uses.
 
-**A 4096-cycle record does not read the loop within 2 dB at every corner.** The model's first 4096 cycles of its 65,536-cycle record read 2.74 dB under the whole at the slow corner in fast mode, and 2.03 dB over it at tt in slow mode. Over 16 consecutive 4096-cycle segments the readings spread from 67 to 74 dB, at every corner. Three attempts were recorded. Separate runs at bin 5 of 4096 and bin 81 of 65,536 gave 2.47 dB at the slow corner. The same two runs without thermal noise, as a transient has none, gave 3.59 dB at tt in slow mode. The first 4096 cycles of one run with the tone at bin 80 of 65,536, the same tone as bin 5 of 4096, gave the figures above. The spread of a single record is that of 32 in-band bins, so about four times the record would be needed. The transistor SNDR record at tt is one such record, so its reading carries this spread. The rows stay pending with these figures.
+**A 4096-cycle record does not read the loop within 2 dB at every corner.** The model's first 4096 cycles of its 65,536-cycle record read 2.74 dB under the whole at the slow corner in fast mode, and 2.03 dB over it at tt in slow mode. Over 16 consecutive 4096-cycle segments the readings spread from 67 to 74 dB, at every corner. Three attempts were recorded. Separate runs at bin 5 of 4096 and bin 81 of 65,536 gave 2.47 dB at the slow corner. The same two runs without thermal noise, as a transient has none, gave 3.59 dB at tt in slow mode. The first 4096 cycles of one run with the tone at bin 80 of 65,536, the same tone as bin 5 of 4096, gave the figures above. The spread of a single record is that of 32 in-band bins, so about four times the record would be needed. The transistor SNDR record at tt is one such record, so its reading carries this spread. The rows stay pending with these figures. On the circuit with the start guard and the 128 kOhm input resistors the fast-mode gap holds at every corner (1.10 to 1.56 dB), and the slow-mode gap reads 2.96 dB at tt and 2.53 dB at the fast corner (CI run of commit 55618ac), so only the slow-mode row stays pending.
 
 ## Integrators
 
@@ -62,9 +62,11 @@ The figures in this section come from `signoff sim` of single benches on Magic's
 
 **Half of the in-band noise came from the OTA's start-up bleed.** The bleed NMOS on each first-stage output (w=2 l=1, 5 uA from the bias mirror) added its flicker noise onto o1 for the whole conversion: 38.1 of 53.2 uV at tt in fast mode. It is needed only when a start leaves o1 high with the outputs low. It is now a start guard: an NMOS on each o1 whose gate (kick) is driven by a weak inverter from the sensed common mode cms, so it pulls o1 down only while cms is below about 0.5 V and carries no current once the OTA runs. The inverter is cut and kick held low while en is low. The first-stage loads went from five to four units, twice the CMFB diode, because they no longer carry the bleed current. The noise bench then read 36.35 uV at tt.
 
-**The old start bench never reached the latch it guards against.** benches/ota_start.sp started every node at 0 V or at vdd with en high, so o1 started at 0 V and the output PMOS on, and even an OTA without its guard started. It also pulled the inputs to vcm through 5 kOhm, which the new reset no longer does. The bench now ties the outputs back to the inputs through 1 kOhm as the reset does, and starts the low cases in the state that power-down leaves (o1, zp, zn, pc and pr at vdd, outputs and inputs at 0 V). Without the guard that case stays at ground at all three corners; with it the common mode settles within 0.35 to 0.48 us.
+**The old start bench never reached the latch it guards against.** benches/ota_start.sp started every node at 0 V or at vdd with en high, so o1 started at 0 V and the output PMOS on, and even an OTA without its guard started. It also pulled the inputs to vcm through 5 kOhm, which the new reset no longer does. The bench now ties the outputs back to the inputs through 1 kOhm as the reset does, and starts the low cases in the state that power-down leaves (o1, zp, zn, pc and pr at vdd, outputs and inputs at 0 V). Without the guard that case stays at ground at all three corners; with it the common mode settles within 0.35 to 0.48 us. The bench's .ic line named the CMFB tail ctail, which the split tails replaced, and ngspice refused the whole line as a syntax error, so it now names ctaila and ctailb.
 
 **Longer loads cost 9 degrees of CM margin.** With the loads at l = 1.5 (same w) the load noise fell from 13.8 to 8 uV, but the larger gate of the CMFB-driven loads and its weaker diode lowered the diode pole, and the first integrator's slow-mode CM margin at the fast corner fell from 64.3 to 55.7 degrees. A first attempt at a split load (three quarters of the current from a fixed bias, a quarter from the CMFB) found a second operating point in reset: with the outputs tied to the inputs, a low common mode squeezed the tail, and the fixed loads then held the output low with the CMFB part fully off (cms 0.60 V at tt). It was dropped. The CMFB pair's sources are now split, each with its own tail, and joined through 20 kOhm, which sets the pair's gm and so the CM crossover without a DC drop. The pair is three times wider (w=6 a side), because the narrow pair's gate drive left the CMFB tail 68 mV above saturation and the output common mode 18 to 33 mV high in fast mode. A longer l for the CMFB pair (l=3) starved its tail the same way (output common mode 1.02 V at the fast corner).
+
+**A longer input pair added noise, and longer mirror units upset the stability run.** The pair at w=36 and l=3 doubled its area but read 16.5 uV of transistor noise against 15.5 uV at l=1.5, because its gm fell and the loads' noise, referred through it, rose. Mirror units of w=4 l=2 in place of w=2 l=1, tried to cut the channel-length error between the tail and the CMFB tail, left the fast-mode stability run with a crossover of 420 MHz and a common-mode level of 0.96 V at the fast corner, and were put back.
 
 **The larger input pair lowered the margins at nominal current and cold.** The pair went from w=36 to w=72 (l = 1.5) for its flicker noise, and the OTA's noise fell to 11.7 uV at tt. Its gm rose with it, so the Miller capacitors went from 1.1 pF to 1.5 pF. The drawn core's own row (stability_core, the bias block's nominal 10 uA at every corner) then read 53.5 degrees in fast mode at the slow corner, where the bias block itself gives about 7 uA: the cold pair's gm pushed the crossover to 61 MHz. 1.8 pF alone gave 55.5 degrees, and a sweep of Rz at 1.8 pF read 80.7 (4.0 kOhm, l=7), 70.6 (4.8 kOhm, l=8.5), 55.5 (5.6 kOhm, l=10) and 31.4 degrees (7 kOhm, l=13) there, while the smallest Rz cost the slow-mode margin at the fast corner (59.4 degrees). Cc is 1.8 pF and Rz 4.8 kOhm. Every margin is then at least 62.7 degrees for the first integrator and 63.9 for the second (stability_int1, stability_int2), and 61.9 for the drawn core alone. The fast-mode GBW at tt fell from 43 to 32 MHz (first integrator in its loop) and OTA2's from 40.5 to 31.5 MHz (model bench).
 
