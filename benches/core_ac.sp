@@ -40,6 +40,9 @@ foreach slow 0 1
   echo "fu_{$mode}_khz = $&fuk"
   if $slow = 0
     set fufast = $&fu
+    * the input path's coefficient, K = 2 pi fu / fs
+    let k_input = 2*pi*fu/10.24e6
+    echo "k_input_fast = $&k_input"
   else
     * the slow-mode coefficient at a quarter of the clock, over the fast one
     let ratio = 4*fu/$fufast

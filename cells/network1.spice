@@ -68,10 +68,10 @@ XRgb tp tn vss network1_bridge ; 431 k bridge makes 6.64 M across the T
 
 * C1 bank, one unit in fast mode and four in slow mode
 * Each unit is four 21.09 um squares, within the kit generator's 30 um.
-XC1p0 c1p0 x1n sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58 m=4 mult=4 ; 4.49 pF sets K = 0.170 with 128 k at 10.24 MHz, bottom plate on the driven side
-XC1p1 c1p1 x1n sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58 m=12 mult=12 ; three slow-mode units as one
-XC1n0 c1n0 x1p sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58 m=4 mult=4
-XC1n1 c1n1 x1p sky130_fd_pr__cap_mim_m3_1 w=23.58 l=23.58 m=12 mult=12
+XC1p0 c1p0 x1n sky130_fd_pr__cap_mim_m3_1 w=22.87 l=22.87 m=4 mult=4 ; about 4.2 pF of MIM, 4.49 pF with its drawn plate coupling, sets K = 0.170 with 128 k at 10.24 MHz, bottom plate on the driven side
+XC1p1 c1p1 x1n sky130_fd_pr__cap_mim_m3_1 w=22.87 l=22.87 m=12 mult=12 ; three slow-mode units as one
+XC1n0 c1n0 x1p sky130_fd_pr__cap_mim_m3_1 w=22.87 l=22.87 m=4 mult=4
+XC1n1 c1n1 x1p sky130_fd_pr__cap_mim_m3_1 w=22.87 l=22.87 m=12 mult=12
 
 * unit switches on the summing-node side
 XMkp0 c1p0 vdd sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; always on, gives unit 0 the same Ron as the others

@@ -107,10 +107,10 @@ set kn1p [pattern {Kn1p Kn1p Kn1p} $sw]
 
 # C1 bank: p and n units alternate in each row
 set cu [dict create \
-    Cp0 {c 23.58 23.58 c1p0 x1n} \
-    Cp1 {c 23.58 23.58 c1p1 x1n} \
-    Cn0 {c 23.58 23.58 c1n0 x1p} \
-    Cn1 {c 23.58 23.58 c1n1 x1p}]
+    Cp0 {c 22.87 22.87 c1p0 x1n} \
+    Cp1 {c 22.87 22.87 c1p1 x1n} \
+    Cn0 {c 22.87 22.87 c1n0 x1p} \
+    Cn1 {c 22.87 22.87 c1n1 x1p}]
 set crowA {Cp1 Cn1 Cp0 Cn1 Cp1 Cn0 Cp1 Cn1}
 set crowB {Cn1 Cp1 Cn0 Cp1 Cn1 Cp0 Cn1 Cp1}
 
