@@ -6,7 +6,7 @@ CONFIG := signoff/sapct.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all setup layout layout-png extracted main test signoff sim crossings wakeup-phases curves model-curves noise-breakdown overload mode-change clean
+.PHONY: all setup layout layout-png extracted main test signoff sim crossings wakeup-phases curves model-curves noise-breakdown overload mode-change linearity clean
 
 all: main
 
@@ -56,6 +56,12 @@ sim: setup extracted
 # recorded runs too long or too many for CI
 crossings: setup
 	$(PYTHON) scripts/crossings.py
+
+# harmonic distortion at three input levels on the transistors at tt, written to doc/linearity.md
+# signoff sim exits non-zero where a level misses the -3 dBFS row, so the script checks the runs itself
+linearity: setup extracted
+	signoff sim $(CONFIG) linearity --corner tt --at level=-6,-3,-1 -j 3 --out build/linearity || true
+	$(PYTHON) scripts/linearity.py build/linearity/spec/linearity "make linearity on commit $$(git rev-parse --short HEAD)"
 
 # overload and mode-change records on the transistors, written to doc/
 overload: setup

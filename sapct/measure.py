@@ -139,3 +139,42 @@ def sndr_db(bits, tone_bin, oversampling):
     if noise <= 0:
         raise MeasureError("the in-band residual is zero")
     return 10 * math.log10(amplitude ** 2 / 2 / noise)
+
+
+def harmonics(bits, tone_bin, oversampling, highest=5):
+    """Level of each in-band harmonic against the tone, in dBc, from one joint fit.
+
+    DC, the tone and every harmonic up to the highest order that lies in the band are fitted
+    together under a Hann window, so the tone's window skirt does not leak into a harmonic.
+    Returns {order: dBc} for orders 2 up, and needs at least the third in the band.
+    """
+    bits = np.asarray(bits, dtype=float)
+    count = len(bits)
+    if bits.ndim != 1 or count < 4 * oversampling:
+        raise MeasureError("the record is too short for the band")
+    if not np.all(np.isfinite(bits)):
+        raise MeasureError("the record holds a non-finite value")
+    band = count // (2 * oversampling)
+    orders = [order for order in range(1, highest + 1) if order * tone_bin <= band]
+    if tone_bin < 1 or len(orders) < 3:
+        raise MeasureError(f"the third harmonic of bin {tone_bin} is outside the band of {band} bins")
+
+    # joint weighted fit of DC and every in-band harmonic
+    angle = 2 * math.pi * tone_bin / count * np.arange(count)
+    columns = [np.ones(count)]
+    for order in orders:
+        columns += [np.sin(order * angle), np.cos(order * angle)]
+    root = np.sqrt(np.hanning(count))
+    terms, *_ = np.linalg.lstsq(np.column_stack(columns) * root[:, None], bits * root, rcond=None)
+    amplitudes = np.hypot(terms[1::2], terms[2::2])
+    if amplitudes[0] <= 0:
+        raise MeasureError("the record carries no tone")
+    return {order: 20 * math.log10(max(level, 1e-300) / amplitudes[0])
+            for order, level in zip(orders[1:], amplitudes[1:])}
+
+
+def thd_db(levels):
+    """Total harmonic distortion in dBc from the levels of the harmonics in dBc."""
+    if not levels:
+        raise MeasureError("no harmonics to sum")
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels.values()))

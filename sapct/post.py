@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from sapct.measure import MeasureError, dac_edges, edge_figures, read_columns, sample_bits, sndr_db, tone_gain
+from sapct.measure import (MeasureError, dac_edges, edge_figures, harmonics, read_columns, sample_bits, sndr_db,
+                           thd_db, tone_gain)
 
 FULL_SCALE = 0.8
 
@@ -54,6 +55,20 @@ def function(folder, clock_hz, tone_bin, cycles, high):
     data = read_columns(Path(folder, "bits.txt"), 2)
     bits, _ = sample_bits(data[:, 0], data[:, 1], clock_hz, start, cycles, high)
     np.savetxt(Path(folder, "bitstream.txt"), bits, fmt="%d")
+    print(f"sndr_db = {sndr_db(bits, tone_bin, 64):.2f}")
+    dac_edge(folder, clock_hz, start, cycles)
+
+
+def linearity(folder, clock_hz, tone_bin, cycles, high):
+    """Harmonics, THD and SNDR of the coherent record."""
+    start = first_edge(run_value(folder, "window_start_s"), clock_hz)
+    data = read_columns(Path(folder, "bits.txt"), 2)
+    bits, _ = sample_bits(data[:, 0], data[:, 1], clock_hz, start, cycles, high)
+    np.savetxt(Path(folder, "bitstream.txt"), bits, fmt="%d")
+    levels = harmonics(bits, tone_bin, 64)
+    for order, level in levels.items():
+        print(f"hd{order}_dbc = {level:.2f}")
+    print(f"thd_dbc = {thd_db(levels):.2f}")
     print(f"sndr_db = {sndr_db(bits, tone_bin, 64):.2f}")
     dac_edge(folder, clock_hz, start, cycles)
 
@@ -145,10 +160,10 @@ def wakeup(folder, clock_hz, cycles, high, limit_s=4e-6, band_v=0.020, vcm_after
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["swing", "function", "wakeup"])
+    parser.add_argument("bench", choices=["swing", "function", "linearity", "wakeup"])
     parser.add_argument("--clock", type=float, required=True, help="clock frequency in Hz")
     parser.add_argument("--tone", type=float, help="tone frequency in Hz (swing)")
-    parser.add_argument("--bin", type=int, help="tone bin (function)")
+    parser.add_argument("--bin", type=int, help="tone bin (function, linearity)")
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
@@ -158,6 +173,8 @@ def main(argv=None):
             swing(args.folder, args.clock, args.tone, args.cycles, high)
         elif args.bench == "function":
             function(args.folder, args.clock, args.bin, args.cycles, high)
+        elif args.bench == "linearity":
+            linearity(args.folder, args.clock, args.bin, args.cycles, high)
         else:
             wakeup(args.folder, args.clock, args.cycles, high)
     except (MeasureError, OSError, ValueError) as error:

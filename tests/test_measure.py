@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from sapct.loop import Coefficients, simulate, tone
-from sapct.measure import MeasureError, fit_tone, read_columns, sample_bits, sndr_db, tone_gain
+from sapct.measure import MeasureError, fit_tone, harmonics, read_columns, sample_bits, sndr_db, thd_db, tone_gain
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -86,3 +86,55 @@ def test_read_columns_reads_a_good_record():
 def test_read_columns_rejects_bad_records(name):
     with pytest.raises((MeasureError, OSError)):
         read_columns(CASES / name, 2)
+
+
+def test_harmonics_read_known_levels_in_both_orders():
+    n = np.arange(2048)
+    angle = 2 * math.pi * 3 / 2048 * n
+    tone_ = 0.5 * np.sin(angle + 0.4)
+    second = 0.5e-4 * np.sin(2 * angle)
+    third = 0.5e-3 * np.cos(3 * angle)
+    levels = harmonics(tone_ + second + third + 0.01, 3, 64)
+    assert levels[2] == pytest.approx(-80.0, abs=0.05)
+    assert levels[3] == pytest.approx(-60.0, abs=0.05)
+    swapped = harmonics(tone_ + 10 * second + 0.1 * third, 3, 64)
+    assert swapped[2] == pytest.approx(-60.0, abs=0.05)
+    assert swapped[3] == pytest.approx(-80.0, abs=0.05)
+    doubled = harmonics(tone_ + 2 * third, 3, 64)
+    assert doubled[3] == pytest.approx(-60.0 + 20 * math.log10(2), abs=0.05)
+    assert thd_db({2: -80.0, 3: -80.0}) == pytest.approx(-80.0 + 10 * math.log10(2), abs=1e-9)
+
+
+def test_harmonics_ignore_noise_beyond_the_band():
+    n = np.arange(2048)
+    angle = 2 * math.pi * 3 / 2048 * n
+    outside = 0.3 * np.sin(2 * math.pi * 700 / 2048 * n)
+    levels = harmonics(0.5 * np.sin(angle) + 0.5e-3 * np.sin(3 * angle) + outside, 3, 64)
+    assert levels[3] == pytest.approx(-60.0, abs=0.1)
+    assert set(levels) == {2, 3, 4, 5}
+
+
+def test_harmonics_of_the_ideal_loop_lie_far_below_a_planted_third():
+    count, pre = 2048, 300
+    inputs = tone(count + pre, 3 / count, -3, phase=0.5)
+    amplitude = 0.8 * 10 ** (-3 / 20)
+    clean, _, _ = simulate(Coefficients(), inputs)
+    bent, _, _ = simulate(Coefficients(), inputs - 4 * 10 ** (-70 / 20) / amplitude ** 2 * inputs ** 3)
+    assert harmonics(clean[pre:], 3, 64)[3] < -90
+    assert harmonics(bent[pre:], 3, 64)[3] == pytest.approx(-70.0, abs=1.0)
+
+
+@pytest.mark.parametrize("bits, tone_bin", [
+    (np.sin(np.arange(100)), 1),
+    (np.sin(2 * math.pi * 6 / 2048 * np.arange(2048)), 6),
+    (np.full(2048, np.nan), 3),
+    (np.zeros(2048), 3),
+])
+def test_harmonics_reject_short_records_bins_out_of_band_and_garbled_input(bits, tone_bin):
+    with pytest.raises(MeasureError):
+        harmonics(bits, tone_bin, 64)
+
+
+def test_thd_needs_levels():
+    with pytest.raises(MeasureError):
+        thd_db({})
