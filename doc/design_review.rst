@@ -9,8 +9,8 @@ design, which reran its whole-loop decks with more nodes saved and other integra
 settings, added RV1 to RV5. A review of the landed model, layout and corners, which reran its
 decks in copies with one part changed at a time, added RV6 to RV14, and a reading of the
 floorplan and noise target added FP1 to FP4. The rows of those cases that the present design
-answers are in the table; the others (RV8, RV10 to RV12, RV14, FP1, FP2 and FP4) are answered
-by later work. The table gives each fault, the change that answers it and the
+answers are in the table; the others (RV8, RV11, RV12 for the model at overload, RV10 for the
+area, FP1 and FP2) are answered by later work. The table gives each fault, the change that answers it and the
 run that covers it. Where the run is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -208,6 +208,41 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
      - ``wakeup`` at every corner and with mismatch, rows ``wake_vcm_hold`` (5 mV from 1 us
        after enable) and ``wake_ready_cm`` (20 mV when ready rises), with their mismatch
        rows. ``tests/test_post.py``.
+   * - RV10
+     - The drawn C1 extracts 4.7% more than its MIM devices, so K of the input and first DAC
+       paths is about 6% low on the drawn core. (The core's area is answered with the layout
+       of both integrators.)
+     - serious
+     - Every C1 unit is 22.87 um in place of 23.58 um, in the schematic and the layout.
+     - ``core_ac`` in ``signoff/core.toml``: row ``core_k_input`` (0.1683 to 0.1717 at tt,
+       0.16974 read) beside ``bank_ratio``.
+   * - RV12
+     - The first integrator's slow-mode phase margin at the fast corner was 57.8 degrees on
+       Magic's extraction against 55. (The model's overload is answered with the model at
+       overload.)
+     - serious
+     - The OTA of the noise work (Cc 1.8 pF, Rz 4.8 kOhm) and the re-centred C1 leave every
+       margin at 62 degrees or more.
+     - ``stability_int1`` and ``stability_int2`` at every corner, rows ``pm_*_margin`` at 60
+       degrees in both modes, and ``stability_core`` in ``signoff/integrator1.toml`` (row
+       ``pm_int1_drawn_margin``, Magic's extraction unreduced).
+   * - RV14
+     - At -3 dBFS the transistor loop showed a third harmonic of -72.5 dBc, which the model lacks.
+     - serious
+     - A 2048-cycle harmonic record (benches/linearity.sp) reads -83.5 dBc on this circuit and
+       -83.5 dBc on the design that was reviewed. A sweep of one OTA change at a time and a
+       linear first OTA put the first OTA's share near -85 dBc (design notes). No change was
+       needed for the row.
+     - ``linearity`` at tt beside the SNDR record, row ``hd3_minus3dbfs`` (at most -80 dBc)
+       and ``dac_edge_linearity_spread``. ``make linearity`` (doc/linearity.md) at -6, -3 and
+       -1 dBFS. ``tests/test_measure.py`` and ``tests/test_linearity.py``.
+   * - FP4
+     - Each drawn bank extracts about 4.7% more capacitance than its MIM devices, so K is
+       about 6% low.
+     - serious
+     - The C1 unit is shrunk by its extracted ratio (as RV10), and the model reads C1 from
+       the extracted network. The second integrator's bank follows when it is drawn.
+     - ``core_ac`` rows ``core_k_input`` and ``bank_ratio``, and the model bench's network run.
    * - FP3
      - The noise target of 34 uV was asked for the stretch row, whose own formula allows
        38 uV, and the bleed's share alone left 37.1 uV.

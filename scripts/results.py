@@ -27,6 +27,7 @@ ROWS = [
     ("sndr_slow", "SNDR at -6 dBFS, 20 kHz band, 65,536 cycles", "at least 68 dB", "model"),
     ("sndr_fast_stretch", "Stretch: SNDR at -6 dBFS, fast mode", "at least 72 dB", "model"),
     ("swing_agreement", "First integrator peak, model against transistors", "within 10%", "model and transistors"),
+    ("hd3_minus3dbfs", "Third harmonic at -3 dBFS, 15 kHz, 2048 cycles", "at most -80 dBc", "transistors"),
     ("wake_time", "Wake-up time", "at most 4 us", "transistors"),
     ("wake_cm_error", "Common-mode error 4 us after enable", "at most 20 mV", "transistors"),
     ("wake_peak", "Peak over 256 cycles after wake-up", "at most 0.64 V", "transistors"),
@@ -44,6 +45,8 @@ ROWS = [
     ("power_fast_corners", "Power, fast mode, every corner", "at most 1.5 mW", "transistors"),
     ("power_slow", "Power, slow mode", "at most 0.4 mW", "transistors"),
     ("power_slow_corners", "Power, slow mode, every corner", "at most 0.45 mW", "transistors"),
+    ("dc_offset_mismatch", "Offset, 3 sigma band over 30 mismatch samples", "within ±8 mV", "transistors"),
+    ("dc_gain_error_mismatch", "Gain error, 3 sigma band over 30 mismatch samples", "within ±2%", "transistors"),
     ("power_down_current", "Power-down current, 85 C, worst of 1.7 to 1.9 V", "at most 2 uA", "transistors"),
 ]
 
@@ -66,7 +69,10 @@ def read_values():
 
 
 def worst(row, numbers):
-    """The value nearest its limit: the largest for an upper limit, the smallest for a lower one."""
+    """The value nearest its limit: the largest for an upper limit, the smallest for a lower one, the
+    largest magnitude for a band about zero."""
+    if row[2].startswith("within ±"):
+        return max(numbers, key=abs)
     lower = "at least" in row[2]
     return min(numbers) if lower else max(numbers)
 

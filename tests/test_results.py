@@ -16,3 +16,7 @@ def test_worst_is_nearest_the_limit_in_either_order():
     assert results.worst(upper, [3.5, 2.1]) == 3.5
     assert results.worst(lower, [61.0, 58.5]) == 58.5
     assert results.worst(lower, [58.5, 61.0]) == 58.5
+    band = ("offset", "Offset", "within ±8 mV", "transistors")
+    assert results.worst(band, [-7.35, 6.30]) == -7.35
+    assert results.worst(band, [6.30, -7.35]) == -7.35
+    assert results.worst(band, [-5.0, 6.30]) == 6.30

@@ -64,6 +64,7 @@ Other targets:
 | `make model-curves` | The model bench at tt, then the model's SNDR against input level in both modes, its spectrum and its peaks over the K spread (doc/sndr_amplitude.png, doc/spectrum_model.png, doc/model_curves.md) |
 | `make curves` | The wakeup and swing_fast benches at tt and their plots (doc/wakeup.png, doc/swing.png) |
 | `make overload` | DC and sine inputs up to and beyond full scale and two overload recoveries on the transistors at tt, 3 runs at a time (about 32 minutes); writes doc/overload.md |
+| `make linearity` | The harmonic bench at -6, -3 and -1 dBFS on the transistors at tt, 3 runs at a time (about 20 minutes); writes doc/linearity.md |
 | `make mode-change` | A change of the fast pin while running, in both directions, on the transistors at tt (about 7 minutes); writes doc/mode_change.md |
 | `make crossings` | Wake-up at four clock phases, with a full-scale input and from either rail, and the shortest benches at corners that the locked three do not cross, 4 runs at a time (about 40 minutes); writes doc/crossings.md |
 

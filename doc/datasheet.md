@@ -83,6 +83,29 @@ The input-referred noise is a .noise estimate of the first integrator in fast mo
 
 The power rows of the specification are set at tt. The highest power over the three corners is at the fast corner (ff, 1.9 V, 85 C), where the bias current is about 40% above typical, and the table gives it in the rows for every corner.
 
+### Linearity
+
+The table gives the harmonics of a 15 kHz tone in fast mode at tt, on the transistors (doc/linearity.md, `make linearity` on commit a8b1934, OTA and network1 extracted, which is the circuit of this release). Each level is one 2048-cycle record, whose second to fifth harmonics fall in the band. The fifth harmonic lies near the band edge, where the shaped quantisation noise of a record this short is highest, so THD at -6 and -3 dBFS is within about 6 dB of what the ideal loop reads on the same record. The row of the harmonic bench holds the third harmonic at -3 dBFS at or below -80 dBc at tt.
+
+| Input | HD2 | HD3 | THD (second to fifth) | SNDR of the record | Ideal loop THD, same record |
+|---|---|---|---|---|---|
+| -6 dBFS | -80.0 dBc | -87.2 dBc | -73.4 dBc | 69.4 dB | -83.7 dBc |
+| -3 dBFS | -88.0 dBc | -83.5 dBc | -76.0 dBc | 74.3 dB | -81.8 dBc |
+| -1 dBFS | -81.9 dBc | -78.9 dBc | -65.7 dBc | 65.3 dB | -68.7 dBc |
+
+A single 2048-cycle or 4096-cycle record reads SNDR only to within a few dB, so compare the SNDR column with the 65,536-cycle model figures, not with each other.
+
+### Offset and gain error
+
+Offset and gain are not trimmed. The dc_accuracy bench applies +0.4 V and then -0.4 V to the whole modulator in fast mode and reads each level with a sinc-cubed window of 256 cycles. Over 30 fixed-seed mismatch samples at tt (transistors, OTA and network1 extracted, the dc_accuracy bench of the CI run named in the results table) it reads:
+
+| Figure | Mean | 3 sigma | Range of the 30 samples | Without mismatch |
+|---|---|---|---|---|
+| Input-referred offset | -0.52 mV | 6.83 mV | -4.5 to +3.7 mV | +0.04 mV |
+| Gain error | +0.007% | 0.53% | -0.29% to +0.45% | +0.009% |
+
+The offset's 3 sigma is 0.85% of full scale. The wake-up mean error is a plain mean of 256 decisions, so it moves in whole counts of 0.78% of full scale, and an offset of one count (6.25 mV) moves it by one count.
+
 The plot below is the bitstream spectrum of the transistor SNDR record at tt, from the function bench of the same run, drawn by scripts/plots.py. The model's spectrum of the same tone over 65,536 cycles is in the Model section.
 
 ![Transistor bitstream spectrum, fast mode, tt](spectrum.png)
@@ -117,7 +140,7 @@ With 29.6 uV of thermal noise in the band, the model reads 72.84 dB at tt in fas
 
 ## Layout
 
-The first integrator's core is drawn: the OTA (which also serves the second integrator) and network1, from the kit's device generators, by `make layout`. The input pair is four units a side in ABBA ABBA order with dummies, the NMOS mirror units, the PMOS loads with the CMFB diodes and the CMFB pair are interdigitated with dummies, the resistors are matched strips (four 66.69 um strips for each input and DAC resistor, five 422.82 um strips a resonator leg, two 458.3 um strips in the bridge, three 352.19 um strips a CMFB sense resistor) with a dummy strip at each end of a row, and C1 is an array of 23.58 um MIM squares, p and n units alternating, with the unit switches in the rows below. Both cells pass DRC and LVS in `signoff run signoff/integrator1.toml`, and the two placed and wired side by side as integrator1 pass in `signoff run signoff/core.toml`. Every bench of `signoff run signoff/sapct.toml` simulates the two cells' extraction (capacitance only); the second integrator's network, the bias, the midpoint, the comparator and the DAC are still schematics with estimated wire loads. The long resistor strips make the core tall and narrow; they are not folded yet.
+The first integrator's core is drawn: the OTA (which also serves the second integrator) and network1, from the kit's device generators, by `make layout`. The input pair is four units a side in ABBA ABBA order with dummies, the NMOS mirror units, the PMOS loads with the CMFB diodes and the CMFB pair are interdigitated with dummies, the resistors are matched strips (four 66.69 um strips for each input and DAC resistor, five 422.82 um strips a resonator leg, two 458.3 um strips in the bridge, three 352.19 um strips a CMFB sense resistor) with a dummy strip at each end of a row, and C1 is an array of 22.87 um MIM squares, shrunk so that the core's extracted plate coupling brings K back to 0.170, p and n units alternating, with the unit switches in the rows below. Both cells pass DRC and LVS in `signoff run signoff/integrator1.toml`, and the two placed and wired side by side as integrator1 pass in `signoff run signoff/core.toml`. Every bench of `signoff run signoff/sapct.toml` simulates the two cells' extraction (capacitance only); the second integrator's network, the bias, the midpoint, the comparator and the DAC are still schematics with estimated wire loads. The long resistor strips make the core tall and narrow; they are not folded yet.
 
 | Cell | Area (integrator1.toml and core.toml in the CI run of commit 55618ac) | Extracted wiring |
 |---|---|---|
@@ -133,7 +156,7 @@ All coefficients are normalised to the clock, K = 1/(Fs R C). Every bank holds o
 
 | Coefficient | Value | Element in fast mode | Slow mode |
 |---|---|---|---|
-| input and first DAC | 0.170 | R1 = Rdac1 = 128 kOhm, C1 = 4.49 pF | C1 = 18.0 pF |
+| input and first DAC | 0.170 | R1 = Rdac1 = 128 kOhm, C1 = 4.49 pF with its plate coupling | C1 = 18.0 pF |
 | first to second integrator | 0.246 | R12 = 99 kOhm, C2 = 4.0 pF | C2 = 16.0 pF |
 | second DAC | 0.078 | Rdac2 = 313 kOhm | same |
 | delay zero, Fs Rs C2 | 0.103 | Rs = 2.2 kOhm plus the unit switch, in series with the C2 bank | same |

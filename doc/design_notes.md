@@ -80,6 +80,40 @@ The figures in this section come from `signoff sim` of single benches on Magic's
 
 **Two metal2 stubs of one channel shorted three nets.** With the input pair at l = 2.5 or 3, the pair's source stub (tail) ran down across the channel on the same column as a CMFB tail unit's drain stub running up, and LVS found tail, ctaila and ctailb as one net. layout/core.tcl now refuses two stubs of different nets from the two sides of a channel within 0.48 um of each other, and the pair row starts 0.6 um to the right.
 
+## Linearity, margins and DC accuracy
+
+The figures in this section come from `signoff sim` of single benches at tt on Magic's extraction of the OTA and network1 (reduced), unless a note says otherwise. Experiments on one OTA were made on copies of the reduced netlist renamed for one integrator, because signoff refuses an extraction that no longer matches its schematic.
+
+**A 1024-cycle record cannot hold a third harmonic to -80 dBc.** On the ideal loop at -3 dBFS, a 1024-cycle record with the tone at bin 2 reads its own third harmonic at -73 to -84 dBc over eight tone phases, and at bin 1 the tone's window skirt covers the harmonics. A 2048-cycle record with the tone at bin 3 (15 kHz, third harmonic at 45 kHz) reads -97 to -107 dBc on the ideal loop, and a planted cubic term of -80 dBc reads -79.3 dBc. The harmonic bench (benches/linearity.sp) is that record, about half the SNDR record's length, and it fits DC, the tone and every in-band harmonic together under a Hann window, because separate fits let the tone's skirt leak into the second harmonic.
+
+**The third harmonic at -3 dBFS sits a few dB above the record's floor.** With this harmonic bench the circuit reads -83.5 dBc at -3 dBFS (`make linearity`), and a copy of the SNDR deck at -3 dBFS (4096 cycles, bin 5) reads -81.5 dBc. The landed design before the noise changes (commit b2eec7c) reads -83.5 and -78.8 dBc on the same two records, so the -72.5 dBc seen on an earlier record of that design was not reproduced here. One change at a time was tried on the circuit to find the source:
+
+| Change | HD3 (dBc) | SNDR of the record (dB) |
+|---|---|---|
+| none (C1 before its re-centring) | -84.9 | 78.4 |
+| none (this circuit) | -83.5 | 74.3 |
+| first OTA's tail current 1.5 times | -83.7 | 73.9 |
+| second OTA's tail current 1.5 times | -82.7 | 74.7 |
+| first OTA's Miller capacitors 1.2 pF in place of 1.8 pF | -81.1 | 73.1 |
+| first OTA's output stage current 1.5 times | -79.9 | 71.2 |
+| first OTA replaced by a linear macro (A0 2000, 30 MHz) | -88.1 | 73.9 |
+| landed design b2eec7c | -83.5 | 72.0 |
+| b2eec7c without the start bleed in the first OTA | -82.5 | 72.4 |
+
+No transistor change moved the harmonic by more than about 3 dB, and every one of them also moved the record's noise, whose spread from one record to the next is about as large. A linear first OTA lowers it by about 4.6 dB, so the first OTA's share is about -85 dBc and the rest (about -88 dBc) is the record's own floor with the other blocks. A larger first-stage current against the same Miller capacitor, which would lower the input pair's share, does not help, so the pair's third-order term is not what sets the figure at this level. No change was kept, and the row hd3_minus3dbfs (at most -80 dBc at tt) holds with about 3.5 dB to spare.
+
+**The drawn C1 read K 6% low.** The placed and wired core's input coefficient read 0.1599 at tt in fast mode (core_ac), against 0.170, because Magic extracts plate coupling beside each MIM unit. Every C1 unit went from 23.58 um to 22.87 um squares, in the schematic and the layout alike, and K now reads 0.16974 with a bank ratio of 1.0048 (rows core_k_input and bank_ratio in signoff/core.toml). The model reads C1 from the extracted network, so its input coefficient moves with it: the model bench at tt reads 73.15 dB in fast mode, against 72.84 dB before.
+
+**Every phase margin keeps 60 degrees.** After the C1 change the first integrator reads 63.0 degrees at worst (slow mode at the fast corner), the second 63.9 degrees and the drawn core alone on Magic's unreduced extraction 62.2 degrees, all in slow mode at the fast corner. The rows pm_*_margin (sapct.toml) and pm_int1_drawn_margin (integrator1.toml) hold them at 60 degrees.
+
+**The offset's 3 sigma is close to its 8 mV row.** The DC accuracy bench (benches/dc_accuracy.sp) applies +0.4 V and then -0.4 V and reads each level with a sinc-cubed window of 256 cycles, because a plain mean over N cycles moves in steps of about one count in N with the loop state at the window's ends. Over 30 fixed-seed mismatch samples at tt the offset reads -0.52 mV mean with a standard deviation of 2.28 mV (-4.5 to +3.7 mV), and the gain error +0.007% with 0.18% (-0.29% to +0.45%). The 3 sigma band of the offset, -7.35 to +6.30 mV, keeps only 0.65 mV to the row of 8 mV (1% of full scale). Without mismatch the offset is 0.04 mV and the gain error 0.009%.
+
+**The wake-up mean error moves in whole counts.** The wake-up row takes a plain mean of 256 decisions, so it reads only whole counts of 2/256 (0.78% of full scale, 6.25 mV at the input). Over the window the first integrator obeys x1(end) - x1(start) = K (N u - FS sum(b)), so the count is the input's (192.38 at -6 dBFS) less the change of x1 over K FS = 0.272 V a count, less the offset over 6.25 mV a count. x1 moves within about 0.3 V, so the window's end states alone shift the reading by up to about one count, and the offset's 3 sigma adds about one more. The reachable errors at -6 dBFS are 0.12% (192 counts), 0.66% (193), 0.90% (191), 1.44% (194), 1.68% (190) and then 2.22% (195) and 2.46% (189), so the worst of 30 samples (1.65%, two counts low) is one count from failing the 2% row. Only a smaller offset or a longer window would widen that margin, and the window is set by the specification.
+
+**The slow-mode record gap now holds by the draw of one record.** With C1 re-centred, the model's first 4096 cycles read 1.95 dB from its 65,536-cycle record in slow mode at tt, and at most 1.95 dB in both modes at every corner (model bench at each corner, `signoff sim`), so model_record_gap_slow left the pending list. The spread of one 4096-cycle record (1.3 to 2.2 dB standard deviation in the ideal loop) is unchanged, so the row still holds only because of this record's draw.
+
+**The DC accuracy deck had no DAC edge record.** Its first version wrote only the bitstream and the input, so it was a whole-loop run whose DAC edge was not timed. It now writes dp - dn at the simulator's own points like the other whole-loop decks, and the row dac_edge_dc_spread holds the spread over both windows of every sample (4.3 ps without mismatch).
+
 ## Bias
 
 **Trapezoidal integration faked a settling tail.** Point-to-point ringing on the 0 V meter currents into the diode loads made start_time_us read 1.49 us at the slow corner. The startup bench uses Gear integration.
