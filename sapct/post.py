@@ -14,9 +14,9 @@ from sapct.measure import (MeasureError, dac_edges, edge_figures, harmonics, rea
 FULL_SCALE = 0.8
 
 
-def run_value(folder, name):
-    """A figure that the deck printed in its log, as name = number."""
-    log = Path(folder, "run.log")
+def run_value(folder, name, log_name="run.log"):
+    """A figure that the deck (or its post script, in post.log) printed, as name = number."""
+    log = Path(folder, log_name)
     if not log.exists():
         raise MeasureError(f"{log} is missing")
     found = re.findall(rf"^{name}\s*=\s*(\S+)", log.read_text(), re.M)

@@ -5,7 +5,6 @@ RUN_FOLDER holds one folder per input level of the linearity bench (signoff sim 
 each with the deck's run.log and the post script's post.log. RUN_NAME names that run in the page.
 """
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -13,27 +12,24 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from sapct.loop import Coefficients, simulate, tone  # noqa: E402
 from sapct.measure import MeasureError, harmonics, thd_db  # noqa: E402
+from sapct.post import run_value  # noqa: E402
 
 FIGURES = ["hd2_dbc", "hd3_dbc", "hd4_dbc", "hd5_dbc", "thd_dbc", "sndr_db", "dac_edge_spread_ps"]
 COUNT, TONE_BIN, PREROLL = 2048, 3, 256
 
 
-def figures(path, names):
-    """The last value printed under each name as name = number; every name must be there."""
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    text = path.read_text()
+def figures(folder, log_name, names):
+    """The last value printed under each name in one log; every name must be there as a finite number."""
     found = {}
     for name in names:
-        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-        if not values:
-            raise MeasureError(f"{path} prints no {name}")
         try:
-            found[name] = float(values[-1])
+            found[name] = run_value(folder, name, log_name)
+        except MeasureError:
+            raise
         except ValueError:
-            raise MeasureError(f"{path}: {name} = {values[-1]} is not a number") from None
+            raise MeasureError(f"{folder}/{log_name}: {name} is not a number") from None
         if not math.isfinite(found[name]):
-            raise MeasureError(f"{path}: {name} is not finite")
+            raise MeasureError(f"{folder}/{log_name}: {name} is not finite")
     return found
 
 
@@ -43,8 +39,8 @@ def read_runs(folder):
     for run in sorted(Path(folder).iterdir()):
         if not run.is_dir():
             continue
-        row = figures(run / "run.log", ["level_dbfs"])
-        row.update(figures(run / "post.log", FIGURES))
+        row = figures(run, "run.log", ["level_dbfs"])
+        row.update(figures(run, "post.log", FIGURES))
         runs.append(row)
     if not runs:
         raise MeasureError(f"{folder} holds no runs")
