@@ -20,24 +20,26 @@ The loop is two fully differential active-RC integrators in a cascade with distr
 
 ## Results
 
-The last whole CI run (`.ci/run` on a clean clone of commit 55618ac, 2026-12-23, with an empty HOME) took 31 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 29 minutes). Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. Transistor figures simulate the OTA and network1 as their extracted layout and the other blocks as schematics; model figures come from the model bench of the same run. In short:
+The last whole CI run (`.ci/run` on a clean clone of commit 34ca1fa, 2026-12-23, with an empty HOME) took 40 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 31 minutes) while the harmonic record and the 30 mismatch samples of the DC accuracy bench share the other cores. Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. Transistor figures simulate the OTA and network1 as their extracted layout and the other blocks as schematics; model figures come from the model bench of the same run. In short:
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| SNDR at -6 dBFS, fast mode, 65,536 cycles | at least 68 dB | 70.82 dB (slow) | model |
-| SNDR at -6 dBFS, slow mode, 65,536 cycles | at least 68 dB | 70.78 dB (fast) | model |
-| Stretch: SNDR, fast mode, tt | at least 72 dB | 72.84 dB | model |
-| Model against transistors, first integrator peak | within 10% | 4.54% (fast) | model and transistors |
-| SNDR at -6 dBFS, 4096 cycles, tt | at least 68 dB | 71.79 dB | transistors |
-| Integrator peaks, both modes | at most 0.64 V | 0.471 V (fast) | transistors |
+| SNDR at -6 dBFS, fast mode, 65,536 cycles | at least 68 dB | 70.97 dB (fast) | model |
+| SNDR at -6 dBFS, slow mode, 65,536 cycles | at least 68 dB | 70.85 dB (fast) | model |
+| Stretch: SNDR, fast mode, tt | at least 72 dB | 73.15 dB | model |
+| Model against transistors, first integrator peak | within 10% | 3.84% (slow) | model and transistors |
+| SNDR at -6 dBFS, 4096 cycles, tt | at least 68 dB | 71.69 dB | transistors |
+| Third harmonic at -3 dBFS, 2048 cycles, tt | at most -80 dBc | -83.5 dBc | transistors |
+| Integrator peaks, both modes | at most 0.64 V | 0.479 V (fast) | transistors |
 | Wake-up time | at most 4 us | 0.56 us (slow) | transistors |
-| Reference midpoint from 1 us after enable, and common modes when ready rises | within 5 mV and 20 mV of settled | 0.39 mV and 5.2 mV (mismatch samples) | transistors |
-| Phase margins | at least 55 deg | 62.7 deg (fast) | transistors |
-| Input-referred noise, 10 Hz to 80 kHz | at most 60 uV (34 uV budget at tt) | 29.6 uV (tt), 30.5 uV (fast), 34.95 uV (ff, 85 C, res and cap high) | .noise estimate |
-| Power, fast / slow mode | at most 1.2 / 0.4 mW at tt | 0.95 / 0.28 mW (tt), 1.36 / 0.41 mW (fast) | transistors |
+| Reference midpoint from 1 us after enable, and common modes when ready rises | within 5 mV and 20 mV of settled | 0.40 mV and 5.2 mV (mismatch samples) | transistors |
+| Phase margins, every corner | at least 55 deg (60 deg project rows) | 63.0 deg (fast) | transistors |
+| Offset and gain error, 3 sigma band of 30 mismatch samples at tt | within 8 mV and 2% | -7.35 mV and 0.54% | transistors |
+| Input-referred noise, 10 Hz to 80 kHz | at most 60 uV (34 uV budget at tt) | 29.6 uV (tt), 30.5 uV (fast), 34.94 uV (ff, 85 C, res and cap high) | .noise estimate |
+| Power, fast / slow mode | at most 1.2 / 0.4 mW at tt (1.08 / 0.36 mW project rows) | 0.95 / 0.28 mW (tt), 1.36 / 0.41 mW (fast) | transistors |
 | Power-down current | at most 2 uA | 0.066 uA | transistors |
 
-That run ended SIGNOFF OPEN for sapct.toml, with its one failed row (model_record_gap_slow) in signoff/pending, and SIGNOFF PASS for core.toml, integrator1.toml and crossing.toml. All three planted faults were caught (the retiming clock gate and the copied Rs strip in sapct.toml, the swapped CMFB gates in integrator1.toml). The last commit adds only the documents written from that run (results, datasheet table, spectrum plot, this section and a design note).
+That run ended SIGNOFF PASS for all four configurations (sapct.toml, core.toml, integrator1.toml and crossing.toml), with nothing in signoff/pending. All three planted faults were caught (the retiming clock gate and the copied Rs strip in sapct.toml, the swapped CMFB gates in integrator1.toml). The commit after it adds only the documents written from that run (results, datasheet tables and figures, this section). doc/linearity.md comes from `make linearity` on commit a8b1934, whose circuit is the same.
 
 ## Using it
 

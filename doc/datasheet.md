@@ -36,7 +36,7 @@ The loop converts a DC input up to 0.95 of full scale and a sine up to 0 dBFS on
 | Sine at 20 kHz, fast mode | 0 dBFS | -1 dBFS | `make overload`, transistors, tt |
 | Sine at 12.5 kHz, fast and slow mode | -1 dBFS | -1 dBFS | `make model-curves`, model, tt |
 
-The model's SNDR against input level, in both modes, is below. The SNDR meets 68 dB from -10 dBFS to -1 dBFS in both modes and falls to 46 dB at 0 dBFS, where the loop overloads. doc/model_curves.md holds its table. The model's OTA outputs are not held by the rails, so its peaks above full scale are larger than the circuit's.
+The model's SNDR against input level, in both modes, is below. The SNDR meets 68 dB from -10 dBFS to -1 dBFS in both modes and falls to 47 dB at 0 dBFS, where the loop overloads (`make model-curves` at tt on commit 34ca1fa, model). doc/model_curves.md holds its table. The model's OTA outputs are not held by the rails, so its peaks above full scale are larger than the circuit's.
 
 ![Model SNDR against input level in both modes](sndr_amplitude.png)
 
@@ -45,41 +45,44 @@ The model's SNDR against input level, in both modes, is below. The SNDR meets 68
 Every transistor figure comes from a simulation in which the OTA (in both integrators) and the first integrator's network are their extracted layout and the other blocks are schematics with estimated wire loads. Model figures come from the model bench, whose block figures are simulated on those same netlists at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run.
 
 <!-- results table, written by scripts/results.py -->
-Figures from clean clone of commit 55618ac, 2026-12-23, 31 minutes. A dash marks a corner where the row is not judged.
+Figures from clean clone of commit 34ca1fa, 2026-12-23, 40 minutes. A dash marks a corner where the row is not judged.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.3368 | 0.2998 | 0.4709 | transistors |
-| Second integrator peak, fast mode | at most 0.64 V | 0.119 | 0.09448 | 0.3226 | transistors |
-| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.3555 | 0.3172 | 0.4349 | transistors |
-| Second integrator peak, slow mode | at most 0.64 V | 0.1264 | 0.09985 | 0.2187 | transistors |
-| Tone gain, fast mode | 0.97 to 1.03 | 1.001 | 1.001 | 0.9893 | transistors |
-| Tone gain, slow mode | 0.97 to 1.03 | 1.006 | 1.004 | 1.01 | transistors |
-| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles | at least 68 dB | 71.79 | - | - | transistors |
-| SNDR at -6 dBFS, 80 kHz band, 65,536 cycles | at least 68 dB | 72.84 | 70.82 | 70.99 | model |
-| SNDR at -6 dBFS, 20 kHz band, 65,536 cycles | at least 68 dB | 72.26 | 71.48 | 70.78 | model |
-| Stretch: SNDR at -6 dBFS, fast mode | at least 72 dB | 72.84 | - | - | model |
-| First integrator peak, model against transistors | within 10% | 1.457 | 3.288 | 4.542 | model and transistors |
+| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.3469 | 0.3191 | 0.4526 | transistors |
+| Second integrator peak, fast mode | at most 0.64 V | 0.131 | 0.1018 | 0.2411 | transistors |
+| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.3572 | 0.3308 | 0.4792 | transistors |
+| Second integrator peak, slow mode | at most 0.64 V | 0.1251 | 0.1051 | 0.2618 | transistors |
+| Tone gain, fast mode | 0.97 to 1.03 | 0.9983 | 1.001 | 1.006 | transistors |
+| Tone gain, slow mode | 0.97 to 1.03 | 1.007 | 1.004 | 1.009 | transistors |
+| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles | at least 68 dB | 71.69 | - | - | transistors |
+| SNDR at -6 dBFS, 80 kHz band, 65,536 cycles | at least 68 dB | 73.15 | 71.95 | 70.97 | model |
+| SNDR at -6 dBFS, 20 kHz band, 65,536 cycles | at least 68 dB | 72.29 | 71.7 | 70.85 | model |
+| Stretch: SNDR at -6 dBFS, fast mode | at least 72 dB | 73.15 | - | - | model |
+| First integrator peak, model against transistors | within 10% | 1.219 | 3.838 | 3.144 | model and transistors |
+| Third harmonic at -3 dBFS, 15 kHz, 2048 cycles | at most -80 dBc | -83.46 | - | - | transistors |
 | Wake-up time | at most 4 us | 0.3672 | 0.5625 | 0.3672 | transistors |
-| Common-mode error 4 us after enable | at most 20 mV | 0.256 | 0.235 | 0.331 | transistors |
-| Peak over 256 cycles after wake-up | at most 0.64 V | 0.2781 | 0.272 | 0.3961 | transistors |
+| Common-mode error 4 us after enable | at most 20 mV | 0.253 | 0.268 | 0.31 | transistors |
+| Peak over 256 cycles after wake-up | at most 0.64 V | 0.3576 | 0.2844 | 0.4145 | transistors |
 | Bitstream mean error after wake-up, worst of 5 mismatch samples | at most 2% | 0.861 | - | - | transistors |
-| First integrator phase margin, fast mode | at least 55 deg | 76.52 | 79.09 | 75.16 | transistors |
-| First integrator phase margin, slow mode | at least 55 deg | 67.4 | 71.17 | 62.7 | transistors |
+| First integrator phase margin, fast mode | at least 55 deg | 76.57 | 79.13 | 75.22 | transistors |
+| First integrator phase margin, slow mode | at least 55 deg | 67.42 | 71.18 | 63 | transistors |
 | Second integrator phase margin, fast mode | at least 55 deg | 77.45 | 79.87 | 73.14 | transistors |
 | Second integrator phase margin, slow mode | at least 55 deg | 68.13 | 71.87 | 63.94 | transistors |
 | Bias start-up time | at most 2 us | 0.2721 | 0.2917 | 0.2481 | transistors |
-| Reference midpoint deviation from 1 us after enable | at most 5 mV | 0.118 | 0.112 | 0.28 | transistors |
-| Output common-mode error when ready rises | at most 20 mV | 2.084 | 0.711 | 3.265 | transistors |
-| Input-referred noise, 10 Hz to 80 kHz | at most 60 uV (budget 34 uV at tt) | 29.59 | 27.56 | 30.54 | .noise estimate |
+| Reference midpoint deviation from 1 us after enable | at most 5 mV | 0.123 | 0.385 | 0.17 | transistors |
+| Output common-mode error when ready rises | at most 20 mV | 2.501 | 3.444 | 1.65 | transistors |
+| Input-referred noise, 10 Hz to 80 kHz | at most 60 uV (budget 34 uV at tt) | 29.59 | 27.55 | 30.53 | .noise estimate |
 | Power, fast mode | at most 1.2 mW | 0.9493 | - | - | transistors |
-| Power, fast mode, every corner | at most 1.5 mW | 0.9493 | 0.6664 | 1.364 | transistors |
-| Power, slow mode | at most 0.4 mW | 0.282 | - | - | transistors |
-| Power, slow mode, every corner | at most 0.45 mW | 0.282 | 0.1975 | 0.4118 | transistors |
+| Power, fast mode, every corner | at most 1.5 mW | 0.9493 | 0.6665 | 1.364 | transistors |
+| Power, slow mode | at most 0.4 mW | 0.2821 | - | - | transistors |
+| Power, slow mode, every corner | at most 0.45 mW | 0.2821 | 0.1975 | 0.4118 | transistors |
+| Offset, 3 sigma band over 30 mismatch samples | within ±8 mV | -7.35 | - | - | transistors |
+| Gain error, 3 sigma band over 30 mismatch samples | within ±2% | 0.5385 | - | - | transistors |
 | Power-down current, 85 C, worst of 1.7 to 1.9 V | at most 2 uA | 0.06637 | - | - | transistors |
 <!-- end of results table -->
 
-The input-referred noise is a .noise estimate of the first integrator in fast mode, 10 Hz to 80 kHz, since ngspice has no periodic noise analysis. It reads at most 34.95 uV at ff, 85 C with high resistors and capacitors, the crossing where the resistor noise is largest (`signoff run signoff/crossing.toml` in the same CI run, OTA and network1 extracted). At tt about 85% of the noise power comes from R1, Rdac1 and the resonator T, and the OTA adds 11.7 uV. doc/noise.md gives the share of every group of devices (`make noise-breakdown`).
+The input-referred noise is a .noise estimate of the first integrator in fast mode, 10 Hz to 80 kHz, since ngspice has no periodic noise analysis. It reads at most 34.94 uV at ff, 85 C with high resistors and capacitors, the crossing where the resistor noise is largest (`signoff run signoff/crossing.toml` in the same CI run, OTA and network1 extracted). At tt about 85% of the noise power comes from R1, Rdac1 and the resonator T, and the OTA adds 11.7 uV. doc/noise.md gives the share of every group of devices (`make noise-breakdown`).
 
 The power rows of the specification are set at tt. The highest power over the three corners is at the fast corner (ff, 1.9 V, 85 C), where the bias current is about 40% above typical, and the table gives it in the rows for every corner.
 
@@ -127,14 +130,14 @@ The block figures below come from the model bench of the same CI run as the resu
 | OTA2 unity-gain frequency, fast / slow mode | 31.5 / 4.6 MHz | 24.5 / 3.6 MHz | 43.8 / 6.2 MHz |
 | OTA1 compression alpha, fast mode | 0.055 /V | 0.139 /V | 0.055 /V |
 | Input-referred noise, fast (80 kHz) / slow (20 kHz) band | 29.6 / 17.7 uV | 27.6 / 17.0 uV | 30.5 / 17.9 uV |
-| R1 and C1 (fast mode) | 128.1 kOhm, 4.72 pF | 140.5 kOhm, 5.27 pF | 114.6 kOhm, 4.19 pF |
-| K of the input path | 0.162 | 0.132 | 0.203 |
+| R1 and C1 (fast mode) | 128.1 kOhm, 4.44 pF | 140.5 kOhm, 4.97 pF | 114.6 kOhm, 3.95 pF |
+| K of the input path | 0.172 | 0.140 | 0.216 |
 | Rs and the delay zero Fs Rs C2 | 2.54 kOhm, 0.105 | 3.80 kOhm, 0.176 | 2.20 kOhm, 0.080 |
 | DAC edge, fast / slow mode | 0.097 / 0.097 Ts | 0.122 / 0.110 Ts | 0.080 / 0.082 Ts |
 
 The agreement bench (`python3 -m sapct.agreement`) runs the swing_fast deck itself and replays its input and bitstream through the model's first integrator, with the record's own DAC edge and the transistors' own x2 in the resonator path, from the last clock edge before the 320-cycle window. It compares the first integrator's peak over that window with the transistors'. The replay starts from the transistors' x1 because an integrator keeps any difference from the start-up, and takes their x2 because an open replay of the second integrator walks away from the record (design notes).
 
-With 29.6 uV of thermal noise in the band, the model reads 72.84 dB at tt in fast mode on its record at bin 80, which meets the stretch row of 72 dB. Over tones at bins 72 to 92 the same blocks read 72.44 dB (power mean), against 73.04 dB without thermal noise, so the loop's own quantisation noise now sets most of the figure. These two figures come from the model run outside CI with the block figures of that CI run (design notes). A single 4096-cycle record reads the loop only within about 3 dB: 16 consecutive 4096-cycle segments of the model's record spread from 67 to 74 dB at every corner, and its first segment reads up to 2.96 dB from the whole (slow mode at tt). The transistor SNDR record is one such record, so its reading at tt carries that spread.
+With 29.6 uV of thermal noise in the band, the model reads 73.15 dB at tt in fast mode on its record at bin 80, which meets the stretch row of 72 dB. Over tones at bins 72 to 92 the same blocks read 72.54 dB (power mean), against 73.38 dB without thermal noise, so the loop's own quantisation noise now sets most of the figure. These two figures come from the model run outside CI with the block figures of the CI run named in the results table (design notes). A single 4096-cycle record reads the loop only within about 3 dB: 16 consecutive 4096-cycle segments of the model's record spread from 67 to 74 dB at every corner, and its first segment reads at most 1.95 dB from the whole in this run, a figure that another draw of the record can move by more than 2 dB. The transistor SNDR record is one such record, so its reading at tt carries that spread.
 
 ![Model bitstream spectrum, fast mode, tt](spectrum_model.png)
 
@@ -142,11 +145,11 @@ With 29.6 uV of thermal noise in the band, the model reads 72.84 dB at tt in fas
 
 The first integrator's core is drawn: the OTA (which also serves the second integrator) and network1, from the kit's device generators, by `make layout`. The input pair is four units a side in ABBA ABBA order with dummies, the NMOS mirror units, the PMOS loads with the CMFB diodes and the CMFB pair are interdigitated with dummies, the resistors are matched strips (four 66.69 um strips for each input and DAC resistor, five 422.82 um strips a resonator leg, two 458.3 um strips in the bridge, three 352.19 um strips a CMFB sense resistor) with a dummy strip at each end of a row, and C1 is an array of 22.87 um MIM squares, shrunk so that the core's extracted plate coupling brings K back to 0.170, p and n units alternating, with the unit switches in the rows below. Both cells pass DRC and LVS in `signoff run signoff/integrator1.toml`, and the two placed and wired side by side as integrator1 pass in `signoff run signoff/core.toml`. Every bench of `signoff run signoff/sapct.toml` simulates the two cells' extraction (capacitance only); the second integrator's network, the bias, the midpoint, the comparator and the DAC are still schematics with estimated wire loads. The long resistor strips make the core tall and narrow; they are not folded yet.
 
-| Cell | Area (integrator1.toml and core.toml in the CI run of commit 55618ac) | Extracted wiring |
+| Cell | Area (integrator1.toml and core.toml in the CI run of commit 34ca1fa) | Extracted wiring |
 |---|---|---|
 | ota | 60,573 um2 | from `signoff extract` |
-| network1 | 177,290 um2 | from `signoff extract` |
-| integrator1 (both, wired) | 279,230 um2 | checked by DRC and LVS |
+| network1 | 172,420 um2 | from `signoff extract` |
+| integrator1 (both, wired) | 273,970 um2 | checked by DRC and LVS |
 
 ![Layout of the first integrator core: the OTA at the lower left, network1 to its right with its resistor rows, switch rows and the C1 array at the top](layout.png)
 
