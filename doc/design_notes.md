@@ -86,6 +86,8 @@ The figures in this section come from `signoff sim` of single benches at tt on M
 
 **A 1024-cycle record cannot hold a third harmonic to -80 dBc.** On the ideal loop at -3 dBFS, a 1024-cycle record with the tone at bin 2 reads its own third harmonic at -73 to -84 dBc over eight tone phases, and at bin 1 the tone's window skirt covers the harmonics. A 2048-cycle record with the tone at bin 3 (15 kHz, third harmonic at 45 kHz) reads -97 to -107 dBc on the ideal loop, and a planted cubic term of -80 dBc reads -79.3 dBc. The harmonic bench (benches/linearity.sp) is that record, about half the SNDR record's length, and it fits DC, the tone and every in-band harmonic together under a Hann window, because separate fits let the tone's skirt leak into the second harmonic.
 
+**The first harmonic deck ended before its window.** It stopped at 226 us, but ready rises about 2 us after the start and the window of 2048 cycles begins 256 cycles after ready, so the record ends near 227 us and the post script refused it. The deck now runs to 230 us.
+
 **The third harmonic at -3 dBFS sits a few dB above the record's floor.** With this harmonic bench the circuit reads -83.5 dBc at -3 dBFS (`make linearity`), and a copy of the SNDR deck at -3 dBFS (4096 cycles, bin 5) reads -81.5 dBc. The landed design before the noise changes (commit b2eec7c) reads -83.5 and -78.8 dBc on the same two records, so the -72.5 dBc seen on an earlier record of that design was not reproduced here. One change at a time was tried on the circuit to find the source:
 
 | Change | HD3 (dBc) | SNDR of the record (dB) |
