@@ -14,6 +14,7 @@ WORK = ROOT / "build" / "crossings"
 PROJECT = ROOT / "signoff" / "sapct.toml"
 LIMITS = ROOT / "signoff" / "sapct.limits.toml"
 DOCUMENT = ROOT / "doc" / "crossings.md"
+DESIGN = ["cells", "benches", "layout", "signoff", "scripts/reduce_extracted.py", "Makefile"]
 WORKERS = 4
 PERIOD_US = 1 / 10.24
 INTEGRATOR_NODES = ["xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n",
@@ -42,6 +43,7 @@ class Case:
     deck: str
     corner: str
     path: str
+    unjudged: str = ""
 
 
 def toml_value(value):
@@ -69,7 +71,7 @@ def replace(text, pattern, new, count=1):
     return changed
 
 
-def wakeup_variant(name, enable_us=1.0, full_scale=False, start=None):
+def wakeup_variant(name, enable_us=1.0, full_scale=False, start=None, unjudged=""):
     """A copy of the wakeup deck with its enable time, input level or starting node voltages changed."""
     text = (ROOT / "benches" / "wakeup.sp").read_text()
     if enable_us != 1.0:
@@ -84,11 +86,13 @@ def wakeup_variant(name, enable_us=1.0, full_scale=False, start=None):
         nodes = " ".join(f"v({node})={start}" for node in INTEGRATOR_NODES)
         text = replace(text, r"^\.tran", f".ic {nodes}\n.tran")
     (WORK / f"{name}.sp").write_text(text)
-    return Case(name, "wakeup", "tt", f"build/crossings/{name}.sp")
+    return Case(name, "wakeup", "tt", f"build/crossings/{name}.sp", unjudged)
 
 
 def rows_of(case, rows):
     """The rows that judge a figure of the case's deck at its corner, mismatch and stretch rows left out."""
+    if case.unjudged:
+        return []
     return [row for row in rows
             if row["figure"].partition(".")[0] == case.deck and not row.get("stretch") and not row.get("samples")
             and case.corner in row.get("corners", [case.corner])]
@@ -184,13 +188,28 @@ def cell(text):
     return text.replace("|", r"\|")
 
 
-def document(cases, results, verdicts, config):
+def design_commit():
+    """The commit whose design the runs record; a design with uncommitted changes has none."""
+    try:
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *DESIGN], cwd=ROOT, capture_output=True,
+                                 text=True, check=True).stdout
+        commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        sys.exit(f"crossings: git cannot name the design's commit: {error}")
+    if changed.strip():
+        sys.exit("crossings: the design has uncommitted changes, so no commit would name it:\n" + changed)
+    return commit
+
+
+def document(cases, results, verdicts, config, commit):
     project, limits = PROJECT.relative_to(ROOT), LIMITS.relative_to(ROOT)
     lines = [
         "# Recorded runs outside CI",
         "",
         f"scripts/crossings.py generated this file from the runs of {config.relative_to(ROOT)}, a configuration it "
-        f"writes with the [spice] and [library] tables of {project}. Each case is one `signoff sim`, and its records "
+        f"writes with the [spice], [library] and [[cell]] tables of {project}. The runs record the design of commit "
+        f"{commit}. Each case is one `signoff sim`, and its records "
         "are in build/signoff/crossings.sim.CASE. Run `make crossings` to record them again.",
         "",
         "Each block's shortest bench, and the whole loop's swing_fast and wakeup, ran once at each corner below, "
@@ -220,7 +239,7 @@ def document(cases, results, verdicts, config):
         else:
             status = "outside" if not all(within for within, _ in judged) else "within" if judged else "not judged"
             shown = ", ".join(f"{name}={value}" for name, value in figures.items())
-        rows = ", ".join(words for _, words in judged) or "none"
+        rows = ", ".join(words for _, words in judged) or case.unjudged or "none"
         lines.append(f"| {case.bench} | {case.corner} | {status} | {cell(shown)} | {cell(rows)} |")
     return "\n".join(lines) + "\n"
 
@@ -235,7 +254,10 @@ def cases_of(project, limits):
 
     # Full-scale input and either rail
     typical = next(corner for corner in limits["corner"] if corner["name"] == "tt")
-    cases.append(wakeup_variant("wakeup_full_scale", full_scale=True))
+    cases.append(wakeup_variant("wakeup_full_scale", full_scale=True,
+                                unjudged="listed, not judged: the wake-up rows are stated at a -6 dBFS DC input, and a "
+                                         "full-scale DC input lies beyond the largest DC input that converts (the "
+                                         "Overload page, DC input)"))
     cases.append(wakeup_variant("wakeup_from_ground", start=0))
     cases.append(wakeup_variant("wakeup_from_supply", start=typical["vdd"]))
 
@@ -248,6 +270,7 @@ def cases_of(project, limits):
 
 
 def main():
+    commit = design_commit()
     WORK.mkdir(parents=True, exist_ok=True)
     project = tomllib.loads(PROJECT.read_text())
     limits = tomllib.loads(LIMITS.read_text())
@@ -266,7 +289,7 @@ def main():
     # Write the document
     results = [(figures, reason) for figures, reason, _ in runs]
     verdicts = [judged for _, _, judged in runs]
-    DOCUMENT.write_text(document(cases, results, verdicts, config))
+    DOCUMENT.write_text(document(cases, results, verdicts, config, commit))
     failed = sum(bool(reason) for _, reason in results)
     outside = sum(not within for judged in verdicts for within, _ in judged)
     print(f"crossings: wrote {DOCUMENT.relative_to(ROOT)}, {failed} of {len(cases)} runs failed and {outside} judged figures are outside")
