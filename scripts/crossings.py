@@ -262,7 +262,7 @@ def cases_of(project, limits):
     cases.append(wakeup_variant("wakeup_from_supply", start=typical["vdd"]))
 
     # Shortest benches at the crossings
-    project_decks = {entry["name"]: entry["deck"] for entry in project["bench"]}
+    project_decks = {entry["name"]: entry["deck"] for entry in project["bench"] if "deck" in entry}
     for deck in SHORTEST:
         for corner in CROSSINGS:
             cases.append(Case(f"{deck}_{corner['name']}", deck, corner["name"], project_decks[deck]))
