@@ -12,6 +12,7 @@ from sapct.measure import (MeasureError, dac_edges, edge_figures, harmonics, rea
                            thd_db, tone_gain)
 
 FULL_SCALE = 0.8
+BITSTREAM = "bitstream.txt"
 
 
 def run_value(folder, name, log_name="run.log"):
@@ -21,8 +22,42 @@ def run_value(folder, name, log_name="run.log"):
         raise MeasureError(f"{log} is missing")
     found = re.findall(rf"^{name}\s*=\s*(\S+)", log.read_text(), re.M)
     if not found:
-        raise MeasureError(f"the deck printed no {name}")
+        raise MeasureError(f"{log_name} holds no {name}")
     return float(found[-1])
+
+
+def log_figures(folder, log_name="run.log"):
+    """Every name = value line of a log, as (name, value text) pairs in the order printed."""
+    log = Path(folder, log_name)
+    if not log.exists():
+        raise MeasureError(f"{log} is missing")
+    return re.findall(r"^(\w+)\s*=\s*(\S+)", log.read_text(), re.M)
+
+
+def write_bitstream(folder, bits):
+    np.savetxt(Path(folder, BITSTREAM), bits, fmt="%d")
+
+
+def read_bitstream(folder, minimum):
+    """The decisions that function or linearity saved, each +1 or -1, at least minimum of them."""
+    path = Path(folder, BITSTREAM)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    bits = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        word = line.strip()
+        if not word:
+            continue
+        try:
+            value = float(word)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a decision in {word!r}") from None
+        if value not in (1, -1):
+            raise MeasureError(f"{path}:{number}: {word} is neither +1 nor -1")
+        bits.append(value)
+    if len(bits) < minimum:
+        raise MeasureError(f"{path} holds {len(bits)} decisions, fewer than {minimum}")
+    return np.array(bits)
 
 
 def first_edge(time_s, clock_hz):
@@ -49,22 +84,25 @@ def swing(folder, clock_hz, tone_hz, cycles, high):
     dac_edge(folder, clock_hz, start, cycles)
 
 
-def function(folder, clock_hz, tone_bin, cycles, high):
-    """SNDR of the coherent record."""
+def coherent_bits(folder, clock_hz, cycles, high):
+    """Decisions of the coherent record from its window start, saved as the bitstream; returns them and the start."""
     start = first_edge(run_value(folder, "window_start_s"), clock_hz)
     data = read_columns(Path(folder, "bits.txt"), 2)
     bits, _ = sample_bits(data[:, 0], data[:, 1], clock_hz, start, cycles, high)
-    np.savetxt(Path(folder, "bitstream.txt"), bits, fmt="%d")
+    write_bitstream(folder, bits)
+    return bits, start
+
+
+def function(folder, clock_hz, tone_bin, cycles, high):
+    """SNDR of the coherent record."""
+    bits, start = coherent_bits(folder, clock_hz, cycles, high)
     print(f"sndr_db = {sndr_db(bits, tone_bin, 64):.2f}")
     dac_edge(folder, clock_hz, start, cycles)
 
 
 def linearity(folder, clock_hz, tone_bin, cycles, high):
     """Harmonics, THD and SNDR of the coherent record."""
-    start = first_edge(run_value(folder, "window_start_s"), clock_hz)
-    data = read_columns(Path(folder, "bits.txt"), 2)
-    bits, _ = sample_bits(data[:, 0], data[:, 1], clock_hz, start, cycles, high)
-    np.savetxt(Path(folder, "bitstream.txt"), bits, fmt="%d")
+    bits, start = coherent_bits(folder, clock_hz, cycles, high)
     levels = harmonics(bits, tone_bin, 64)
     for order, level in levels.items():
         print(f"hd{order}_dbc = {level:.2f}")

@@ -1,7 +1,6 @@
 """Recorded runs at corners that the locked three do not cross."""
 import dataclasses
 import itertools
-import json
 import re
 import subprocess
 import sys
@@ -10,6 +9,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sapct.configs import write_configuration  # noqa: E402
+from sapct.post import log_figures  # noqa: E402
+
 WORK = ROOT / "build" / "crossings"
 PROJECT = ROOT / "signoff" / "sapct.toml"
 LIMITS = ROOT / "signoff" / "sapct.limits.toml"
@@ -19,7 +23,6 @@ WORKERS = 4
 PERIOD_US = 1 / 10.24
 INTEGRATOR_NODES = ["xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n",
                     "xdut.xint1.sump", "xdut.xint1.sumn", "xdut.xint2.sump", "xdut.xint2.sumn"]
-COPIED_TABLES = ("spice", "library", "cell")
 
 # Crossing corners
 # ss_rc_low and ff_rc_high set the passives against the transistors, for the largest and the smallest
@@ -44,24 +47,6 @@ class Case:
     corner: str
     path: str
     unjudged: str = ""
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(map(toml_value, value)) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    raise TypeError(f"crossings: no TOML form for {value!r}")
-
-
-def toml_table(header, table):
-    return [header, *(f"{key} = {toml_value(value)}" for key, value in table.items()), ""]
 
 
 def replace(text, pattern, new, count=1):
@@ -101,17 +86,9 @@ def rows_of(case, rows):
 def configuration(project, cases, rows):
     """The project's settings, the crossing corners, a bench for each case and its rows."""
     benches = {entry["name"]: entry for entry in project["bench"]}
-    lines = [f"include = {toml_value(project['include'])}", ""]
-    for table in COPIED_TABLES:
-        if isinstance(project[table], list):
-            for entry in project[table]:
-                lines += toml_table(f"[[{table}]]", entry)
-        else:
-            lines += toml_table(f"[{table}]", project[table])
-    for corner in CROSSINGS:
-        lines += toml_table("[[corner]]", corner)
+    tables = [("[[corner]]", corner) for corner in CROSSINGS]
     for case in cases:
-        lines += toml_table("[[bench]]", benches[case.deck] | {"name": case.bench, "deck": case.path})
+        tables.append(("[[bench]]", benches[case.deck] | {"name": case.bench, "deck": case.path}))
 
     # Each row of the case's deck, renamed to the case, so signoff judges it
     for case in cases:
@@ -119,16 +96,8 @@ def configuration(project, cases, rows):
             deck, _, name = row["figure"].partition(".")
             copy = {"name": f"{row['name']}__{case.bench}", "figure": f"{case.bench}.{name}", "corners": [case.corner]}
             copy |= {key: row[key] for key in ("min", "max", "unit") if key in row}
-            lines += toml_table("[[spec]]", copy)
-    text = "\n".join(lines)
-
-    # Check the copied tables
-    copy = tomllib.loads(text)
-    if any(copy[table] != project[table] for table in COPIED_TABLES):
-        sys.exit("crossings: the generated configuration does not read back with the project's tables")
-    path = WORK / "crossings.toml"
-    path.write_text(text)
-    return path
+            tables.append(("[[spec]]", copy))
+    return write_configuration(WORK / "crossings.toml", project, tables, "crossings")
 
 
 def printed(case):
@@ -140,7 +109,7 @@ def printed(case):
     figures = {}
     for log in ("run.log", "post.log"):
         if (folder / log).exists():
-            for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", (folder / log).read_text(), re.M):
+            for name, value in log_figures(folder, log):
                 figures[name.lower()] = value.rstrip(",")
     if not figures:
         return figures, f"no figures in {folder.relative_to(ROOT)}"

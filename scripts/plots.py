@@ -1,6 +1,5 @@
 """Datasheet plots from transistor runs."""
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sapct.measure import MeasureError, read_columns, sndr_db  # noqa: E402
-from sapct.post import first_edge, run_value  # noqa: E402
+from sapct.post import BITSTREAM, first_edge, read_bitstream, run_value  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -20,17 +19,6 @@ WAKE_LIMIT_S = 4e-6
 CM_BAND_V = 0.020
 SWING_LIMIT_V = 0.64
 SWING_CYCLES = 320
-
-
-def post_value(folder, name):
-    """A figure that the bench's post script printed, as name = number."""
-    log = Path(folder, "post.log")
-    if not log.exists():
-        raise MeasureError(f"{log} is missing")
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", log.read_text(), re.M)
-    if not found:
-        raise MeasureError(f"the post script printed no {name}")
-    return float(found[-1])
 
 
 def settled_level(time, level, clock_hz, cycles=32):
@@ -53,11 +41,8 @@ def save(figure, output):
 
 def spectrum(folder, output):
     """Bitstream spectrum of the function bench's SNDR record."""
-    path = Path(folder, "bitstream.txt")
-    print(f"plots: reading {path}")
-    bits = np.loadtxt(path, ndmin=1)
-    if bits.size < 4096 or not np.all(np.abs(bits) == 1):
-        raise MeasureError("bitstream.txt must hold at least 4096 values of +1 or -1")
+    print(f"plots: reading {Path(folder, BITSTREAM)}")
+    bits = read_bitstream(folder, 4096)
     count = len(bits)
 
     # Hann-windowed spectrum in dB of full scale
@@ -84,7 +69,7 @@ def wakeup(folder, output, span_us=10.0):
     data = read_columns(path, 7)
     enable = run_value(folder, "enable_s")
     ready = run_value(folder, "t_ready")
-    wake_us = post_value(folder, "wake_time_us")
+    wake_us = run_value(folder, "wake_time_us", "post.log")
     if data[-1, 0] < enable + WAKE_LIMIT_S + 32 / CLOCK_HZ:
         raise MeasureError("the record ends before the settling window")
     time_us = (data[:, 0] - enable) * 1e6

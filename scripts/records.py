@@ -2,7 +2,6 @@
 import argparse
 import dataclasses
 import itertools
-import json
 import math
 import re
 import subprocess
@@ -17,12 +16,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from sapct.configs import write_configuration  # noqa: E402
 from sapct.measure import MeasureError, read_columns, sample_bits, tone_gain  # noqa: E402
 from sapct.post import first_edge, run_value  # noqa: E402
 
 WORK = ROOT / "build" / "records"
 PROJECT = ROOT / "signoff" / "sapct.toml"
-COPIED_TABLES = ("spice", "library", "cell")
 WORKERS = 3
 CORNER = "tt"
 HIGH = 1.8
@@ -238,24 +237,6 @@ def measure_mode(folder, params):
 
 # Runs
 
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(map(toml_value, value)) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    raise TypeError(f"records: no TOML form for {value!r}")
-
-
-def toml_table(header, table):
-    return [header, *(f"{key} = {toml_value(value)}" for key, value in table.items()), ""]
-
-
 def deck_variant(case):
     """The case's deck with its parameters set, written under build/records/decks."""
     source = ROOT / "benches" / "records" / f"{case.deck}.sp"
@@ -273,25 +254,11 @@ def deck_variant(case):
 
 def configuration(cases, target):
     project = tomllib.loads(PROJECT.read_text())
-    lines = [f"include = {toml_value(project['include'])}", ""]
-    for table in COPIED_TABLES:
-        if isinstance(project[table], list):
-            for entry in project[table]:
-                lines += toml_table(f"[[{table}]]", entry)
-        else:
-            lines += toml_table(f"[{table}]", project[table])
+    tables = []
     for case in cases:
         deck = deck_variant(case).relative_to(ROOT)
-        lines += toml_table("[[bench]]", {"name": case.name, "deck": str(deck), "minutes": case.minutes})
-    text = "\n".join(lines)
-
-    # Check the copied tables
-    copy = tomllib.loads(text)
-    if any(copy[table] != project[table] for table in COPIED_TABLES):
-        sys.exit("records: the generated configuration does not read back with the project's tables")
-    path = WORK / f"{target}.toml"
-    path.write_text(text)
-    return path
+        tables.append(("[[bench]]", {"name": case.name, "deck": str(deck), "minutes": case.minutes}))
+    return write_configuration(WORK / f"{target}.toml", project, tables, "records")
 
 
 def run(config, case, finished):

@@ -109,3 +109,17 @@ def test_swing_plot_fails_on_a_bad_run(tmp_path, damage):
     output = tmp_path / "swing.png"
     assert plots.main(["swing", str(tmp_path), str(output)]) == 1
     assert not output.exists()
+
+
+@pytest.mark.parametrize("damage", ["missing record", "value of zero", "short record"])
+def test_spectrum_fails_on_a_bad_bitstream(tmp_path, damage):
+    bits = np.tile([1, -1], 2048)
+    if damage == "value of zero":
+        bits[100] = 0
+    elif damage == "short record":
+        bits = bits[:4000]
+    if damage != "missing record":
+        np.savetxt(tmp_path / "bitstream.txt", bits, fmt="%d")
+    output = tmp_path / "spectrum.png"
+    assert plots.main(["spectrum", str(tmp_path), str(output)]) == 1
+    assert not output.exists()

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from sapct import post
+from sapct.loop import Coefficients, simulate, tone
 from sapct.measure import MeasureError
 
 CLOCK = 10.24e6
@@ -162,6 +163,83 @@ def test_swing_tone_gain_of_a_known_bitstream(tmp_path, capsys):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.run_value(tmp_path, "window_start_s")
+
+
+def test_missing_figure_names_its_log(tmp_path):
+    (tmp_path / "post.log").write_text("cm_error_mv = 0.300\n")
+    with pytest.raises(MeasureError, match="post.log holds no wake_time_us"):
+        post.run_value(tmp_path, "wake_time_us", "post.log")
+
+
+def test_log_figures_keep_the_printed_order(tmp_path):
+    (tmp_path / "run.log").write_text("t_ready             =  2.8e-06 targ=  2.8e-06\npost: note\nx1_peak_v=0.3\n"
+                                      "t_ready = 3e-06\n")
+    assert post.log_figures(tmp_path) == [("t_ready", "2.8e-06"), ("x1_peak_v", "0.3"), ("t_ready", "3e-06")]
+    with pytest.raises(MeasureError):
+        post.log_figures(tmp_path, "post.log")
+
+
+def test_bitstream_reads_back(tmp_path):
+    bits = np.array([1.0, -1.0, -1.0, 1.0, 1.0])
+    post.write_bitstream(tmp_path, bits)
+    assert (tmp_path / "bitstream.txt").read_text() == "1\n-1\n-1\n1\n1\n"
+    assert np.array_equal(post.read_bitstream(tmp_path, 5), bits)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "is missing"),
+    ("garbled", "not a decision"),
+    ("zero", "neither"),
+    ("two", "neither"),
+    ("short", "fewer than 8"),
+])
+def test_bitstream_fails_on_a_bad_record(tmp_path, damage, message):
+    lines = ["1", "-1"] * 4
+    if damage == "garbled":
+        lines[3] = "-1?"
+    elif damage == "zero":
+        lines[5] = "0"
+    elif damage == "two":
+        lines[5] = "2"
+    elif damage == "short":
+        lines = lines[:7]
+    if damage != "missing":
+        (tmp_path / "bitstream.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        post.read_bitstream(tmp_path, 8)
+
+
+def write_coherent(folder, hd3_dbc, count=2048, preroll=256, tone_bin=3):
+    """A record of the ideal loop coding a -6 dBFS tone at the bin and its third harmonic at hd3_dbc."""
+    inputs = tone(count + preroll, tone_bin / count, -6, phase=0.5)
+    inputs += tone(count + preroll, 3 * tone_bin / count, -6 + hd3_dbc, phase=1.5)
+    bits, _, _ = simulate(Coefficients(), inputs)
+    time = np.arange(0, (count + preroll + 1) * PERIOD, 5e-9)
+    cycle = np.minimum(np.floor(time / PERIOD + 1e-9).astype(int), len(bits) - 1)
+    level = np.where(bits[cycle] > 0, 1.8, 0.0)
+    np.savetxt(folder / "bits.txt", np.column_stack([time, level]))
+    write_drive(folder, time, level)
+    (folder / "run.log").write_text(f"window_start_s = {(preroll - 0.5) * PERIOD}\n")
+    return bits[preroll:]
+
+
+def test_linearity_reads_a_known_third_harmonic(tmp_path, capsys):
+    bits = write_coherent(tmp_path, -60)
+    post.linearity(tmp_path, CLOCK, 3, 2048, 1.8)
+    found = figures(capsys)
+    assert found["hd3_dbc"] == pytest.approx(-60, abs=1)
+    assert max(found["hd2_dbc"], found["hd4_dbc"], found["hd5_dbc"]) < -80
+    assert found["thd_dbc"] == pytest.approx(-60, abs=1)
+    assert found["sndr_db"] == pytest.approx(60, abs=1.5)
+    assert np.array_equal(post.read_bitstream(tmp_path, 2048), bits)
+
+
+def test_linearity_fails_on_a_missing_record(tmp_path):
+    write_coherent(tmp_path, -60)
+    (tmp_path / "bits.txt").unlink()
+    arguments = ["linearity", "--clock", "10.24e6", "--bin", "3", "--cycles", "2048", "--folder", str(tmp_path)]
+    assert post.main(arguments) == 1
+    assert not (tmp_path / "bitstream.txt").exists()
 
 
 def test_command_line_fails_on_a_missing_record(tmp_path):
