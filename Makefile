@@ -77,8 +77,9 @@ curves: setup extracted
 	$(PYTHON) scripts/plots.py wakeup build/curves/wakeup/spec/wakeup/tt doc/wakeup.png
 	$(PYTHON) scripts/plots.py swing build/curves/swing_fast/spec/swing_fast/tt doc/swing.png
 
-# model SNDR against input level and the model spectrum, from the block runs at tt
+# model SNDR against input level, the model spectrum and the model at overload, from the block runs at tt
 # signoff sim exits non-zero on a missed row too, so the script checks the figures itself
+# the overload rows read make overload's runs in build/records/runs, so run it first
 model-curves: setup extracted
 	signoff sim $(CONFIG) model --corner tt --out build/curves/model || true
 	$(PYTHON) scripts/model_curves.py build/curves/model/spec/model/tt "the model bench at tt (make model-curves)"

@@ -16,6 +16,9 @@ from sapct.measure import MeasureError, read_columns
 DECKS = Path(__file__).resolve().parent.parent / "benches" / "model"
 COMMON_MODE = 0.9
 SPAN_V = 1.4
+FIT_V = 1.6
+CLIP_DRIVE_V = 2.0
+CLIP_FLAT_V = 0.04
 SEARCH_V = 4e-3
 MINUTES = 20
 
@@ -35,7 +38,8 @@ FIGURES = {
     "edge": ["edge_fast_ts", "edge_slow_ts", "comparator_offset_v"],
 }
 
-RESULTS = {**FIGURES, "sweep": [f"alpha_{index}_{mode}" for index, mode in SWEEPS] + ["offset_1_v", "offset_2_v"]}
+RESULTS = {**FIGURES, "sweep": [f"{kind}_{index}_{mode}" for kind in ("alpha", "clip") for index, mode in SWEEPS]
+           + ["offset_1_v", "offset_2_v"]}
 
 
 class BlockError(MeasureError):
@@ -169,13 +173,37 @@ def read_sweep(path):
 
 
 def sweep_figures(path):
-    """Gain, alpha and output offset from one sweep record, over the span that the supply allows."""
+    """Gain, alpha and output offset from one sweep record, where the output is still nearly linear.
+
+    The fit stops at 1.6 V or the span that the supply allows, because tanh cannot follow the
+    sharp clip beyond it. clip_level gives the clip itself.
+    """
     fits = []
     for ideal, measured, supply in read_sweep(path):
-        limit = 2 * min(COMMON_MODE, float(supply.min()) - COMMON_MODE)
+        limit = min(FIT_V, 2 * min(COMMON_MODE, float(supply.min()) - COMMON_MODE))
         inside = np.abs(ideal) <= limit + 1e-9
         fits.append(fit_compression(ideal[inside], measured[inside]))
     return tuple(float(np.mean(values)) for values in zip(*fits))
+
+
+def clip_level(path):
+    """Differential output where the OTA clips, the smaller of its two sides.
+
+    Each side is the mean output while the drive lies beyond 2 V. The output there must be flat,
+    or the sweep never reached the clip.
+    """
+    levels = []
+    for ideal, measured, _ in read_sweep(path):
+        for side in (1, -1):
+            beyond = side * ideal >= CLIP_DRIVE_V
+            if not np.any(beyond):
+                raise BlockError(f"{path}: the sweep never drives the output {side * CLIP_DRIVE_V:+g} V")
+            plateau = side * measured[beyond]
+            if np.ptp(plateau) > CLIP_FLAT_V:
+                raise BlockError(f"{path}: the output still moves by {np.ptp(plateau):.3f} V beyond "
+                                 f"{side * CLIP_DRIVE_V:+g} V, so it never clips")
+            levels.append(float(plateau.mean()))
+    return min(levels)
 
 
 def finish_sweep(folder):
@@ -185,6 +213,8 @@ def finish_sweep(folder):
         gain, alpha, offset = sweep_figures(Path(folder, f"sweep_{index}_{mode}.txt"))
         print(f"blocks: sweep {index} {mode}: gain {gain:.5f}, alpha {alpha:.4f} /V, output offset {offset * 1e6:.3f} uV")
         results[f"alpha_{index}_{mode}"] = alpha
+        results[f"clip_{index}_{mode}"] = clip_level(Path(folder, f"sweep_{index}_{mode}.txt"))
+        print(f"blocks: sweep {index} {mode}: clips at {results[f'clip_{index}_{mode}']:.4f} V", flush=True)
         # The feedback network has a noise gain of 2, so half the output offset is the input offset.
         if mode == "fast":
             results[f"offset_{index}_v"] = offset / 2

@@ -141,6 +141,22 @@ def sndr_db(bits, tone_bin, oversampling):
     return 10 * math.log10(amplitude ** 2 / 2 / noise)
 
 
+def segment_sndr(bits, segments, length, tone_bin, oversampling):
+    """SNDR of consecutive segments of a record; returns the mean and sample deviation in dB and each reading.
+
+    The tone must be coherent in each segment, so tone_bin is its bin in a segment.
+    """
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 1 or not np.all(np.isfinite(bits)):
+        raise MeasureError("a segmented record must be one row of finite values")
+    if segments < 2:
+        raise MeasureError("a spread needs at least two segments")
+    if len(bits) < segments * length:
+        raise MeasureError(f"the record of {len(bits)} cycles is too short for {segments} segments of {length}")
+    readings = np.array([sndr_db(bits[k * length:(k + 1) * length], tone_bin, oversampling) for k in range(segments)])
+    return float(readings.mean()), float(readings.std(ddof=1)), readings
+
+
 def harmonics(bits, tone_bin, oversampling, highest=5):
     """Level of each in-band harmonic against the tone, in dBc, from one joint fit.
 

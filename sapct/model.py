@@ -14,16 +14,18 @@ OVERSAMPLING = 64
 
 @dataclass(frozen=True)
 class Amplifier:
-    """One integrator's OTA: DC gain, unity-gain frequency over the clock, compression and offset.
+    """One integrator's OTA: DC gain, unity-gain frequency over the clock, compression, clip and offset.
 
     bandwidth is 2 pi GBW / Fs, the OTA's unity-gain angular frequency in radians a clock period.
-    The output is tanh(alpha y) / alpha of its linear value y, so 1/alpha is the level it bends to.
+    The output is tanh(alpha y) / alpha of its linear value y, so 1/alpha is the level it bends to,
+    and it never passes the differential level clip, where the OTA's output stage meets the rails.
     """
 
     gain: float = math.inf
     bandwidth: float = math.inf
     alpha: float = 0.0
     offset: float = 0.0
+    clip: float = math.inf
 
 
 @dataclass(frozen=True)
@@ -51,6 +53,19 @@ def compress(level, alpha):
     return math.tanh(alpha * level) / alpha if alpha > 0 else level
 
 
+def output(level, amplifier):
+    """OTA output of a linear value: compressed, then clipped."""
+    return min(max(compress(level, amplifier.alpha), -amplifier.clip), amplifier.clip)
+
+
+def state_limit(amplifier):
+    """Largest linear value whose output is still below the clip."""
+    alpha, clip = amplifier.alpha, amplifier.clip
+    if not math.isfinite(clip) or alpha * clip >= 1:
+        return math.inf
+    return math.atanh(alpha * clip) / alpha if alpha > 0 else clip
+
+
 def integrator_rows(amplifier, total):
     """Leak, rate gain and bandwidth of one active-RC integrator with a one-pole OTA.
 
@@ -68,7 +83,7 @@ def state_space(loop):
     """ds/dt = A s + B w with s = (y1, z1, y2, z2) and w = (u, v, 1, e1, e2).
 
     y1 and y2 are the linear integrator outputs (y2 across C2 alone) and z1, z2 their rates.
-    e1 and e2 are the compression errors, held over a step. The outputs are
+    e1 and e2 are the compression and clip errors, held over a step. The outputs are
     x1 = y1 + e1 and x2 = y2 + delay_zero z2 + e2. For an ideal OTA z follows its rate at once;
     it is then given a bandwidth far above the loop's, which the exact step handles.
     """
@@ -121,13 +136,21 @@ class Stepper:
         self.late = discretise(a, b, (1 - loop.loop_delay) / loop.substeps)
         self.state = np.zeros(4)
         self.spans = [loop.loop_delay] + [(1 - loop.loop_delay) / loop.substeps] * loop.substeps
+        self.limits = (state_limit(loop.first), state_limit(loop.second))
 
     def outputs(self):
         """x1 and x2 as the next stage and the comparator see them."""
         y1, _, y2, z2 = self.state
-        x1 = compress(y1, self.loop.first.alpha)
-        x2 = compress(y2 + self.loop.delay_zero * z2, self.loop.second.alpha)
+        x1 = output(y1, self.loop.first)
+        x2 = output(y2 + self.loop.delay_zero * z2, self.loop.second)
         return x1, x2
+
+    def hold(self):
+        """Stop each integrator at its clip, so a clipped OTA winds up no charge beyond it."""
+        for position, limit in zip((0, 2), self.limits):
+            if abs(self.state[position]) > limit:
+                self.state[position] = math.copysign(limit, self.state[position])
+                self.state[position + 1] = 0.0
 
     def cycle(self, start, input_at, old, new, peaks=None):
         """One period from clock edge start; old and new DAC levels, input_at(t) in clock periods."""
@@ -139,6 +162,7 @@ class Stepper:
             phi, gamma = self.early if part == 0 else self.late
             drive = np.array([input_at(time + span / 2), old if part == 0 else new, 1.0, *errors])
             self.state = phi @ self.state + gamma @ drive
+            self.hold()
             time += span
             if peaks is not None:
                 peaks.append((time, *self.outputs()))
@@ -154,13 +178,14 @@ class Stepper:
         y1, _, y2, z2 = self.state
         errors = (x1 - y1, x2 - y2 - self.loop.delay_zero * z2)
         self.state = phi @ self.state + gamma @ np.array([input_at(start + span / 2), level, 1.0, *errors])
+        self.hold()
 
 
     def hold_first(self, x1, level, input_level):
         """Start the first integrator at output x1 with its rate settled, at one input and DAC level."""
         alpha = self.loop.first.alpha
-        if alpha > 0 and abs(alpha * x1) >= 1:
-            raise MeasureError(f"x1 = {x1} V lies beyond the first OTA's compression limit")
+        if (alpha > 0 and abs(alpha * x1) >= 1) or abs(x1) > self.loop.first.clip:
+            raise MeasureError(f"x1 = {x1} V lies beyond the first OTA's output range")
         y1 = math.atanh(alpha * x1) / alpha if alpha > 0 else x1
         a, b = state_space(self.loop)
         drive = np.array([input_level, level, 1.0, x1 - y1, 0.0])
@@ -170,8 +195,11 @@ class Stepper:
         self.state[1] = -(a[1] @ state + b[1] @ drive) / a[1, 1]
 
 
-def run(loop, input_at, count, seed=1):
-    """Closed loop over count cycles; returns the bits (+1 or -1) and x1, x2 at each decision."""
+def run(loop, input_at, count, seed=1, peaks=None):
+    """Closed loop over count cycles; returns the bits (+1 or -1) and x1, x2 at each decision.
+
+    A list given as peaks gains (time, x1, x2) at the end of every part of each period.
+    """
     stepper = Stepper(loop)
     noise = noise_sequence(loop, count, seed)
     bits, x1, x2 = np.empty(count), np.empty(count), np.empty(count)
@@ -180,7 +208,7 @@ def run(loop, input_at, count, seed=1):
         x1[n], x2[n] = stepper.outputs()
         bits[n] = 1.0 if x2[n] > loop.comparator_offset else -1.0
         level = loop.full_scale * bits[n]
-        stepper.cycle(n, lambda t, n=n: input_at(t) + noise[n], feedback, level)
+        stepper.cycle(n, lambda t, n=n: input_at(t) + noise[n], feedback, level, peaks)
         feedback = level
     return bits, x1, x2
 
@@ -255,7 +283,8 @@ def from_blocks(figures, mode):
         return Amplifier(gain=need(f"a0_{index}_{mode}"),
                          bandwidth=2 * math.pi * need(f"gbw_{index}_{mode}") / clock,
                          alpha=compression(need(f"alpha_{index}_{mode}", positive=False)),
-                         offset=need(f"offset_{index}_v", positive=False))
+                         offset=need(f"offset_{index}_v", positive=False),
+                         clip=need(f"clip_{index}_{mode}"))
 
     def compression(alpha):
         if alpha < 0:

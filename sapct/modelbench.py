@@ -4,13 +4,14 @@ import sys
 from pathlib import Path
 
 from sapct import blocks, model
-from sapct.measure import MeasureError, sndr_db
+from sapct.measure import MeasureError, segment_sndr, sndr_db
 
 # Records and tone
 # Bin 80 of 65,536 is bin 5 of 4096, the transistor record's tone, so both records hold it
 # coherently. It lies below a fifth of the band, so the third and fifth harmonics stay in band.
 LONG, LONG_BIN = 65536, 80
 SHORT, SHORT_BIN = 4096, 5
+SEGMENTS = LONG // SHORT
 LEVEL_DBFS = -6.0
 SEED = 1
 
@@ -32,6 +33,7 @@ def report(figures):
               flush=True)
         long_reading, bits, x1_peak, x2_peak = model.sndr(loop, LONG, LONG_BIN, LEVEL_DBFS, seed=SEED)
         short_reading = sndr_db(bits[:SHORT], SHORT_BIN, model.OVERSAMPLING)
+        segment_mean, segment_std, _ = segment_sndr(bits, SEGMENTS, SHORT, SHORT_BIN, model.OVERSAMPLING)
 
         print(f"k_input_{mode} = {loop.input:.5f}")
         print(f"delay_zero_{mode} = {loop.delay_zero:.5f}")
@@ -39,6 +41,9 @@ def report(figures):
         print(f"x2_peak_{mode}_v = {x2_peak:.4f}")
         print(f"sndr_{mode}_4096_db = {short_reading:.2f}")
         print(f"record_gap_{mode}_db = {abs(long_reading - short_reading):.2f}")
+        print(f"segment_mean_{mode}_db = {segment_mean:.2f}")
+        print(f"segment_std_{mode}_db = {segment_std:.2f}")
+        print(f"segment_gap_{mode}_db = {abs(long_reading - segment_mean):.2f}")
         print(f"sndr_{mode}_db = {long_reading:.2f}", flush=True)
 
 

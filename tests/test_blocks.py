@@ -11,15 +11,15 @@ from sapct.measure import MeasureError
 CASES = Path(__file__).parent / "cases"
 
 
-def ramp_record(path, gain, alpha, offset, supply=1.8, extreme=1.6, lag=0.0):
-    """A sweep record down to -extreme, up to +extreme and back, with a tanh transfer and a ramp lag."""
+def ramp_record(path, gain, alpha, offset, supply=1.8, extreme=1.6, lag=0.0, clips=(np.inf, np.inf)):
+    """A sweep record down to -extreme, up to +extreme and back, with a tanh transfer, a ramp lag and a clip."""
     time = np.linspace(0, 2.06e-3, 2061)
     ideal = np.interp(time, [0, 20e-6, 40e-6, 1040e-6, 1060e-6, 2060e-6],
                       [0, -extreme, -extreme, extreme, extreme, -extreme])
     rising = (time > 40e-6) & (time < 1040e-6)
     falling = time > 1060e-6
     delayed = ideal - lag * rising + lag * falling
-    measured = gain * np.tanh(alpha * delayed) / alpha + offset
+    measured = np.clip(gain * np.tanh(alpha * delayed) / alpha + offset, -clips[1], clips[0])
     np.savetxt(path, np.column_stack([time, ideal, measured, np.full_like(time, supply)]), fmt="%.12e")
 
 
@@ -103,6 +103,26 @@ def test_fit_range_follows_the_supply(tmp_path):
     assert blocks.sweep_figures(path)[1] == pytest.approx(0.1, rel=1e-4)
 
 
+def test_clip_level_is_the_lower_side_in_both_orders(tmp_path):
+    print("blocks: clip of a sweep record")
+    path = tmp_path / "sweep.txt"
+    for clips in ((1.70, 1.75), (1.75, 1.70)):
+        ramp_record(path, 1.0, 0.05, 0.0, extreme=2.4, clips=clips)
+        assert blocks.clip_level(path) == pytest.approx(1.70, abs=1e-9)
+
+    # the fit keeps to the nearly linear part
+    gain, alpha, _ = blocks.sweep_figures(path)
+    assert gain == pytest.approx(1.0, rel=1e-6) and alpha == pytest.approx(0.05, rel=1e-4)
+
+
+@pytest.mark.parametrize("extreme, clips", [(1.6, (1.70, 1.70)), (2.4, (np.inf, np.inf)), (2.4, (1.70, np.inf))])
+def test_sweep_that_never_clips_fails(tmp_path, extreme, clips):
+    path = tmp_path / "sweep.txt"
+    ramp_record(path, 1.0, 0.05, 0.0, extreme=extreme, clips=clips)
+    with pytest.raises(BlockError):
+        blocks.clip_level(path)
+
+
 @pytest.mark.parametrize("case", ["blocks_sweep_short.txt", "blocks_sweep_garbled.txt", "no_such_sweep.txt"])
 def test_short_garbled_or_missing_sweep_fails(case):
     print(f"blocks: {case} must fail")
@@ -133,5 +153,5 @@ def test_every_block_has_its_deck_and_the_results_cover_the_model():
     for name in blocks.FIGURES:
         assert (blocks.DECKS / f"{name}.sp").exists()
     keys = {key for names in blocks.RESULTS.values() for key in names}
-    assert len(keys) == 31
-    assert {"alpha_2_slow", "offset_1_v", "noise_slow_v2hz", "edge_fast_ts", "r_s"} <= keys
+    assert len(keys) == 35
+    assert {"alpha_2_slow", "clip_1_fast", "offset_1_v", "noise_slow_v2hz", "edge_fast_ts", "r_s"} <= keys

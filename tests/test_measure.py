@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from sapct.loop import Coefficients, simulate, tone
-from sapct.measure import MeasureError, fit_tone, harmonics, read_columns, sample_bits, sndr_db, thd_db, tone_gain
+from sapct.measure import (MeasureError, fit_tone, harmonics, read_columns, sample_bits, segment_sndr, sndr_db, thd_db,
+                           tone_gain)
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -58,6 +59,38 @@ def test_sndr_of_short_records_cut_from_a_long_ideal_bitstream():
     assert reference > 70
     assert abs(np.mean(cuts) - reference) < 1.0
     assert min(cuts) > reference - 4
+
+
+def test_segment_sndr_reads_a_known_mean_and_spread():
+    # Each segment holds one in-band spur, 60 dB or 64 dB below the tone, in turn
+    n = np.arange(4096)
+    signal = 0.5 * np.sin(2 * math.pi * 5 / 4096 * n + 0.2)
+    spur = 0.5e-3 * np.sin(2 * math.pi * 15 / 4096 * n)
+    levels = [60.0, 64.0] * 8
+    record = np.concatenate([signal + spur * 10 ** ((60 - level) / 20) for level in levels])
+    mean, spread, readings = segment_sndr(record, 16, 4096, 5, 64)
+    assert readings == pytest.approx(levels, abs=0.05)
+    assert mean == pytest.approx(62.0, abs=0.05)
+    assert spread == pytest.approx(np.std(levels, ddof=1), abs=0.05)
+
+    # the order of the segments changes nothing
+    flipped = np.concatenate([record[4096:], record[:4096]])
+    assert segment_sndr(flipped, 16, 4096, 5, 64)[:2] == pytest.approx((mean, spread), abs=1e-9)
+
+
+def test_segment_sndr_of_the_ideal_loop_sits_near_its_long_record():
+    count = 65536
+    bits, _, _ = simulate(Coefficients(), tone(count, 80 / count, -6))
+    mean, spread, _ = segment_sndr(bits, 16, 4096, 5, 64)
+    assert abs(mean - sndr_db(bits, 80, 64)) < 1.0
+    assert 0.3 < spread < 4
+
+
+@pytest.mark.parametrize("bits, segments", [(np.ones(16 * 4096 - 1), 16), (np.ones(8 * 4096), 1),
+                                            (np.full(16 * 4096, np.nan), 16), (np.ones((16, 4096)), 16)])
+def test_segment_sndr_rejects_short_single_and_garbled_records(bits, segments):
+    with pytest.raises(MeasureError):
+        segment_sndr(bits, segments, 4096, 5, 64)
 
 
 def test_sndr_rejects_a_tone_outside_the_band():

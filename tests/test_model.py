@@ -92,8 +92,54 @@ def figures():
     for index in (1, 2):
         for mode in ("fast", "slow"):
             values.update({f"a0_{index}_{mode}": 3000.0, f"gbw_{index}_{mode}": 30e6,
-                           f"alpha_{index}_{mode}": 1.0})
+                           f"alpha_{index}_{mode}": 1.0, f"clip_{index}_{mode}": 0.9})
     return values
+
+
+def ramp_against_clip(clip, cycles=100, back=1):
+    """First integrator driven up for cycles, then down for back cycles; returns its output and state."""
+    loop = model.Loop(resonator=0.0, coupling=0.0, first=model.Amplifier(clip=clip))
+    stepper = model.Stepper(loop)
+    for n in range(cycles):
+        stepper.cycle(n, lambda t: 0.1, 0.0, 0.0)
+    for n in range(cycles, cycles + back):
+        stepper.cycle(n, lambda t: -0.1, 0.0, 0.0)
+    return stepper.outputs()[0], stepper.state[0]
+
+
+def test_clip_holds_the_integrator_without_wind_up():
+    print("model: a clipped integrator")
+    step = 0.170 * 0.1
+    output, state = ramp_against_clip(0.5)
+    assert output == pytest.approx(0.5 - step, rel=1e-6)
+    assert state == pytest.approx(0.5 - step, rel=1e-6)
+
+    # without the clip the charge keeps winding up
+    output, _ = ramp_against_clip(math.inf)
+    assert output == pytest.approx(100 * step - step, rel=1e-6)
+
+
+def test_state_limit_follows_compression():
+    assert model.state_limit(model.Amplifier(clip=1.75)) == 1.75
+    assert model.state_limit(model.Amplifier(alpha=0.2, clip=1.75)) == pytest.approx(math.atanh(0.35) / 0.2)
+    assert model.state_limit(model.Amplifier(alpha=1.0, clip=1.75)) == math.inf
+    assert model.output(-3.0, model.Amplifier(clip=1.75)) == -1.75
+
+
+def test_clip_is_idle_in_range_and_bounds_an_overload():
+    print("model: clip at -6 dBFS and at a DC overload")
+    clipped = model.Amplifier(clip=1.75)
+    loop = model.Loop(first=clipped, second=clipped)
+    samples, source = held_tone(4096, 5, 256)
+    bits, _, _ = model.run(loop, source, len(samples))
+    assert np.array_equal(bits, model.run(model.Loop(), source, len(samples))[0])
+
+    # a DC input beyond full scale
+    for amplifier, bounded in ((clipped, True), (model.Amplifier(), False)):
+        peaks = []
+        model.run(model.Loop(first=amplifier, second=amplifier), lambda t: 1.2 * 0.8, 512, peaks=peaks)
+        highest = np.abs(np.array(peaks)[:, 1:]).max()
+        assert (highest <= 1.75 + 1e-12) == bounded
 
 
 def test_coefficients_from_block_figures():
@@ -105,11 +151,12 @@ def test_coefficients_from_block_figures():
     assert fast.delay_zero == pytest.approx(0.1024, rel=0.002)
     assert slow.input == pytest.approx(fast.input, rel=0.002)
     assert fast.first.bandwidth == pytest.approx(2 * math.pi * 30 / 10.24)
+    assert fast.second.clip == 0.9
     assert slow.first.bandwidth == pytest.approx(4 * fast.first.bandwidth)
 
 
 @pytest.mark.parametrize("change", [{"r_in1": None}, {"c2_slow": float("nan")}, {"a0_1_fast": -10.0},
-                                    {"alpha_2_fast": -0.5}])
+                                    {"alpha_2_fast": -0.5}, {"clip_1_fast": None}, {"clip_2_slow": 0.0}])
 def test_missing_or_garbled_block_figure_fails(change):
     values = figures()
     for name, value in change.items():

@@ -39,3 +39,42 @@ def test_block_figures_must_be_numbers(tmp_path):
         curves.block_figures(tmp_path)
     with pytest.raises(MeasureError):
         curves.block_figures(tmp_path / "missing")
+
+
+def test_highest_converting_level_in_both_orders():
+    print("model_curves: highest converting level of a record set")
+    levels = [(-3, True), (-2, True), (-1, False), (0, True)]
+    assert curves.highest_converting(levels) == -2
+    assert curves.highest_converting(list(reversed(levels))) == -2
+    assert curves.highest_converting([(-3, False), (0, True)]) is None
+
+
+def test_converts_holds_each_peak_to_its_own_limit():
+    rows = [(-6, 71.0, 1.0, 0.3, 0.1), (-1, 69.0, 1.0, 0.4, 1.0), (0, 47.0, 0.99, 0.5, 1.5)]
+    assert curves.converts(rows) == -6
+    assert curves.converts(rows, (1.55, 1.55)) == 0
+    assert curves.converts(rows, (1.55, 1.2)) == -1
+    assert curves.converts(rows, (0.45, 1.55)) == -1
+
+
+def clipped_loop():
+    amplifier = curves.model.Amplifier(clip=1.75)
+    return curves.model.Loop(first=amplifier, second=amplifier)
+
+
+def test_model_overload_case_on_a_known_dc_and_tone():
+    print("model_curves: the model on overload terms")
+    loop = clipped_loop()
+    assert curves.rail_limits(loop) == pytest.approx((1.55, 1.55))
+    small = curves.overload_case(loop, curves.records.Case("dc", "overload_dc", {"level": 0.5}, "dc"), 2e-6)
+    assert abs(small["figure"]) < 1.0 and small["converts"]
+    large = curves.overload_case(loop, curves.records.Case("dc", "overload_dc", {"level": 1.2}, "dc"), 2e-6)
+    assert not large["converts"] and max(large["x1"], large["x2"]) <= 1.75 + 1e-12
+    tone = curves.overload_case(loop, curves.records.Case("tone", "overload_tone", {"dbfs": -6, "fin": 20e3},
+                                                          "tone"), 2e-6)
+    assert tone["figure"] == pytest.approx(1.0, abs=0.01) and tone["converts"]
+
+
+def test_overload_rows_need_the_transistor_runs(tmp_path):
+    with pytest.raises(MeasureError):
+        curves.overload_rows(clipped_loop(), tmp_path)

@@ -12,8 +12,9 @@ Xbias vdd 0 en fast ib1 ib2 ready bias
 * balanced input about the common mode, down from zero, then slow ramps up and down
 * A transient ramp replaces a DC sweep, because the sweep lost Newton convergence at most
 * points and its gmin stepping then found the OTA in a wrong state. The ramps lag by opposite
-* amounts, so their fits are averaged.
-Vdiff diff 0 pwl(0 0 20u -1.6 40u -1.6 1040u 1.6 1060u 1.6 2060u -1.6)
+* amounts, so their fits are averaged. They reach 2.4 V, well past where the outputs clip, at
+* the slope of 3.2 mV/us that the fits were first taken at.
+Vdiff diff 0 pwl(0 0 30u -2.4 50u -2.4 1550u 2.4 1570u 2.4 3070u -2.4)
 Ehalfp drivep vcm diff 0 0.5
 Ehalfn driven vcm diff 0 -0.5
 
@@ -54,7 +55,7 @@ foreach slow 0 1
   else
     set mode = fast
   end
-  tran 1u 2060u 0 1u
+  tran 1u 3070u 0 1u
 
   * record input difference, output difference and supply
   let input = v(diff)
