@@ -9,8 +9,8 @@ design, which reran its whole-loop decks with more nodes saved and other integra
 settings, added RV1 to RV5. A review of the landed model, layout and corners, which reran its
 decks in copies with one part changed at a time, added RV6 to RV14, and a reading of the
 floorplan and noise target added FP1 to FP4. The rows of those cases that the present design
-answers are in the table; the others (RV8, RV11, RV12 for the model at overload, RV10 for the
-area, FP1 and FP2) are answered by later work. The table gives each fault, the change that answers it and the
+answers are in the table; the others (RV10 for the area, FP1 and FP2) are answered by later
+work. The table gives each fault, the change that answers it and the
 run that covers it. Where the run is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -226,6 +226,40 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
      - ``stability_int1`` and ``stability_int2`` at every corner, rows ``pm_*_margin`` at 60
        degrees in both modes, and ``stability_core`` in ``signoff/integrator1.toml`` (row
        ``pm_int1_drawn_margin``, Magic's extraction unreduced).
+   * - RV8
+     - One 4096-cycle record spreads 1.3 to 2.2 dB (std), in the ideal loop too, so the rows
+       asking the model's first 4096 cycles to read within 2 dB of its 65,536-cycle record
+       are out of reach.
+     - serious
+     - The estimator's bias is held instead: the mean of the 16 consecutive 4096-cycle
+       segments of the model's record within 1 dB of the whole, in both modes at every corner,
+       with the segments' standard deviation printed. ``model_record_gap_slow`` stays in
+       ``signoff/pending`` with its three attempts as ``out_of_reach``, and
+       ``model_record_gap_fast`` is met by this record's draw.
+     - ``model`` at every corner, rows ``model_segment_gap_fast`` and
+       ``model_segment_gap_slow``. ``tests/test_measure.py`` (a record with a known segment
+       mean and spread, and one too short for 16 segments).
+   * - RV11
+     - The crossings were recorded on an earlier design.
+     - minor
+     - ``make crossings`` ran again on commit 935f7b6, whose cells and layout are those of
+       this release, with the corrected noise bench, the reset rows and the margin rows.
+       Every judged case is within its rows. The full-scale wake-up case is listed unjudged,
+       because the wake-up rows are stated at -6 dBFS and a full-scale DC input does not
+       convert.
+     - doc/crossings.md (55 runs, none failed, no judged figure outside).
+   * - RV12 (model)
+     - The model's OTAs never clipped, so its figures above full scale differed from the
+       transistors'.
+     - minor
+     - The OTA sweep in its feedback network now drives 2.4 V, past the clip, and gives each
+       OTA's clip level (1.73 to 1.77 V at tt). The model clips each integrator's output
+       there and holds its charge at the clip. Alpha is still fitted up to 1.6 V, where the
+       output is within 0.5% of linear.
+     - ``make model-curves`` against ``make overload`` (doc/model_curves.md): at a 0 dBFS sine
+       the model reads a tone gain of 0.990 against 0.991, and at 0.95 of full scale DC an
+       error of -0.47% against -1.18%. ``tests/test_model.py``, ``tests/test_blocks.py`` and
+       ``tests/test_model_curves.py``.
    * - RV14
      - At -3 dBFS the transistor loop showed a third harmonic of -72.5 dBc, which the model lacks.
      - serious

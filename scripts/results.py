@@ -9,6 +9,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sapct.measure import MeasureError  # noqa: E402
+from sapct.post import run_value  # noqa: E402
+
 SPEC = ROOT / "build" / "signoff" / "sapct" / "spec"
 DATASHEET = ROOT / "doc" / "datasheet.md"
 BEGIN, END = "<!-- results table, written by scripts/results.py -->", "<!-- end of results table -->"
@@ -26,6 +31,10 @@ ROWS = [
     ("sndr_fast", "SNDR at -6 dBFS, 80 kHz band, 65,536 cycles", "at least 68 dB", "model"),
     ("sndr_slow", "SNDR at -6 dBFS, 20 kHz band, 65,536 cycles", "at least 68 dB", "model"),
     ("sndr_fast_stretch", "Stretch: SNDR at -6 dBFS, fast mode", "at least 72 dB", "model"),
+    ("model_segment_gap_fast", "Mean of 16 records of 4096 cycles against 65,536 cycles, fast mode", "at most 1 dB",
+     "model"),
+    ("model_segment_gap_slow", "Mean of 16 records of 4096 cycles against 65,536 cycles, slow mode", "at most 1 dB",
+     "model"),
     ("swing_agreement", "First integrator peak, model against transistors", "within 10%", "model and transistors"),
     ("hd3_minus3dbfs", "Third harmonic at -3 dBFS, 15 kHz, 2048 cycles", "at most -80 dBc", "transistors"),
     ("wake_time", "Wake-up time", "at most 4 us", "transistors"),
@@ -77,7 +86,16 @@ def worst(row, numbers):
     return min(numbers) if lower else max(numbers)
 
 
-def table(values, run_name):
+def record_spread(folder):
+    """Label words giving the model's spread of one 4096-cycle record at tt in fast mode."""
+    try:
+        spread = run_value(folder, "segment_std_fast_db", "command.log")
+    except MeasureError as error:
+        sys.exit(f"results: {error}")
+    return f" (one such record spreads {spread:.2f} dB std in the model at tt)"
+
+
+def table(values, run_name, spread=""):
     lines = [f"Figures from {run_name}. A dash marks a corner where the row is not judged.", "",
              "| Row | Limit | tt | slow | fast | Run |", "|---|---|---|---|---|---|"]
     for row in ROWS:
@@ -87,7 +105,8 @@ def table(values, run_name):
         for corner in CORNERS:
             numbers = values[row[0]].get(corner)
             cells.append(f"{worst(row, numbers):.4g}" if numbers else "-")
-        lines.append(f"| {row[1]} | {row[2]} | {' | '.join(cells)} | {row[3]} |")
+        words = row[1] + (spread if row[0] == "sndr_transistors" else "")
+        lines.append(f"| {words} | {row[2]} | {' | '.join(cells)} | {row[3]} |")
     return "\n".join(lines)
 
 
@@ -118,7 +137,8 @@ def main(run_name):
         sys.exit("results: the datasheet has no results table markers")
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    DATASHEET.write_text(f"{head}{BEGIN}\n{table(read_values(), run_name)}\n{END}{tail}")
+    written = table(read_values(), run_name, record_spread(SPEC / "model" / "tt"))
+    DATASHEET.write_text(f"{head}{BEGIN}\n{written}\n{END}{tail}")
     print("results: wrote the results table of doc/datasheet.md")
 
 

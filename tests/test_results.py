@@ -20,3 +20,16 @@ def test_worst_is_nearest_the_limit_in_either_order():
     assert results.worst(band, [-7.35, 6.30]) == -7.35
     assert results.worst(band, [6.30, -7.35]) == -7.35
     assert results.worst(band, [-5.0, 6.30]) == 6.30
+
+
+def test_record_spread_is_read_from_the_model_log(tmp_path):
+    print("results: the spread of one record")
+    (tmp_path / "command.log").write_text("segment_std_fast_db = 0.93\nsegment_std_slow_db = 1.46\n")
+    assert "0.93 dB" in results.record_spread(tmp_path)
+    (tmp_path / "command.log").write_text("segment_mean_fast_db = 72.92\n")
+    try:
+        results.record_spread(tmp_path)
+    except SystemExit as stop:
+        assert "segment_std_fast_db" in str(stop)
+    else:
+        raise AssertionError("a log without the spread must stop the script")

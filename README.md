@@ -63,14 +63,14 @@ Other targets:
 | `signoff run signoff/core.toml` | DRC, LVS and the C1 bank ratio of the placed and wired integrator1 |
 | `signoff run signoff/crossing.toml` | The noise row at ff, 85 C with high resistors and capacitors, the crossing where the resistor noise is largest |
 | `make noise-breakdown` | The noise bench at tt with every device's share printed; writes doc/noise.md |
-| `make model-curves` | The model bench at tt, then the model's SNDR against input level in both modes, its spectrum and its peaks over the K spread (doc/sndr_amplitude.png, doc/spectrum_model.png, doc/model_curves.md) |
+| `make model-curves` | The model bench at tt, then the model's SNDR against input level in both modes, its spectrum, its peaks over the K spread and the model on the terms of every `make overload` case beside the transistors (doc/sndr_amplitude.png, doc/spectrum_model.png, doc/model_curves.md); run `make overload` first |
 | `make curves` | The wakeup and swing_fast benches at tt and their plots (doc/wakeup.png, doc/swing.png) |
-| `make overload` | DC and sine inputs up to and beyond full scale and two overload recoveries on the transistors at tt, 3 runs at a time (about 32 minutes); writes doc/overload.md |
+| `make overload` | DC and sine inputs up to and beyond full scale and two overload recoveries on the transistors at tt, 3 runs at a time (about 15 minutes); writes doc/overload.md |
 | `make linearity` | The harmonic bench at -6, -3 and -1 dBFS on the transistors at tt, 3 runs at a time (about 20 minutes); writes doc/linearity.md |
 | `make mode-change` | A change of the fast pin while running, in both directions, on the transistors at tt (about 7 minutes); writes doc/mode_change.md |
-| `make crossings` | Wake-up at four clock phases, with a full-scale input and from either rail, and the shortest benches at corners that the locked three do not cross, 4 runs at a time (about 40 minutes); writes doc/crossings.md |
+| `make crossings` | Wake-up at four clock phases, with a full-scale input and from either rail, and the shortest benches at corners that the locked three do not cross, 4 runs at a time (about 35 minutes); writes doc/crossings.md |
 
-doc/crossings.md was last recorded by `make crossings` on the design of commit 86e24f3, before the long resistors were redrawn as fewer strips, and before the OTA, the reset and the first integrator's resistors and capacitors of this design. It has not been recorded again, so it describes neither this design's reset nor its noise. Of the crossings, only the noise case at ff, 85 C with high resistors and capacitors is run on this design, by signoff/crossing.toml in CI. Its two failed cases (wakeup_full_scale and ota_start_ff_hot_low_supply) are runs in which signoff printed its figures and then exited non-zero, as it does when a row is missed or not measured; that version of scripts/crossings.py listed them as failed and read no verdict. The script now reads signoff's verdict on each row instead. Its noise cases also came from the noise bench before its bias and DC paths were corrected (design notes), so they read the resistors into a shorted integrator.
+doc/crossings.md was recorded by `make crossings` on the design of commit 935f7b6, whose cells and layout are those of this release. Every case that rows judge is within them, with the noise, reset and margin rows included. The wake-up case with a full-scale DC input is listed unjudged, because the wake-up rows are stated at -6 dBFS. Of the crossings, only the noise case at ff, 85 C with high resistors and capacitors also runs in CI, by signoff/crossing.toml.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row still missed, with its best figure, and every part not built yet.
 

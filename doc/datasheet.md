@@ -28,15 +28,22 @@ The plot shows a wake-up at tt with a -6 dBFS DC input: en, ready and the bitstr
 
 ## Input range and overload
 
-The loop converts a DC input up to 0.95 of full scale and a sine up to 0 dBFS on the transistors at tt, in fast mode. A sine up to -1 dBFS keeps both integrators within their 0.64 V design swing, and at 0 dBFS the second integrator reaches 1.25 V while the bitstream still follows the input. At a DC input of full scale the second integrator runs into the rail, and at 1.2 times full scale the bitstream sticks high. After 100 cycles at 1.5 times full scale, which rails both integrators, both integrators are back within 0.64 V 51 to 56 cycles after the input returns to range. The bitstream then tracks an input of zero after 64 cycles, and a -6 dBFS tone by the 5% criterion of every 64-cycle window after 233 cycles. The criteria and every case are in doc/overload.md (`make overload`, transistors, OTA and network1 extracted).
+The loop converts a DC input up to 0.95 of full scale and a sine up to 0 dBFS on the transistors at tt, in fast mode. A sine up to -1 dBFS keeps both integrators within their 0.64 V design swing, and at 0 dBFS the second integrator reaches 1.34 V while the bitstream still follows the input. At a DC input of full scale the second integrator runs into the rail, and at 1.2 times full scale the bitstream sticks high. After 100 cycles at 1.5 times full scale, which rails both integrators, the loop has recovered 66 cycles after the input returns to zero and 56 cycles after it returns to a -6 dBFS tone. The criteria and every case are in doc/overload.md (`make overload` on commit 935f7b6, transistors, OTA and network1 extracted).
 
 | Input | Largest that converts | Largest within 0.64 V swing | Run |
 |---|---|---|---|
 | DC, fast mode | 0.95 of full scale | 0.95 of full scale | `make overload`, transistors, tt |
 | Sine at 20 kHz, fast mode | 0 dBFS | -1 dBFS | `make overload`, transistors, tt |
-| Sine at 12.5 kHz, fast and slow mode | -1 dBFS | -1 dBFS | `make model-curves`, model, tt |
+| Sine at 12.5 kHz, fast and slow mode | 0 dBFS | -1 dBFS | `make model-curves`, model, tt |
 
-The model's SNDR against input level, in both modes, is below. The SNDR meets 68 dB from -10 dBFS to -1 dBFS in both modes and falls to 47 dB at 0 dBFS, where the loop overloads (`make model-curves` at tt on commit 34ca1fa, model). doc/model_curves.md holds its table. The model's OTA outputs are not held by the rails, so its peaks above full scale are larger than the circuit's.
+The model clips each integrator where the OTA's sweep in its feedback network clips (1.73 to 1.77 V differential at tt), and holds its charge there. Run on the terms of each overload case, it follows the transistors closely, as the table shows for the two largest inputs that convert. doc/model_curves.md gives every case.
+
+| Input, fast mode, tt | Model | Transistors | Model x1, x2 peak | Transistor x1, x2 peak |
+|---|---|---|---|---|
+| Sine at 0 dBFS, tone gain | 0.990 | 0.991 | 0.47 V, 1.36 V | 0.46 V, 1.34 V |
+| DC at 0.95 of full scale, mean error | -0.47% | -1.18% | 0.42 V, 0.55 V | 0.42 V, 0.52 V |
+
+The model's SNDR against input level, in both modes, is below. It meets 68 dB from -10 dBFS to -1 dBFS in both modes and falls to 47 dB at 0 dBFS, where the quantizer overloads although the tone still passes (`make model-curves` at tt on commit 9514a50, model).
 
 ![Model SNDR against input level in both modes](sndr_amplitude.png)
 
@@ -119,7 +126,7 @@ The integrator swing over the fast swing record at tt is below, from the swing_f
 
 ## Model
 
-The specification's SNDR rows in both modes come from the error-and-noise model (sapct/model.py), because a transistor record of 65,536 cycles is out of reach. The model is the loop of two active-RC integrators, the resonator, the Rs delay zero and the NRZ DAC. Each integrator's OTA has its own DC gain, its unity-gain frequency as a one-pole lag and tanh compression of its output, the comparator has its offset, and the first integrator's input-referred thermal noise is injected as a seeded sequence with the density of the .noise estimate in the band. The model bench (`python3 -m sapct.modelbench`, bench model) simulates the blocks at the corner it runs at, on the same netlists as every other bench (benches/model), and then runs 256 cycles of pre-roll and 65,536 cycles of a -6 dBFS tone at bin 80, which is bin 5 of 4096 and lies below a fifth of the band. The coefficients come from the resistors and capacitors measured in the networks, so they move with the corner as the kit gives them.
+The specification's SNDR rows in both modes come from the error-and-noise model (sapct/model.py), because a transistor record of 65,536 cycles is out of reach. The model is the loop of two active-RC integrators, the resonator, the Rs delay zero and the NRZ DAC. Each integrator's OTA has its own DC gain, its unity-gain frequency as a one-pole lag, tanh compression of its output and a clip where its sweep in the feedback network clips, the comparator has its offset, and the first integrator's input-referred thermal noise is injected as a seeded sequence with the density of the .noise estimate in the band. The model bench (`python3 -m sapct.modelbench`, bench model) simulates the blocks at the corner it runs at, on the same netlists as every other bench (benches/model), and then runs 256 cycles of pre-roll and 65,536 cycles of a -6 dBFS tone at bin 80, which is bin 5 of 4096 and lies below a fifth of the band. The coefficients come from the resistors and capacitors measured in the networks, so they move with the corner as the kit gives them.
 
 The block figures below come from the model bench of the same CI run as the results table.
 
@@ -137,7 +144,9 @@ The block figures below come from the model bench of the same CI run as the resu
 
 The agreement bench (`python3 -m sapct.agreement`) runs the swing_fast deck itself and replays its input and bitstream through the model's first integrator, with the record's own DAC edge and the transistors' own x2 in the resonator path, from the last clock edge before the 320-cycle window. It compares the first integrator's peak over that window with the transistors'. The replay starts from the transistors' x1 because an integrator keeps any difference from the start-up, and takes their x2 because an open replay of the second integrator walks away from the record (design notes).
 
-With 29.6 uV of thermal noise in the band, the model reads 73.15 dB at tt in fast mode on its record at bin 80, which meets the stretch row of 72 dB. Over tones at bins 72 to 92 the same blocks read 72.54 dB (power mean), against 73.38 dB without thermal noise, so the loop's own quantisation noise now sets most of the figure. These two figures come from the model run outside CI with the block figures of the CI run named in the results table (design notes). A single 4096-cycle record reads the loop only within about 3 dB: 16 consecutive 4096-cycle segments of the model's record spread from 67 to 74 dB at every corner, and its first segment reads at most 1.95 dB from the whole in this run, a figure that another draw of the record can move by more than 2 dB. The transistor SNDR record is one such record, so its reading at tt carries that spread.
+With 29.6 uV of thermal noise in the band, the model reads 72.52 dB at tt in fast mode on its record at bin 80, which meets the stretch row of 72 dB. Over tones at bins 72 to 92 the same blocks read 72.48 dB (power mean), against 73.30 dB without thermal noise, so the loop's own quantisation noise sets most of the figure. These two figures come from the model run outside CI with the block figures of the model bench at tt (design notes).
+
+One 4096-cycle record, the length of the transistor SNDR record, reads the loop only to within its own spread. The model bench cuts its 65,536-cycle record into 16 such segments, whose standard deviation is 0.93 to 1.78 dB over both modes and the three corners, and whose mean lies within 0.5 dB of the whole record. The rows model_segment_gap_fast and model_segment_gap_slow hold that mean within 1 dB, so the estimator is unbiased, while the transistor reading at tt carries the spread of one record. The first 4096 cycles alone read 2.33 dB from the whole at tt in slow mode, so the row asking one record for 2 dB stays open.
 
 ![Model bitstream spectrum, fast mode, tt](spectrum_model.png)
 

@@ -116,6 +116,27 @@ No transistor change moved the harmonic by more than about 3 dB, and every one o
 
 **The DC accuracy deck had no DAC edge record.** Its first version wrote only the bitstream and the input, so it was a whole-loop run whose DAC edge was not timed. It now writes dp - dn at the simulator's own points like the other whole-loop decks, and the row dac_edge_dc_spread holds the spread over both windows of every sample (4.3 ps without mismatch).
 
+## Crossings, record statistics and the model at overload
+
+**The crossing record stopped before its first run.** scripts/crossings.py read a deck from every bench of the configuration, and the command benches (power, model, agreement), added after the last crossing record, have none (KeyError 'deck'). It now reads only the deck benches. On its next start it ran all 55 cases on commit 935f7b6 in about 35 minutes, 4 at a time, with none failed and no judged figure outside its row. The cells and layout have not changed since that commit. The lowest margins there are the first integrator's slow-mode phase margin of 66.2 degrees (ff, 1.7 V, 85 C), the noise of 34.94 uV (ff, 1.9 V, 85 C, res and cap high) and the first integrator's peak of 0.436 V (ss, -40 C, res and cap low). The wake-up case with a full-scale DC input is listed unjudged, because the wake-up rows are stated at -6 dBFS and a DC input of full scale does not convert (Overload, DC input).
+
+**The model's integrators never clipped.** The OTA sweep stopped at 1.6 V differential, where the output is still within 0.5% of linear, so the fitted alpha (about 0.05 /V) bent the output only beyond 10 V. A copy of the sweep driven to 2.4 V at tt shows a sharp clip at 1.73 to 1.77 V. The sweep now drives 2.4 V at the same ramp slope, alpha is still fitted up to 1.6 V, and each OTA's clip is the mean output beyond a 2 V drive, which must be flat to 40 mV. The model clips each output there and holds the integrator's charge at the clip, so a clipped integrator winds up nothing. Run on make overload's own terms, the model reads a tone gain of 0.990 at 0 dBFS against 0.991 from the transistors, and a DC error of -0.47% at 0.95 of full scale against -1.18%, with peaks within 0.04 V (doc/model_curves.md). Its largest converting sine is 0 dBFS in both modes, as on the transistors.
+
+**The new sweep redrew every model record.** With the fit window now ending exactly at 1.6 V, alpha moved from 0.0551 to 0.0541 /V at tt and the output offsets from about -0.2 uV to below 0.01 uV. Any such change moves the bitstream of a 1-bit loop after a few hundred cycles. The 65,536-cycle SNDR at tt went from 73.15 to 72.52 dB in fast mode and from 72.29 to 72.67 dB in slow mode. The first 4096 cycles of the slow-mode record now read 2.33 dB from the whole at tt and 2.37 dB at the slow corner, so model_record_gap_slow is back on the pending list with its three attempts above as its out_of_reach. The same bench fed with the block figures as printed (six digits) moved the slow corner's fast-mode record by 0.43 dB, so even a 65,536-cycle reading carries a few tenths of a dB of draw. Over tones at bins 72 to 92 the fast-mode blocks at tt read 72.48 dB (power mean), against 73.30 dB without thermal noise, 0.48 dB above the stretch row.
+
+**The estimator's bias is held, not one record's draw.** The mean of the 16 consecutive 4096-cycle segments of each model record lies within 0.11 to 0.48 dB of the whole record, and the segments' standard deviation is 0.93 to 1.78 dB (model bench at each corner, `signoff sim`).
+
+| Corner | Mode | 65,536 cycles (dB) | First 4096 cycles (dB) | Segment mean (dB) | Segment std (dB) |
+|---|---|---|---|---|---|
+| tt | fast | 72.52 | 72.42 | 72.92 | 0.93 |
+| tt | slow | 72.67 | 70.35 | 72.85 | 1.46 |
+| slow | fast | 71.01 | 71.60 | 71.49 | 1.78 |
+| slow | slow | 71.59 | 73.95 | 71.97 | 1.59 |
+| fast | fast | 70.97 | 72.92 | 71.39 | 1.39 |
+| fast | slow | 70.85 | 69.56 | 70.96 | 1.22 |
+
+**The -3 dBFS tone gain of make overload moved by 1%.** The new run reads 1.0094 at -3 dBFS against 0.9999 in the last record, while -2, -1 and 0 dBFS read as before to 0.001. Its record holds one period of the tone, and its peaks moved by less than 0.01 V. It lies within the 3% criterion, and it was not traced further.
+
 ## Bias
 
 **Trapezoidal integration faked a settling tail.** Point-to-point ringing on the 0 V meter currents into the diode loads made start_time_us read 1.49 us at the slow corner. The startup bench uses Gear integration.
