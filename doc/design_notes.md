@@ -122,7 +122,7 @@ No transistor change moved the harmonic by more than about 3 dB, and every one o
 
 **The model's integrators never clipped.** The OTA sweep stopped at 1.6 V differential, where the output is still within 0.5% of linear, so the fitted alpha (about 0.05 /V) bent the output only beyond 10 V. A copy of the sweep driven to 2.4 V at tt shows a sharp clip at 1.73 to 1.77 V. The sweep now drives 2.4 V at the same ramp slope, alpha is still fitted up to 1.6 V, and each OTA's clip is the mean output beyond a 2 V drive, which must be flat to 40 mV. The model clips each output there and holds the integrator's charge at the clip, so a clipped integrator winds up nothing. Run on make overload's own terms, the model reads a tone gain of 0.990 at 0 dBFS against 0.991 from the transistors, and a DC error of -0.47% at 0.95 of full scale against -1.18%, with peaks within 0.04 V (doc/model_curves.md). Its largest converting sine is 0 dBFS in both modes, as on the transistors.
 
-**The new sweep redrew every model record.** With the fit window now ending exactly at 1.6 V, alpha moved from 0.0551 to 0.0541 /V at tt and the output offsets from about -0.2 uV to below 0.01 uV. Any such change moves the bitstream of a 1-bit loop after a few hundred cycles. The 65,536-cycle SNDR at tt went from 73.15 to 72.52 dB in fast mode and from 72.29 to 72.67 dB in slow mode. The first 4096 cycles of the slow-mode record now read 2.33 dB from the whole at tt and 2.37 dB at the slow corner, so model_record_gap_slow is back on the pending list with its three attempts above as its out_of_reach. The same bench fed with the block figures as printed (six digits) moved the slow corner's fast-mode record by 0.43 dB, so even a 65,536-cycle reading carries a few tenths of a dB of draw. Over tones at bins 72 to 92 the fast-mode blocks at tt read 72.48 dB (power mean), against 73.30 dB without thermal noise, 0.48 dB above the stretch row.
+**The new sweep redrew every model record.** With the fit window now ending exactly at 1.6 V, alpha moved from 0.0551 to 0.0541 /V at tt and the output offsets from about -0.2 uV to below 0.01 uV. Any such change moves the bitstream of a 1-bit loop after a few hundred cycles. The 65,536-cycle SNDR at tt went from 73.15 to 72.52 dB in fast mode and from 72.29 to 72.67 dB in slow mode. The first 4096 cycles of the slow-mode record now read 2.33 dB from the whole at tt and 2.37 dB at the slow corner, so model_record_gap_slow is back on the pending list, with the three attempts above written as its out_of_reach records (signoff/attempts). The first CI run of this change named the attempts in words, which signoff read as missing files. The same bench fed with the block figures as printed (six digits) moved the slow corner's fast-mode record by 0.43 dB, so even a 65,536-cycle reading carries a few tenths of a dB of draw. Over tones at bins 72 to 92 the fast-mode blocks at tt read 72.48 dB (power mean), against 73.30 dB without thermal noise, 0.48 dB above the stretch row.
 
 **The estimator's bias is held, not one record's draw.** The mean of the 16 consecutive 4096-cycle segments of each model record lies within 0.11 to 0.48 dB of the whole record, and the segments' standard deviation is 0.93 to 1.78 dB (model bench at each corner, `signoff sim`).
 
