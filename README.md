@@ -82,7 +82,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | layout/ | The Magic Tcl script of the first integrator's core and its row-and-channel placement procedures |
 | benches/ | Plain ngspice decks, one a bench; benches/model holds the model's block runs and benches/records the recorded overload and mode-change runs |
 | sapct/ | Measurement code (bitstream sampling, sine fit, SNDR), the idealised loop, the error-and-noise model with its block runs, and the model and agreement benches |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| signoff/ | The sign-off configurations, the locked limits, the pending list and the records of attempts at rows out of reach (signoff/attempts) |
 | tests/ | pytest tests, with the project's own inputs in tests/cases |
 | doc/ | Datasheet, plan review, design notes and recorded runs |
 | scripts/ | Recorded runs outside CI, the extracted-netlist reduction and the plots |
