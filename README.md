@@ -20,14 +20,15 @@ The loop is two fully differential active-RC integrators in a cascade with distr
 
 ## Results
 
-The last whole CI run (`.ci/run` on a clean clone of commit 34ca1fa, 2026-12-23, with an empty HOME) took 40 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 31 minutes) while the harmonic record and the 30 mismatch samples of the DC accuracy bench share the other cores. Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. Transistor figures simulate the OTA and network1 as their extracted layout and the other blocks as schematics; model figures come from the model bench of the same run. In short:
+The last whole CI run (`.ci/run` on a clean clone of commit 1571f15, 2026-12-23, with an empty HOME) took 39 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 30 minutes) while the harmonic record and the 30 mismatch samples of the DC accuracy bench share the other cores. Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. Transistor figures simulate the OTA and network1 as their extracted layout and the other blocks as schematics; model figures come from the model bench of the same run. In short:
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
 | SNDR at -6 dBFS, fast mode, 65,536 cycles | at least 68 dB | 70.97 dB (fast) | model |
 | SNDR at -6 dBFS, slow mode, 65,536 cycles | at least 68 dB | 70.85 dB (fast) | model |
-| Stretch: SNDR, fast mode, tt | at least 72 dB | 73.15 dB | model |
-| Model against transistors, first integrator peak | within 10% | 3.84% (slow) | model and transistors |
+| Stretch: SNDR, fast mode, tt | at least 72 dB | 72.52 dB | model |
+| Mean of 16 records of 4096 cycles against 65,536 cycles, both modes | at most 1 dB | 0.48 dB (slow) | model |
+| Model against transistors, first integrator peak | within 10% | 3.89% (slow) | model and transistors |
 | SNDR at -6 dBFS, 4096 cycles, tt | at least 68 dB | 71.69 dB | transistors |
 | Third harmonic at -3 dBFS, 2048 cycles, tt | at most -80 dBc | -83.5 dBc | transistors |
 | Integrator peaks, both modes | at most 0.64 V | 0.479 V (fast) | transistors |
@@ -39,7 +40,7 @@ The last whole CI run (`.ci/run` on a clean clone of commit 34ca1fa, 2026-12-23,
 | Power, fast / slow mode | at most 1.2 / 0.4 mW at tt (1.08 / 0.36 mW project rows) | 0.95 / 0.28 mW (tt), 1.36 / 0.41 mW (fast) | transistors |
 | Power-down current | at most 2 uA | 0.066 uA | transistors |
 
-That run ended SIGNOFF PASS for all four configurations (sapct.toml, core.toml, integrator1.toml and crossing.toml), with nothing in signoff/pending. All three planted faults were caught (the retiming clock gate and the copied Rs strip in sapct.toml, the swapped CMFB gates in integrator1.toml). The commit after it adds only the documents written from that run (results, datasheet tables and figures, this section). doc/linearity.md comes from `make linearity` on commit a8b1934, whose circuit is the same.
+That run ended SIGNOFF PASS for core.toml, integrator1.toml and crossing.toml, and SIGNOFF OPEN for sapct.toml, whose one failure is the row in signoff/pending: the first 4096 cycles of the model's slow-mode record read 2.33 dB (tt) and 2.37 dB (slow corner) from its 65,536-cycle record against 2 dB, a row out of reach by the statistics of one record, with its three attempts in signoff/attempts. All three planted faults were caught (the retiming clock gate and the copied Rs strip in sapct.toml, the swapped CMFB gates in integrator1.toml). The commit after it adds only the documents written from that run (results, datasheet tables, spectrum, this section). doc/linearity.md comes from `make linearity` on commit a8b1934, doc/crossings.md and doc/overload.md from commit 935f7b6, whose circuit is the same.
 
 ## Using it
 

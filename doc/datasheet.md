@@ -52,7 +52,7 @@ The model's SNDR against input level, in both modes, is below. It meets 68 dB fr
 Every transistor figure comes from a simulation in which the OTA (in both integrators) and the first integrator's network are their extracted layout and the other blocks are schematics with estimated wire loads. Model figures come from the model bench, whose block figures are simulated on those same netlists at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run.
 
 <!-- results table, written by scripts/results.py -->
-Figures from clean clone of commit 34ca1fa, 2026-12-23, 40 minutes. A dash marks a corner where the row is not judged.
+Figures from clean clone of commit 1571f15, 2026-12-23, 39 minutes. A dash marks a corner where the row is not judged.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -62,11 +62,13 @@ Figures from clean clone of commit 34ca1fa, 2026-12-23, 40 minutes. A dash marks
 | Second integrator peak, slow mode | at most 0.64 V | 0.1251 | 0.1051 | 0.2618 | transistors |
 | Tone gain, fast mode | 0.97 to 1.03 | 0.9983 | 1.001 | 1.006 | transistors |
 | Tone gain, slow mode | 0.97 to 1.03 | 1.007 | 1.004 | 1.009 | transistors |
-| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles | at least 68 dB | 71.69 | - | - | transistors |
-| SNDR at -6 dBFS, 80 kHz band, 65,536 cycles | at least 68 dB | 73.15 | 71.95 | 70.97 | model |
-| SNDR at -6 dBFS, 20 kHz band, 65,536 cycles | at least 68 dB | 72.29 | 71.7 | 70.85 | model |
-| Stretch: SNDR at -6 dBFS, fast mode | at least 72 dB | 73.15 | - | - | model |
-| First integrator peak, model against transistors | within 10% | 1.219 | 3.838 | 3.144 | model and transistors |
+| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles (one such record spreads 0.93 dB std in the model at tt) | at least 68 dB | 71.69 | - | - | transistors |
+| SNDR at -6 dBFS, 80 kHz band, 65,536 cycles | at least 68 dB | 72.52 | 71.01 | 70.97 | model |
+| SNDR at -6 dBFS, 20 kHz band, 65,536 cycles | at least 68 dB | 72.67 | 71.59 | 70.85 | model |
+| Stretch: SNDR at -6 dBFS, fast mode | at least 72 dB | 72.52 | - | - | model |
+| Mean of 16 records of 4096 cycles against 65,536 cycles, fast mode | at most 1 dB | 0.4 | 0.48 | 0.42 | model |
+| Mean of 16 records of 4096 cycles against 65,536 cycles, slow mode | at most 1 dB | 0.18 | 0.39 | 0.11 | model |
+| First integrator peak, model against transistors | within 10% | 1.22 | 3.888 | 3.143 | model and transistors |
 | Third harmonic at -3 dBFS, 15 kHz, 2048 cycles | at most -80 dBc | -83.46 | - | - | transistors |
 | Wake-up time | at most 4 us | 0.3672 | 0.5625 | 0.3672 | transistors |
 | Common-mode error 4 us after enable | at most 20 mV | 0.253 | 0.268 | 0.31 | transistors |
@@ -135,7 +137,8 @@ The block figures below come from the model bench of the same CI run as the resu
 | OTA1 DC gain, fast / slow mode | 1976 / 1106 | 1872 / 1018 | 1596 / 943 |
 | OTA1 unity-gain frequency, fast / slow mode | 30.2 / 4.7 MHz | 26.6 / 3.9 MHz | 35.5 / 5.9 MHz |
 | OTA2 unity-gain frequency, fast / slow mode | 31.5 / 4.6 MHz | 24.5 / 3.6 MHz | 43.8 / 6.2 MHz |
-| OTA1 compression alpha, fast mode | 0.055 /V | 0.139 /V | 0.055 /V |
+| OTA1 compression alpha, fast mode | 0.054 /V | 0.131 /V | 0.054 /V |
+| OTA1 output clip, fast mode (differential) | 1.744 V | 1.576 V | 1.834 V |
 | Input-referred noise, fast (80 kHz) / slow (20 kHz) band | 29.6 / 17.7 uV | 27.6 / 17.0 uV | 30.5 / 17.9 uV |
 | R1 and C1 (fast mode) | 128.1 kOhm, 4.44 pF | 140.5 kOhm, 4.97 pF | 114.6 kOhm, 3.95 pF |
 | K of the input path | 0.172 | 0.140 | 0.216 |
