@@ -36,7 +36,7 @@ The loop converts a DC input up to 0.95 of full scale and a sine up to 0 dBFS on
 | Sine at 20 kHz, fast mode | 0 dBFS | -1 dBFS | `make overload`, transistors, tt |
 | Sine at 12.5 kHz, fast and slow mode | 0 dBFS | -1 dBFS | `make model-curves`, model, tt |
 
-The model clips each integrator where the OTA's sweep in its feedback network clips (1.73 to 1.77 V differential at tt), and holds its charge there. Run on the terms of each overload case, it follows the transistors closely, as the table shows for the two largest inputs that convert. doc/model_curves.md gives every case.
+The model clips each integrator where the OTA's sweep in its feedback network clips (1.73 to 1.77 V differential at tt), and holds its charge there. Run on the terms of each overload case, it follows the transistors closely, as the table shows for the two largest inputs that convert (model from `make model-curves` on commit 9514a50, transistors from `make overload` on commit 935f7b6, OTA and network1 extracted). doc/model_curves.md gives every case.
 
 | Input, fast mode, tt | Model | Transistors | Model x1, x2 peak | Transistor x1, x2 peak |
 |---|---|---|---|---|
@@ -149,7 +149,7 @@ The agreement bench (`python3 -m sapct.agreement`) runs the swing_fast deck itse
 
 With 29.6 uV of thermal noise in the band, the model reads 72.52 dB at tt in fast mode on its record at bin 80, which meets the stretch row of 72 dB. Over tones at bins 72 to 92 the same blocks read 72.48 dB (power mean), against 73.30 dB without thermal noise, so the loop's own quantisation noise sets most of the figure. These two figures come from the model run outside CI with the block figures of the model bench at tt (design notes).
 
-One 4096-cycle record, the length of the transistor SNDR record, reads the loop only to within its own spread. The model bench cuts its 65,536-cycle record into 16 such segments, whose standard deviation is 0.93 to 1.78 dB over both modes and the three corners, and whose mean lies within 0.5 dB of the whole record. The rows model_segment_gap_fast and model_segment_gap_slow hold that mean within 1 dB, so the estimator is unbiased, while the transistor reading at tt carries the spread of one record. The first 4096 cycles alone read 2.33 dB from the whole at tt in slow mode, so the row asking one record for 2 dB stays open.
+One 4096-cycle record, the length of the transistor SNDR record, reads the loop only to within its own spread. The model bench cuts its 65,536-cycle record into 16 such segments, whose standard deviation is 0.93 to 1.78 dB over both modes and the three corners, and whose mean lies within 0.5 dB of the whole record (model bench of the CI run named in the results table, model). The rows model_segment_gap_fast and model_segment_gap_slow hold that mean within 1 dB, so the estimator is unbiased, while the transistor reading at tt carries the spread of one record. The first 4096 cycles alone read 2.33 dB from the whole at tt in slow mode, so the row asking one record for 2 dB stays open.
 
 ![Model bitstream spectrum, fast mode, tt](spectrum_model.png)
 
