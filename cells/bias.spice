@@ -42,8 +42,14 @@ XMO2A ib2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 XMO2B ib2 pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3 ; three core unit copies
 
 * ready timer
-XMRL rc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about a tenth of a unit
-XCR rc vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.65 pF, ready about 1.7 us after en
+* The bias-gated source lets the capacitor charge only once the core runs, and is strong enough
+* that the resistor sets the time, whose RC spread over the corners is narrower than the bias current's.
+XMRL rs pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 20 uA capable, far above what R draws
+XRT1 rs rt1 vss sky130_fd_pr__res_high_po w=0.35 l=185 ; four equal strips
+XRT2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=185 ; four equal strips
+XRT3 rt2 rt3 vss sky130_fd_pr__res_high_po w=0.35 l=185 ; four equal strips
+XRT4 rt3 rc vss sky130_fd_pr__res_high_po w=0.35 l=185 ; four equal strips
+XCR rc vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 1.95 pF, ready about 0.8 us after en
 
 * ready buffer
 XMB1N r1 rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long to limit crowbar on the slow ramp

@@ -137,6 +137,44 @@ def read_reset(folder, time):
     return data
 
 
+def sliding_mean(values, length):
+    """Mean of every run of length consecutive values."""
+    total = np.concatenate([[0.0], np.cumsum(values)])
+    return (total[length:] - total[:-length]) / length
+
+
+def converting_edge(time, data, clock_hz, earliest, cycles, high, mean_limit=0.02, peak_limit=0.64):
+    """The first clock edge at or after earliest whose next cycles convert: bitstream mean within
+    mean_limit of full scale of the input, and both integrator outputs within peak_limit.
+
+    data holds the wake record's columns: bitstream, input, x1p, x1n, x2p and x2n. Raises when no
+    window that the record holds meets both.
+    """
+    start = first_edge(earliest, clock_hz)
+    count = int(math.floor((time[-1] - start) * clock_hz - 0.6)) + 1
+    if count < cycles:
+        raise MeasureError(f"the record ends {count} cycles after {start * 1e6:.4f} us, short of one window of {cycles}")
+
+    # decisions and input at each sampling instant
+    bits, instants = sample_bits(time, data[:, 0], clock_hz, start, count, high)
+    inputs = np.interp(instants, time, data[:, 1]) / FULL_SCALE
+
+    # largest differential output in each cycle
+    edges = start + np.arange(count + 1) / clock_hz
+    outputs = np.maximum(np.abs(data[:, 2] - data[:, 3]), np.abs(data[:, 4] - data[:, 5]))
+    index = np.searchsorted(time, edges)
+    peaks = np.array([outputs[max(first - 1, 0):last + 1].max() for first, last in zip(index[:-1], index[1:])])
+
+    # every window of the given length
+    errors = np.abs(sliding_mean(bits, cycles) - sliding_mean(inputs, cycles))
+    windows = np.lib.stride_tricks.sliding_window_view(peaks, cycles).max(axis=1)
+    meeting = np.flatnonzero((errors <= mean_limit) & (windows <= peak_limit))
+    if not len(meeting):
+        raise MeasureError(f"no window of {cycles} cycles from {start * 1e6:.4f} us to the end of the record converts "
+                           f"(smallest mean error {errors.min() * 100:.3f}% of full scale)")
+    return edges[meeting[0]]
+
+
 def wakeup(folder, clock_hz, cycles, high, limit_s=4e-6, band_v=0.020, vcm_after_s=1e-6):
     """Common-mode settling after enable, the reset state when ready rises, and the bitstream mean after it."""
     enable = run_value(folder, "enable_s")
@@ -193,7 +231,17 @@ def wakeup(folder, clock_hz, cycles, high, limit_s=4e-6, band_v=0.020, vcm_after
     print(f"vcm_error_mv = {vcm_error * 1e3:.3f}")
     print(f"ready_time_us = {(ready - enable) * 1e6:.4f}")
     print(f"ready_cm_error_mv = {ready_error * 1e3:.3f}")
-    dac_edge(folder, clock_hz, start, cycles)
+
+    # first edge from which the loop converts
+    # It waits for ready and for both common modes, then for a window that meets the wake-up rows.
+    converting = converting_edge(time, data[:, 1:], clock_hz, max(ready, enable + wake), cycles, high)
+    print(f"convert_time_us = {(converting - enable) * 1e6:.4f}")
+
+    # DAC edges from the cycle after that edge to the end of the late window
+    # The first edge after release starts the delay line from the level it held in reset, and
+    # lands about 0.1 ns later than the rest at tt, so the spread starts one cycle later.
+    first = min(converting + 1 / clock_hz, start)
+    dac_edge(folder, clock_hz, first, round((start - first) * clock_hz) + cycles)
 
 
 def main(argv=None):

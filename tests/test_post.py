@@ -58,12 +58,80 @@ def test_wakeup_takes_the_slower_integrator_in_either_order(tmp_path, capsys, or
 
 
 def test_wakeup_mean_error_has_its_size_and_no_sign(tmp_path, capsys):
+    # A loop 5% off never converts, so the figures are printed and the run then fails.
     write_wakeup(tmp_path, settling(0.0, 1e-6), settling(0.0, 1e-6), [1, 1, 1, -1], 0.36)
-    post.wakeup(tmp_path, CLOCK, 256, 1.8)
+    with pytest.raises(MeasureError, match="converts"):
+        post.wakeup(tmp_path, CLOCK, 256, 1.8)
     assert figures(capsys)["mean_error_pct"] == pytest.approx(5.0, abs=0.01)
     write_wakeup(tmp_path, settling(0.0, 1e-6), settling(0.0, 1e-6), [-1, -1, -1, 1], -0.36)
-    post.wakeup(tmp_path, CLOCK, 256, 1.8)
+    with pytest.raises(MeasureError, match="converts"):
+        post.wakeup(tmp_path, CLOCK, 256, 1.8)
     assert figures(capsys)["mean_error_pct"] == pytest.approx(5.0, abs=0.01)
+
+
+def write_start(folder, wrong_until, large_until=0.0, large="x1", ready_at=1.7e-6, mode=None):
+    """A wake-up record whose bitstream alternates from cycle wrong_until on and is high before it.
+
+    The input is zero, so the alternating bits convert and the high ones do not. The named output
+    (x1 or x2) swings 0.8 V until large_until, beyond the 0.64 V peak row.
+    """
+    time = np.arange(0, 30.5e-6, 5e-9)
+    cycle = np.floor(time / PERIOD + 1e-9).astype(int)
+    bits = np.where(cycle < wrong_until, 1, np.where(cycle % 2 == 0, 1, -1))
+    level = np.where(bits > 0, 1.8, 0.0)
+    swing = np.where(time < large_until, 0.4, 0.1)
+    quiet = np.full_like(time, 0.05)
+    first, second = (swing, quiet) if large == "x1" else (quiet, swing)
+    common = np.full_like(time, 0.9) if mode is None else mode(time)
+    columns = [time, level, np.zeros_like(time), common + first, common - first, common + second, common - second]
+    np.savetxt(folder / "wake.txt", np.column_stack(columns))
+    np.savetxt(folder / "reset.txt", np.column_stack([time, np.full_like(time, 0.9), ramp(ready_at)(time)]))
+    write_drive(folder, time, level)
+    (folder / "run.log").write_text("enable_s = 1e-6\n")
+
+
+def test_convert_time_waits_for_the_mean_of_a_window(tmp_path, capsys):
+    # A window holding cycles 40 to 43 of the high run carries two wrong decisions (0.78% each), one more fails.
+    write_start(tmp_path, wrong_until=44)
+    post.wakeup(tmp_path, CLOCK, 256, 1.8)
+    assert figures(capsys)["convert_time_us"] == pytest.approx(40 * PERIOD * 1e6 - 1.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("large", ["x1", "x2"])
+def test_convert_time_waits_for_either_peak(tmp_path, capsys, large):
+    write_start(tmp_path, wrong_until=0, large_until=3.03e-6, large=large)
+    post.wakeup(tmp_path, CLOCK, 256, 1.8)
+    assert figures(capsys)["convert_time_us"] == pytest.approx(32 * PERIOD * 1e6 - 1.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", ["ready last", "common mode last"])
+def test_convert_time_waits_for_ready_and_the_common_modes(tmp_path, capsys, order):
+    # ready at 1.7 us or 2.5 us, common mode outside its band until about 2.2 us
+    late_mode = settling(0.1, 0.5e-6)
+    ready_at = 2.5e-6 if order == "ready last" else 1.7e-6
+    write_start(tmp_path, wrong_until=0, ready_at=ready_at, mode=late_mode)
+    post.wakeup(tmp_path, CLOCK, 256, 1.8)
+    found = figures(capsys)
+    if order == "ready last":
+        expected = math.ceil((ready_at + 10e-9) * CLOCK) * PERIOD
+    else:
+        expected = math.ceil((1e-6 + found["wake_time_us"] * 1e-6) * CLOCK - 1e-6) * PERIOD
+        assert found["wake_time_us"] == pytest.approx(0.5 * math.log(5), abs=PERIOD * 1e6 * 1.5)
+    assert found["convert_time_us"] == pytest.approx((expected - 1e-6) * 1e6, abs=1e-4)
+
+
+def test_convert_time_fails_when_no_window_converts(tmp_path):
+    write_start(tmp_path, wrong_until=10 ** 6)
+    with pytest.raises(MeasureError, match="no window of 256 cycles"):
+        post.wakeup(tmp_path, CLOCK, 256, 1.8)
+
+
+def test_convert_time_fails_on_a_record_too_short_for_a_window(tmp_path):
+    write_start(tmp_path, wrong_until=0)
+    data = np.loadtxt(tmp_path / "wake.txt")
+    time = data[:, 0]
+    with pytest.raises(MeasureError, match="short of one window"):
+        post.converting_edge(time[time < 26e-6], data[time < 26e-6, 1:], CLOCK, 2e-6, 256, 1.8)
 
 
 READY = 2.5112e-6
