@@ -67,7 +67,7 @@ XRgn2 tn sump vss network1_leg
 XRgb tp tn vss network1_bridge ; 431 k bridge makes 6.64 M across the T
 
 * C1 bank, one unit in fast mode and four in slow mode
-* Each unit is four 21.09 um squares, within the kit generator's 30 um.
+* Each unit is four 22.87 um squares, within the kit generator's 30 um.
 XC1p0 c1p0 x1n sky130_fd_pr__cap_mim_m3_1 w=22.87 l=22.87 m=4 mult=4 ; about 4.2 pF of MIM, 4.49 pF with its drawn plate coupling, sets K = 0.170 with 128 k at 10.24 MHz, bottom plate on the driven side
 XC1p1 c1p1 x1n sky130_fd_pr__cap_mim_m3_1 w=22.87 l=22.87 m=12 mult=12 ; three slow-mode units as one
 XC1n0 c1n0 x1p sky130_fd_pr__cap_mim_m3_1 w=22.87 l=22.87 m=4 mult=4
@@ -86,7 +86,7 @@ XMkn1p c1n1 fast sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32
 * bank shorts until run
 * Each output is tied to its own summing node, so the OTA holds both at the common mode that
 * its CMFB sets, and nothing loads the reference midpoint.
-XMrp x1n runb sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties 14 pF well inside 1 us
+XMrp x1n runb sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties the 18 pF slow-mode bank well inside 1 us
 XMrpp x1n run sump vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrn x1p runb sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrnp x1p run sumn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -17,6 +17,11 @@ DECKS = Path(__file__).resolve().parent.parent / "benches" / "model"
 COMMON_MODE = 0.9
 SPAN_V = 1.4
 FIT_V = 1.6
+FIT_LEAST_V = 1.0
+SMALL_SIGNAL_V = 0.5
+ONSET_GAIN = 0.9
+ONSET_STEP_V = 0.02
+ONSET_MARGIN_V = 0.1
 CLIP_DRIVE_V = 2.0
 CLIP_FLAT_V = 0.04
 SEARCH_V = 4e-3
@@ -172,15 +177,48 @@ def read_sweep(path):
     return ramp_part(data, lowest, highest, path), ramp_part(data, len(ideal) - 1, last_highest, path)
 
 
-def sweep_figures(path):
-    """Gain, alpha and output offset from one sweep record, where the output is still nearly linear.
+def clip_onset(ideal, measured):
+    """Smallest drive, on either side, at which the incremental gain falls below ONSET_GAIN of its small-signal value.
 
-    The fit stops at 1.6 V or the span that the supply allows, because tanh cannot follow the
-    sharp clip beyond it. clip_level gives the clip itself.
+    The incremental gain is the secant over ONSET_STEP_V of drive, and the small-signal gain the
+    slope of a line fitted within SMALL_SIGNAL_V. None when the gain holds over the whole ramp.
     """
+    centre = np.abs(ideal) <= SMALL_SIGNAL_V
+    small = np.polyfit(ideal[centre], measured[centre], 1)[0]
+    half = ONSET_STEP_V / 2
+    drive = ideal[(ideal >= ideal[0] + half) & (ideal <= ideal[-1] - half)]
+    gain = (np.interp(drive + half, ideal, measured) - np.interp(drive - half, ideal, measured)) / ONSET_STEP_V
+    falling = np.abs(drive[gain < ONSET_GAIN * small])
+    return float(falling.min()) if len(falling) else None
+
+
+def fit_window(ramps):
+    """Drive up to which the compression is fitted, and the clip's onset (None when the sweep shows none).
+
+    The fit ends ONSET_MARGIN_V below the earliest onset of either ramp, and at most at FIT_V or the
+    span that the supply allows.
+    """
+    onsets = [onset for ideal, measured, _ in ramps if (onset := clip_onset(ideal, measured)) is not None]
+    onset = min(onsets) if onsets else None
+    limit = min(FIT_V, *(2 * min(COMMON_MODE, float(supply.min()) - COMMON_MODE) for _, _, supply in ramps))
+    if onset is not None:
+        limit = min(limit, onset - ONSET_MARGIN_V)
+    if limit < FIT_LEAST_V:
+        cause = "the supply" if onset is None else f"a clip from {onset:.3f} V"
+        raise BlockError(f"the compression fit would end at {limit:.3f} V, short of {FIT_LEAST_V} V, because of {cause}")
+    return limit, onset
+
+
+def sweep_figures(path):
+    """Gain, alpha and output offset from one sweep record, fitted below the clip's onset.
+
+    tanh holds the OTA's compression alone, so the fit must end before the clip bends the output.
+    clip_level gives the clip itself.
+    """
+    ramps = read_sweep(path)
+    limit, _ = fit_window(ramps)
     fits = []
-    for ideal, measured, supply in read_sweep(path):
-        limit = min(FIT_V, 2 * min(COMMON_MODE, float(supply.min()) - COMMON_MODE))
+    for ideal, measured, _ in ramps:
         inside = np.abs(ideal) <= limit + 1e-9
         fits.append(fit_compression(ideal[inside], measured[inside]))
     return tuple(float(np.mean(values)) for values in zip(*fits))
@@ -210,10 +248,14 @@ def finish_sweep(folder):
     """Alpha of each OTA and mode, and the input-referred offsets in fast mode."""
     results = {}
     for index, mode in SWEEPS:
-        gain, alpha, offset = sweep_figures(Path(folder, f"sweep_{index}_{mode}.txt"))
-        print(f"blocks: sweep {index} {mode}: gain {gain:.5f}, alpha {alpha:.4f} /V, output offset {offset * 1e6:.3f} uV")
+        path = Path(folder, f"sweep_{index}_{mode}.txt")
+        gain, alpha, offset = sweep_figures(path)
+        limit, onset = fit_window(read_sweep(path))
+        onset_text = "no clip onset" if onset is None else f"clip onset {onset:.3f} V"
+        print(f"blocks: sweep {index} {mode}: fitted to {limit:.3f} V ({onset_text}), gain {gain:.5f}, "
+              f"alpha {alpha:.4f} /V, output offset {offset * 1e6:.3f} uV")
         results[f"alpha_{index}_{mode}"] = alpha
-        results[f"clip_{index}_{mode}"] = clip_level(Path(folder, f"sweep_{index}_{mode}.txt"))
+        results[f"clip_{index}_{mode}"] = clip_level(path)
         print(f"blocks: sweep {index} {mode}: clips at {results[f'clip_{index}_{mode}']:.4f} V", flush=True)
         # The feedback network has a noise gain of 2, so half the output offset is the input offset.
         if mode == "fast":

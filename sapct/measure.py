@@ -99,6 +99,8 @@ def fit_tone(samples, cycles_per_sample, weights=None):
         raise MeasureError("a tone fit needs at least 8 samples")
     if not 0 < cycles_per_sample < 0.5:
         raise MeasureError("the tone frequency must lie between DC and half the sample rate")
+    if weights is not None and np.shape(weights) != samples.shape:
+        raise MeasureError(f"{np.size(weights)} weights for {len(samples)} samples")
     angle = 2 * math.pi * cycles_per_sample * np.arange(len(samples))
     basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
     root = np.ones_like(angle) if weights is None else np.sqrt(weights)
@@ -106,10 +108,10 @@ def fit_tone(samples, cycles_per_sample, weights=None):
     return math.hypot(sine, cosine), math.atan2(cosine, sine), dc, basis @ np.array([sine, cosine, dc])
 
 
-def tone_gain(bits, inputs, cycles_per_sample):
-    """Bitstream tone amplitude over input tone amplitude, both in units of full scale."""
-    bit_amplitude = fit_tone(bits, cycles_per_sample)[0]
-    input_amplitude = fit_tone(inputs, cycles_per_sample)[0]
+def tone_gain(bits, inputs, cycles_per_sample, weights=None):
+    """Bitstream tone amplitude over input tone amplitude, both in units of full scale, from fits under the same weights."""
+    bit_amplitude = fit_tone(bits, cycles_per_sample, weights)[0]
+    input_amplitude = fit_tone(inputs, cycles_per_sample, weights)[0]
     if input_amplitude <= 0:
         raise MeasureError("the input carries no tone")
     return bit_amplitude / input_amplitude

@@ -145,7 +145,8 @@ def overload_case(loop, case, ready_s):
         error = float(window.mean() - inputs.mean())
         return {"figure": 100 * error, "x1": x1_peak, "x2": x2_peak,
                 "converts": abs(error) <= records.MEAN_TOLERANCE and inside_rails}
-    gain = tone_gain(window, inputs, case.params["fin"] / clock)
+    # fit under the same Hann window as make overload
+    gain = tone_gain(window, inputs, case.params["fin"] / clock, np.hanning(len(window)))
     return {"figure": gain, "x1": x1_peak, "x2": x2_peak,
             "converts": abs(gain - 1) <= records.GAIN_TOLERANCE and inside_rails}
 

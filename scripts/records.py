@@ -197,7 +197,10 @@ def measure_tone(folder):
     # Fit the input at the instant each decision starts, as the swing benches do
     instants = start + np.arange(TONE_RECORD) / FAST_CLOCK
     inputs = np.interp(instants, data[:, 0], data[:, 2]) / FULL_SCALE
-    gain = tone_gain(part.bits, inputs, TONE_HZ / FAST_CLOCK)
+
+    # Fit the gain under a Hann window, because a plain fit of one period weighs the decisions at the
+    # record's ends fully, and one decision more or less there moves it by about 1% at -3 dBFS.
+    gain = tone_gain(part.bits, inputs, TONE_HZ / FAST_CLOCK, np.hanning(TONE_RECORD))
     return {"gain": gain, "x1": part.x1_peak, "x2": part.x2_peak, "rail_v": part.rail_v,
             "run": longest_run(part.bits), "ready_low": part.ready_low,
             "converts": abs(gain - 1) <= GAIN_TOLERANCE and not part.clipped and not part.ready_low}
@@ -392,7 +395,9 @@ def overload_document(cases, runs, results, config, figure, total):
     lines += [
         "## Sine input",
         "",
-        f"The tone is at {TONE_HZ / 1e3:.0f} kHz, so its record of {TONE_RECORD} cycles holds exactly one period.",
+        f"The tone is at {TONE_HZ / 1e3:.0f} kHz, so its record of {TONE_RECORD} cycles holds exactly one period. "
+        "The tone gain is fitted under a Hann window. A plain fit of one period weighs the decisions at the "
+        "record's ends fully, and one decision more or less there moves it by about 1% at -3 dBFS.",
         "",
         "| Level (dBFS) | Tone gain | x1 peak (V) | x2 peak (V) | Closest to a rail (V) | Longest run (cycles) | "
         "Converts |",

@@ -115,6 +115,57 @@ def test_clip_level_is_the_lower_side_in_both_orders(tmp_path):
     assert gain == pytest.approx(1.0, rel=1e-6) and alpha == pytest.approx(0.05, rel=1e-4)
 
 
+def clip_drive(alpha, level):
+    """Drive at which a unit-gain tanh transfer reaches an output level."""
+    return float(np.arctanh(alpha * level) / alpha)
+
+
+def test_fit_ends_below_a_clip_inside_the_window(tmp_path):
+    print("blocks: compression fit below a clip at 1.45 V")
+    path = tmp_path / "sweep.txt"
+    ramp_record(path, 1.0, 0.05, 0.0, extreme=2.4, lag=2e-3, clips=(1.45, 1.45))
+    limit, onset = blocks.fit_window(blocks.read_sweep(path))
+    assert onset == pytest.approx(clip_drive(0.05, 1.45), abs=0.015)
+    assert limit == pytest.approx(onset - blocks.ONSET_MARGIN_V, abs=1e-9)
+    gain, alpha, _ = blocks.sweep_figures(path)
+    assert gain == pytest.approx(1.0, rel=1e-4)
+    assert alpha == pytest.approx(0.05, rel=1e-3)
+
+
+def test_clip_above_the_window_leaves_it_at_its_bound(tmp_path):
+    path = tmp_path / "sweep.txt"
+    ramp_record(path, 1.0, 0.05, 0.0, extreme=2.4, clips=(1.9, 1.9))
+    limit, onset = blocks.fit_window(blocks.read_sweep(path))
+    assert onset == pytest.approx(clip_drive(0.05, 1.9), abs=0.015)
+    assert limit == pytest.approx(blocks.FIT_V)
+    assert blocks.sweep_figures(path)[1] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_sweep_without_a_clip_is_fitted_to_the_bound(tmp_path):
+    path = tmp_path / "sweep.txt"
+    ramp_record(path, 1.0, 0.05, 0.0)
+    assert blocks.fit_window(blocks.read_sweep(path)) == (pytest.approx(blocks.FIT_V), None)
+
+
+def test_clip_below_a_usable_window_fails(tmp_path):
+    print("blocks: a clip at 0.9 V must fail")
+    path = tmp_path / "sweep.txt"
+    ramp_record(path, 1.0, 0.05, 0.0, extreme=2.4, clips=(0.9, 0.9))
+    with pytest.raises(BlockError):
+        blocks.sweep_figures(path)
+
+
+@pytest.mark.parametrize("clips", [(1.5, 1.3), (1.3, 1.5)])
+def test_onset_is_the_lower_side_in_both_orders(tmp_path, clips):
+    print(f"blocks: clips at {clips[0]} V and -{clips[1]} V")
+    path = tmp_path / "sweep.txt"
+    ramp_record(path, 1.0, 0.05, 0.0, extreme=2.4, clips=clips)
+    limit, onset = blocks.fit_window(blocks.read_sweep(path))
+    assert onset == pytest.approx(clip_drive(0.05, 1.3), abs=0.015)
+    assert limit == pytest.approx(onset - blocks.ONSET_MARGIN_V, abs=1e-9)
+    assert blocks.sweep_figures(path)[1] == pytest.approx(0.05, rel=1e-3)
+
+
 @pytest.mark.parametrize("extreme, clips", [(1.6, (1.70, 1.70)), (2.4, (np.inf, np.inf)), (2.4, (1.70, np.inf))])
 def test_sweep_that_never_clips_fails(tmp_path, extreme, clips):
     path = tmp_path / "sweep.txt"

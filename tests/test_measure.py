@@ -28,6 +28,32 @@ def test_tone_gain_in_both_orders():
     assert tone_gain(low, high, 0.006) == pytest.approx(0.5, rel=1e-9)
 
 
+def test_weighted_tone_gain_in_both_orders():
+    n = np.arange(512)
+    high = 0.5 * np.sin(2 * math.pi * n / 512) + 0.1
+    low = 0.25 * np.sin(2 * math.pi * n / 512 + 0.3)
+    window = np.hanning(512)
+    assert tone_gain(high, low, 1 / 512, window) == pytest.approx(2.0, rel=1e-9)
+    assert tone_gain(low, high, 1 / 512, window) == pytest.approx(0.5, rel=1e-9)
+    with pytest.raises(MeasureError):
+        tone_gain(high, low, 1 / 512, window[:-1])
+
+
+def test_weighted_one_period_gain_holds_when_the_record_slides():
+    print("measure: one-period tone gain of the ideal loop over sliding records")
+    count = 64 + 4 * 512
+    inputs = tone(count, 1 / 512, -3)
+    bits, _, _ = simulate(Coefficients(), inputs)
+    window = np.hanning(512)
+    plain, weighted = [], []
+    for start in range(64, count - 512, 7):
+        part = slice(start, start + 512)
+        plain.append(tone_gain(bits[part], inputs[part] / 0.8, 1 / 512))
+        weighted.append(tone_gain(bits[part], inputs[part] / 0.8, 1 / 512, window))
+    assert np.ptp(plain) > 0.008
+    assert np.ptp(weighted) < 0.001
+
+
 def test_tone_gain_ignores_sign_of_a_fixed_delay_but_not_amplitude():
     n = np.arange(320)
     inputs = 0.7 * np.sin(2 * math.pi * 0.006 * n)

@@ -7,7 +7,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import records  # noqa: E402
-from sapct.measure import MeasureError  # noqa: E402
+from sapct.loop import Coefficients, simulate, tone  # noqa: E402
+from sapct.measure import MeasureError, tone_gain  # noqa: E402
 
 CLOCK = 10.24e6
 PERIOD = 1 / CLOCK
@@ -23,6 +24,45 @@ def write_record(folder, input_v, pattern=(1, 1, 1, -1), x1_amplitude=0.3, x2_le
                0.9 + x1 / 2, 0.9 - x1 / 2, np.full_like(time, 0.9 + x2_level / 2), np.full_like(time, 0.9 - x2_level / 2)]
     np.savetxt(folder / "record.txt", np.column_stack(columns))
     (folder / "run.log").write_text("t_ready             =  2.013000e-06 targ=  2.013000e-06 trig=  0\n")
+
+
+def write_tone_record(folder, ready_cycles, dbfs=-3, stop=62e-6):
+    """The ideal loop converting a 20 kHz tone from time zero, on a 5 ns grid, with ready after a number of cycles.
+
+    Returns every decision of the loop, 64 cycles and then eight periods of the tone.
+    """
+    bits, x1, x2 = simulate(Coefficients(), tone(64 + 8 * 512, records.TONE_HZ / CLOCK, dbfs))
+    time = np.arange(0, stop, 5e-9)
+    cycle = np.floor(time * CLOCK + 1e-9).astype(int)
+    level = np.where(bits[cycle] > 0, 1.8, 0.0)
+    inputs = 0.8 * 10 ** (dbfs / 20) * np.sin(2 * np.pi * records.TONE_HZ * time)
+    columns = [time, level, inputs, np.full_like(time, 1.8),
+               0.9 + x1[cycle] / 2, 0.9 - x1[cycle] / 2, 0.9 + x2[cycle] / 2, 0.9 - x2[cycle] / 2]
+    np.savetxt(folder / "record.txt", np.column_stack(columns))
+    ready = ready_cycles / CLOCK
+    (folder / "run.log").write_text(f"t_ready             =  {ready:.6e} targ=  {ready:.6e} trig=  0\n")
+    return bits
+
+
+def test_tone_gain_does_not_hang_on_one_decision_at_the_record_end(tmp_path):
+    print("records: one-period tone gain where a plain fit reads 1% high")
+    bits = write_tone_record(tmp_path, 40.7)
+    inputs = tone(len(bits), records.TONE_HZ / CLOCK, -3) / 0.8
+    own = tone_gain(bits[64:64 + 8 * 512], inputs[64:64 + 8 * 512], records.TONE_HZ / CLOCK)
+
+    # the window starts at cycle 105, where one decision sets a plain fit apart
+    window = slice(105, 105 + records.TONE_RECORD)
+    assert abs(tone_gain(bits[window], inputs[window], records.TONE_HZ / CLOCK) - own) > 0.008
+
+    figures = records.measure_tone(tmp_path)
+    assert figures["gain"] == pytest.approx(own, abs=1e-3)
+    assert figures["converts"]
+
+
+def test_short_tone_record_fails(tmp_path):
+    write_tone_record(tmp_path, 40.7, stop=50e-6)
+    with pytest.raises(MeasureError):
+        records.measure_tone(tmp_path)
 
 
 def test_cycle_peaks_take_each_cycle_magnitude():
