@@ -80,7 +80,10 @@ def swing(folder, clock_hz, tone_hz, cycles, high):
     data = read_columns(Path(folder, "bits.txt"), 3)
     bits, instants = sample_bits(data[:, 0], data[:, 1], clock_hz, start, cycles, high)
     inputs = np.interp(instants - 0.6 / clock_hz, data[:, 0], data[:, 2]) / FULL_SCALE
-    print(f"tone_gain = {tone_gain(bits, inputs, tone_hz / clock_hz):.5f}")
+
+    # Fit under a Hann window, because a plain fit weighs the decisions at the record's ends fully,
+    # and on the ideal loop it then reads 0.979 to 1.017 over 320-cycle windows of one record.
+    print(f"tone_gain = {tone_gain(bits, inputs, tone_hz / clock_hz, np.hanning(cycles)):.5f}")
     dac_edge(folder, clock_hz, start, cycles)
 
 

@@ -228,6 +228,22 @@ def test_swing_tone_gain_of_a_known_bitstream(tmp_path, capsys):
     assert figures(capsys)["tone_gain"] == pytest.approx(0.5, abs=0.02)
 
 
+def test_swing_tone_gain_does_not_hang_on_the_decisions_at_the_record_ends(tmp_path, capsys):
+    # On the ideal loop the 320-cycle window from cycle 577 reads 0.979 with a plain fit.
+    count, start = 64 + 4096, 577
+    bits, _, _ = simulate(Coefficients(), tone(count, 60e3 / CLOCK, -3))
+    inputs = tone(count, 60e3 / CLOCK, -3)
+    own = post.tone_gain(bits[64:], inputs[64:] / 0.8, 60e3 / CLOCK)
+    time = np.arange(0, count * PERIOD, 5e-9)
+    cycle = np.floor(time * CLOCK + 1e-9).astype(int)
+    level = np.where(bits[cycle] > 0, 1.8, 0.0)
+    np.savetxt(tmp_path / "bits.txt", np.column_stack([time, level, 0.8 * 10 ** (-3 / 20) * np.sin(2 * math.pi * 60e3 * time)]))
+    write_drive(tmp_path, time, level)
+    (tmp_path / "run.log").write_text(f"window_start_s = {start * PERIOD - 1e-9}\n")
+    post.swing(tmp_path, CLOCK, 60e3, 320, 1.8)
+    assert figures(capsys)["tone_gain"] == pytest.approx(own, abs=1e-3)
+
+
 def test_missing_log_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.run_value(tmp_path, "window_start_s")
