@@ -45,10 +45,10 @@ XMO2B ib2 pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 * The bias-gated source lets the capacitor charge only once the core runs, and is strong enough
 * that the resistor sets the time, whose RC spread over the corners is narrower than the bias current's.
 XMRL rs pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 20 uA capable, far above what R draws
-XRT1 rs rt1 vss sky130_fd_pr__res_high_po w=0.35 l=185 ; four equal strips
-XRT2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=185 ; four equal strips
-XRT3 rt2 rt3 vss sky130_fd_pr__res_high_po w=0.35 l=185 ; four equal strips
-XRT4 rt3 rc vss sky130_fd_pr__res_high_po w=0.35 l=185 ; four equal strips
+XRT1 rs rt1 vss sky130_fd_pr__res_high_po w=0.35 l=176 ; four equal strips
+XRT2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=176 ; four equal strips
+XRT3 rt2 rt3 vss sky130_fd_pr__res_high_po w=0.35 l=176 ; four equal strips
+XRT4 rt3 rc vss sky130_fd_pr__res_high_po w=0.35 l=176 ; four equal strips
 XCR rc vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 1.95 pF, ready about 0.8 us after en
 
 * ready buffer

@@ -141,13 +141,27 @@ No transistor change moved the harmonic by more than about 3 dB, and every one o
 
 **Trapezoidal integration faked a settling tail.** Point-to-point ringing on the 0 V meter currents into the diode loads made start_time_us read 1.49 us at the slow corner. The startup bench uses Gear integration.
 
-**The ready timer fired at 0.35 us.** A pfet w=1 l=4 leg into 0.5 pF charged about 2.5 times faster than sized. The leg is now w=0.42 l=8 into a 0.65 pF MIM capacitor.
+**The ready timer fired at 0.35 us.** A pfet w=1 l=4 leg into 0.5 pF charged about 2.5 times faster than sized. The leg became w=0.42 l=8 into a 0.65 pF MIM capacitor, which the RC timer of the wake-up section later replaced.
 
 **Power-down current of 0.16 uA at the fast corner.** It came mostly from the l=0.15 ready buffer. The buffer now uses l=0.35 and the block draws 2.2 nA.
 
 **A temperature-correcting resistor killed the core.** A resistor across the core NMOS diode let the core fall to zero current at every corner, and it pushed the wrong way. It was removed.
 
 **Bias current spread is -31% to +45% over the corners.** The beta multiplier's current goes as 1/(mu R^2), and both extreme corners push it the same way. Its gm still tracks 1/R, which is what the OTAs need. OTA power at the fast corner is therefore about 45% above tt, and the power rows are set at tt. A threshold-referenced share of the current would narrow the spread and is not built.
+
+## Wake-up until the loop converts
+
+The figures in this section come from `signoff sim` of single benches on the circuit of this section, with the OTA and network1 extracted (reduced) and the bias block a schematic.
+
+**The wake-up figure was the common-mode settling, which ends before the loop starts.** The locked wake_time figure reads 0.37 to 0.56 us, but ready released the loop 1.3 to 2.2 us after enable (startup bench: 1.79 us at tt, 2.15 us at the slow corner, 1.27 us at the fast one), so the bitstream did not move before then. The wakeup bench now also prints convert_time_us: the first clock edge at or after ready from which both cycle-mean common modes stay within 20 mV of settled and the next 256 cycles meet the wake-up mean-error (2% of full scale) and peak (0.64 V) rows. It is held at 1.2 us at every corner and over 5 mismatch samples.
+
+**Shrinking the ready capacitor could not meet both ends of the corners.** The timer was a tenth of a bias unit charging 0.65 pF, so its time follows the bias current, which spreads from -31% to +45% over the corners. With 0.22 pF, ready rose 0.40, 0.58 and 0.73 us after enable at fast, tt and slow, and ready_after_bias read 0.15 us at the fast corner, against its 0.3 us row. Interpolating the capacitor between the two runs, the size that gives 0.3 us at the fast corner leaves ready at 0.97 us at the slow corner, so the slower end would keep only about 0.13 us to the 1.2 us row, and the fast end no margin at all. The timer is now an RC: a bias-gated PMOS (w=8, l=1, able to source about 20 uA once the core runs) feeds four 185 um strips of res_high_po (w=0.35) into a 1.95 pF MIM capacitor, so the resistor, not the bias current, sets the charging rate. With four 185 um strips, ready rose 0.66, 0.81 and 0.96 us after enable at fast, tt and slow, 0.40 to 0.66 us after the bias settled. The crossings then set both ends. At ss with low resistors and capacitors (-40 C) ready rose 0.589 us after enable, only 0.348 us after the bias, and at ff with high resistors and capacitors (85 C) 1.111 us after enable, because the strips' resistance rises about 0.1% a degree. Enable comes at any phase of the clock, so the loop converts up to one period after ready, and 1.111 us left no room for that under 1.2 us. The strips are now 176 um, which gives ready at 0.563 to 1.058 us over the locked corners and those two crossings, at least 0.32 us after the bias, and at most 1.156 us to the first clock edge after it at any phase (startup bench at each corner and crossing). The RC product spreads about 1.5 to 1 between the extreme corners, against 2.9 to 1 for the mirrored current's charging time. A first RC of four 130 um strips into 1.48 pF released ready 0.37 to 0.54 us after enable and failed ready_after_bias at every corner (0.11 to 0.25 us), and four 170 um strips into 1.95 pF kept only 0.056 us at the fast corner.
+
+**With the new timer the loop converts 0.66 to 0.95 us after enable.** The wakeup bench reads 0.6602, 0.8555 and 0.9531 us at fast, tt and slow, and 0.7578 to 0.8555 us over the five mismatch samples at tt, each the first clock edge after ready. At ss with low and at ff with high resistors and capacitors it reads 0.6602 and 1.1484 us. The common modes are within 2.4 to 3.7 mV of settled when ready rises at the locked corners and over the samples, and 6.7 mV at the first of those crossings, against 20 mV.
+
+**The first DAC edge after release lands 0.1 ns late.** Counted from the converting edge, the wake-up DAC edge spread read 9.17 ps at tt, against 3.86 ps over the late window, because one edge was 99 ps later than the rest. It is the first edge after ready. While ready is low the clock is stopped and the delay line's last node sits at 0 V, while in the running loop it starts each rising edge from about 18 to 20 mV, the residue of the half period before. A run that saved that node (delay4) read 1.7 mV before the first edge and 17.5 to 20.3 mV before the next four, and the first 0.9 V crossing 0.1 ns later than theirs. It is the circuit's own start, one edge long, and worth about 1e-3 of a full-scale step for one cycle. The spread is now read from the cycle after the converting edge to the end of the late window, 3.20, 5.43 and 1.70 ps at tt, slow and fast with the final timer.
+
+**In slow mode the common modes are closer to the edge of their band at release.** Ready does not depend on the mode, while the OTAs run at a quarter of their current in slow mode. A copy of the wakeup deck in slow mode (2.56 MHz, fast pin low, 12 us) read both common modes within 6.2 mV of settled when ready rose at tt, and within 17.0 mV at the slow corner, against the 20 mV that the fast-mode row allows. The wake-up rows of the specification are stated in fast mode, so no row holds this case.
 
 ## Comparator and DAC
 
