@@ -30,7 +30,10 @@ class Amplifier:
 
 @dataclass(frozen=True)
 class Loop:
-    """The loop's coefficients, K = 1/(Fs R C), and the errors of its blocks, in volts differential."""
+    """The loop's coefficients, K = 1/(Fs R C), and the errors of its blocks, in volts differential.
+
+    jitter is the clock's rms edge jitter in seconds, which moves every DAC edge (edge_shifts).
+    """
 
     input: float = 0.170
     dac1: float = 0.170
@@ -45,6 +48,7 @@ class Loop:
     noise_density: float = 0.0
     clock_hz: float = CLOCK_HZ["fast"]
     full_scale: float = FULL_SCALE
+    jitter: float = 0.0
     substeps: int = 4
 
 
@@ -152,15 +156,20 @@ class Stepper:
                 self.state[position] = math.copysign(limit, self.state[position])
                 self.state[position + 1] = 0.0
 
-    def cycle(self, start, input_at, old, new, peaks=None):
-        """One period from clock edge start; old and new DAC levels, input_at(t) in clock periods."""
+    def cycle(self, start, input_at, old, new, peaks=None, dac_error=0.0):
+        """One period from clock edge start; old and new DAC levels, input_at(t) in clock periods.
+
+        dac_error is the DAC level error of this period from a shifted edge (edge_error). Its charge
+        is added over the part before the edge, as a level of dac_error / loop_delay.
+        """
         time = start
         for part, span in enumerate(self.spans):
             x1, x2 = self.outputs()
             y1, _, y2, z2 = self.state
             errors = (x1 - y1, x2 - y2 - self.loop.delay_zero * z2)
             phi, gamma = self.early if part == 0 else self.late
-            drive = np.array([input_at(time + span / 2), old if part == 0 else new, 1.0, *errors])
+            level = old + dac_error / span if part == 0 else new
+            drive = np.array([input_at(time + span / 2), level, 1.0, *errors])
             self.state = phi @ self.state + gamma @ drive
             self.hold()
             time += span
@@ -202,13 +211,15 @@ def run(loop, input_at, count, seed=1, peaks=None):
     """
     stepper = Stepper(loop)
     noise = noise_sequence(loop, count, seed)
+    shifts = edge_shifts(loop, count, seed)
     bits, x1, x2 = np.empty(count), np.empty(count), np.empty(count)
     feedback = loop.full_scale
     for n in range(count):
         x1[n], x2[n] = stepper.outputs()
         bits[n] = 1.0 if x2[n] > loop.comparator_offset else -1.0
         level = loop.full_scale * bits[n]
-        stepper.cycle(n, lambda t, n=n: input_at(t) + noise[n], feedback, level, peaks)
+        stepper.cycle(n, lambda t, n=n: input_at(t) + noise[n], feedback, level, peaks,
+                      edge_error(feedback, level, shifts[n], loop.clock_hz))
         feedback = level
     return bits, x1, x2
 
@@ -221,6 +232,43 @@ def noise_sequence(loop, count, seed):
         return np.zeros(count)
     sigma = math.sqrt(loop.noise_density * loop.clock_hz / 2)
     return np.random.default_rng(seed).normal(0.0, sigma, count)
+
+
+def edge_shifts(loop, count, seed):
+    """Shift of each DAC edge in seconds, drawn with the clock's rms jitter.
+
+    The draw is a child stream of the run's seed, so adding jitter leaves the thermal noise as drawn.
+    """
+    if not math.isfinite(loop.jitter) or loop.jitter < 0:
+        raise MeasureError(f"a clock jitter of {loop.jitter} s is not usable")
+    if loop.jitter == 0:
+        return np.zeros(count)
+    stream = np.random.SeedSequence(seed, spawn_key=(1,))
+    shifts = np.random.default_rng(stream).normal(0.0, loop.jitter, count)
+    if np.max(np.abs(shifts)) * loop.clock_hz >= min(loop.loop_delay, 1 - loop.loop_delay):
+        raise MeasureError(f"a clock jitter of {loop.jitter} s moves a DAC edge out of its period")
+    return shifts
+
+
+def edge_error(old, new, shift, clock_hz):
+    """DAC level error over one period from an edge that lands shift seconds late.
+
+    The NRZ DAC holds the old level until its edge, so a late edge carries it shift longer and
+    each DAC path takes the charge (old - new) shift / Rdac, the charge of a level error of
+    e = (old - new) shift Fs held for one period. With bits b and full scale FS that is
+    e_n = FS (b_{n-1} - b_n) d_n Fs, white when the shifts d_n are.
+    """
+    return (old - new) * shift * clock_hz
+
+
+def edge_error_power(bits, jitter, clock_hz):
+    """In-band power of the edge error in units of full scale squared: E[(b_n - b_{n-1})^2] (sigma Fs)^2 / OSR."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 1 or len(bits) < 2 or not np.all(np.abs(bits) == 1):
+        raise MeasureError("an edge error needs a bitstream of +1 and -1 values")
+    if not math.isfinite(jitter) or jitter < 0:
+        raise MeasureError(f"a clock jitter of {jitter} s is not usable")
+    return float(np.mean(np.diff(bits) ** 2)) * (jitter * clock_hz) ** 2 / OVERSAMPLING
 
 
 def replay(loop, input_at, bits, first_level, lead=0.0, x1=0.0):
