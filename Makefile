@@ -6,7 +6,7 @@ CONFIG := signoff/sapct.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all setup layout layout-png extracted main test signoff sim crossings wakeup-phases curves model-curves noise-breakdown overload mode-change linearity clean
+.PHONY: all setup layout layout-png extracted main test signoff sim crossings wakeup-phases curves model-curves small-signal noise-breakdown overload mode-change linearity jitter clean
 
 all: main
 
@@ -83,6 +83,20 @@ curves: setup extracted
 model-curves: setup extracted
 	signoff sim $(CONFIG) model --corner tt --out build/curves/model || true
 	$(PYTHON) scripts/model_curves.py build/curves/model/spec/model/tt "the model bench at tt (make model-curves)"
+
+# model SNDR against clock jitter from the block runs at tt, with the harmonic bench on 100 ohm references
+# beside it on the transistors, written to doc/jitter.md and doc/jitter.png
+# signoff sim exits non-zero on a missed row too, so the script checks the figures itself
+jitter: setup extracted
+	signoff sim $(CONFIG) model --corner tt --out build/jitter/model || true
+	$(PYTHON) scripts/jitter.py build/jitter/model/spec/model/tt "make jitter on commit $$(git rev-parse --short HEAD)"
+
+# model SNDR at low levels, dynamic range and idle tones from the block runs at tt, written to doc/small_signal.md
+# signoff sim exits non-zero on a missed row too, so the script checks the figures itself
+# the transistor idle-tone row takes about an hour, so run python3 scripts/small_signal.py transistors first to add it
+small-signal: setup extracted
+	signoff sim $(CONFIG) model --corner tt --out build/small_signal/model || true
+	$(PYTHON) scripts/small_signal.py model build/small_signal/model/spec/model/tt "the model bench at tt (make small-signal) on commit $$(git rev-parse --short HEAD)"
 
 # noise of the first integrator by device group at tt, written to doc/noise.md
 # a missed row also makes signoff sim exit non-zero, so the script checks the run itself
