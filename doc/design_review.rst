@@ -8,7 +8,9 @@ specification, with no simulation, added the cases R1 to R3. A review of the fir
 design, which reran its whole-loop decks with more nodes saved and other integration
 settings, added RV1 to RV5. A review of the landed model, layout and corners, which reran its
 decks in copies with one part changed at a time, added RV6 to RV14, and a reading of the
-floorplan and noise target added FP1 to FP4. The rows of those cases that the present design
+floorplan and noise target added FP1 to FP4. A review of the settled circuit, which reran its
+decks at levels and corners that the rows do not use and ran the model on small inputs and
+with clock jitter, added RV15 to RV18. The rows of those cases that the present design
 answers are in the table; the others (RV10 for the area, FP1 and FP2) are answered by later
 work. The table gives each fault, the change that answers it and the
 run that covers it. Where the run is not built yet, the case stands in ``signoff/pending``.
@@ -284,3 +286,63 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
      - The bleed's noise is cut first, then the OTA and the resistors, to 29.6 uV at tt and
        at most 30.5 uV at the corners (34.95 uV at the crossing).
      - The same rows as RV6, and the model at every corner.
+   * - RV15
+     - The wake-up figure was the common-mode settling (0.37 to 0.56 us), while ready released
+       the loop 1.3 to 2.2 us after enable, so the datasheet's wake-up time was not the time
+       after which the modulator converts.
+     - serious
+     - The wakeup bench prints the time from enable to the first clock edge at or after ready
+       from which both common modes stay within 20 mV and the next 256 cycles meet the
+       wake-up rows. The ready timer is now an RC after the bias starts (four 185 um strips of
+       res_high_po into 1.95 pF), whose spread over the corners is narrower than the bias
+       current's, so ready rises 0.66 to 0.96 us after enable and the loop converts 0.76 to
+       1.05 us after it.
+     - ``wakeup`` at every corner and over 5 mismatch samples, rows ``convert_time`` and
+       ``convert_time_mismatch`` (at most 1.2 us), beside ``wake_ready_cm``,
+       ``ready_after_bias`` and every wake-up row. ``tests/test_post.py`` (known answers for
+       the mean and either peak, ready or the common modes last, no converting window, a
+       record too short). The wake-up cases of ``make crossings`` (doc/crossings.md).
+   * - RV16
+     - The datasheet gave no small-signal figure, while a DC input of a few millivolts, which a
+       bridge near balance delivers, appears as an in-band idle tone near -80 dBFS whose
+       frequency follows the input.
+     - serious
+     - ``make small-signal`` runs the model at tt in both modes from the model bench's block
+       figures: SNDR from -90 to 0 dBFS at four tone bins a level, the dynamic range (73.8 dB
+       fast, 72.6 dB slow) and the largest in-band spur of 64 DC inputs from 0 to 16 mV, with
+       the inputs that show an idle tone. One 0.5 mV input ran on the transistors (-76.2 dBFS
+       at 5.4 kHz against the model's -79.0 dBFS at 6.6 kHz). The datasheet has a small-signal
+       section.
+     - doc/small_signal.md (model and transistors). ``tests/test_small_signal.py`` (a known
+       tone's level and frequency, the larger spur in both orders, the dynamic-range crossing,
+       missing and garbled records).
+   * - RV17
+     - The datasheet gave no clock jitter tolerance for the single-bit NRZ DAC and no source
+       conditions.
+     - serious
+     - The model takes the clock's rms edge jitter, drawn from its own seeded stream, as the
+       charge of the level error (old - new) d Fs on both DAC paths. ``make jitter`` gives SNDR
+       against jitter in both modes (68 dB up to 57 ps rms in fast mode and 230 ps in slow
+       mode, at most 1 dB of loss up to 22 ps and 96 ps) and runs the harmonic bench with the
+       reference source raised tenfold. The datasheet has a conditions-of-use table.
+     - doc/jitter.md (model and transistors). ``tests/test_jitter.py`` (zero jitter leaves the
+       record unchanged, a known jitter on a known bitstream adds its predicted in-band power
+       within 1 dB, a bad jitter fails, the thresholds in both orders).
+   * - RV18
+     - make overload read a tone gain of 1.0094 at -3 dBFS while every other level agreed to
+       0.001. At the slow corner alpha was fitted over the start of the clip (0.131 /V against
+       0.054 /V at tt). A comment in network1 gave the C1 units' old size.
+     - minor
+     - The tone gain was the estimator's: a plain fit of one period moves by one decision at
+       the record's ends, worth 0.95% at that window's start, and over every one-period
+       window of a longer record it spreads 0.989 to 1.011 where a Hann-weighted fit spreads
+       0.9997 to 0.9999. make overload, the model on its terms and the swing benches now fit
+       the tone gain under a Hann window. Alpha is fitted up to 0.1 V below the clip's onset
+       (the drive where the incremental gain falls below 90% of its small-signal value), and
+       reads 0.046 /V at the slow corner. The comments give 22.87 um units and the 18 pF
+       slow-mode bank.
+     - ``tests/test_records.py`` and ``tests/test_post.py`` (ideal-loop records whose window
+       start makes a plain fit read 1% and 2% off), ``tests/test_measure.py``,
+       ``tests/test_blocks.py`` (a sweep with a known clip onset and alpha, both sides in
+       both orders, a clip too low to fit). ``make overload`` (doc/overload.md) and the
+       model bench at every corner.

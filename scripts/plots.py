@@ -70,6 +70,7 @@ def wakeup(folder, output, span_us=10.0):
     enable = run_value(folder, "enable_s")
     ready = run_value(folder, "t_ready")
     wake_us = run_value(folder, "wake_time_us", "post.log")
+    convert_us = run_value(folder, "convert_time_us", "post.log")
     if data[-1, 0] < enable + WAKE_LIMIT_S + 32 / CLOCK_HZ:
         raise MeasureError("the record ends before the settling window")
     time_us = (data[:, 0] - enable) * 1e6
@@ -105,8 +106,9 @@ def wakeup(folder, output, span_us=10.0):
     axes[2].set_ylabel("Diff. (V)")
     axes[2].set_xlabel("Time from enable (us)")
 
-    # mark the limit and the bitstream window
+    # mark the converting edge, the limit and the bitstream window
     for panel in axes:
+        panel.axvline(convert_us, color="tab:green", linestyle="--", linewidth=0.8)
         panel.axvline(WAKE_LIMIT_S * 1e6, color="red", linestyle="--", linewidth=0.8)
         panel.axvline(window_us, color="grey", linestyle=":", linewidth=0.9)
         panel.grid(True, linewidth=0.3)
@@ -116,13 +118,15 @@ def wakeup(folder, output, span_us=10.0):
     axes[2].set_xlim(time_us[0], span_us)
     axes[1].annotate("4 us limit", (WAKE_LIMIT_S * 1e6, 0.02), xycoords=("data", "axes fraction"),
                      xytext=(-3, 0), textcoords="offset points", ha="right", fontsize=6, color="red")
+    axes[1].annotate("converts", (convert_us, 0.02), xycoords=("data", "axes fraction"),
+                     xytext=(3, 0), textcoords="offset points", fontsize=6, color="tab:green")
     axes[2].annotate("bitstream window", (window_us, 0.04), xycoords=("data", "axes fraction"),
                      xytext=(3, 0), textcoords="offset points", fontsize=6, color="grey")
     axes[1].yaxis.label.set_size(7)
     axes[2].yaxis.label.set_size(7)
     axes[2].xaxis.label.set_size(7)
-    axes[0].set_title(f"Transistor wake-up, fast mode, tt, -6 dBFS DC input: "
-                      f"CM within 20 mV {wake_us:.2f} us after enable", fontsize=8)
+    axes[0].set_title(f"Transistor wake-up, fast mode, tt, -6 dBFS DC: converts {convert_us:.2f} us "
+                      f"after enable, CM settled at {wake_us:.2f} us", fontsize=8)
     save(figure, output)
 
 

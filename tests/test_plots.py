@@ -25,7 +25,7 @@ def write_wakeup(folder, stop=30.5e-6):
     columns = [time, level, np.full_like(time, 0.4), mode + 0.1, mode - 0.1, mode + 0.05, mode - 0.05]
     np.savetxt(folder / "wake.txt", np.column_stack(columns))
     (folder / "run.log").write_text("t_ready             =  2.8e-06\nenable_s = 1e-6\n")
-    (folder / "post.log").write_text("wake_time_us = 2.0000\ncm_error_mv = 0.300\n")
+    (folder / "post.log").write_text("wake_time_us = 2.0000\ncm_error_mv = 0.300\nconvert_time_us = 2.0508\n")
 
 
 def write_swing(folder, stop=40.5e-6):

@@ -1,6 +1,6 @@
 # SAPCT
 
-SAPCT is a second-order continuous-time sigma-delta modulator for SKY130. It digitises a current-sense or bridge channel at 68 dB SNDR in an 80 kHz band (10.24 MHz clock) or a 20 kHz band (2.56 MHz clock), both at an oversampling ratio of 64, and wakes up within 4 us, so a sensor chip powered in bursts can convert right after enable. The output is a 1-bit NRZ bitstream.
+SAPCT is a second-order continuous-time sigma-delta modulator for SKY130. It digitises a current-sense or bridge channel at 68 dB SNDR in an 80 kHz band (10.24 MHz clock) or a 20 kHz band (2.56 MHz clock), both at an oversampling ratio of 64, and converts within 1.2 us of enable, so a sensor chip powered in bursts can convert right after enable. The output is a 1-bit NRZ bitstream.
 
 The loop is two fully differential active-RC integrators in a cascade with distributed feedback. A resonator resistor from the second integrator back to the first puts the noise-transfer zeros in the band. A series resistor Rs in the second integrator's feedback gives the direct path that compensates the loop delay. The coefficients are swing-scaled, with the first integrator's inputs scaled by F1 = 0.85 and everything into the quantizer by Fq = 0.6 (Zaky, Hosny, Omran and Elsayed, "A Systematic Method for Scaling Coefficients of the Continuous-Time Low-Pass ΣΔ Modulator Using a Simulink-Based Toolbox", Eng, 2024, sections 3 and 4). Capacitor banks of cap_mim_m3_1 hold every coefficient between the two modes. A StrongARM comparator with an SR latch and a retiming latch sets every DAC edge 0.1 Ts after the sampling edge.
 
@@ -69,9 +69,11 @@ Other targets:
 | `make overload` | DC and sine inputs up to and beyond full scale and two overload recoveries on the transistors at tt, 3 runs at a time (about 15 minutes); writes doc/overload.md |
 | `make linearity` | The harmonic bench at -6, -3 and -1 dBFS on the transistors at tt, 3 runs at a time (about 20 minutes); writes doc/linearity.md |
 | `make mode-change` | A change of the fast pin while running, in both directions, on the transistors at tt (about 7 minutes); writes doc/mode_change.md |
+| `make small-signal` | The model bench at tt, then the model's SNDR from -90 to 0 dBFS at four tone bins a level, its dynamic range and the idle tones of DC inputs from 0 to 2% of full scale, in both modes (doc/small_signal.md, doc/small_signal.png). `python3 scripts/small_signal.py transistors` first adds one 0.5 mV idle tone on the transistors (about an hour) |
+| `make jitter` | The model bench at tt, then the model's SNDR against rms clock jitter in both modes, the harmonic bench with 100 ohm references on the transistors and the conditions of use (doc/jitter.md, doc/jitter.png, about 20 minutes); run `make linearity` first, whose -3 dBFS row it compares against |
 | `make crossings` | Wake-up at four clock phases, with a full-scale input and from either rail, and the shortest benches at corners that the locked three do not cross, 4 runs at a time (about 35 minutes); writes doc/crossings.md |
 
-doc/crossings.md was recorded by `make crossings` on the design of commit 935f7b6, whose cells and layout are those of this release. Every case that rows judge is within them, with the noise, reset and margin rows included. The wake-up case with a full-scale DC input is listed unjudged, because the wake-up rows are stated at -6 dBFS. Of the crossings, only the noise case at ff, 85 C with high resistors and capacitors also runs in CI, by signoff/crossing.toml.
+doc/crossings.md was recorded by `make crossings` on the design of commit 90f2b56, whose cells and layout are those of this release. Every case that rows judge is within them, with the noise, reset, margin and wake-up rows included: the loop converts 0.66 to 1.15 us after enable over the crossings and 0.78 to 0.86 us over the four enable phases at tt. The wake-up case with a full-scale DC input is listed unjudged, because the wake-up rows are stated at -6 dBFS. Of the crossings, only the noise case at ff, 85 C with high resistors and capacitors also runs in CI, by signoff/crossing.toml.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row still missed, with its best figure, and every part not built yet.
 

@@ -1,6 +1,6 @@
 # SAPCT datasheet
 
-SAPCT is a second-order continuous-time sigma-delta modulator for SKY130 with a 1-bit NRZ output. You clock it at 10.24 MHz for an 80 kHz band or at 2.56 MHz for a 20 kHz band, both at an oversampling ratio of 64, and decimate its bitstream in your own logic. It wakes within 4 us of enable, so it suits a sensor channel that is powered in bursts.
+SAPCT is a second-order continuous-time sigma-delta modulator for SKY130 with a 1-bit NRZ output. You clock it at 10.24 MHz for an 80 kHz band or at 2.56 MHz for a 20 kHz band, both at an oversampling ratio of 64, and decimate its bitstream in your own logic. It converts within 1.2 us of enable, so it suits a sensor channel that is powered in bursts.
 
 ## Ports
 
@@ -16,19 +16,21 @@ SAPCT is a second-order continuous-time sigma-delta modulator for SKY130 with a 
 
 ## Operation
 
-While en is low every current source is off, the clock is stopped at the first gate after the pin, both capacitor banks are shorted with each integrator output tied to its own summing node, and the input, DAC and reference paths are open. When you raise en the reference midpoint settles within a few tens of nanoseconds and the bias starts within about 0.3 us. Each OTA then works as a unity-gain buffer, and its CMFB brings the outputs and summing nodes to the midpoint within about 0.6 us of enable. Nothing but the CMFB inputs loads the midpoint. The ready output rises 1.3 to 2.2 us after enable, by which time both common modes are within a few millivolts of their settled values, and only then are the banks released, the paths closed and the comparator clock started. The loop therefore starts from zero state with its common modes settled.
+While en is low every current source is off, the clock is stopped at the first gate after the pin, both capacitor banks are shorted with each integrator output tied to its own summing node, and the input, DAC and reference paths are open. When you raise en the reference midpoint settles within a few tens of nanoseconds and the bias starts within about 0.3 us. Each OTA then works as a unity-gain buffer, and its CMFB brings the outputs and summing nodes to the midpoint within about 0.6 us of enable. Nothing but the CMFB inputs loads the midpoint. Once the bias runs, an RC timer in the bias block raises the ready output 0.63 to 0.92 us after enable (0.56 to 1.06 us over the crossings in doc/crossings.md), by which time both common modes are within a few millivolts of their settled values, and only then are the banks released, the paths closed and the comparator clock started. The loop therefore starts from zero state with its common modes settled.
 
-The bitstream is valid from about 64 clock cycles after ready. Its mean equals the input over full scale, so an input of +0.4 V differential gives a bitstream that is high 75% of the time. Offset is not trimmed.
+The bitstream is valid from the first clock edge after ready. The wake-up time in the results table is the time from enable to the first clock edge from which both common modes stay within 20 mV of settled and the next 256 decisions meet the wake-up rows (mean within 2% of full scale of the input, both integrators within 0.64 V). It is that first edge at every corner, so it lies at most one clock period after ready. The mean of the bitstream equals the input over full scale, so an input of +0.4 V differential gives a bitstream that is high 75% of the time. Offset is not trimmed.
+
+Ready does not depend on the mode, while the OTAs run at a quarter of their current in slow mode. In slow mode the common modes are within 6.2 mV of settled when ready rises at tt, and within 17.0 mV at the slow corner (a copy of the wakeup deck in slow mode, design notes). The wake-up rows are stated in fast mode.
 
 You must change the fast pin only while en is low. A change from slow to fast while running, with the clock still at 2.56 MHz, gives every coefficient four times its value. On the transistors both integrators then clip and the loop does not convert again while the clock stays at 2.56 MHz (149 cycles were recorded); it converts again 28 cycles after the clock moves to 10.24 MHz. A change from fast to slow while running at 10.24 MHz gives every coefficient a quarter of its value, which is stable, and the loop converts throughout (doc/mode_change.md, `make mode-change`, tt).
 
 ![Wake-up from enable at the typical corner](wakeup.png)
 
-The plot shows a wake-up at tt with a -6 dBFS DC input: en, ready and the bitstream, both integrators' output common modes with their 20 mV bands, and the differential outputs. Both common modes are within 20 mV of settled 0.37 us after enable, and ready rises at 1.79 us. It comes from the wakeup bench run by `make curves` (transistors, OTA and network1 extracted, other blocks schematics), drawn by scripts/plots.py.
+The plot shows a wake-up at tt with a -6 dBFS DC input: en, ready and the bitstream, both integrators' output common modes with their 20 mV bands, and the differential outputs. Both common modes are within 20 mV of settled 0.37 us after enable, ready rises at 0.77 us, and the loop converts from the clock edge at 0.86 us (green line). It comes from the wakeup bench run by `make curves` (transistors, OTA and network1 extracted, other blocks schematics), drawn by scripts/plots.py.
 
 ## Input range and overload
 
-The loop converts a DC input up to 0.95 of full scale and a sine up to 0 dBFS on the transistors at tt, in fast mode. A sine up to -1 dBFS keeps both integrators within their 0.64 V design swing, and at 0 dBFS the second integrator reaches 1.34 V while the bitstream still follows the input. At a DC input of full scale the second integrator runs into the rail, and at 1.2 times full scale the bitstream sticks high. After 100 cycles at 1.5 times full scale, which rails both integrators, the loop has recovered 66 cycles after the input returns to zero and 56 cycles after it returns to a -6 dBFS tone. The criteria and every case are in doc/overload.md (`make overload` on commit 935f7b6, transistors, OTA and network1 extracted).
+The loop converts a DC input up to 0.95 of full scale and a sine up to 0 dBFS on the transistors at tt, in fast mode. A sine up to -1 dBFS keeps both integrators within their 0.64 V design swing, and at 0 dBFS the second integrator reaches 1.17 V while the bitstream still follows the input. At a DC input of full scale the second integrator runs into the rail, and at 1.2 times full scale the bitstream sticks high. After 100 cycles at 1.5 times full scale, which rails both integrators, the loop has recovered 66 cycles after the input returns to zero and 56 cycles after it returns to a -6 dBFS tone. The criteria and every case are in doc/overload.md (`make overload` on commit 10eeae6, transistors, OTA and network1 extracted). The tone gain is fitted under a Hann window, because a plain fit of one period moves by about 1% with one decision at the record's ends.
 
 | Input | Largest that converts | Largest within 0.64 V swing | Run |
 |---|---|---|---|
@@ -36,16 +38,53 @@ The loop converts a DC input up to 0.95 of full scale and a sine up to 0 dBFS on
 | Sine at 20 kHz, fast mode | 0 dBFS | -1 dBFS | `make overload`, transistors, tt |
 | Sine at 12.5 kHz, fast and slow mode | 0 dBFS | -1 dBFS | `make model-curves`, model, tt |
 
-The model clips each integrator where the OTA's sweep in its feedback network clips (1.73 to 1.77 V differential at tt), and holds its charge there. Run on the terms of each overload case, it follows the transistors closely, as the table shows for the two largest inputs that convert (model from `make model-curves` on commit 9514a50, transistors from `make overload` on commit 935f7b6, OTA and network1 extracted). doc/model_curves.md gives every case.
+The model clips each integrator where the OTA's sweep in its feedback network clips (1.73 to 1.77 V differential at tt), and holds its charge there. Run on the terms of each overload case, it follows the transistors closely, as the table shows for the two largest inputs that convert (model from `make model-curves` on commit 10eeae6, transistors from `make overload` on commit 10eeae6, OTA and network1 extracted). doc/model_curves.md gives every case.
 
 | Input, fast mode, tt | Model | Transistors | Model x1, x2 peak | Transistor x1, x2 peak |
 |---|---|---|---|---|
-| Sine at 0 dBFS, tone gain | 0.990 | 0.991 | 0.47 V, 1.36 V | 0.46 V, 1.34 V |
-| DC at 0.95 of full scale, mean error | -0.47% | -1.18% | 0.42 V, 0.55 V | 0.42 V, 0.52 V |
+| Sine at 0 dBFS, tone gain | 0.993 | 0.994 | 0.41 V, 0.94 V | 0.42 V, 1.17 V |
+| DC at 0.95 of full scale, mean error | -0.47% | -1.18% | 0.42 V, 0.55 V | 0.41 V, 0.50 V |
 
-The model's SNDR against input level, in both modes, is below. It meets 68 dB from -10 dBFS to -1 dBFS in both modes and falls to 47 dB at 0 dBFS, where the quantizer overloads although the tone still passes (`make model-curves` at tt on commit 9514a50, model).
+The model's SNDR against input level, in both modes, is below. It meets 68 dB from -10 dBFS to -1 dBFS in both modes and falls to 47 dB at 0 dBFS, where the quantizer overloads although the tone still passes (`make model-curves` at tt on commit 10eeae6, model).
 
 ![Model SNDR against input level in both modes](sndr_amplitude.png)
+
+## Small signals and idle tones
+
+A second-order loop with a 1-bit quantizer has idle tones. A small DC input, such as a bridge near balance gives, makes the bitstream settle into a repeating pattern, which shows as an in-band tone near the input over full scale times the clock (about 6 kHz for 0.5 mV in fast mode). The thermal noise of the first integrator is far too small to break the pattern up. If your decimation filter passes DC, these tones lie in your passband. The figures below come from the model at tt, built from the block figures of the model bench (`make small-signal` on commit b9d4e42, model), over records of 16,384 cycles. doc/small_signal.md gives every level and every DC input.
+
+| Figure | Fast mode (80 kHz band) | Slow mode (20 kHz band) |
+|---|---|---|
+| Dynamic range (full scale over the level at which SNDR falls to 0 dB) | 73.8 dB | 72.6 dB |
+| SNDR at -60 / -40 / -20 dBFS (mean of four tone bins) | 20.8 / 38.0 / 60.7 dB | 21.5 / 35.0 / 61.4 dB |
+| DC inputs with an idle tone at least 16 dB above the floor (0 to 16 mV in 0.25 mV steps) | 0.25 to 2.75 mV, 4.00 to 6.25 mV | 0.25 to 2.50 mV, 4.00 to 6.25 mV |
+| Largest in-band spur, DC input from 0 to 2% of full scale | -71.9 dBFS (6.25 mV, at the band edge) | -69.7 dBFS (6.25 mV, at the band edge) |
+| Largest spur at 0.5 mV | -80.2 dBFS at 6.3 kHz | -77.1 dBFS at 1.5 kHz |
+
+From 3 mV to 3.75 mV the tone falls near the noise-transfer zero that the resonator puts in the band and does not stand out, and above 6.25 mV it has left the band. One DC input of 0.5 mV ran on the transistors at tt in fast mode over 8192 cycles (benches/records/idle_tone.sp, OTA and network1 extracted, other blocks schematics, on the design of commit 21cf7cd, whose loop is that of this release with the earlier ready timer). Its largest spur reads -76.2 dBFS at 5.4 kHz, against -79.0 dBFS at 6.6 kHz in the model over the same record, with a DAC edge spread of 3.9 ps. The transistor tone sits at a slightly lower frequency because the loop's own offset moves the input it sees (about 0.42 mV against 0.52 mV).
+
+![Model SNDR against level, the largest in-band spur against DC input, and the spectrum at 0.5 mV](small_signal.png)
+
+## Conditions of use
+
+Every figure of this datasheet holds when you drive SAPCT as the benches do. The input resistor R1 (128 kOhm at tt) goes to a virtual ground, so a source resistance Rs in series gives a gain of R1/(R1 + Rs).
+
+| Condition | As the benches apply it | Effect or limit | Run |
+|---|---|---|---|
+| Input source resistance | 100 ohm on each input | gain error -0.078% at 100 ohm, -0.78% at 1 kOhm | R1 from the model bench at tt |
+| Reference source | 10 ohm and 1 nF to ground on each of refp and refn | at 100 ohm, HD3 at -3 dBFS stays within its -80 dBc row (table below) | harmonic bench, transistors |
+| Supply | 0.5 ohm and 1 nF to ground | | |
+| Clock | 100 ps edges through 50 ohm, 50% duty | rms edge jitter at most 57 ps (fast) and 230 ps (slow) for 68 dB, 22 ps and 96 ps for at most 1 dB of loss | `make jitter`, model |
+| Load on bs | 50 fF | | |
+
+The DAC switches the full reference step on every clock edge, so clock jitter moves charge by the whole step at the input, where the loop does not shape it. The table gives the model's SNDR at -6 dBFS against the rms jitter of the DAC edges at tt, each point the power mean of 21 records of 65,536 cycles (tones at bins 72 to 92, `make jitter` on commit cfe7b75, model). The same jitter costs 12 dB less in slow mode, whose period is four times longer. doc/jitter.md gives every point and the figure.
+
+| rms jitter | 0 | 10 ps | 20 ps | 50 ps | 100 ps | 200 ps |
+|---|---|---|---|---|---|---|
+| Fast mode | 72.49 dB | 72.15 dB | 71.65 dB | 68.62 dB | 64.28 dB | 58.84 dB |
+| Slow mode | 72.18 dB | 72.31 dB | 72.26 dB | 71.88 dB | 71.11 dB | 68.72 dB |
+
+![Model SNDR against rms clock jitter in both modes](jitter.png)
 
 ## Results
 
@@ -128,7 +167,7 @@ The integrator swing over the fast swing record at tt is below, from the swing_f
 
 ## Model
 
-The specification's SNDR rows in both modes come from the error-and-noise model (sapct/model.py), because a transistor record of 65,536 cycles is out of reach. The model is the loop of two active-RC integrators, the resonator, the Rs delay zero and the NRZ DAC. Each integrator's OTA has its own DC gain, its unity-gain frequency as a one-pole lag, tanh compression of its output and a clip where its sweep in the feedback network clips, the comparator has its offset, and the first integrator's input-referred thermal noise is injected as a seeded sequence with the density of the .noise estimate in the band. The model bench (`python3 -m sapct.modelbench`, bench model) simulates the blocks at the corner it runs at, on the same netlists as every other bench (benches/model), and then runs 256 cycles of pre-roll and 65,536 cycles of a -6 dBFS tone at bin 80, which is bin 5 of 4096 and lies below a fifth of the band. The coefficients come from the resistors and capacitors measured in the networks, so they move with the corner as the kit gives them.
+The specification's SNDR rows in both modes come from the error-and-noise model (sapct/model.py), because a transistor record of 65,536 cycles is out of reach. The model is the loop of two active-RC integrators, the resonator, the Rs delay zero and the NRZ DAC. Each integrator's OTA has its own DC gain, its unity-gain frequency as a one-pole lag, tanh compression of its output, fitted to the OTA's sweep in its feedback network up to 0.1 V below where the clip begins, and a clip where that sweep clips, the comparator has its offset, and the first integrator's input-referred thermal noise is injected as a seeded sequence with the density of the .noise estimate in the band. The clock's rms edge jitter can be given too (Conditions of use), and is zero in the model bench. The model bench (`python3 -m sapct.modelbench`, bench model) simulates the blocks at the corner it runs at, on the same netlists as every other bench (benches/model), and then runs 256 cycles of pre-roll and 65,536 cycles of a -6 dBFS tone at bin 80, which is bin 5 of 4096 and lies below a fifth of the band. The coefficients come from the resistors and capacitors measured in the networks, so they move with the corner as the kit gives them.
 
 The block figures below come from the model bench of the same CI run as the results table.
 
@@ -137,7 +176,7 @@ The block figures below come from the model bench of the same CI run as the resu
 | OTA1 DC gain, fast / slow mode | 1976 / 1106 | 1872 / 1018 | 1596 / 943 |
 | OTA1 unity-gain frequency, fast / slow mode | 30.2 / 4.7 MHz | 26.6 / 3.9 MHz | 35.5 / 5.9 MHz |
 | OTA2 unity-gain frequency, fast / slow mode | 31.5 / 4.6 MHz | 24.5 / 3.6 MHz | 43.8 / 6.2 MHz |
-| OTA1 compression alpha, fast mode | 0.054 /V | 0.131 /V | 0.054 /V |
+| OTA1 compression alpha, fast mode | 0.051 /V | 0.046 /V | 0.054 /V |
 | OTA1 output clip, fast mode (differential) | 1.744 V | 1.576 V | 1.834 V |
 | Input-referred noise, fast (80 kHz) / slow (20 kHz) band | 29.6 / 17.7 uV | 27.6 / 17.0 uV | 30.5 / 17.9 uV |
 | R1 and C1 (fast mode) | 128.1 kOhm, 4.44 pF | 140.5 kOhm, 4.97 pF | 114.6 kOhm, 3.95 pF |
@@ -147,9 +186,9 @@ The block figures below come from the model bench of the same CI run as the resu
 
 The agreement bench (`python3 -m sapct.agreement`) runs the swing_fast deck itself and replays its input and bitstream through the model's first integrator, with the record's own DAC edge and the transistors' own x2 in the resonator path, from the last clock edge before the 320-cycle window. It compares the first integrator's peak over that window with the transistors'. The replay starts from the transistors' x1 because an integrator keeps any difference from the start-up, and takes their x2 because an open replay of the second integrator walks away from the record (design notes).
 
-With 29.6 uV of thermal noise in the band, the model reads 72.52 dB at tt in fast mode on its record at bin 80, which meets the stretch row of 72 dB. Over tones at bins 72 to 92 the same blocks read 72.48 dB (power mean), against 73.30 dB without thermal noise, so the loop's own quantisation noise sets most of the figure. These two figures come from the model run outside CI with the block figures of the model bench at tt (design notes).
+With 29.6 uV of thermal noise in the band, the model reads 72.45 dB at tt in fast mode on its record at bin 80, which meets the stretch row of 72 dB. Over tones at bins 72 to 92 the same blocks read 72.49 dB (power mean, the zero-jitter point of `make jitter`, model), so the stretch row does not hang on the draw of one record.
 
-One 4096-cycle record, the length of the transistor SNDR record, reads the loop only to within its own spread. The model bench cuts its 65,536-cycle record into 16 such segments, whose standard deviation is 0.93 to 1.78 dB over both modes and the three corners, and whose mean lies within 0.5 dB of the whole record (model bench of the CI run named in the results table, model). The rows model_segment_gap_fast and model_segment_gap_slow hold that mean within 1 dB, so the estimator is unbiased, while the transistor reading at tt carries the spread of one record. The first 4096 cycles alone read 2.33 dB from the whole at tt in slow mode, so the row asking one record for 2 dB stays open.
+One 4096-cycle record, the length of the transistor SNDR record, reads the loop only to within its own spread. The model bench cuts its 65,536-cycle record into 16 such segments, whose standard deviation is 1.18 to 2.03 dB over both modes and the three corners, and whose mean lies within 0.5 dB of the whole record (model bench of the CI run named in the results table, model). The rows model_segment_gap_fast and model_segment_gap_slow hold that mean within 1 dB, so the estimator is unbiased, while the transistor reading at tt carries the spread of one record. The first 4096 cycles alone read 2.33 dB from the whole at tt and 3.75 dB at the slow corner in slow mode, so the row asking one record for 2 dB stays open.
 
 ![Model bitstream spectrum, fast mode, tt](spectrum_model.png)
 

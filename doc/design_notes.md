@@ -120,7 +120,7 @@ No transistor change moved the harmonic by more than about 3 dB, and every one o
 
 **The crossing record stopped before its first run.** scripts/crossings.py read a deck from every bench of the configuration, and the command benches (power, model, agreement), added after the last crossing record, have none (KeyError 'deck'). It now reads only the deck benches. On its next start it ran all 55 cases on commit 935f7b6 in about 35 minutes, 4 at a time, with none failed and no judged figure outside its row. The cells and layout have not changed since that commit. The lowest margins there are the first integrator's slow-mode phase margin of 66.2 degrees (ff, 1.7 V, 85 C), the noise of 34.94 uV (ff, 1.9 V, 85 C, res and cap high) and the first integrator's peak of 0.436 V (ss, -40 C, res and cap low). The wake-up case with a full-scale DC input is listed unjudged, because the wake-up rows are stated at -6 dBFS and a DC input of full scale does not convert (Overload, DC input).
 
-**The model's integrators never clipped.** The OTA sweep stopped at 1.6 V differential, where the output is still within 0.5% of linear, so the fitted alpha (about 0.05 /V) bent the output only beyond 10 V. A copy of the sweep driven to 2.4 V at tt shows a sharp clip at 1.73 to 1.77 V. The sweep now drives 2.4 V at the same ramp slope, alpha is still fitted up to 1.6 V, and each OTA's clip is the mean output beyond a 2 V drive, which must be flat to 40 mV. The model clips each output there and holds the integrator's charge at the clip, so a clipped integrator winds up nothing. Run on make overload's own terms, the model reads a tone gain of 0.990 at 0 dBFS against 0.991 from the transistors, and a DC error of -0.47% at 0.95 of full scale against -1.18%, with peaks within 0.04 V (doc/model_curves.md). Its largest converting sine is 0 dBFS in both modes, as on the transistors.
+**The model's integrators never clipped.** The OTA sweep stopped at 1.6 V differential, where the output is still within 0.5% of linear, so the fitted alpha (about 0.05 /V) bent the output only beyond 10 V. A copy of the sweep driven to 2.4 V at tt shows a sharp clip at 1.73 to 1.77 V. The sweep now drives 2.4 V at the same ramp slope, alpha was still fitted up to 1.6 V (later below the clip's onset, next section), and each OTA's clip is the mean output beyond a 2 V drive, which must be flat to 40 mV. The model clips each output there and holds the integrator's charge at the clip, so a clipped integrator winds up nothing. Run on make overload's own terms, the model reads a tone gain of 0.990 at 0 dBFS against 0.991 from the transistors, and a DC error of -0.47% at 0.95 of full scale against -1.18%, with peaks within 0.04 V (doc/model_curves.md). Its largest converting sine is 0 dBFS in both modes, as on the transistors.
 
 **The new sweep redrew every model record.** With the fit window now ending exactly at 1.6 V, alpha moved from 0.0551 to 0.0541 /V at tt and the output offsets from about -0.2 uV to below 0.01 uV. Any such change moves the bitstream of a 1-bit loop after a few hundred cycles. The 65,536-cycle SNDR at tt went from 73.15 to 72.52 dB in fast mode and from 72.29 to 72.67 dB in slow mode. The first 4096 cycles of the slow-mode record now read 2.33 dB from the whole at tt and 2.37 dB at the slow corner, so model_record_gap_slow is back on the pending list, with the three attempts above written as its out_of_reach records (signoff/attempts). The first CI run of this change named the attempts in words, which signoff read as missing files. The same bench fed with the block figures as printed (six digits) moved the slow corner's fast-mode record by 0.43 dB, so even a 65,536-cycle reading carries a few tenths of a dB of draw. Over tones at bins 72 to 92 the fast-mode blocks at tt read 72.48 dB (power mean), against 73.30 dB without thermal noise, 0.48 dB above the stretch row.
 
@@ -136,6 +136,20 @@ No transistor change moved the harmonic by more than about 3 dB, and every one o
 | fast | slow | 70.85 | 69.56 | 70.96 | 1.22 |
 
 **The -3 dBFS tone gain of make overload moved by 1%.** The new run reads 1.0094 at -3 dBFS against 0.9999 in the last record, while -2, -1 and 0 dBFS read as before to 0.001. Its record holds one period of the tone, and its peaks moved by less than 0.01 V. It lies within the 3% criterion, and it was not traced further.
+
+## Small signals, clock jitter and the model's fit
+
+**The overload record's tone gain of 1.0094 was its fit, not the loop.** A plain least-squares fit over exactly one period weighs the decisions at the record's two ends fully. Moving the window by one cycle drops one decision and adds one at the same phase of the tone, and the gain moves by 4 |sin(phase)| / 512 of full scale when they differ. The -3 dBFS window started 85 cycles into the period, where one decision was worth 0.0095 of the gain, which is exactly 1.0094 less 0.9999. The same transistor record read 1.0000 and 0.9999 with the window moved by one cycle either way, and 0.9997 under a Hann window at every shift. Over the 1142 one-period windows of a 170 us run of the same case the plain fit spread 0.9887 to 1.0110 (0.0028 std), and the Hann fit 0.9997 to 0.9999. The ideal loop on the same start and window read 0.9983 both ways, and its plain fit spread 0.9872 to 1.0092 over window shifts of 64 cycles. make overload and the model on its terms now fit the tone gain under a Hann window. The swing benches had the same hazard: on the ideal loop their 320-cycle plain fit (1.875 periods of 60 kHz) read 0.979 to 1.017 over the windows of one record, against 0.9986 to 0.9991 under a Hann window, with the tone_gain rows at 0.97 to 1.03. They now fit under a Hann window too.
+
+**Alpha at the slow corner held the start of the clip.** There the first OTA's output clips from about 1.51 V differential, inside the 1.6 V fit window, and alpha read 0.131 /V against 0.054 /V at tt. Each fit now ends 0.1 V below the clip's onset, the smallest drive at which the incremental gain (slope over 20 mV of drive) falls below 90% of the small-signal gain (line fitted within 0.5 V), and never beyond 1.6 V or the span the supply allows, and the sweep fails if that leaves less than 1.0 V. Alpha of the first OTA in fast mode now reads 0.0512, 0.0456 and 0.0540 /V at tt, slow and fast, fitted to 1.58, 1.41 and 1.60 V (sweep deck alone at each corner). tanh does not follow the OTA's shape exactly, so alpha still depends on where the window ends, and falls about 2.4 times between a window ending at 1.6 V and one ending at 1.2 V at every corner. The model bench then reads 72.45 / 72.67 dB at tt, 71.22 / 71.44 dB at the slow corner and 70.97 / 70.85 dB at the fast corner (fast / slow mode), and the slow-mode record gap 2.33 dB at tt and 3.75 dB at the slow corner (model bench at each corner, `signoff sim`).
+
+**The first idle-tone floor missed tones, and the second found tones in noise.** The spur finder first took the record's floor as the median of 8 bins each side of the largest bin, and a 0.25 mV input whose tone read -79 dBFS stood only 13 dB above it, because the thermal noise spreads an idle tone over about six bins each side and lifts a narrow median. A median over the whole band went the other way: records with no tone read up to 16 dB at the band edge, where the shaped noise rises. The floor is now the median of 16 bins each side outside the spur's lobe, and a tone must stand 16 dB above it. Reference records at 24 to 160 mV, whose tone lies far beyond the band, reach at most 12.6 dB, and make small-signal checks that margin on every run.
+
+**Idle tones run up to the band edge.** The model's largest spur between 0 and 16 mV is not at the smallest inputs. From 4.5 to 6.25 mV the tone climbs from -82.6 to -71.9 dBFS in fast mode (-69.7 dBFS in slow mode) as it runs up to the band edge, where the shaped noise it rides on is largest. A sweep in steps of a few millivolts misses it, so make small-signal steps by 0.25 mV. Between 3 and 3.75 mV the tone falls on the resonator's noise-transfer zero and does not stand out. At zero input in slow mode the loop holds one fixed pattern and its floor lies near -143 dBFS a bin, a dead zone of integrators that leak through the OTA's finite gain, and with an infinite OTA gain the floor returns to about -101 dBFS (model).
+
+**A jitter that moved the edge in the model's matrices was too slow.** Moving each DAC edge by its own shift needs two matrix exponentials a cycle, and a 9-by-9 exponential took about 10 ms with multithreaded BLAS on the loaded machine. The model instead adds the charge of the edge error, (old - new) d Fs of the DAC level over one period, to the part of the period before the nominal edge, which is exact for the charge on both DAC paths, and make jitter pins BLAS to one thread. Over the whole sweep it agrees with the error power that the edge error predicts within 0.15 dB, and a zero jitter leaves every record bit for bit unchanged.
+
+**Model runs on a fresh machine failed before the Python packages were installed.** The first model bench of this change stopped with "No module named 'scipy'", because make setup had not run. The make targets that run the model bench depend on setup, and CI installs requirements.txt first.
 
 ## Bias
 

@@ -15,14 +15,14 @@ Written by scripts/model_curves.py from the block figures of the model bench at 
 | -14 | 65.0 | 0.998 | 0.24, 0.10 | 65.9 | 0.998 | 0.23, 0.10 |
 | -10 | 70.2 | 0.998 | 0.27, 0.11 | 70.2 | 0.998 | 0.28, 0.12 |
 | -8 | 70.2 | 0.998 | 0.29, 0.12 | 70.7 | 0.998 | 0.29, 0.13 |
-| -6 | 72.5 | 0.998 | 0.31, 0.13 | 72.7 | 0.998 | 0.32, 0.14 |
+| -6 | 72.5 | 0.998 | 0.32, 0.13 | 72.7 | 0.998 | 0.32, 0.14 |
 | -5 | 74.5 | 0.998 | 0.31, 0.13 | 73.4 | 0.998 | 0.33, 0.15 |
 | -4 | 74.6 | 0.998 | 0.32, 0.14 | 73.6 | 0.998 | 0.34, 0.16 |
 | -3 | 74.2 | 0.998 | 0.34, 0.16 | 73.2 | 0.998 | 0.34, 0.16 |
 | -2 | 73.6 | 0.998 | 0.36, 0.18 | 73.2 | 0.998 | 0.36, 0.19 |
 | -1 | 69.3 | 0.997 | 0.40, 0.31 | 69.3 | 0.997 | 0.42, 0.36 |
-| +0 | 47.1 | 0.993 | 0.47, 1.37 | 45.9 | 0.992 | 0.46, 1.48 |
-| +1 | 23.6 | 0.969 | 1.21, 1.75 | 23.6 | 0.969 | 1.17, 1.77 |
+| +0 | 46.7 | 0.993 | 0.46, 1.42 | 45.9 | 0.992 | 0.46, 1.48 |
+| +1 | 23.6 | 0.969 | 1.20, 1.75 | 23.6 | 0.969 | 1.17, 1.77 |
 
 The model's OTA outputs bend by tanh and clip where the OTA sweep in its feedback network clips, at 1.744 V and 1.750 V in fast mode and 1.733 V and 1.766 V in slow mode (first and second integrator, differential). A clipped integrator holds its charge at the clip. The peaks in the table are read at the decisions.
 
@@ -39,9 +39,9 @@ The RC corners and the resistors' temperature coefficient move every K together,
 
 | K factor | x1 peak (V) | x2 peak (V) |
 |---|---|---|
-| 0.75 | 0.280 | 0.090 |
+| 0.75 | 0.275 | 0.089 |
 | 1.00 | 0.324 | 0.144 |
-| 1.39 | 0.505 | 0.469 |
+| 1.39 | 0.519 | 0.513 |
 
 ## Overload against the transistors
 
@@ -49,14 +49,14 @@ Each row runs the model on the terms of one make overload case at tt in fast mod
 
 | Input | Model error (% FS) or tone gain | Transistors | Model x1, x2 peak (V) | Transistor x1, x2 peak (V) | Model converts | Transistors convert |
 |---|---|---|---|---|---|---|
-| -3 dBFS sine | 0.9981 | 1.0094 | 0.320, 0.116 | 0.348, 0.140 | yes | yes |
-| -2 dBFS sine | 0.9980 | 0.9998 | 0.350, 0.154 | 0.369, 0.160 | yes | yes |
-| -1 dBFS sine | 0.9976 | 0.9992 | 0.358, 0.194 | 0.379, 0.205 | yes | yes |
-| +0 dBFS sine | 0.9904 | 0.9914 | 0.470, 1.355 | 0.461, 1.336 | yes | yes |
-| 0.6 FS DC | -0.62 | -0.58 | 0.325, 0.126 | 0.317, 0.112 | yes | yes |
-| 0.8 FS DC | -0.31 | -0.25 | 0.348, 0.150 | 0.359, 0.151 | yes | yes |
-| 0.85 FS DC | 0.16 | 0.22 | 0.372, 0.197 | 0.366, 0.197 | yes | yes |
-| 0.9 FS DC | -0.16 | -0.09 | 0.369, 0.237 | 0.363, 0.239 | yes | yes |
-| 0.95 FS DC | -0.47 | -1.18 | 0.421, 0.549 | 0.417, 0.515 | yes | yes |
-| 1.0 FS DC | -2.34 | -1.48 | 0.503, 1.750 | 0.464, 1.733 | no | no |
+| -3 dBFS sine | 0.9981 | 0.9999 | 0.346, 0.136 | 0.347, 0.133 | yes | yes |
+| -2 dBFS sine | 0.9979 | 0.9996 | 0.351, 0.150 | 0.367, 0.147 | yes | yes |
+| -1 dBFS sine | 0.9974 | 0.9991 | 0.385, 0.232 | 0.361, 0.180 | yes | yes |
+| +0 dBFS sine | 0.9928 | 0.9942 | 0.413, 0.935 | 0.421, 1.170 | yes | yes |
+| 0.6 FS DC | -0.62 | 0.20 | 0.325, 0.126 | 0.322, 0.112 | yes | yes |
+| 0.8 FS DC | -0.31 | -0.25 | 0.348, 0.150 | 0.372, 0.172 | yes | yes |
+| 0.85 FS DC | 0.16 | 0.22 | 0.372, 0.197 | 0.379, 0.199 | yes | yes |
+| 0.9 FS DC | -0.16 | -0.09 | 0.369, 0.237 | 0.386, 0.284 | yes | yes |
+| 0.95 FS DC | -0.47 | -1.18 | 0.421, 0.549 | 0.413, 0.499 | yes | yes |
+| 1.0 FS DC | -2.34 | -1.48 | 0.503, 1.750 | 0.440, 1.593 | no | no |
 | 1.2 FS DC | -20.00 | -19.91 | 1.744, 1.750 | 1.750, 1.776 | no | no |
