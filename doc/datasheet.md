@@ -136,13 +136,13 @@ The power rows of the specification are set at tt. The highest power over the th
 
 ### Linearity
 
-The table gives the harmonics of a 15 kHz tone in fast mode at tt, on the transistors (doc/linearity.md, `make linearity` on commit a8b1934, OTA and network1 extracted, which is the circuit of this release). Each level is one 2048-cycle record, whose second to fifth harmonics fall in the band. The fifth harmonic lies near the band edge, where the shaped quantisation noise of a record this short is highest, so THD at -6 and -3 dBFS is within about 6 dB of what the ideal loop reads on the same record. The row of the harmonic bench holds the third harmonic at -3 dBFS at or below -80 dBc at tt.
+The table gives the harmonics of a 15 kHz tone in fast mode at tt, on the transistors (doc/linearity.md, `make linearity` on commit e858b5c, OTA and network1 extracted, which is the circuit of this release). Each level is one 2048-cycle record, whose second to fifth harmonics fall in the band. The fifth harmonic (75 kHz) lies near the band edge, where the shaped quantisation noise of a record this short is highest, so it moves by several dB from one record to the next and sets THD at -3 and -1 dBFS. The earlier record of the same loop filter (commit a8b1934, before the ready timer moved the record's start) read -76.0 dBc of THD at -3 dBFS against -72.3 dBc here, with HD3 at -83.5 and -84.3 dBc. The row of the harmonic bench holds the third harmonic at -3 dBFS at or below -80 dBc at tt.
 
-| Input | HD2 | HD3 | THD (second to fifth) | SNDR of the record | Ideal loop THD, same record |
-|---|---|---|---|---|---|
-| -6 dBFS | -80.0 dBc | -87.2 dBc | -73.4 dBc | 69.4 dB | -83.7 dBc |
-| -3 dBFS | -88.0 dBc | -83.5 dBc | -76.0 dBc | 74.3 dB | -81.8 dBc |
-| -1 dBFS | -81.9 dBc | -78.9 dBc | -65.7 dBc | 65.3 dB | -68.7 dBc |
+| Input | HD2 | HD3 | HD5 | THD (second to fifth) | SNDR of the record | Ideal loop THD, same record |
+|---|---|---|---|---|---|---|
+| -6 dBFS | -90.4 dBc | -90.8 dBc | -87.7 dBc | -81.7 dBc | 77.7 dB | -83.7 dBc |
+| -3 dBFS | -88.8 dBc | -84.3 dBc | -72.9 dBc | -72.3 dBc | 71.4 dB | -81.8 dBc |
+| -1 dBFS | -86.5 dBc | -79.7 dBc | -67.8 dBc | -67.5 dBc | 67.4 dB | -68.7 dBc |
 
 A single 2048-cycle or 4096-cycle record reads SNDR only to within a few dB, so compare the SNDR column with the 65,536-cycle model figures, not with each other.
 

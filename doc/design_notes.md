@@ -149,6 +149,8 @@ No transistor change moved the harmonic by more than about 3 dB, and every one o
 
 **A jitter that moved the edge in the model's matrices was too slow.** Moving each DAC edge by its own shift needs two matrix exponentials a cycle, and a 9-by-9 exponential took about 10 ms with multithreaded BLAS on the loaded machine. The model instead adds the charge of the edge error, (old - new) d Fs of the DAC level over one period, to the part of the period before the nominal edge, which is exact for the charge on both DAC paths, and make jitter pins BLAS to one thread. Over the whole sweep it agrees with the error power that the edge error predicts within 0.15 dB, and a zero jitter leaves every record bit for bit unchanged.
 
+**A recorded run took a cell while it was being edited.** signoff copies the cells into a run's folder when the run starts, and one long overload-tone run started while cells/bias.spice held an unfinished ready timer. It was stopped and rerun from the deck of a run on the committed netlist. The recorded runs of this change (make crossings, make overload, make linearity, make model-curves, make jitter) ran on committed designs, and make crossings refuses a design with uncommitted changes.
+
 **Model runs on a fresh machine failed before the Python packages were installed.** The first model bench of this change stopped with "No module named 'scipy'", because make setup had not run. The make targets that run the model bench depend on setup, and CI installs requirements.txt first.
 
 ## Bias
