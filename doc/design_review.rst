@@ -293,10 +293,10 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
      - serious
      - The wakeup bench prints the time from enable to the first clock edge at or after ready
        from which both common modes stay within 20 mV and the next 256 cycles meet the
-       wake-up rows. The ready timer is now an RC after the bias starts (four 185 um strips of
+       wake-up rows. The ready timer is now an RC after the bias starts (four 176 um strips of
        res_high_po into 1.95 pF), whose spread over the corners is narrower than the bias
-       current's, so ready rises 0.66 to 0.96 us after enable and the loop converts 0.76 to
-       1.05 us after it.
+       current's, so ready rises 0.63 to 0.92 us after enable and the loop converts 0.66 to
+       0.95 us after it (at most 1.15 us over the crossings).
      - ``wakeup`` at every corner and over 5 mismatch samples, rows ``convert_time`` and
        ``convert_time_mismatch`` (at most 1.2 us), beside ``wake_ready_cm``,
        ``ready_after_bias`` and every wake-up row. ``tests/test_post.py`` (known answers for

@@ -77,7 +77,7 @@ Every figure of this datasheet holds when you drive SAPCT as the benches do. The
 | Clock | 100 ps edges through 50 ohm, 50% duty | rms edge jitter at most 57 ps (fast) and 230 ps (slow) for 68 dB, 22 ps and 96 ps for at most 1 dB of loss | `make jitter`, model |
 | Load on bs | 50 fF | | |
 
-The DAC switches the full reference step on every clock edge, so clock jitter moves charge by the whole step at the input, where the loop does not shape it. The table gives the model's SNDR at -6 dBFS against the rms jitter of the DAC edges at tt, each point the power mean of 21 records of 65,536 cycles (tones at bins 72 to 92, `make jitter` on commit cfe7b75, model). The same jitter costs 12 dB less in slow mode, whose period is four times longer. doc/jitter.md gives every point and the figure.
+The DAC switches the full reference step on every clock edge, so clock jitter moves charge by the whole step at the input, where the loop does not shape it. The table gives the model's SNDR at -6 dBFS against the rms jitter of the DAC edges at tt, each point the power mean of 21 records of 65,536 cycles (tones at bins 72 to 92, `make jitter` on commit f49e389, model). The same jitter costs 12 dB less in slow mode, whose period is four times longer. doc/jitter.md gives every point and the figure.
 
 | rms jitter | 0 | 10 ps | 20 ps | 50 ps | 100 ps | 200 ps |
 |---|---|---|---|---|---|---|
@@ -85,6 +85,13 @@ The DAC switches the full reference step on every clock edge, so clock jitter mo
 | Slow mode | 72.18 dB | 72.31 dB | 72.26 dB | 71.88 dB | 71.11 dB | 68.72 dB |
 
 ![Model SNDR against rms clock jitter in both modes](jitter.png)
+
+The DAC draws a switched current from refp and refn on every edge, so the references must be stiff at the clock rate. The harmonic bench ran with the benches' 10 ohm on each reference and with 100 ohm, both with 1 nF to ground (-3 dBFS at 15 kHz, 2048 cycles, fast mode, tt, transistors, OTA and network1 extracted). With 100 ohm the third harmonic rose by 3.3 dB and still met its -80 dBc row, while THD, which the fifth harmonic near the band edge sets in a record this short, did not move. Keep each reference's source within 10 ohm with 1 nF of decoupling to hold the datasheet's harmonic figures.
+
+| Reference source | HD2 | HD3 | THD | SNDR of the record | DAC edge spread | Run |
+|---|---|---|---|---|---|---|
+| 10 ohm, 1 nF | -88.8 dBc | -84.3 dBc | -72.3 dBc | 71.4 dB | 4.0 ps | `make linearity` on commit e858b5c |
+| 100 ohm, 1 nF | -86.1 dBc | -81.0 dBc | -72.4 dBc | 70.9 dB | 4.0 ps | `make jitter` on commit f49e389 |
 
 ## Results
 
