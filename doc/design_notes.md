@@ -179,6 +179,16 @@ The figures in this section come from `signoff sim` of single benches on the cir
 
 **In slow mode the common modes are closer to the edge of their band at release.** Ready does not depend on the mode, while the OTAs run at a quarter of their current in slow mode. A copy of the wakeup deck in slow mode (2.56 MHz, fast pin low, 12 us) read both common modes within 6.2 mV of settled when ready rose at tt, and within 17.0 mV at the slow corner, against the 20 mV that the fast-mode row allows. The wake-up rows of the specification are stated in fast mode, so no row holds this case.
 
+**The new timer redrew every mismatch sample, and the offset row failed.** The CI run of commit f49e389 read the offset's 3 sigma band over the 30 samples at -8.79 to +8.18 mV (mean -0.30 mV, standard deviation 2.83 mV), against the 8 mV row that -7.35 to +6.30 mV had met. The OTA and loop are unchanged. The bias block is the first instance of the netlist, and its new devices take their mismatch draws first, so every later device drew anew for the same seeds: a bench of the first OTA alone in its integrator's DC connection read 0.79, -0.02, -0.14, 0.19 and -0.14 mV over five samples with the old bias block and 3.02, 1.39, -0.62, -2.02 and -0.90 mV with the new one. Over 200 samples that bench reads 1.09 mV (extracted), so the modulator's offset, about twice the OTA's, has a 3 sigma near 6.5 to 7 mV, and one draw of 30 samples can read 8.5 mV. With the LVT PMOS mismatch switched off the OTA read 0.87 mV over 30 samples, and with the LVT NMOS mismatch off 0.72 mV, so the input pair and the PMOS loads (Avt 10.9 mV um on 18 um2 a side) set most of it. Three changes were tried, each recorded in signoff/attempts:
+
+| Attempt | OTA offset, 200 samples | Worst first-integrator margin | Other |
+|---|---|---|---|
+| Input pair w = 144 (four fingers a unit) | 0.89 mV | 56.1 deg (slow mode, fast corner) | via2 spacing error in the wider row |
+| The same with the Miller zero at 5.2, 6.1 and 7.2 kOhm | | 57.8, 61.2 and 52.3 deg | at 6.1 kOhm the second integrator read 58.8 deg and the drawn core 45.1 deg |
+| Input pair l = 3 (w = 72) | 1.00 mV | 57.7 deg (slow mode, fast corner) | |
+
+A wider pair loads the first stage's output and a longer one loses gm, and longer loads would slow the CM loop that the shorter reset now relies on. The row stays on the pending list as out of reach in this OTA. Meeting it with margin needs the pair, loads and compensation sized together.
+
 ## Comparator and DAC
 
 **The DAC pull-up measured 796 Ohm at the slow corner.** With W = 24 and the n-well on vdd, body effect weakened the PMOS whose source sits at refp. The n-well is now tied to refp, and the PMOS is W = 56 for the first integrator's DAC and W = 28 for the second's, with NMOS of W = 12 and 6. The paths now measure 270 Ohm and 539 Ohm there, under 0.2% of Rdac1 and Rdac2.
