@@ -20,27 +20,28 @@ The loop is two fully differential active-RC integrators in a cascade with distr
 
 ## Results
 
-The last whole CI run (`.ci/run` on a clean clone of commit 1571f15, 2026-12-23, with an empty HOME) took 39 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 30 minutes) while the harmonic record and the 30 mismatch samples of the DC accuracy bench share the other cores. Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. Transistor figures simulate the OTA and network1 as their extracted layout and the other blocks as schematics; model figures come from the model bench of the same run. In short:
+The last whole CI run (`.ci/run` on a clean clone of commit 2652489, 2026-12-24, with an empty HOME) took 45 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 30 minutes) while the harmonic record and the 30 mismatch samples of the DC accuracy bench share the other cores. Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. Transistor figures simulate the OTA and network1 as their extracted layout and the other blocks as schematics; model figures come from the model bench of the same run. In short:
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
 | SNDR at -6 dBFS, fast mode, 65,536 cycles | at least 68 dB | 70.97 dB (fast) | model |
 | SNDR at -6 dBFS, slow mode, 65,536 cycles | at least 68 dB | 70.85 dB (fast) | model |
-| Stretch: SNDR, fast mode, tt | at least 72 dB | 72.52 dB | model |
+| Stretch: SNDR, fast mode, tt | at least 72 dB | 72.45 dB | model |
 | Mean of 16 records of 4096 cycles against 65,536 cycles, both modes | at most 1 dB | 0.48 dB (slow) | model |
-| Model against transistors, first integrator peak | within 10% | 3.89% (slow) | model and transistors |
-| SNDR at -6 dBFS, 4096 cycles, tt | at least 68 dB | 71.69 dB | transistors |
-| Third harmonic at -3 dBFS, 2048 cycles, tt | at most -80 dBc | -83.5 dBc | transistors |
-| Integrator peaks, both modes | at most 0.64 V | 0.479 V (fast) | transistors |
-| Wake-up time | at most 4 us | 0.56 us (slow) | transistors |
-| Reference midpoint from 1 us after enable, and common modes when ready rises | within 5 mV and 20 mV of settled | 0.40 mV and 5.2 mV (mismatch samples) | transistors |
+| Model against transistors, first integrator peak | within 10% | 4.41% (tt) | model and transistors |
+| SNDR at -6 dBFS, 4096 cycles, tt | at least 68 dB | 70.6 dB | transistors |
+| Third harmonic at -3 dBFS, 2048 cycles, tt | at most -80 dBc | -84.3 dBc | transistors |
+| Integrator peaks, both modes | at most 0.64 V | 0.468 V (fast) | transistors |
+| Wake-up time, enable until the loop converts | at most 1.2 us (project row) | 0.95 us (slow), 0.86 us over 5 mismatch samples | transistors |
+| Common modes within 20 mV of settled after enable | at most 4 us | 0.46 us (slow) | transistors |
+| Reference midpoint from 1 us after enable, and common modes when ready rises | within 5 mV and 20 mV of settled | 0.14 mV and 3.7 mV | transistors |
 | Phase margins, every corner | at least 55 deg (60 deg project rows) | 63.0 deg (fast) | transistors |
-| Offset and gain error, 3 sigma band of 30 mismatch samples at tt | within 8 mV and 2% | -7.35 mV and 0.54% | transistors |
+| Offset and gain error, 3 sigma band of 30 mismatch samples at tt | within 8 mV and 2% | -8.79 mV (open, see below) and 0.50% | transistors |
 | Input-referred noise, 10 Hz to 80 kHz | at most 60 uV (34 uV budget at tt) | 29.6 uV (tt), 30.5 uV (fast), 34.94 uV (ff, 85 C, res and cap high) | .noise estimate |
 | Power, fast / slow mode | at most 1.2 / 0.4 mW at tt (1.08 / 0.36 mW project rows) | 0.95 / 0.28 mW (tt), 1.36 / 0.41 mW (fast) | transistors |
 | Power-down current | at most 2 uA | 0.066 uA | transistors |
 
-That run ended SIGNOFF PASS for core.toml, integrator1.toml and crossing.toml, and SIGNOFF OPEN for sapct.toml, whose one failure is the row in signoff/pending: the first 4096 cycles of the model's slow-mode record read 2.33 dB (tt) and 2.37 dB (slow corner) from its 65,536-cycle record against 2 dB, a row out of reach by the statistics of one record, with its three attempts in signoff/attempts. All three planted faults were caught (the retiming clock gate and the copied Rs strip in sapct.toml, the swapped CMFB gates in integrator1.toml). The commit after it adds only the documents written from that run (results, datasheet tables, spectrum, this section). doc/linearity.md comes from `make linearity` on commit a8b1934, doc/crossings.md and doc/overload.md from commit 935f7b6, whose circuit is the same.
+That run ended SIGNOFF PASS for core.toml, integrator1.toml and crossing.toml, and SIGNOFF OPEN for sapct.toml, whose two failures are the rows in signoff/pending, each out of reach with its three attempts in signoff/attempts. The first 4096 cycles of the model's slow-mode record read 2.33 dB (tt) and 3.75 dB (slow corner) from its 65,536-cycle record against 2 dB, a row out of reach by the statistics of one record. The offset's 3 sigma band over 30 mismatch samples reads -8.79 to +8.18 mV against 8 mV: the faster ready timer added devices to the bias block, which redrew every mismatch sample of the unchanged OTA, and the OTA's own 200-sample spread puts the modulator's 3 sigma near 6.5 to 7 mV, so whether 30 samples meet the row depends on their draw. The three attempts at a larger input pair each lowered a 60 degree phase-margin row below its limit (design notes). All three planted faults were caught (the retiming clock gate and the copied Rs strip in sapct.toml, the swapped CMFB gates in integrator1.toml), and every DAC edge spread row held (4.0 ps on the SNDR record). The commit after it adds only the documents written from that run (results, datasheet tables, spectrum, this section) and the wording of one row's description. doc/linearity.md, doc/overload.md and doc/model_curves.md come from make targets on commits e858b5c and 10eeae6, doc/jitter.md from commit f49e389, doc/small_signal.md from commit b9d4e42 (its transistor idle tone from 21cf7cd, whose loop is the same with the earlier ready timer) and doc/crossings.md from commit 90f2b56, whose circuit is that of this release.
 
 ## Using it
 

@@ -98,42 +98,44 @@ The DAC draws a switched current from refp and refn on every edge, so the refere
 Every transistor figure comes from a simulation in which the OTA (in both integrators) and the first integrator's network are their extracted layout and the other blocks are schematics with estimated wire loads. Model figures come from the model bench, whose block figures are simulated on those same netlists at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run.
 
 <!-- results table, written by scripts/results.py -->
-Figures from clean clone of commit 1571f15, 2026-12-23, 39 minutes. A dash marks a corner where the row is not judged.
+Figures from clean clone of commit 2652489, 2026-12-24, 45 minutes. A dash marks a corner where the row is not judged.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.3469 | 0.3191 | 0.4526 | transistors |
-| Second integrator peak, fast mode | at most 0.64 V | 0.131 | 0.1018 | 0.2411 | transistors |
-| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.3572 | 0.3308 | 0.4792 | transistors |
-| Second integrator peak, slow mode | at most 0.64 V | 0.1251 | 0.1051 | 0.2618 | transistors |
-| Tone gain, fast mode | 0.97 to 1.03 | 0.9983 | 1.001 | 1.006 | transistors |
-| Tone gain, slow mode | 0.97 to 1.03 | 1.007 | 1.004 | 1.009 | transistors |
-| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles (one such record spreads 0.93 dB std in the model at tt) | at least 68 dB | 71.69 | - | - | transistors |
-| SNDR at -6 dBFS, 80 kHz band, 65,536 cycles | at least 68 dB | 72.52 | 71.01 | 70.97 | model |
-| SNDR at -6 dBFS, 20 kHz band, 65,536 cycles | at least 68 dB | 72.67 | 71.59 | 70.85 | model |
-| Stretch: SNDR at -6 dBFS, fast mode | at least 72 dB | 72.52 | - | - | model |
-| Mean of 16 records of 4096 cycles against 65,536 cycles, fast mode | at most 1 dB | 0.4 | 0.48 | 0.42 | model |
-| Mean of 16 records of 4096 cycles against 65,536 cycles, slow mode | at most 1 dB | 0.18 | 0.39 | 0.11 | model |
-| First integrator peak, model against transistors | within 10% | 1.22 | 3.888 | 3.143 | model and transistors |
-| Third harmonic at -3 dBFS, 15 kHz, 2048 cycles | at most -80 dBc | -83.46 | - | - | transistors |
-| Wake-up time | at most 4 us | 0.3672 | 0.5625 | 0.3672 | transistors |
-| Common-mode error 4 us after enable | at most 20 mV | 0.253 | 0.268 | 0.31 | transistors |
-| Peak over 256 cycles after wake-up | at most 0.64 V | 0.3576 | 0.2844 | 0.4145 | transistors |
-| Bitstream mean error after wake-up, worst of 5 mismatch samples | at most 2% | 0.861 | - | - | transistors |
-| First integrator phase margin, fast mode | at least 55 deg | 76.57 | 79.13 | 75.22 | transistors |
+| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.3429 | 0.318 | 0.4205 | transistors |
+| Second integrator peak, fast mode | at most 0.64 V | 0.1287 | 0.0983 | 0.228 | transistors |
+| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.3701 | 0.3481 | 0.4679 | transistors |
+| Second integrator peak, slow mode | at most 0.64 V | 0.1395 | 0.1093 | 0.2383 | transistors |
+| Tone gain, fast mode | 0.97 to 1.03 | 1 | 1 | 1 | transistors |
+| Tone gain, slow mode | 0.97 to 1.03 | 0.9998 | 0.9992 | 0.9995 | transistors |
+| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles (one such record spreads 1.18 dB std in the model at tt) | at least 68 dB | 70.6 | - | - | transistors |
+| SNDR at -6 dBFS, 80 kHz band, 65,536 cycles | at least 68 dB | 72.45 | 71.22 | 70.97 | model |
+| SNDR at -6 dBFS, 20 kHz band, 65,536 cycles | at least 68 dB | 72.67 | 71.44 | 70.85 | model |
+| Stretch: SNDR at -6 dBFS, fast mode | at least 72 dB | 72.45 | - | - | model |
+| Mean of 16 records of 4096 cycles against 65,536 cycles, fast mode | at most 1 dB | 0.23 | 0.48 | 0.42 | model |
+| Mean of 16 records of 4096 cycles against 65,536 cycles, slow mode | at most 1 dB | 0.18 | 0.18 | 0.11 | model |
+| First integrator peak, model against transistors | within 10% | 4.409 | 0.98 | 1.972 | model and transistors |
+| Third harmonic at -3 dBFS, 15 kHz, 2048 cycles | at most -80 dBc | -84.3 | - | - | transistors |
+| Wake-up time, enable until the loop converts | at most 1.2 us | 0.8555 | 0.9531 | 0.6602 | transistors |
+| Wake-up time until the loop converts, worst of 5 mismatch samples | at most 1.2 us | 0.8555 | - | - | transistors |
+| Common modes within 20 mV of settled after enable | at most 4 us | 0.3672 | 0.4648 | 0.3672 | transistors |
+| Common-mode error 4 us after enable | at most 20 mV | 0.238 | 0.209 | 0.288 | transistors |
+| Peak over 256 cycles after wake-up | at most 0.64 V | 0.3201 | 0.2787 | 0.3663 | transistors |
+| Bitstream mean error after wake-up, worst of 5 mismatch samples | at most 2% | 0.702 | - | - | transistors |
+| First integrator phase margin, fast mode | at least 55 deg | 76.57 | 79.12 | 75.22 | transistors |
 | First integrator phase margin, slow mode | at least 55 deg | 67.42 | 71.18 | 63 | transistors |
 | Second integrator phase margin, fast mode | at least 55 deg | 77.45 | 79.87 | 73.14 | transistors |
 | Second integrator phase margin, slow mode | at least 55 deg | 68.13 | 71.87 | 63.94 | transistors |
-| Bias start-up time | at most 2 us | 0.2721 | 0.2917 | 0.2481 | transistors |
-| Reference midpoint deviation from 1 us after enable | at most 5 mV | 0.123 | 0.385 | 0.17 | transistors |
-| Output common-mode error when ready rises | at most 20 mV | 2.501 | 3.444 | 1.65 | transistors |
+| Bias start-up time | at most 2 us | 0.284 | 0.2982 | 0.2606 | transistors |
+| Reference midpoint deviation from 1 us after enable | at most 5 mV | 0.122 | 0.107 | 0.136 | transistors |
+| Output common-mode error when ready rises | at most 20 mV | 3.746 | 2.981 | 2.449 | transistors |
 | Input-referred noise, 10 Hz to 80 kHz | at most 60 uV (budget 34 uV at tt) | 29.59 | 27.55 | 30.53 | .noise estimate |
-| Power, fast mode | at most 1.2 mW | 0.9493 | - | - | transistors |
-| Power, fast mode, every corner | at most 1.5 mW | 0.9493 | 0.6665 | 1.364 | transistors |
-| Power, slow mode | at most 0.4 mW | 0.2821 | - | - | transistors |
-| Power, slow mode, every corner | at most 0.45 mW | 0.2821 | 0.1975 | 0.4118 | transistors |
-| Offset, 3 sigma band over 30 mismatch samples | within ±8 mV | -7.35 | - | - | transistors |
-| Gain error, 3 sigma band over 30 mismatch samples | within ±2% | 0.5385 | - | - | transistors |
+| Power, fast mode | at most 1.2 mW | 0.9458 | - | - | transistors |
+| Power, fast mode, every corner | at most 1.5 mW | 0.9458 | 0.6662 | 1.364 | transistors |
+| Power, slow mode | at most 0.4 mW | 0.2823 | - | - | transistors |
+| Power, slow mode, every corner | at most 0.45 mW | 0.2823 | 0.1982 | 0.4118 | transistors |
+| Offset, 3 sigma band over 30 mismatch samples | within ±8 mV | -8.791 | - | - | transistors |
+| Gain error, 3 sigma band over 30 mismatch samples | within ±2% | 0.5034 | - | - | transistors |
 | Power-down current, 85 C, worst of 1.7 to 1.9 V | at most 2 uA | 0.06637 | - | - | transistors |
 <!-- end of results table -->
 
@@ -159,10 +161,10 @@ Offset and gain are not trimmed. The dc_accuracy bench applies +0.4 V and then -
 
 | Figure | Mean | 3 sigma | Range of the 30 samples | Without mismatch |
 |---|---|---|---|---|
-| Input-referred offset | -0.52 mV | 6.83 mV | -4.5 to +3.7 mV | +0.04 mV |
-| Gain error | +0.007% | 0.53% | -0.29% to +0.45% | +0.009% |
+| Input-referred offset | -0.30 mV | 8.49 mV | -7.98 to +2.97 mV | +0.04 mV |
+| Gain error | +0.017% | 0.49% | -0.32% to +0.34% | +0.009% |
 
-The offset's 3 sigma is 0.85% of full scale. The wake-up mean error is a plain mean of 256 decisions, so it moves in whole counts of 0.78% of full scale, and an offset of one count (6.25 mV) moves it by one count.
+The offset's 3 sigma band, -8.79 to +8.18 mV, is 1.1% of full scale, and misses the project's 1% row, which stays open (signoff/pending). Most of it comes from the first OTA's LVT input pair and LVT PMOS loads. The OTA alone over 200 mismatch samples reads 1.09 mV, and the modulator's offset is about twice the OTA's, so its 3 sigma lies near 6.5 to 7 mV and one set of 30 samples can read 8.5 mV. The column without mismatch comes from a single run of the same OTA and loop before the ready timer changed (design notes, Linearity, margins and DC accuracy), since CI runs this bench with mismatch only. The wake-up mean error is a plain mean of 256 decisions, so it moves in whole counts of 0.78% of full scale, and an offset of one count (6.25 mV) moves it by one count.
 
 The plot below is the bitstream spectrum of the transistor SNDR record at tt, from the function bench of the same run, drawn by scripts/plots.py. The model's spectrum of the same tone over 65,536 cycles is in the Model section.
 
