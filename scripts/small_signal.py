@@ -20,8 +20,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from model_curves import block_figures  # noqa: E402
 from sapct import model  # noqa: E402
 from sapct.configs import write_configuration  # noqa: E402
-from sapct.measure import MeasureError, dac_edges, edge_figures, read_columns, sample_bits  # noqa: E402
-from sapct.post import first_edge, run_value  # noqa: E402
+from sapct.measure import MeasureError, dac_edges, edge_figures, read_columns  # noqa: E402
+from sapct.post import coherent_bits  # noqa: E402
 from sapct.small_signal import (FIRST_BIN, FLOOR_REACH, LOBE, bin_powers, dbfs, dynamic_range,  # noqa: E402
                                 largest_spur, loudest, tone_inputs)
 
@@ -154,9 +154,7 @@ def transistor_record(folder=RECORD_FOLDER):
     if not Path(folder, "bits.txt").exists():
         return None
     try:
-        start = first_edge(run_value(folder, "window_start_s"), IDLE_CLOCK)
-        data = read_columns(Path(folder, "bits.txt"), 2)
-        bits, _ = sample_bits(data[:, 0], data[:, 1], IDLE_CLOCK, start, IDLE_CYCLES, HIGH)
+        bits, start = coherent_bits(folder, IDLE_CLOCK, IDLE_CYCLES, HIGH)
         drive = read_columns(Path(folder, "dac.txt"), 2)
         mean, spread, skew = edge_figures(*dac_edges(drive[:, 0], drive[:, 1], IDLE_CLOCK, start, IDLE_CYCLES))
         spur = largest_spur(bits, model.OVERSAMPLING, IDLE_CLOCK)
