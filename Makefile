@@ -29,13 +29,13 @@ build/layout/ota.gds: layout/integrator1.tcl layout/core.tcl
 layout-png: build/layout/ota.gds
 	$(PYTHON_EXE) scripts/layout_png.py
 
-# its extraction by signoff, reduced for the whole-loop benches
+# its extraction by signoff, reduced for the whole-loop benches to the schematic's pieces
 extracted: build/reduced/ota.spice
 build/reduced/ota.spice: build/layout/ota.gds scripts/reduce_extracted.py cells/ota.spice cells/network1.spice
 	signoff extract signoff/integrator1.toml ota network1
 	mkdir -p build/reduced
-	$(PYTHON) scripts/reduce_extracted.py build/extracted/ota.spice build/reduced/ota.spice
-	$(PYTHON) scripts/reduce_extracted.py build/extracted/network1.spice build/reduced/network1.spice
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/ota.spice build/reduced/ota.spice cells/ota.spice
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/network1.spice build/reduced/network1.spice cells/network1.spice
 
 # whole modulator at the typical corner in fast mode
 main: setup extracted

@@ -57,7 +57,7 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the first integrator's core (ota, network1 and the placed and wired integrator1) in Magic from layout/integrator1.tcl into build/layout |
-| `make extracted` | Extracts the two drawn cells with `signoff extract` and writes the netlists that the whole-loop benches simulate (units merged, scripts/reduce_extracted.py) into build/reduced |
+| `make extracted` | Extracts the two drawn cells with `signoff extract` and writes the netlists that the whole-loop benches simulate (units merged, series strips merged back to the schematic's pieces, scripts/reduce_extracted.py) into build/reduced |
 | `make layout-png` | Redraws doc/layout.png from the drawn core |
 | `make sim BENCH=wakeup CORNER=slow` | One bench at one corner |
 | `make signoff` | `signoff run signoff/sapct.toml`: every row at every corner, with mismatch where a row asks for it |

@@ -298,6 +298,8 @@ layout/integrator1.tcl draws the OTA and network1 from the kit's device generato
 
 **The first CI run on the extracted core timed out.** With the resistors drawn as 25-, 12- and 8-strip chains and every coupling kept, the 4352-cycle SNDR record had not finished after its 85 minutes, and the whole CI run took 87 minutes and failed (clean clone of commit 86e24f3). Each strip is three elements and two inner nodes in the kit's model, so about 130 strips added some 400 nodes. The long resistors are now 5, 3 and 2 strips, and couplings under 1 fF go to ground at both ends. The first 8 us of the fast swing record then took 52.8 s against 70.5 s before (same batch). The Miller capacitors went from 1.0 pF to 1.1 pF (22.4 um to 23.7 um), because the redrawn core's slow-mode margin at the fast corner had fallen to 55.0 degrees; the core's own row now reads 63.7, 60.7 and 57.8 degrees at tt, slow and fast, and the fast-mode GBW 41 MHz at tt, where the plan assumed 40 MHz. With this netlist the power bench at the fast corner stopped with "timestep too small" at 1.8 us; the power rows are judged at tt alone, but the step failure's cause is not found.
 
+**Folded resistors would add a node a strip.** A long resistor drawn as a chain of short unit strips extracts as one device a strip, each with its own inner nodes, which is what made the first extracted SNDR record time out (above). scripts/reduce_extracted.py now reads the cell's schematic as well and merges each chain of series strips back into the pieces that the schematic lists. A chain is a run of strips through nets that are not ports and touch only two strip ends and capacitors. It is walked from one end, and a piece closes when the strips' equivalent length (their lengths plus 1.1357 um for the heads of every strip after the first, from the kit's head and sheet resistance) equals the schematic's next piece within 0.2%. Each removed joint's capacitance goes to the piece's two ends in proportion to its position along the piece, and the script checks that the total is unchanged. A chain that overshoots a piece, stops inside one or has no schematic counterpart stops the build. The drawn core still has one strip a piece, so today every chain closes strip by strip and the reduced netlists are unchanged apart from more digits in the ground capacitors (at most 3.5e-6 relative). Tests in tests/test_reduce_extracted.py cover a chain of known strips and capacitances, the same chain listed from the other end, unequal pieces in both orders, chains that do not close, and missing or garbled schematics.
+
 **The top cell lost the resistor implant.** integrator1 written from the cells in memory carried no rpm layer on network1's resistors, which then extracted as generic poly. The script now reads the two cells back from their own GDS with `gds readonly true` before it places them. The placed and wired core is checked by core.toml (DRC, LVS and bank_ratio).
 
 ## Latch states in power-down
