@@ -16,22 +16,25 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	mkdir -p build && touch $@
 
-# first integrator core drawn from the kit's device generators
+# leaf cells and the integrators placed from them, drawn from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/ota.gds
-build/layout/ota.gds: layout/integrator1.tcl layout/core.tcl
+DRAWN := ota network1 integrator1
+layout: build/layout/integrator1.gds
+build/layout/integrator1.gds: layout/core.tcl $(DRAWN:%=layout/%.tcl)
 	rm -rf build/layout && mkdir -p build/layout
-	$(MAGIC) layout/integrator1.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	! grep -n "^Error" build/layout/magic.log
-	test -s build/layout/ota.gds && test -s build/layout/network1.gds && test -s build/layout/integrator1.gds
+	for cell in $(DRAWN); do \
+	    $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	    ! grep -n "^Error" build/layout/$$cell.log || exit 1; \
+	    test -s build/layout/$$cell.gds || exit 1; \
+	done
 
 # layout plot for the datasheet
-layout-png: build/layout/ota.gds
+layout-png: build/layout/integrator1.gds
 	$(PYTHON_EXE) scripts/layout_png.py
 
-# its extraction by signoff, reduced for the whole-loop benches to the schematic's pieces
+# their extraction by signoff, with parallel units and series strips merged to the schematic's pieces
 extracted: build/reduced/ota.spice
-build/reduced/ota.spice: build/layout/ota.gds scripts/reduce_extracted.py cells/ota.spice cells/network1.spice
+build/reduced/ota.spice: build/layout/integrator1.gds scripts/reduce_extracted.py cells/ota.spice cells/network1.spice
 	signoff extract signoff/integrator1.toml ota network1
 	mkdir -p build/reduced
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/ota.spice build/reduced/ota.spice cells/ota.spice

@@ -68,9 +68,9 @@ XRgb tp tn vss network1_bridge ; 431 k bridge makes 6.64 M across the T
 
 * C1 bank, one unit in fast mode and four in slow mode
 * Each unit is four 22.87 um squares, within the kit generator's 30 um.
-XC1p0 c1p0 x1n sky130_fd_pr__cap_mim_m3_1 w=22.87 l=22.87 m=4 mult=4 ; about 4.2 pF of MIM, 4.49 pF with its drawn plate coupling, sets K = 0.170 with 128 k at 10.24 MHz, bottom plate on the driven side
+XC1p0 c1p0 x1n sky130_fd_pr__cap_mim_m3_1 w=22.49 l=22.49 m=4 mult=4 ; about 4.2 pF of MIM, 4.49 pF with its drawn plate coupling, sets K = 0.170 with 128 k at 10.24 MHz, bottom plate on the driven side
 XC1p1 c1p1 x1n sky130_fd_pr__cap_mim_m3_1 w=22.87 l=22.87 m=12 mult=12 ; three slow-mode units as one
-XC1n0 c1n0 x1p sky130_fd_pr__cap_mim_m3_1 w=22.87 l=22.87 m=4 mult=4
+XC1n0 c1n0 x1p sky130_fd_pr__cap_mim_m3_1 w=22.49 l=22.49 m=4 mult=4
 XC1n1 c1n1 x1p sky130_fd_pr__cap_mim_m3_1 w=22.87 l=22.87 m=12 mult=12
 
 * unit switches on the summing-node side

@@ -1,10 +1,13 @@
 * Two-stage Miller OTA with CMFB
 
-* Common-mode sense resistor, 500 k in three matched strips
+* Common-mode sense resistor, 500 k in six matched pieces
 .subckt ota_sense a b sub
-XR1 a n1 sub sky130_fd_pr__res_high_po w=0.69 l=352.19 ; strip length with its heads gives the piece's resistance
-XR2 n1 n2 sub sky130_fd_pr__res_high_po w=0.69 l=352.19
-XR3 n2 b sub sky130_fd_pr__res_high_po w=0.69 l=352.19
+XR1 a n1 sub sky130_fd_pr__res_high_po w=0.69 l=175.53 ; piece length with its heads gives a sixth of the resistance, drawn as two strips
+XR2 n1 n2 sub sky130_fd_pr__res_high_po w=0.69 l=175.53
+XR3 n2 n3 sub sky130_fd_pr__res_high_po w=0.69 l=175.53
+XR4 n3 n4 sub sky130_fd_pr__res_high_po w=0.69 l=175.53
+XR5 n4 n5 sub sky130_fd_pr__res_high_po w=0.69 l=175.53
+XR6 n5 b sub sky130_fd_pr__res_high_po w=0.69 l=175.53
 .ends ota_sense
 
 .subckt ota vdd vss inp inn outp outn vcm ibias en
@@ -38,8 +41,8 @@ XMop outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=
 XMon outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * Miller compensation
-XRzp o1p zp vss sky130_fd_pr__res_high_po w=0.69 l=8.5 ; about 4.8 k, zero in the left half plane, set with the drawn core's output load
-XRzn o1n zn vss sky130_fd_pr__res_high_po w=0.69 l=8.5
+XRzp o1p zp vss sky130_fd_pr__res_high_po w=0.69 l=9 ; about 5.0 k, zero in the left half plane, set with the drawn core's output load
+XRzn o1n zn vss sky130_fd_pr__res_high_po w=0.69 l=9
 XCcp zp outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF with the wide pair sets GBW, margin kept at nominal current and -40 C
 XCcn zn outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

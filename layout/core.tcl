@@ -73,8 +73,112 @@ proc terms {dev} {
             lappend t [list $T -0.73 $cy down m4]
             lappend t [list $B [expr {$w/2.0 + 0.67}] [expr {$cy - $l/2.0 - 0.14}] down m4]
         }
+        a {
+            lassign [extent $dev] hx hy
+            foreach h [heads $dev] {
+                lassign $h net x end
+                set y [expr {$end eq "top" ? 2*$hy - 1.645 : 1.645}]
+                lappend t [list $net $x $y [expr {$end eq "top" ? "up" : "down"}] m2]
+            }
+        }
+        b {
+            lassign [bankgeo $dev] hx hy lines arrays
+            foreach ln $lines {
+                lassign $ln net x
+                lappend t [list $net $x 1.0 down m4]
+            }
+            foreach ax $arrays {
+                lassign $ax adev x0
+                lassign [extent $adev] ahx ahy
+                foreach at [terms $adev] {
+                    lassign $at net dx dy dir lay
+                    lappend t [list $net [expr {$x0 + $dx}] [expr {$hy - $ahy + $dy}] $dir $lay]
+                }
+            }
+        }
     }
     return $t
+}
+
+# Resistor arrays: {a NAME l strips}, strips listed left to right as
+# {bottom top} head nets. Nets starting with _ are joints between
+# neighbours, and - marks a dummy tied to the guard ring.
+proc heads {dev} {
+    lassign $dev - name l strips
+    set n [llength $strips]
+    set x0 [expr {-($n - 1)/2.0*1.17}]
+    set out {}
+    foreach end {bottom top} k {0 1} {
+        set prev ""
+        for {set i 0} {$i < $n} {incr i} {
+            set net [lindex $strips $i $k]
+            if {$net ne $prev && $net ne "-" && [string index $net 0] ne "_"} {
+                lappend out [list $net [expr {$x0 + $i*1.17}] $end]
+            }
+            set prev $net
+        }
+    }
+    return $out
+}
+
+# Banks: {b NAME unit edge rows arrays}, a common-centroid array of MIM
+# units with a ring of edge dummies over resistor arrays. rows lists
+# {top bottom ?size?} of each unit from the top row down; each unit
+# column drops its nets on metal5 lines to the bank's lower edge.
+proc bankgeo {dev} {
+    lassign $dev - name w e rows arrays
+    set px [expr {$w + 3.16}]
+    set py [expr {$w + 1.6}]
+    set ncol [llength [lindex $rows 0]]
+    set nrow [llength $rows]
+    set bw [expr {$ncol*$px + 2*($e + 3.16) - 1.3}]
+    set bh [expr {$nrow*$py + 2*($e + 1.6) - 1.2}]
+    # arrays side by side under the core
+    set aw 0
+    set ah 0
+    foreach a $arrays {
+        lassign [extent $a] ahx ahy
+        set aw [expr {$aw + 2*$ahx + 0.9}]
+        set ah [expr {max($ah, 2*$ahy)}]
+    }
+    set hx [expr {max($bw, $aw)/2.0}]
+    set hy [expr {max($bh + 4.8, $ah)/2.0}]
+    set placed {}
+    set x [expr {-$aw/2.0}]
+    foreach a $arrays {
+        lassign [extent $a] ahx ahy
+        lappend placed [list $a [expr {$x + $ahx}]]
+        set x [expr {$x + 2*$ahx + 0.9}]
+    }
+    # metal5 lines: the column's top plate nets, then vss, then its bottom plate net
+    set lines {}
+    for {set j 0} {$j < $ncol} {incr j} {
+        set cx [expr {-$bw/2.0 + $e + 4.09 + $w/2.0 + $j*$px}]
+        set tops {}
+        set bot {}
+        foreach r $rows {
+            lassign [lindex $r $j] T B
+            if {[lsearch $tops $T] < 0} {lappend tops $T}
+            if {[lsearch $bot $B] < 0} {lappend bot $B}
+        }
+        if {[llength $bot] != 1} {error "$name: column $j has bottom plates [join $bot]"}
+        set k 0
+        foreach net [concat [lsort $tops] vss] {
+            lappend lines [list $net [expr {$cx - 0.73 + ($k - 1.5)*3.2}] $j]
+            incr k
+        }
+        lappend lines [list $bot [expr {$cx + $w/2.0 + 1.55}] $j]
+    }
+    lappend lines [list vss [expr {-$bw/2.0 + ($e + 1.86)/2.0 - 0.73}] -1]
+    lappend lines [list vss [expr {$bw/2.0 - ($e + 1.86)/2.0 - 0.73}] $ncol]
+    foreach p $lines {
+        foreach o $lines {
+            if {[lindex $p 0] ne [lindex $o 0] && abs([lindex $p 1] - [lindex $o 1]) < 3.19} {
+                error "$name: metal5 lines of [lindex $p 0] and [lindex $o 0] are too close"
+            }
+        }
+    }
+    list $hx $hy $lines $placed $bw $bh $px $py
 }
 
 # half width and height of a device's outline
@@ -84,6 +188,8 @@ proc extent {dev} {
         r {lassign $dev - name l n; list [expr {($n - 1)/2.0*1.17 + 0.91}] [expr {$l/2.0 + 2.645}]}
         c {lassign $dev - name w l; list [expr {$w/2.0 + 0.93 + 0.6}] [expr {$l/2.0 + 1.6}]}
         g {list [expr {[lindex $dev 1]/2.0}] 0}
+        a {lassign $dev - name l strips; list [expr {([llength $strips] - 1)/2.0*1.17 + 0.91}] [expr {$l/2.0 + 2.645}]}
+        b {lrange [bankgeo $dev] 0 1}
     }
 }
 
@@ -133,6 +239,113 @@ proc draw {dev x base rail} {
             lassign $dev - name w l T B
             set cy [expr {$base + $l/2.0 + 1.6}]
             place $name sky130_fd_pr__cap_mim_m3_1 "w $w l $l" $x $cy
+        }
+        a {
+            lassign $dev - name l strips
+            set n [llength $strips]
+            set cy [expr {$base + $l/2.0 + 2.645}]
+            place $name sky130_fd_pr__res_high_po_0p69 "l $l nx $n guard 1 viagb 100 viagt 0 viagl 0 viagr 0" $x $cy
+            set x0 [expr {$x - ($n - 1)/2.0*1.17}]
+            foreach k {0 1} s {-1 1} {
+                set i 0
+                while {$i < $n} {
+                    set net [lindex $strips $i $k]
+                    set j $i
+                    while {$j + 1 < $n && [lindex $strips [expr {$j + 1}] $k] eq $net} {incr j}
+                    if {$net eq "-"} {
+                        # dummy heads to the guard ring
+                        for {set d $i} {$d <= $j} {incr d} {
+                            set xd [expr {$x0 + $d*1.17}]
+                            r locali [expr {$xd - 0.17}] [expr {$cy + $s*($l/2.0 + 1.8)}] [expr {$xd + 0.17}] [expr {$cy + $s*($l/2.0 + 2.7)}]
+                        }
+                    } elseif {$j > $i} {
+                        # heads of one net joined
+                        r m1 [expr {$x0 + $i*1.17 - 0.295}] [expr {$cy + $s*($l/2.0 + 0.3)}] [expr {$x0 + $j*1.17 + 0.295}] [expr {$cy + $s*($l/2.0 + 1.7)}]
+                    }
+                    set i [expr {$j + 1}]
+                }
+            }
+        }
+        b {
+            lassign [bankgeo $dev] hx hy lines arrays bw bh px py
+            lassign $dev - name w e rows
+            set cy [expr {$base + $hy}]
+            set nrow [llength $rows]
+            set ncol [llength [lindex $rows 0]]
+            set core [expr {$nrow*$py - 1.2}]
+
+            # resistor arrays under a grounded metal2 shield
+            foreach ax $arrays {
+                lassign $ax adev ax0
+                lassign [extent $adev] ahx ahy
+                if {[lindex $adev 2]/2.0 < $core/2.0 + 0.5} {error "$name: [lindex $adev 1] is shorter than the bank"}
+                draw $adev [expr {$x + $ax0}] [expr {$cy - $ahy}] $rail
+            }
+            r m2 [expr {$x - $bw/2.0 + $e + 3.16}] [expr {$cy - $core/2.0}] [expr {$x + $bw/2.0 - $e - 3.16}] [expr {$cy + $core/2.0}]
+            # shield and rings to the rail at the first array's corner
+            lassign [lindex $arrays 0] adev ax0
+            lassign [extent $adev] ahx ahy
+            set xs [expr {$x + $ax0 - $ahx}]
+            r m2 [expr {$xs - 0.15}] [expr {$cy - $ahy}] [expr {$xs + 0.15}] [expr {$cy - $core/2.0 + 0.5}]
+            v1 $xs [expr {$cy - $ahy}]
+            foreach ax $arrays {
+                lassign $ax adev ax0
+                lassign [extent $adev] ahx ahy
+                set xs [expr {$x + $ax0 - $ahx}]
+                r m1 [expr {$xs - 0.115}] $base [expr {$xs + 0.115}] [expr {$cy - $ahy}]
+            }
+
+            # units and edge dummies
+            for {set i -1} {$i <= $nrow} {incr i} {
+                for {set j -1} {$j <= $ncol} {incr j} {
+                    set inner [expr {$i >= 0 && $i < $nrow && $j >= 0 && $j < $ncol}]
+                    set uw [expr {$j < 0 || $j == $ncol ? $e : $w}]
+                    set uh [expr {$i < 0 || $i == $nrow ? $e : $w}]
+                    if {$inner && [llength [lindex $rows $i $j]] > 2} {
+                        set uw [lindex $rows $i $j 2]
+                        set uh $uw
+                    }
+                    if {$j < 0} {set ux [expr {$x - $bw/2.0 + ($e + 1.86)/2.0}]} \
+                    elseif {$j == $ncol} {set ux [expr {$x + $bw/2.0 - ($e + 1.86)/2.0}]} \
+                    else {set ux [expr {$x - $bw/2.0 + $e + 4.09 + $w/2.0 + $j*$px}]}
+                    if {$i < 0} {set uy [expr {$cy + $bh/2.0 - ($e + 0.4)/2.0}]} \
+                    elseif {$i == $nrow} {set uy [expr {$cy - $bh/2.0 + ($e + 0.4)/2.0}]} \
+                    else {set uy [expr {$cy + $bh/2.0 - $e - 1.8 - $w/2.0 - $i*$py}]}
+                    set uname [format "%s_%d_%d" $name [expr {$i + 1}] [expr {$j + 1}]]
+                    place $uname sky130_fd_pr__cap_mim_m3_1 "w $uw l $uh" $ux $uy
+                    set yg [expr {$uy - $uh/2.0 - 0.8}]
+                    if {$inner} {
+                        lassign [lindex $rows $i $j] T B
+                    } else {
+                        # dummy plates shorted, on the vss line
+                        r m4 [expr {$ux + $uw/2.0 - 1.4}] [expr {$uy - 0.6}] [expr {$ux + $uw/2.0 + 0.91}] [expr {$uy + 0.6}]
+                        set T vss
+                        set B ""
+                    }
+                    # top plate through the gap below, bottom plate beside its strip
+                    foreach ln $lines {
+                        lassign $ln net lx lj
+                        if {$lj != $j} {continue}
+                        set lx [expr {$x + $lx}]
+                        if {$net eq $T} {
+                            r m4 [expr {$lx - 0.3}] [expr {$uy - $uh/2.0 + 1.0}] [expr {$lx + 0.3}] $yg
+                            sq via4 $lx $yg 0.59
+                        }
+                        if {$net eq $B} {
+                            r m4 [expr {$ux + $uw/2.0 + 0.6}] [expr {$uy - 0.64}] [expr {$lx + 0.59}] [expr {$uy + 0.64}]
+                            sq via4 $lx $uy 0.59
+                        }
+                    }
+                }
+            }
+
+            # metal5 lines down to their drops below the bank
+            foreach ln $lines {
+                lassign $ln net lx lj
+                set lx [expr {$x + $lx}]
+                r m5 [expr {$lx - 0.8}] [expr {$base + 0.25}] [expr {$lx + 0.8}] [expr {$cy + $bh/2.0 - $e + 0.2}]
+                sq via4 $lx [expr {$base + 1.0}] 0.59
+            }
         }
     }
 }
@@ -184,7 +397,7 @@ proc cell {name rows ports} {
             lassign $d dev xc
             foreach t [terms $dev] {
                 lassign $t net dx dy dir lay
-                if {$net eq $rail && $type ne "c"} {set dir rail}
+                if {$net eq $rail && $type ne "c" && $lay ne "m4"} {set dir rail}
                 lappend tl [list $net [expr {$xc + $dx}] $dy $dir $lay]
             }
         }
@@ -221,7 +434,8 @@ proc cell {name rows ports} {
     set stubs {}
     set capy {}
     for {set i 0} {$i < $nrow} {incr i} {
-        if {[lindex [lindex $rows $i] 0] eq "c"} {lappend capy [list $base($i) [expr {$base($i) + $height($i)}]]}
+        set plates [concat [lsearch -all -index 0 [lindex $rows $i 1] b] [lsearch -all -index 0 [lindex $rows $i 1] c]]
+        if {[lindex [lindex $rows $i] 0] eq "c" || [llength $plates]} {lappend capy [list $base($i) [expr {$base($i) + $height($i)}]]}
     }
     for {set i 0} {$i < $nrow} {incr i} {
         set type [lindex [lindex $rows $i] 0]
@@ -337,4 +551,138 @@ proc cell {name rows ports} {
     foreach net $ports {set portinfo($name,$net) [list $sx($net) [lsort -real $tracks($net)]]}
     select top cell
     puts "cell $name: [box values]"
+}
+
+# port spines of a drawn cell, kept for the cell that places it
+proc saveports {name} {
+    global portinfo
+    set f [open build/layout/$name.ports w]
+    foreach key [array names portinfo $name,*] {puts $f [list $key $portinfo($key)]}
+    close $f
+}
+proc loadports {name} {
+    global portinfo
+    set f [open build/layout/$name.ports]
+    while {[gets $f line] >= 0} {set portinfo([lindex $line 0]) [lindex $line 1]}
+    close $f
+}
+
+# an amplifier left of its network, joined net by net
+# Each joined net leaves its two port spines on metal3 at one of its own
+# tracks and crosses the gap on its own metal4 line.
+proc integrate {top amp net joins own ports} {
+    global portinfo SPINE
+    loadports $amp
+    loadports $net
+    set orx -1e9
+    set nlx 1e9
+    foreach {a b} $joins {
+        set orx [expr {max($orx, [lindex $portinfo($amp,$a) 0])}]
+        set nlx [expr {min($nlx, [lindex $portinfo($net,$b) 0])}]
+    }
+    # the drawn leaves as written, so their resistor implant stays
+    gds readonly true
+    gds read build/layout/$amp.gds
+    gds read build/layout/$net.gds
+    # gap lines right of every spine of the amplifier
+    load $amp
+    select top cell
+    set orx [expr {max($orx, [lindex [box values] 2]/200.0)}]
+    set xg [expr {$orx + 1.5}]
+    set dx [expr {ceil($xg + [llength $joins]/2*$SPINE + 0.5 - $nlx)}]
+    load $top
+    box 0 0 0 0
+    getcell $amp child 0 0
+    identify xamp
+    box [q $dx]um 0 [q $dx]um 0
+    getcell $net child 0 0
+    identify xnet
+    set used {}
+    set k 0
+    foreach {a b} $joins {
+        lassign $portinfo($amp,$a) xa ya
+        lassign $portinfo($net,$b) xb yb
+        set xb [expr {$xb + $dx}]
+        set xk [expr {$xg + $k*$SPINE}]
+        # pairs of tracks, nearest first, clear of the other stubs
+        set best {}
+        foreach y1 $ya {foreach y2 $yb {lappend best [list [expr {abs($y1 - $y2)}] $y1 $y2]}}
+        set pick {}
+        foreach c [lsort -real -index 0 $best] {
+            lassign $c - y1 y2
+            set ok 1
+            foreach u $used {
+                lassign $u u1 u2
+                if {abs($y1 - $u2) < 0.8 || abs($y2 - $u1) < 0.8} {set ok 0; break}
+            }
+            if {$ok} {set pick [list $y1 $y2]; break}
+        }
+        if {$pick eq {}} {error "no clear tracks to join $a and $b"}
+        lassign $pick y1 y2
+        lappend used $pick
+        r m3 [expr {$xa - 0.21}] [expr {$y1 - 0.21}] [expr {$xk + 0.21}] [expr {$y1 + 0.21}]
+        r m3 [expr {$xk - 0.21}] [expr {$y2 - 0.21}] [expr {$xb + 0.21}] [expr {$y2 + 0.21}]
+        r m4 [expr {$xk - 0.22}] [expr {min($y1, $y2) - 0.22}] [expr {$xk + 0.22}] [expr {max($y1, $y2) + 0.22}]
+        v3 $xk $y1
+        v3 $xk $y2
+        set at($b) [list $xk $y2]
+        incr k
+    }
+    # top ports: joined nets on their gap lines, the others on their spines
+    foreach {cell netname} $own {
+        lassign $portinfo($cell,$netname) x y
+        if {$cell eq $net} {set x [expr {$x + $dx}]}
+        set at($netname) [list $x [lindex $y 0]]
+    }
+    set idx 0
+    foreach netname $ports {
+        lassign $at($netname) x y
+        sq m4 $x $y 0.3
+        box [q [expr {$x - 0.3}]]um [q [expr {$y - 0.3}]]um [q [expr {$x + 0.3}]]um [q [expr {$y + 0.3}]]um
+        label $netname c metal4
+        port make [incr idx]
+    }
+    select top cell
+    puts "cell $top: [box values]"
+}
+
+# kit devices
+set N sky130_fd_pr__nfet_01v8
+set NL sky130_fd_pr__nfet_01v8_lvt
+set PL sky130_fd_pr__pfet_01v8_lvt
+set P sky130_fd_pr__pfet_01v8
+
+# lay out units by a pattern of keys
+proc pattern {keys table} {
+    set out {}
+    foreach k $keys {
+        upvar #0 count_$k c
+        if {![info exists c]} {set c 0}
+        incr c
+        set spec [dict get $table $k]
+        lappend out [linsert $spec 1 X$k$c]
+    }
+    return $out
+}
+
+# Strips of a resistor from net a to net b in n units, left to right.
+# Each unit is shortened by the heads it adds, so the chain has the
+# resistance of one strip of length l: the kit's heads equal 1.1357 um
+# of a 0.69 um strip.
+set HEAD 1.1357
+proc unitlength {l n} {
+    global HEAD
+    expr {round((($l + $HEAD)/$n - $HEAD)*100)/100.0}
+}
+proc serp {a b n} {
+    global serpid
+    if {![info exists serpid]} {set serpid 0}
+    set out {}
+    set in $a
+    for {set i 0} {$i < $n} {incr i} {
+        set next [expr {$i == $n - 1 ? $b : "_[incr serpid]"}]
+        if {$i % 2} {lappend out [list $next $in]} else {lappend out [list $in $next]}
+        set in $next
+    }
+    return $out
 }
