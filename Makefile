@@ -18,9 +18,9 @@ build/.setup: requirements.txt
 
 # leaf cells and the integrators placed from them, drawn from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := ota network1 integrator1
-layout: build/layout/integrator1.gds
-build/layout/integrator1.gds: layout/core.tcl $(DRAWN:%=layout/%.tcl)
+DRAWN := ota network1 network2 integrator1 integrator2
+layout: build/layout/integrator2.gds
+build/layout/integrator2.gds: layout/core.tcl $(DRAWN:%=layout/%.tcl)
 	rm -rf build/layout && mkdir -p build/layout
 	for cell in $(DRAWN); do \
 	    $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; \
@@ -29,16 +29,18 @@ build/layout/integrator1.gds: layout/core.tcl $(DRAWN:%=layout/%.tcl)
 	done
 
 # layout plot for the datasheet
-layout-png: build/layout/integrator1.gds
+layout-png: build/layout/integrator2.gds
 	$(PYTHON_EXE) scripts/layout_png.py
 
 # their extraction by signoff, with parallel units and series strips merged to the schematic's pieces
 extracted: build/reduced/ota.spice
-build/reduced/ota.spice: build/layout/integrator1.gds scripts/reduce_extracted.py cells/ota.spice cells/network1.spice
-	signoff extract signoff/integrator1.toml ota network1
+LEAVES := ota network1 network2
+build/reduced/ota.spice: build/layout/integrator2.gds scripts/reduce_extracted.py $(LEAVES:%=cells/%.spice)
+	signoff extract signoff/integrator1.toml $(LEAVES)
 	mkdir -p build/reduced
-	$(PYTHON) scripts/reduce_extracted.py build/extracted/ota.spice build/reduced/ota.spice cells/ota.spice
-	$(PYTHON) scripts/reduce_extracted.py build/extracted/network1.spice build/reduced/network1.spice cells/network1.spice
+	for cell in $(LEAVES); do \
+	    $(PYTHON) scripts/reduce_extracted.py build/extracted/$$cell.spice build/reduced/$$cell.spice cells/$$cell.spice || exit 1; \
+	done
 
 # whole modulator at the typical corner in fast mode
 main: setup extracted

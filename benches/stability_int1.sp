@@ -49,8 +49,8 @@ XRln4 rm3 vcm 0 sky130_fd_pr__res_high_po w=0.69 l=51.4
 Cwp x1p 0 10f
 Cwn x1n 0 10f
 
-* start the operating point near the reset state
-.nodeset v(yp)=0.9 v(yn)=0.9 v(sump)=0.9 v(sumn)=0.9
+* start the operating point near the reset state, with the bias block running
+.nodeset v(yp)=0.9 v(yn)=0.9 v(sump)=0.9 v(sumn)=0.9 v(ibias)=0.7
 
 Xamp vdd 0 sump sumn yp yn vcmo ibias en ota
 Xnet vdd 0 inp inn dacp dacn x2p x2n x1p x1n sump sumn en ready fast network1

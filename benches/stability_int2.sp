@@ -39,8 +39,8 @@ Ldcn x2p sumn 1e6
 Cqp x2p 0 30f
 Cqn x2n 0 30f
 
-* start the operating point near the reset state
-.nodeset v(yp)=0.9 v(yn)=0.9 v(sump)=0.9 v(sumn)=0.9
+* start the operating point near the reset state, with the bias block running
+.nodeset v(yp)=0.9 v(yn)=0.9 v(sump)=0.9 v(sumn)=0.9 v(ibias)=0.7
 
 Xamp vdd 0 sump sumn yp yn vcmo ibias en ota
 Xnet vdd 0 x1p x1n dacp dacn x2p x2n sump sumn en ready fast network2

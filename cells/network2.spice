@@ -22,12 +22,12 @@ XMscn rcne run sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 p
 XMscnp rcne runb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DAC resistors, crossed so feedback subtracts
-XRrdp1 dacp rdp1 vss sky130_fd_pr__res_high_po w=0.69 l=220.38 ; 104 k a piece, 313 k sets kd2
-XRrdp2 rdp1 rdp2 vss sky130_fd_pr__res_high_po w=0.69 l=220.38
-XRrdp3 rdp2 rdpe vss sky130_fd_pr__res_high_po w=0.69 l=220.38
-XRrdn1 dacn rdn1 vss sky130_fd_pr__res_high_po w=0.69 l=220.38
-XRrdn2 rdn1 rdn2 vss sky130_fd_pr__res_high_po w=0.69 l=220.38
-XRrdn3 rdn2 rdne vss sky130_fd_pr__res_high_po w=0.69 l=220.38
+XRrdp1 dacp rdp1 vss sky130_fd_pr__res_high_po w=0.69 l=222.04 ; 104 k a piece, 313 k sets kd2
+XRrdp2 rdp1 rdp2 vss sky130_fd_pr__res_high_po w=0.69 l=222.04
+XRrdp3 rdp2 rdpe vss sky130_fd_pr__res_high_po w=0.69 l=222.04
+XRrdn1 dacn rdn1 vss sky130_fd_pr__res_high_po w=0.69 l=222.04
+XRrdn2 rdn1 rdn2 vss sky130_fd_pr__res_high_po w=0.69 l=222.04
+XRrdn3 rdn2 rdne vss sky130_fd_pr__res_high_po w=0.69 l=222.04
 
 * DAC switches at the summing nodes
 XMsdp rdpe run sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.3 % of Rdac2
@@ -41,10 +41,10 @@ XRsn x2p bn vss sky130_fd_pr__res_high_po w=0.69 l=3.56
 
 * C2 bank, one unit (4 squares) in fast mode and four in slow mode
 * Each square is 22.36 um, within the kit generator's 30 um.
-XC2p0 c2p0 bp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 m=4 mult=4 ; four squares of about 1 pF, 4.0 pF sets k12 = 0.246 with 99 k, bottom plate on the driven side
-XC2p1 c2p1 bp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 m=12 mult=12 ; three slow-mode units as one
-XC2n0 c2n0 bn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 m=4 mult=4
-XC2n1 c2n1 bn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 m=12 mult=12 ; three slow-mode units as one
+XC2p0 c2p0 bp sky130_fd_pr__cap_mim_m3_1 w=21.15 l=21.15 m=4 mult=4 ; four squares of about 0.9 pF, which with their drawn plate coupling set k12 = 0.246 with 99 k, bottom plate on the driven side
+XC2p1 c2p1 bp sky130_fd_pr__cap_mim_m3_1 w=21.71 l=21.71 m=12 mult=12 ; three slow-mode units as one, larger than the fast unit by the coupling only fast mode sees
+XC2n0 c2n0 bn sky130_fd_pr__cap_mim_m3_1 w=21.15 l=21.15 m=4 mult=4
+XC2n1 c2n1 bn sky130_fd_pr__cap_mim_m3_1 w=21.71 l=21.71 m=12 mult=12
 
 * unit switches on the summing-node side
 XMkp0 c2p0 vdd sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; always on, gives unit 0 the same Ron as the others

@@ -41,16 +41,16 @@ XMop outp o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=
 XMon outn o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * Miller compensation
-XRzp o1p zp vss sky130_fd_pr__res_high_po w=0.69 l=9 ; about 5.0 k, zero in the left half plane, set with the drawn core's output load
-XRzn o1n zn vss sky130_fd_pr__res_high_po w=0.69 l=9
-XCcp zp outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF with the wide pair sets GBW, margin kept at nominal current and -40 C
-XCcn zn outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRzp o1p zp vss sky130_fd_pr__res_high_po w=0.69 l=9.5 ; about 5.0 k, zero in the left half plane, set with the drawn core's output load
+XRzn o1n zn vss sky130_fd_pr__res_high_po w=0.69 l=9.5
+XCcp zp outp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 m=4 mult=4 ; 1.8 pF with the wide pair sets GBW, margin kept at nominal current and -40 C, four squares with the perimeter of one 30 um plate's capacitance
+XCcn zn outn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 m=4 mult=4
 
 * common-mode sense
 XRsp outp cms vss ota_sense ; 500 k, light load on the second stage
 XRsn outn cms vss ota_sense
-XCsp cms outp sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06 ; 300 fF lead keeps the sense flat past the CM crossover with the drawn wiring on pc and cms
-XCsn cms outn sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
+XCsp cms outp sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2 ; 300 fF lead keeps the sense flat past the CM crossover with the drawn wiring on pc and cms
+XCsn cms outn sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 
 * CMFB amplifier
 * The pair's sources are split and joined through a resistor, which lowers its gm, so the CM

@@ -14,9 +14,7 @@ Xcmp vdd vss x2p x2n clk en ready fast bs dp dn comparator
 Xdac vdd vss refp refn en dp dn o1p o1n o2p o2n dac
 
 * estimated wire loads between blocks
-* The first integrator's outputs carry the drawn core's extracted wiring.
-Cw2p x2p vss 20f
-Cw2n x2n vss 20f
+* Both integrators' outputs carry their drawn cells' extracted wiring.
 Cwo1p o1p vss 25f
 Cwo1n o1n vss 25f
 Cwo2p o2p vss 25f

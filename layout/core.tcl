@@ -131,8 +131,9 @@ proc bankgeo {dev} {
     set py [expr {$w + 1.6}]
     set ncol [llength [lindex $rows 0]]
     set nrow [llength $rows]
-    set bw [expr {$ncol*$px + 2*($e + 3.16) - 1.3}]
-    set bh [expr {$nrow*$py + 2*($e + 1.6) - 1.2}]
+    set ring [expr {$e > 0}]
+    set bw [expr {$ncol*$px - 1.3 + $ring*2*($e + 3.16)}]
+    set bh [expr {$nrow*$py - 1.2 + $ring*2*($e + 1.6)}]
     # arrays side by side under the core
     set aw 0
     set ah 0
@@ -153,11 +154,12 @@ proc bankgeo {dev} {
     # metal5 lines: the column's top plate nets, then vss, then its bottom plate net
     set lines {}
     for {set j 0} {$j < $ncol} {incr j} {
-        set cx [expr {-$bw/2.0 + $e + 4.09 + $w/2.0 + $j*$px}]
+        set cx [expr {-$bw/2.0 + $ring*($e + 3.16) + 0.93 + $w/2.0 + $j*$px}]
         set tops {}
         set bot {}
         foreach r $rows {
             lassign [lindex $r $j] T B
+            if {$T eq "-"} {continue}
             if {[lsearch $tops $T] < 0} {lappend tops $T}
             if {[lsearch $bot $B] < 0} {lappend bot $B}
         }
@@ -169,8 +171,10 @@ proc bankgeo {dev} {
         }
         lappend lines [list $bot [expr {$cx + $w/2.0 + 1.55}] $j]
     }
-    lappend lines [list vss [expr {-$bw/2.0 + ($e + 1.86)/2.0 - 0.73}] -1]
-    lappend lines [list vss [expr {$bw/2.0 - ($e + 1.86)/2.0 - 0.73}] $ncol]
+    if {$ring} {
+        lappend lines [list vss [expr {-$bw/2.0 + ($e + 1.86)/2.0 - 0.73}] -1]
+        lappend lines [list vss [expr {$bw/2.0 - ($e + 1.86)/2.0 - 0.73}] $ncol]
+    }
     foreach p $lines {
         foreach o $lines {
             if {[lindex $p 0] ne [lindex $o 0] && abs([lindex $p 1] - [lindex $o 1]) < 3.19} {
@@ -281,7 +285,15 @@ proc draw {dev x base rail} {
                 if {[lindex $adev 2]/2.0 < $core/2.0 + 0.5} {error "$name: [lindex $adev 1] is shorter than the bank"}
                 draw $adev [expr {$x + $ax0}] [expr {$cy - $ahy}] $rail
             }
-            r m2 [expr {$x - $bw/2.0 + $e + 3.16}] [expr {$cy - $core/2.0}] [expr {$x + $bw/2.0 - $e - 3.16}] [expr {$cy + $core/2.0}]
+            # the shield covers the arrays alone, as it loads the bottom plates
+            set ring [expr {$e > 0}]
+            lassign [lindex $arrays 0] adev ax0
+            lassign [extent $adev] ahx ahy
+            set sx1 [expr {$x + $ax0 - $ahx}]
+            lassign [lindex $arrays end] adev ax0
+            lassign [extent $adev] ahx ahy
+            set sx2 [expr {$x + $ax0 + $ahx}]
+            r m2 $sx1 [expr {$cy - $core/2.0}] $sx2 [expr {$cy + $core/2.0}]
             # shield and rings to the rail at the first array's corner
             lassign [lindex $arrays 0] adev ax0
             lassign [extent $adev] ahx ahy
@@ -299,6 +311,8 @@ proc draw {dev x base rail} {
             for {set i -1} {$i <= $nrow} {incr i} {
                 for {set j -1} {$j <= $ncol} {incr j} {
                     set inner [expr {$i >= 0 && $i < $nrow && $j >= 0 && $j < $ncol}]
+                    if {!$inner && !$ring} {continue}
+                    if {$inner && [lindex $rows $i $j 0] eq "-"} {set inner 0}
                     set uw [expr {$j < 0 || $j == $ncol ? $e : $w}]
                     set uh [expr {$i < 0 || $i == $nrow ? $e : $w}]
                     if {$inner && [llength [lindex $rows $i $j]] > 2} {
@@ -307,10 +321,10 @@ proc draw {dev x base rail} {
                     }
                     if {$j < 0} {set ux [expr {$x - $bw/2.0 + ($e + 1.86)/2.0}]} \
                     elseif {$j == $ncol} {set ux [expr {$x + $bw/2.0 - ($e + 1.86)/2.0}]} \
-                    else {set ux [expr {$x - $bw/2.0 + $e + 4.09 + $w/2.0 + $j*$px}]}
+                    else {set ux [expr {$x - $bw/2.0 + $ring*($e + 3.16) + 0.93 + $w/2.0 + $j*$px}]}
                     if {$i < 0} {set uy [expr {$cy + $bh/2.0 - ($e + 0.4)/2.0}]} \
                     elseif {$i == $nrow} {set uy [expr {$cy - $bh/2.0 + ($e + 0.4)/2.0}]} \
-                    else {set uy [expr {$cy + $bh/2.0 - $e - 1.8 - $w/2.0 - $i*$py}]}
+                    else {set uy [expr {$cy + $bh/2.0 - $ring*($e + 1.6) - 0.2 - $w/2.0 - $i*$py}]}
                     set uname [format "%s_%d_%d" $name [expr {$i + 1}] [expr {$j + 1}]]
                     place $uname sky130_fd_pr__cap_mim_m3_1 "w $uw l $uh" $ux $uy
                     set yg [expr {$uy - $uh/2.0 - 0.8}]
@@ -343,7 +357,7 @@ proc draw {dev x base rail} {
             foreach ln $lines {
                 lassign $ln net lx lj
                 set lx [expr {$x + $lx}]
-                r m5 [expr {$lx - 0.8}] [expr {$base + 0.25}] [expr {$lx + 0.8}] [expr {$cy + $bh/2.0 - $e + 0.2}]
+                r m5 [expr {$lx - 0.8}] [expr {$base + 0.25}] [expr {$lx + 0.8}] [expr {$cy + $bh/2.0 - ($ring ? $e - 0.2 : 1.0)}]
                 sq via4 $lx [expr {$base + 1.0}] 0.59
             }
         }
@@ -368,9 +382,24 @@ proc blocked {taken stubs x y1 y2 pitch} {
     return 0
 }
 
+# A stub's via to its track. Stubs of one net that reach its track from
+# both sides a little apart share one via, joined on metal2.
+proc trackvia {net x y} {
+    global vias2
+    foreach xo [dict get [dict merge [dict create $net,$y {}] $vias2] $net,$y] {
+        if {abs($x - $xo) < 0.6} {
+            r m2 [expr {min($x, $xo) - 0.1}] [expr {$y - 0.2}] [expr {max($x, $xo) + 0.1}] [expr {$y + 0.2}]
+            return
+        }
+    }
+    dict lappend vias2 $net,$y $x
+    v2 $x $y
+}
+
 # a cell: rows from the bottom, each {type devices}; ports in order
 proc cell {name rows ports} {
-    global TRACK SPINE CHAN0 GAP GAPP PORTSIDE portinfo
+    global TRACK SPINE CHAN0 GAP GAPP PORTSIDE portinfo vias2
+    set vias2 [dict create]
     load $name
     # pack rows: device x centres, terminal lists
     set nrow [llength $rows]
@@ -451,7 +480,7 @@ proc cell {name rows ports} {
                 rail {v1 $x $yp; r m2 [expr {$x-0.1}] $yp [expr {$x+0.1}] $base($i); v1 $x $base($i)}
                 up {
                     set yt $trk([expr {$i+1}],$net)
-                    v1 $x $yp; r m2 [expr {$x-0.1}] $yp [expr {$x+0.1}] $yt; v2 $x $yt
+                    v1 $x $yp; r m2 [expr {$x-0.1}] $yp [expr {$x+0.1}] $yt; trackvia $net $x $yt
                     lappend tx([expr {$i+1}],$net) $x
                     lappend rise([expr {$i+1}]) [list $net $x $yt]
                 }
@@ -462,7 +491,7 @@ proc cell {name rows ports} {
                         lappend stubs [list $x [expr {$yt - 0.3}] $yp]
                     } else {
                         if {$x > -0.5} {v1 $x $yp}
-                        r m2 [expr {$x-0.1}] $yp [expr {$x+0.1}] $yt; v2 $x $yt
+                        r m2 [expr {$x-0.1}] $yp [expr {$x+0.1}] $yt; trackvia $net $x $yt
                         lappend fall($i) [list $net $x $yt]
                     }
                     lappend tx($i,$net) $x

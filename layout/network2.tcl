@@ -14,23 +14,25 @@ set kp1p [pattern {Kp1p Kp1p Kp1p} $sw]
 set kn1p [pattern {Kn1p Kn1p Kn1p} $sw]
 
 # C2 bank: p units left, n units mirrored right, fast units spread about each centre
-set unit 22.36
+# Both sizes are shrunk by the plate coupling each mode sees on the drawn bank.
+set unit 21.71
+set fastunit 21.15
 set fast {{0 1} {1 3} {2 0} {3 2}}
 set bank {}
 for {set r 0} {$r < 4} {incr r} {
     set row {}
     for {set c 0} {$c < 4} {incr c} {
-        lappend row [list [expr {[lsearch $fast [list $r $c]] >= 0 ? "c2p0" : "c2p1"}] bp]
+        lappend row [expr {[lsearch $fast [list $r $c]] >= 0 ? [list c2p0 bp $fastunit] : [list c2p1 bp]}]
     }
     for {set c 3} {$c >= 0} {incr c -1} {
-        lappend row [list [expr {[lsearch $fast [list $r $c]] >= 0 ? "c2n0" : "c2n1"}] bn]
+        lappend row [expr {[lsearch $fast [list $r $c]] >= 0 ? [list c2n0 bn $fastunit] : [list c2n1 bn]}]
     }
     lappend bank $row
 }
 
 # DAC and coupling resistors under the bank, p side mirrored to the n side
 set coupling [unitlength 208.95 2]
-set dac [unitlength 220.38 2]
+set dac [unitlength 222.04 2]
 set rdp [concat {{- -}} [serp dacp _rdp1 2] [serp _rdp1 _rdp2 2] [serp _rdp2 rdpe 2] {{- -}}]
 set rdn [concat {{- -}} [serp rdne _rdn2 2] [serp _rdn2 _rdn1 2] [serp _rdn1 dacn 2] {{- -}}]
 set arrays [list \

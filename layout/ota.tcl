@@ -32,39 +32,40 @@ set ld [dict create \
     Mdp [list m $PL 3 1.5 1 vdd vdd vdd]]
 set loads [pattern {Mdp Mlp Mln Mcd Mlp Mln Mcr Mcr Mln Mlp Mcd Mln Mlp Mdp} $ld]
 
-# sense strips mirrored about cms, Miller and lead capacitors beside them
+# sense strips mirrored about cms, under the Miller and lead capacitors
 set sense [concat {{- -}} [serp outp cms 12] [serp cms outn 12] {{- -}}]
+set cc 15.6
+set caps [list \
+    [list {zp outp} {zp outp} {zn outn} {zn outn}] \
+    [list {zp outp} {zp outp} {zn outn} {zn outn}] \
+    [list {cms outp 13.2} {-} {-} {cms outn 13.2}]]
 
 cell ota [list \
     [list n [list \
-        [list a XRs [unitlength 175.53 2] $sense] \
+        {a XRz 9.5 {{- -} {zp o1p} {zn o1n} {- -}}} \
         {a XRdeg 40 {{- -} {ctaila ctailb} {- -}}} \
-        {a XRz 9 {{- -} {zp o1p} {zn o1n} {- -}}} \
-        {c XCsp 12.06 12.06 cms outp} \
-        {c XCcp 30 30 zp outp} \
-        {c XCcn 30 30 zn outn} \
-        {c XCsn 12.06 12.06 cms outn}]] \
-    [list n [concat \
-        [list [list m XMsp $N 6 2 8 outp ibias vss]] \
-        $mirror \
-        [list [list m XMsn $N 6 2 8 outn ibias vss] \
-              [list m XMie $N 0.42 0.15 1 enb en vss] \
-              [list m XMxb $N 0.42 0.15 1 ibias enb vss] \
-              [list m XMgp $N 1 0.5 1 o1p kick vss] \
-              [list m XMgn $N 1 0.5 1 o1n kick vss] \
-              [list m XMdn $N 1 0.5 1 kick cms vss] \
-              [list m XMdo $N 0.42 0.15 1 kick enb vss]]]] \
-    [list n [concat {{g 0.6}} $inputs {{g 2}} $cmfb]] \
-    [list p [concat \
-        [list [list m XMop $PL 6 1 8 outp o1p vdd]] \
-        $loads \
-        [list [list m XMon $PL 6 1 8 outn o1n vdd] \
-              [list m XMiep $P 0.84 0.15 1 enb en vdd] \
-              [list m XMxc $P 0.42 0.15 1 pc en vdd] \
-              [list m XMxop $P 0.42 0.15 1 o1p en vdd] \
-              [list m XMxon $P 0.42 0.15 1 o1n en vdd] \
-              [list m XMde $P 0.42 0.2 1 pe enb vdd] \
-              [list m XMdp $P 0.42 4 1 kick cms pe]]]] \
+        [list b XCc $cc 0 $caps [list [list a XRs [unitlength 175.53 2] $sense]]]]] \
+    [list n [list \
+        [list m XMsp $N 6 2 8 outp ibias vss] \
+        [list m XMsn $N 6 2 8 outn ibias vss] \
+        [list m XMie $N 0.42 0.15 1 enb en vss] \
+        [list m XMxb $N 0.42 0.15 1 ibias enb vss] \
+        [list m XMgp $N 1 0.5 1 o1p kick vss] \
+        [list m XMgn $N 1 0.5 1 o1n kick vss] \
+        [list m XMdn $N 1 0.5 1 kick cms vss] \
+        [list m XMdo $N 0.42 0.15 1 kick enb vss]]] \
+    [list n $mirror] \
+    [list n [concat {{g 1.8}} $inputs {{g 2}} $cmfb]] \
+    [list p $loads] \
+    [list p [list \
+        [list m XMop $PL 6 1 8 outp o1p vdd] \
+        [list m XMon $PL 6 1 8 outn o1n vdd] \
+        [list m XMiep $P 0.84 0.15 1 enb en vdd] \
+        [list m XMxc $P 0.42 0.15 1 pc en vdd] \
+        [list m XMxop $P 0.42 0.15 1 o1p en vdd] \
+        [list m XMxon $P 0.42 0.15 1 o1n en vdd] \
+        [list m XMde $P 0.42 0.2 1 pe enb vdd] \
+        [list m XMdp $P 0.42 4 1 kick cms pe]]] \
 ] {vdd vss inp inn outp outn vcm ibias en}
 file mkdir build/layout
 gds write build/layout/ota.gds
