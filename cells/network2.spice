@@ -40,7 +40,7 @@ XRsp x2n bp vss sky130_fd_pr__res_high_po w=0.69 l=3.56 ; 2.2 k plus unit switch
 XRsn x2p bn vss sky130_fd_pr__res_high_po w=0.69 l=3.56
 
 * C2 bank, one unit (4 squares) in fast mode and four in slow mode
-* Each square is 22.36 um, within the kit generator's 30 um.
+* Each square is at most 21.71 um, within the kit generator's 30 um.
 XC2p0 c2p0 bp sky130_fd_pr__cap_mim_m3_1 w=21.15 l=21.15 m=4 mult=4 ; four squares of about 0.9 pF, which with their drawn plate coupling set k12 = 0.246 with 99 k, bottom plate on the driven side
 XC2p1 c2p1 bp sky130_fd_pr__cap_mim_m3_1 w=21.71 l=21.71 m=12 mult=12 ; three slow-mode units as one, larger than the fast unit by the coupling only fast mode sees
 XC2n0 c2n0 bn sky130_fd_pr__cap_mim_m3_1 w=21.15 l=21.15 m=4 mult=4
