@@ -50,6 +50,12 @@ foreach slow 0 1
   op
   let ocm = (v(x2p) + v(x2n))/2
   echo "out_cm_{$mode}_v = $&ocm"
+  * stop on an operating point away from the common mode, which no figure may come from
+  let ocm_dac = (v(x2p_dac) + v(x2n_dac))/2
+  if abs(ocm - 0.9) > 0.05 | abs(ocm_dac - 0.9) > 0.05
+    echo "an output common mode is away from 0.9 V, no coefficient"
+    quit 1
+  end
   ac dec 40 1k 10meg
 
   * read K from the integrating part alone

@@ -10,10 +10,9 @@ settings, added RV1 to RV5. A review of the landed model, layout and corners, wh
 decks in copies with one part changed at a time, added RV6 to RV14, and a reading of the
 floorplan and noise target added FP1 to FP4. A review of the settled circuit, which reran its
 decks at levels and corners that the rows do not use and ran the model on small inputs and
-with clock jitter, added RV15 to RV18. The rows of those cases that the present design
-answers are in the table; the others (RV10 for the area, FP1 and FP2) are answered by later
-work. The table gives each fault, the change that answers it and the
-run that covers it. Where the run is not built yet, the case stands in ``signoff/pending``.
+with clock jitter, added RV15 to RV18. The table gives each fault, the change that answers
+it and the run that covers it. Where the run is not built yet, the case stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -211,13 +210,39 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
        after enable) and ``wake_ready_cm`` (20 mV when ready rises), with their mismatch
        rows. ``tests/test_post.py``.
    * - RV10
-     - The drawn C1 extracts 4.7% more than its MIM devices, so K of the input and first DAC
-       paths is about 6% low on the drawn core. (The core's area is answered with the layout
-       of both integrators.)
+     - The drawn first integrator covered 0.248 mm2, five times what its devices need,
+       because each long resistor was one strip and each row was as tall as its longest strip.
+       The drawn C1 extracted 4.7% more than its MIM devices, so K of the input and first DAC
+       paths was about 6% low.
      - serious
-     - Every C1 unit is 22.87 um in place of 23.58 um, in the schematic and the layout.
-     - ``core_ac`` in ``signoff/core.toml``: row ``core_k_input`` (0.1683 to 0.1717 at tt,
-       0.16974 read) beside ``bank_ratio``.
+     - Long resistors are chains of unit strips, each bank is drawn over its own resistor
+       arrays, and the OTA's capacitors over its sense strips. The first integrator covers
+       AREA_I1 and the second AREA_I2. The C1 units are sized on the extracted core (FP4).
+     - ``signoff/core.toml``: area goals of integrator1 and integrator2 (at most 75,000 and
+       65,000 um2), rows ``core_k_input`` and ``bank_ratio``.
+   * - FP1
+     - With a dummy ring and the MIM spacing, the first floorplan budget left too little area
+       for the first integrator's OTA, switches and wiring.
+     - serious
+     - Budgets of 0.075 mm2 for the first integrator and 0.065 mm2 for the second, met by
+       banks over their own resistor arrays with a grounded metal2 shield over the arrays.
+       The shield covers the arrays alone, because over the whole bank it put 0.9 pF on each
+       bottom plate and cost the second integrator 6 degrees of margin (design notes).
+     - Area goals in ``signoff/core.toml`` (AREA_I1 and AREA_I2 in the CI run), DRC and LVS
+       of every leaf cell (``signoff/integrator1.toml``) and of both placed integrators.
+   * - FP2
+     - Folded resistors extract one device a strip, each with its own nodes, which would have
+       slowed the SNDR record beyond CI's limit.
+     - serious
+     - scripts/reduce_extracted.py merges each chain of series unit strips into the pieces
+       that the schematic lists, with the joints' capacitance shared between the piece's ends
+       by position, and stops the build on a chain that does not close on a piece. Each unit
+       strip is shortened by the heads it adds, so the merged piece has the chain's
+       resistance. 64 cycles of the fast swing run take TIMING_NEW s on the new netlists
+       against TIMING_OLD s on the old (design notes).
+     - ``tests/test_reduce_extracted.py`` (a chain of known strips and capacitances, the
+       chain from the other end, unequal pieces in both orders, chains that do not close,
+       missing and garbled schematics), and the CI time of the SNDR record.
    * - RV12
      - The first integrator's slow-mode phase margin at the fast corner was 57.8 degrees on
        Magic's extraction against 55. (The model's overload is answered with the model at
@@ -276,9 +301,13 @@ run that covers it. Where the run is not built yet, the case stands in ``signoff
      - Each drawn bank extracts about 4.7% more capacitance than its MIM devices, so K is
        about 6% low.
      - serious
-     - The C1 unit is shrunk by its extracted ratio (as RV10), and the model reads C1 from
-       the extracted network. The second integrator's bank follows when it is drawn.
-     - ``core_ac`` rows ``core_k_input`` and ``bank_ratio``, and the model bench's network run.
+     - Each bank's units are sized on the placed integrators, the fast-mode units smaller
+       than the slow-mode ones because the coupling between the fast and the floating
+       slow-mode plates adds to the fast unit alone: C1 22.49 and 22.87 um, C2 21.15 and
+       21.71 um. The model reads C1 and C2 from the extracted networks.
+     - ``signoff/core.toml``: rows ``core_k_input``, ``core_k_dac``, ``core_k12`` and
+       ``core_kd2`` (each within 1% of its design value at tt), ``bank_ratio`` and
+       ``bank_ratio2``, and the model bench's network runs.
    * - FP3
      - The noise target of 34 uV was asked for the stretch row, whose own formula allows
        38 uV, and the bleed's share alone left 37.1 uV.

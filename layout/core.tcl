@@ -41,6 +41,24 @@ proc mosgeo {model w l nf} {
     list $p $g $hx $hy
 }
 
+# Matched units in one tap ring: {G NAME devices}, MOS units of one
+# width in a row, their diffusions 0.4 um apart; centres of the units
+# and the half width of the group at its ring
+proc groupgeo {dev} {
+    set x 0
+    set centres {}
+    foreach d [lindex $dev 2] {
+        lassign $d - name model w l nf
+        set half [expr {$nf*($l + 0.29)/2.0 + 0.145}]
+        lappend centres [expr {$x + $half}]
+        set x [expr {$x + 2*$half + 0.4}]
+    }
+    set span [expr {$x - 0.4}]
+    set out {}
+    foreach c $centres {lappend out [expr {$c - $span/2.0}]}
+    list [expr {$span/2.0 + 0.425}] $out
+}
+
 # device terminals about the bottom-centre: {net x y dir layer}
 proc terms {dev} {
     set kind [lindex $dev 0]
@@ -79,6 +97,15 @@ proc terms {dev} {
                 lassign $h net x end
                 set y [expr {$end eq "top" ? 2*$hy - 1.645 : 1.645}]
                 lappend t [list $net $x $y [expr {$end eq "top" ? "up" : "down"}] m2]
+            }
+        }
+        G {
+            lassign [groupgeo $dev] hx centres
+            foreach d [lindex $dev 2] xc $centres {
+                foreach at [terms $d] {
+                    lassign $at net dx dy dir lay
+                    lappend t [list $net [expr {$xc + $dx}] $dy $dir $lay]
+                }
             }
         }
         b {
@@ -194,6 +221,10 @@ proc extent {dev} {
         g {list [expr {[lindex $dev 1]/2.0}] 0}
         a {lassign $dev - name l strips; list [expr {([llength $strips] - 1)/2.0*1.17 + 0.91}] [expr {$l/2.0 + 2.645}]}
         b {lrange [bankgeo $dev] 0 1}
+        G {
+            lassign [extent [lindex $dev 2 0]] - hy
+            list [lindex [groupgeo $dev] 0] $hy
+        }
     }
 }
 
@@ -210,14 +241,14 @@ proc place {name gen params x y} {
 }
 
 # draw one device at bottom-centre x, base y
-proc draw {dev x base rail} {
+proc draw {dev x base rail {guard 1}} {
     set kind [lindex $dev 0]
     switch $kind {
         m {
             lassign $dev - name model w l nf D G S
             lassign [mosgeo $model $w $l $nf] p g hx hy
             set cy [expr {$base + $hy}]
-            place $name $model "w $w l $l nf $nf m 1 guard 1 viagb 100 viagt 0 viagl 0 viagr 0" $x $cy
+            place $name $model "w $w l $l nf $nf m 1 guard $guard viagb 100 viagt 0 viagl 0 viagr 0" $x $cy
             # gate bar over the upper contacts, out to the gate via
             set hl [expr {max($l/2.0 - 0.02, 0.145)}]
             set xa [expr {$x - $nf/2.0*$p + $p/2 - $hl}]
@@ -243,6 +274,28 @@ proc draw {dev x base rail} {
             lassign $dev - name w l T B
             set cy [expr {$base + $l/2.0 + 1.6}]
             place $name sky130_fd_pr__cap_mim_m3_1 "w $w l $l" $x $cy
+        }
+        G {
+            lassign [groupgeo $dev] hx centres
+            lassign [lindex $dev 2 0] - - model w l nf
+            lassign [mosgeo $model $w $l $nf] p g - hy
+            set cy [expr {$base + $hy}]
+            foreach d [lindex $dev 2] xc $centres {draw $d [expr {$x + $xc}] $base $rail 0}
+            # one tap ring round the group, from the kit's ring generator
+            set pfet [string match *pfet* $model]
+            set ring [dict merge $sky130::ruleset [dict create \
+                plus_diff_type [expr {$pfet ? "nsd" : "psd"}] \
+                plus_contact_type [expr {$pfet ? "nsc" : "psc"}] \
+                sub_type [expr {$pfet ? "nwell" : "psub"}] viagb 100 full_metal 1]]
+            box [q $x]um [q $cy]um [q $x]um [q $cy]um
+            tech unlock *
+            sky130::guard_ring [expr {2*$hx}] [expr {2*$hy}] $ring
+            # The ring procedure leaves a fixed bounding box on the cell being drawn, which
+            # Magic would write as its boundary.
+            property FIXED_BBOX ""
+            if {$pfet} {
+                r nwell [expr {$x - $hx - 0.265}] [expr {$cy - $hy - 0.265}] [expr {$x + $hx + 0.265}] [expr {$cy + $hy + 0.265}]
+            }
         }
         a {
             lassign $dev - name l strips

@@ -54,9 +54,9 @@ cell ota [list \
         [list m XMgn $N 1 0.5 1 o1n kick vss] \
         [list m XMdn $N 1 0.5 1 kick cms vss] \
         [list m XMdo $N 0.42 0.15 1 kick enb vss]]] \
-    [list n $mirror] \
-    [list n [concat {{g 1.8}} $inputs {{g 2}} $cmfb]] \
-    [list p $loads] \
+    [list n [list [list G XGmirror $mirror]]] \
+    [list n [list {g 1.2} [list G XGpair $inputs] {g 2} [list G XGcmfb $cmfb]]] \
+    [list p [list [list G XGloads $loads]]] \
     [list p [list \
         [list m XMop $PL 6 1 8 outp o1p vdd] \
         [list m XMon $PL 6 1 8 outn o1n vdd] \

@@ -374,7 +374,7 @@ def reference_lines(raised, plain, plain_name, run_name, rows):
              "bitstream by an amount that their source resistance and decoupling set. That move multiplies the "
              "DAC step, which folds shaped noise into the band and turns the tone into harmonics. The table "
              f"gives the harmonic bench ({HARMONIC_LEVEL_DBFS} dBFS at 15 kHz, 2048 cycles, fast mode, tt, "
-             "transistors with the OTA and network1 extracted) with the benches' own "
+             "transistors with both integrators extracted) with the benches' own "
              f"{PLAIN_REFERENCE_OHMS} ohm source on each reference and with {RAISED_REFERENCE_OHMS} ohm, both "
              f"with 1 nF to ground. A record counts only while its DAC edge spread stays within "
              f"{spread_limit:g} ps, and one 2048-cycle record reads SNDR only to within a few dB.", "",

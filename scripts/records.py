@@ -361,7 +361,7 @@ def overload_document(cases, runs, results, config, figure, total):
         "The modulator's loop is second order, so an input near full scale can drive its integrators out of range, "
         "and the bitstream then no longer follows the input. This page gives the largest DC and sine input that "
         "still converts in fast mode, and how the loop recovers after an overload. Every figure comes from "
-        "the transistors at the typical corner (tt, 1.8 V, 27 C), with the OTA and network1 as their extracted "
+        "the transistors at the typical corner (tt, 1.8 V, 27 C), with both integrators as their extracted "
         "layout and the other blocks as schematics.",
         "",
         "## Criteria",
@@ -450,7 +450,7 @@ def overload_document(cases, runs, results, config, figure, total):
         f"![Integrator outputs and input of the recovery runs]({figure.name})",
         "",
         f"The figure shows x1, x2 and the input of both recovery runs. scripts/records.py drew it from the run of "
-        f"`make overload` at tt (transistors, OTA and network1 extracted). Each case is one `signoff sim` of "
+        f"`make overload` at tt (transistors, both integrators extracted). Each case is one `signoff sim` of "
         f"{config.relative_to(ROOT)}, a configuration with the project's [spice], [library] and [[cell]] tables, and "
         f"its records are in build/records/runs/CASE. The decks are in benches/records. Run `make overload` to "
         f"record them again. With {WORKERS} runs at a time they took {total / 60:.0f} minutes in all, and each run "
@@ -504,7 +504,7 @@ def mode_document(cases, runs, results, config, figure, total):
         "slow mode, so the pin must change only while en is low. This page shows what happens "
         "when the pin changes while the loop runs, in both directions, with the clock left at its old rate for "
         "150 cycles and then switched to the new one. Every figure comes from the transistors at the typical corner "
-        "(tt, 1.8 V, 27 C), with the OTA and network1 as their extracted layout and the other blocks as schematics.",
+        "(tt, 1.8 V, 27 C), with both integrators as their extracted layout and the other blocks as schematics.",
         "",
         "The input is DC at -6 dBFS (0.4 V differential). The fast pin moves a quarter cycle after a clock edge, and "
         "the clock changes rate at a rising edge with no gap. Cycles are counted from the first clock edge after each "
@@ -545,7 +545,7 @@ def mode_document(cases, runs, results, config, figure, total):
         f"![Integrator outputs and input of both mode changes]({figure.name})",
         "",
         f"The figure shows x1, x2 and the input of both runs, with the fast pin step and the clock step marked. "
-        f"scripts/records.py drew it from the runs of `make mode-change` at tt (transistors, OTA and network1 "
+        f"scripts/records.py drew it from the runs of `make mode-change` at tt (transistors, both integrators "
         f"extracted). Each direction is one `signoff sim` of {config.relative_to(ROOT)}, and its records are in "
         "build/records/runs/CASE. The deck is benches/records/mode_change.sp with its own clock, two pulse sources in "
         "series through 50 ohm. Run `make mode-change` to record them again. Side by side, the runs took "

@@ -226,7 +226,7 @@ def transistor_lines(record, idle_spur):
     spur = record["spur"]
     counts = "yes" if record["spread_ps"] <= EDGE_LIMIT_PS else "no"
     lines += [f"The transistor row is `python3 scripts/small_signal.py transistors` at tt on the design of commit "
-              f"{record['commit']} (transistors, OTA and network1 extracted, other blocks schematics). Its DAC edge "
+              f"{record['commit']} (transistors, both integrators extracted, other blocks schematics). Its DAC edge "
               f"lands {record['edge_ts']:.4f} Ts after the clock, with a rise-fall skew of {record['skew_ps']:.1f} ps, "
               f"and its bitstream mean reads {record['mean'] * model.FULL_SCALE * 1e3:.2f} mV of input, in steps of "
               f"{2 * model.FULL_SCALE / IDLE_CYCLES * 1e3:.2f} mV over this record. The tone frequency over the clock, "

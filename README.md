@@ -56,13 +56,13 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make layout` | Draws the first integrator's core (ota, network1 and the placed and wired integrator1) in Magic from layout/integrator1.tcl into build/layout |
-| `make extracted` | Extracts the two drawn cells with `signoff extract` and writes the netlists that the whole-loop benches simulate (units merged, series strips merged back to the schematic's pieces, scripts/reduce_extracted.py) into build/reduced |
-| `make layout-png` | Redraws doc/layout.png from the drawn core |
+| `make layout` | Draws the leaf cells ota, network1 and network2 and the placed and wired integrator1 and integrator2 in Magic from layout/*.tcl into build/layout |
+| `make extracted` | Extracts the three drawn leaf cells with `signoff extract` and writes the netlists that the whole-loop benches simulate (units merged, series strips merged back to the schematic's pieces, scripts/reduce_extracted.py) into build/reduced |
+| `make layout-png` | Redraws doc/layout.png from both placed integrators |
 | `make sim BENCH=wakeup CORNER=slow` | One bench at one corner |
 | `make signoff` | `signoff run signoff/sapct.toml`: every row at every corner, with mismatch where a row asks for it |
-| `signoff run signoff/integrator1.toml` | DRC, LVS and the phase margin of the drawn OTA and network1 on Magic's extraction, and the planted layout fault |
-| `signoff run signoff/core.toml` | DRC, LVS and the C1 bank ratio of the placed and wired integrator1 |
+| `signoff run signoff/integrator1.toml` | DRC, LVS and both integrators' phase margins of the drawn leaf cells on Magic's extraction, and the planted layout fault |
+| `signoff run signoff/core.toml` | DRC, LVS, bank ratios, every path's coefficient and the area goals of the placed and wired integrator1 and integrator2 |
 | `signoff run signoff/crossing.toml` | The noise row at ff, 85 C with high resistors and capacitors, the crossing where the resistor noise is largest |
 | `make noise-breakdown` | The noise bench at tt with every device's share printed; writes doc/noise.md |
 | `make model-curves` | The model bench at tt, then the model's SNDR against input level in both modes, its spectrum, its peaks over the K spread and the model on the terms of every `make overload` case beside the transistors (doc/sndr_amplitude.png, doc/spectrum_model.png, doc/model_curves.md); run `make overload` first |
@@ -74,7 +74,7 @@ Other targets:
 | `make jitter` | The model bench at tt, then the model's SNDR against rms clock jitter in both modes, the harmonic bench with 100 ohm references on the transistors and the conditions of use (doc/jitter.md, doc/jitter.png, about 20 minutes); run `make linearity` first, whose -3 dBFS row it compares against |
 | `make crossings` | Wake-up at four clock phases, with a full-scale input and from either rail, and the shortest benches at corners that the locked three do not cross, 4 runs at a time (about 35 minutes); writes doc/crossings.md |
 
-doc/crossings.md was recorded by `make crossings` on the design of commit 90f2b56, whose cells and layout are those of this release. Every case that rows judge is within them, with the noise, reset, margin and wake-up rows included: the loop converts 0.66 to 1.15 us after enable over the crossings and 0.78 to 0.86 us over the four enable phases at tt. The wake-up case with a full-scale DC input is listed unjudged, because the wake-up rows are stated at -6 dBFS. Of the crossings, only the noise case at ff, 85 C with high resistors and capacitors also runs in CI, by signoff/crossing.toml.
+doc/crossings.md was recorded by `make crossings` on the design of commit 90f2b56, before both integrators were drawn, so its figures are those of the earlier layout of the same circuit. Every case that rows judge is within them, with the noise, reset, margin and wake-up rows included: the loop converts 0.66 to 1.15 us after enable over the crossings and 0.78 to 0.86 us over the four enable phases at tt. The wake-up case with a full-scale DC input is listed unjudged, because the wake-up rows are stated at -6 dBFS. Of the crossings, only the noise case at ff, 85 C with high resistors and capacitors also runs in CI, by signoff/crossing.toml.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row still missed, with its best figure, and every part not built yet.
 

@@ -61,7 +61,7 @@ A second-order loop with a 1-bit quantizer has idle tones. A small DC input, suc
 | Largest in-band spur, DC input from 0 to 2% of full scale | -71.9 dBFS (6.25 mV, at the band edge) | -69.7 dBFS (6.25 mV, at the band edge) |
 | Largest spur at 0.5 mV | -80.2 dBFS at 6.3 kHz | -77.1 dBFS at 1.5 kHz |
 
-From 3 mV to 3.75 mV the tone falls near the noise-transfer zero that the resonator puts in the band and does not stand out, and above 6.25 mV it has left the band. One DC input of 0.5 mV ran on the transistors at tt in fast mode over 8192 cycles (benches/records/idle_tone.sp, OTA and network1 extracted, other blocks schematics, on the design of commit 21cf7cd, whose loop is that of this release with the earlier ready timer). Its largest spur reads -76.2 dBFS at 5.4 kHz, against -79.0 dBFS at 6.6 kHz in the model over the same record, with a DAC edge spread of 3.9 ps. The transistor tone sits at a slightly lower frequency because the loop's own offset moves the input it sees (about 0.42 mV against 0.52 mV).
+From 3 mV to 3.75 mV the tone falls near the noise-transfer zero that the resonator puts in the band and does not stand out, and above 6.25 mV it has left the band. One DC input of 0.5 mV ran on the transistors at tt in fast mode over 8192 cycles (benches/records/idle_tone.sp, OTA and network1 extracted, other blocks schematics, on the design of commit 21cf7cd, the loop before both integrators were drawn, with the earlier ready timer). Its largest spur reads -76.2 dBFS at 5.4 kHz, against -79.0 dBFS at 6.6 kHz in the model over the same record, with a DAC edge spread of 3.9 ps. The transistor tone sits at a slightly lower frequency because the loop's own offset moves the input it sees (about 0.42 mV against 0.52 mV).
 
 ![Model SNDR against level, the largest in-band spur against DC input, and the spectrum at 0.5 mV](small_signal.png)
 
@@ -95,7 +95,7 @@ The DAC draws a switched current from refp and refn on every edge, so the refere
 
 ## Results
 
-Every transistor figure comes from a simulation in which the OTA (in both integrators) and the first integrator's network are their extracted layout and the other blocks are schematics with estimated wire loads. Model figures come from the model bench, whose block figures are simulated on those same netlists at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run.
+Every transistor figure comes from a simulation in which both integrators (the OTA and both networks) are their extracted layout and the other blocks are schematics with estimated wire loads. Model figures come from the model bench, whose block figures are simulated on those same netlists at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run.
 
 <!-- results table, written by scripts/results.py -->
 Figures from clean clone of commit 2652489, 2026-12-24, 45 minutes. A dash marks a corner where the row is not judged.
@@ -145,7 +145,7 @@ The power rows of the specification are set at tt. The highest power over the th
 
 ### Linearity
 
-The table gives the harmonics of a 15 kHz tone in fast mode at tt, on the transistors (doc/linearity.md, `make linearity` on commit e858b5c, OTA and network1 extracted, which is the circuit of this release). Each level is one 2048-cycle record, whose second to fifth harmonics fall in the band. The fifth harmonic (75 kHz) lies near the band edge, where the shaped quantisation noise of a record this short is highest, so it moves by several dB from one record to the next and sets THD at -3 and -1 dBFS. The earlier record of the same loop filter (commit a8b1934, before the ready timer moved the record's start) read -76.0 dBc of THD at -3 dBFS against -72.3 dBc here, with HD3 at -83.5 and -84.3 dBc. The row of the harmonic bench holds the third harmonic at -3 dBFS at or below -80 dBc at tt.
+The table gives the harmonics of a 15 kHz tone in fast mode at tt, on the transistors (doc/linearity.md, `make linearity` on commit e858b5c, OTA and network1 extracted, the circuit before both integrators were drawn). Each level is one 2048-cycle record, whose second to fifth harmonics fall in the band. The fifth harmonic (75 kHz) lies near the band edge, where the shaped quantisation noise of a record this short is highest, so it moves by several dB from one record to the next and sets THD at -3 and -1 dBFS. The earlier record of the same loop filter (commit a8b1934, before the ready timer moved the record's start) read -76.0 dBc of THD at -3 dBFS against -72.3 dBc here, with HD3 at -83.5 and -84.3 dBc. The row of the harmonic bench holds the third harmonic at -3 dBFS at or below -80 dBc at tt.
 
 | Input | HD2 | HD3 | HD5 | THD (second to fifth) | SNDR of the record | Ideal loop THD, same record |
 |---|---|---|---|---|---|---|
@@ -203,15 +203,31 @@ One 4096-cycle record, the length of the transistor SNDR record, reads the loop 
 
 ## Layout
 
-The first integrator's core is drawn: the OTA (which also serves the second integrator) and network1, from the kit's device generators, by `make layout`. The input pair is four units a side in ABBA ABBA order with dummies, the NMOS mirror units, the PMOS loads with the CMFB diodes and the CMFB pair are interdigitated with dummies, the resistors are matched strips (four 66.69 um strips for each input and DAC resistor, five 422.82 um strips a resonator leg, two 458.3 um strips in the bridge, three 352.19 um strips a CMFB sense resistor) with a dummy strip at each end of a row, and C1 is an array of 22.87 um MIM squares, shrunk so that the core's extracted plate coupling brings K back to 0.170, p and n units alternating, with the unit switches in the rows below. Both cells pass DRC and LVS in `signoff run signoff/integrator1.toml`, and the two placed and wired side by side as integrator1 pass in `signoff run signoff/core.toml`. Every bench of `signoff run signoff/sapct.toml` simulates the two cells' extraction (capacitance only); the second integrator's network, the bias, the midpoint, the comparator and the DAC are still schematics with estimated wire loads. The long resistor strips make the core tall and narrow; they are not folded yet.
+Both integrators are drawn from the kit's device generators by `make layout`: three leaf cells (the OTA, which serves both integrators, network1 and network2), and the two integrators, each placed as its OTA left of its network and wired. Every bench of `signoff run signoff/sapct.toml` simulates the three leaf cells' extraction (capacitance only, parallel units and series strips merged to the schematic's pieces). The bias block, the reference midpoint, the comparator and the DAC are still schematics with estimated wire loads.
 
-| Cell | Area (integrator1.toml and core.toml in the CI run of commit 34ca1fa) | Extracted wiring |
+Matching is drawn as follows.
+
+| Devices | How they are drawn |
+|---|---|
+| C1 and C2 banks | common-centroid arrays of 4 by 8 MIM units (at most 22.87 um), p units left and n units mirrored right, fast units spread about each half's centre, inside a ring of edge dummies; each bank sits over its own network's resistor arrays with a grounded metal2 shield over the arrays |
+| R1 and Rdac1 | single 66.69 um strips, each input resistor interleaved with the DAC resistor of the same summing node, common centroid, a dummy strip at each end |
+| resonator T, R12, Rdac2 | chains of unit strips under the banks, the p side mirrored to the n side, a dummy strip at each end |
+| CMFB sense resistors | chains of unit strips mirrored about cms, under the Miller and lead capacitors |
+| input pair, CMFB pair, NMOS mirrors, PMOS loads | ABBA or interdigitated units with dummies, each group inside one shared tap ring |
+
+Each bank's units are shrunk by the plate coupling that Magic extracts beside them, the fast-mode units more than the slow-mode ones, so that every path's coefficient on the placed integrators is within 1% of its design value (core.toml).
+
+| Cell | Area | Goal |
 |---|---|---|
-| ota | 60,573 um2 | from `signoff extract` |
-| network1 | 172,420 um2 | from `signoff extract` |
-| integrator1 (both, wired) | 273,970 um2 | checked by DRC and LVS |
+| ota | AREA_OTA | |
+| network1 | AREA_N1 | |
+| network2 | AREA_N2 | |
+| integrator1 (placed and wired) | AREA_I1 | at most 75,000 um2 |
+| integrator2 (placed and wired) | AREA_I2 | at most 65,000 um2 |
 
-![Layout of the first integrator core: the OTA at the lower left, network1 to its right with its resistor rows, switch rows and the C1 array at the top](layout.png)
+The areas are the figures of integrator1.toml and core.toml in the CI run named under Results.
+
+![Layout of both integrators: integrator1 on the left and integrator2 on the right, each with its OTA at the left, the network's switch rows below and its capacitor bank with the resistor arrays under it above](layout.png)
 
 ## Loop coefficients
 

@@ -298,9 +298,31 @@ layout/integrator1.tcl draws the OTA and network1 from the kit's device generato
 
 **The first CI run on the extracted core timed out.** With the resistors drawn as 25-, 12- and 8-strip chains and every coupling kept, the 4352-cycle SNDR record had not finished after its 85 minutes, and the whole CI run took 87 minutes and failed (clean clone of commit 86e24f3). Each strip is three elements and two inner nodes in the kit's model, so about 130 strips added some 400 nodes. The long resistors are now 5, 3 and 2 strips, and couplings under 1 fF go to ground at both ends. The first 8 us of the fast swing record then took 52.8 s against 70.5 s before (same batch). The Miller capacitors went from 1.0 pF to 1.1 pF (22.4 um to 23.7 um), because the redrawn core's slow-mode margin at the fast corner had fallen to 55.0 degrees; the core's own row now reads 63.7, 60.7 and 57.8 degrees at tt, slow and fast, and the fast-mode GBW 41 MHz at tt, where the plan assumed 40 MHz. With this netlist the power bench at the fast corner stopped with "timestep too small" at 1.8 us; the power rows are judged at tt alone, but the step failure's cause is not found.
 
-**Folded resistors would add a node a strip.** A long resistor drawn as a chain of short unit strips extracts as one device a strip, each with its own inner nodes, which is what made the first extracted SNDR record time out (above). scripts/reduce_extracted.py now reads the cell's schematic as well and merges each chain of series strips back into the pieces that the schematic lists. A chain is a run of strips through nets that are not ports and touch only two strip ends and capacitors. It is walked from one end, and a piece closes when the strips' equivalent length (their lengths plus 1.1357 um for the heads of every strip after the first, from the kit's head and sheet resistance) equals the schematic's next piece within 0.2%. Each removed joint's capacitance goes to the piece's two ends in proportion to its position along the piece, and the script checks that the total is unchanged. A chain that overshoots a piece, stops inside one or has no schematic counterpart stops the build. The drawn core still has one strip a piece, so today every chain closes strip by strip and the reduced netlists are unchanged apart from more digits in the ground capacitors (at most 3.5e-6 relative). Tests in tests/test_reduce_extracted.py cover a chain of known strips and capacitances, the same chain listed from the other end, unequal pieces in both orders, chains that do not close, and missing or garbled schematics.
+**Folded resistors would add a node a strip.** A long resistor drawn as a chain of short unit strips extracts as one device a strip, each with its own inner nodes, which is what made the first extracted SNDR record time out (above). scripts/reduce_extracted.py now reads the cell's schematic as well and merges each chain of series strips back into the pieces that the schematic lists. A chain is a run of strips through nets that are not ports and touch only two strip ends and capacitors. It is walked from one end, and a piece closes when the strips' equivalent length (their lengths plus 1.1357 um for the heads of every strip after the first, from the kit's head and sheet resistance) equals the schematic's next piece within 0.2%. Each removed joint's capacitance goes to the piece's two ends in proportion to its position along the piece, and the script checks that the total is unchanged. A chain that overshoots a piece, stops inside one or has no schematic counterpart stops the build. On the core of that time, drawn one strip a piece, every chain closed strip by strip and the reduced netlists were unchanged apart from more digits in the ground capacitors (at most 3.5e-6 relative). On the folded cells of the next section it merges 27 strips of the OTA into 15 pieces, 104 of network1 into 38 and 18 of network2 into 10. Tests in tests/test_reduce_extracted.py cover a chain of known strips and capacitances, the same chain listed from the other end, unequal pieces in both orders, chains that do not close, and missing or garbled schematics.
 
 **The top cell lost the resistor implant.** integrator1 written from the cells in memory carried no rpm layer on network1's resistors, which then extracted as generic poly. The script now reads the two cells back from their own GDS with `gds readonly true` before it places them. The placed and wired core is checked by core.toml (DRC, LVS and bank_ratio).
+
+## Both integrators drawn
+
+layout/ota.tcl, network1.tcl and network2.tcl draw the three leaf cells, and integrator1.tcl and integrator2.tcl place each OTA left of its network and wire them (layout/core.tcl holds the shared row, array, bank and placement procedures). Each capacitor bank is a common-centroid array of MIM units with a ring of edge dummies, drawn over the resistor arrays of its own network, and each long resistor is a chain of unit strips. Figures come from `signoff sim` of single benches or `signoff run` of integrator1.toml and core.toml on Magic's extraction, unless a note says otherwise.
+
+**Unit strips change a piece's resistance by their heads.** Each strip carries the kit's head resistance, about 523 Ohm or 1.1357 um of body at w = 0.69 um, so n strips of a piece's length over n read (n - 1) heads high. Each unit is therefore shortened so that the chain has the piece's resistance (layout/core.tcl, unitlength), and the reduced netlist gives the merged piece that equivalent length. LVS sees the drawn total (n - 1) times 1.1357 um short of the schematic, so a piece takes at most as many strips as keep this under 1%: four for a 422.82 um resonator piece (0.81%), two for the others.
+
+**The strips under a bank must reach past it.** The strip heads carry metal2 to the channels, so no head may lie under the grounded metal2 shield. Strips under a bank are longer than its core (94 um), the input and DAC strips of network1 (66.69 um) stand beside the bank, and the second integrator's DAC resistor became three pieces of 222.04 um (two strips each) instead of four of 165 um, with the same total.
+
+**The shield loaded the integrator outputs by 0.9 pF.** With the metal2 shield under the whole bank, each bottom plate (the OTA output side of C1, and the node behind Rs for C2) read 0.87 to 0.90 pF to ground, and the second integrator's slow-mode margin at the fast corner fell to 51.8 degrees (stability_int2). The shield now covers the resistor arrays alone, which leaves 0.27 pF on the C2 bottom plates and raised that margin to 58.0 degrees.
+
+**The redrawn OTA left two margins under 60 degrees.** With the new wiring the drawn core's slow-mode margin at the fast corner read 59.1 degrees, the second integrator's 58.0 and the common-mode margins 59.5 to 60.0. The CMFB lead capacitor went from 12.06 um to 13.2 um (about 360 fF), which brought the common-mode margins to 62 degrees. Rz then went from 8.5 um to 10, 11.5 and 10.6 um. At 11.5 um the first integrator's loop gain at the slow corner stayed above 0 dB to 380 MHz, and at 10.6 um the drawn core alone (stability_core, nominal bias current, 64 MHz crossover when cold) read 51.0 degrees in fast mode at the slow corner. The Miller capacitors went from 1.8 pF to about 1.97 pF (four 15.6 um squares instead of one 30 um plate) with Rz at 9.5 um, and every stability row then holds at least 60.5 degrees (stability_core2 at the fast corner in slow mode).
+
+**Gmin stepping found false operating points.** On the placed first integrator, the slow-mode operating point of core_ac drew 57 mA from the supply with the logic at mid-rail (enb at 0.78 V with en high). Source stepping found the real one, and so did Gmin stepping from a start near the common mode; which of them converged changed from one OTA revision to the next. The coefficient benches now start the operating point at the common mode on the outputs and summing nodes, core_ac uses source stepping, and each of them stops without a figure when an output common mode is more than 50 mV from 0.9 V, so a false point fails its row instead of moving it. The DAC path has its own deck (core_dac_ac), because a second core in the same deck made the two cores' operating points depend on each other. The loop stability decks read no margin at tt when the bias block started in its off state, and now also start the bias node near 0.7 V.
+
+**The drawn banks needed their own unit sizes.** The C1 units of 22.87 um gave K of the input path 0.1646 on the placed core, 3.2% low, with the bank ratio at 1.033, because the plate coupling that fast mode sees (between the fast and the floating slow units) adds to the fast unit alone. The fast units are now 22.49 um and the slow ones stay 22.87 um: K reads 0.1700 for the input and DAC paths and the bank ratio 1.0096 (core.toml, tt). The C2 units, first four 22.36 um squares for each 4.0 pF unit, read k12 = 0.2218 and kd2 = 0.0708 (9.9% and 9.3% low) and a bank ratio of 1.035. Fast units of 21.15 um and slow units of 21.71 um read k12 = 0.2467, kd2 = 0.0788 (1.0% high) and a bank ratio of 0.998, so the DAC pieces went from 220.38 um to 222.04 um (0.75% more resistance).
+
+**Two stubs of one net shared a channel too closely.** A stub from below and one from above a channel, on the same net and 0.07 um apart, gave two via2 cuts 0.12 um apart. Stubs of one net that meet their track within 0.6 um now share one via, joined on metal2.
+
+**Matched units share one tap ring.** The NMOS mirror units, the input pair with its dummies, the CMFB pair and the PMOS loads are each drawn without their own rings, 0.4 um apart, inside one ring drawn by the kit's own ring procedure (sky130::guard_ring), with one well over the PMOS group. The margins moved by less than 0.3 degrees.
+
+**The planted resistor fault had to be drawn too.** Once network2 is drawn, a fault in its schematic alone fails LVS instead of the SNDR row it was planted for. The patch now lengthens the delay-compensation strips in layout/network2.tcl as well, and its configuration entry rebuilds the extraction.
 
 ## Latch states in power-down
 
