@@ -20,7 +20,7 @@ The loop is two fully differential active-RC integrators in a cascade with distr
 
 ## Results
 
-The last whole CI run (`.ci/run` on a clean clone of commit 2652489, 2026-12-24, with an empty HOME) took 45 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 30 minutes) while the harmonic record and the 30 mismatch samples of the DC accuracy bench share the other cores. Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. Transistor figures simulate the OTA and network1 as their extracted layout and the other blocks as schematics; model figures come from the model bench of the same run. In short:
+The last whole CI run (`.ci/run` on a clean clone of commit 5166367, 2026-12-24, with an empty HOME) took 40 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 30 minutes) while the harmonic record and the 30 mismatch samples of the DC accuracy bench share the other cores. Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. Transistor figures simulate both integrators (the OTA and both networks) as their extracted layout and the other blocks as schematics; model figures come from the model bench of the same run. In short (the worst figures of the table below are from the CI run of commit 2652489, before both integrators were drawn; doc/results.md and the datasheet's table hold this run's figures):
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
@@ -41,7 +41,7 @@ The last whole CI run (`.ci/run` on a clean clone of commit 2652489, 2026-12-24,
 | Power, fast / slow mode | at most 1.2 / 0.4 mW at tt (1.08 / 0.36 mW project rows) | 0.95 / 0.28 mW (tt), 1.36 / 0.41 mW (fast) | transistors |
 | Power-down current | at most 2 uA | 0.066 uA | transistors |
 
-That run ended SIGNOFF PASS for core.toml, integrator1.toml and crossing.toml, and SIGNOFF OPEN for sapct.toml, whose two failures are the rows in signoff/pending, each out of reach with its three attempts in signoff/attempts. The first 4096 cycles of the model's slow-mode record read 2.33 dB (tt) and 3.75 dB (slow corner) from its 65,536-cycle record against 2 dB, a row out of reach by the statistics of one record. The offset's 3 sigma band over 30 mismatch samples reads -8.79 to +8.18 mV against 8 mV: the faster ready timer added devices to the bias block, which redrew every mismatch sample of the unchanged OTA, and the OTA's own 200-sample spread puts the modulator's 3 sigma near 6.5 to 7 mV, so whether 30 samples meet the row depends on their draw. The three attempts at a larger input pair each lowered a 60 degree phase-margin row below its limit (design notes). All three planted faults were caught (the retiming clock gate and the copied Rs strip in sapct.toml, the swapped CMFB gates in integrator1.toml), and every DAC edge spread row held (4.0 ps on the SNDR record). The commit after it adds only the documents written from that run (results, datasheet tables, spectrum, this section) and the wording of one row's description. doc/linearity.md, doc/overload.md and doc/model_curves.md come from make targets on commits e858b5c and 10eeae6, doc/jitter.md from commit f49e389, doc/small_signal.md from commit b9d4e42 (its transistor idle tone from 21cf7cd, whose loop is the same with the earlier ready timer) and doc/crossings.md from commit 90f2b56, whose circuit is that of this release.
+That run ended SIGNOFF PASS for core.toml, integrator1.toml and crossing.toml, and SIGNOFF OPEN for sapct.toml, whose one failure is the offset row in signoff/pending, out of reach with its three attempts in signoff/attempts. The offset's 3 sigma band over 30 mismatch samples reads -8.61 to +7.63 mV against 8 mV: every change of the netlists redraws the mismatch samples, the band met the row on the redraw's intermediate netlists, and the OTA's own 200-sample spread puts the modulator's 3 sigma near 6.5 to 7 mV, so whether 30 samples meet the row depends on their draw. The three attempts at a larger input pair each lowered a 60 degree phase-margin row below its limit (design notes). The slow-mode record row, open before both integrators were drawn, now reads 1.42 dB at tt against 2 dB. All three planted faults were caught (the retiming clock gate and the copied Rs strip, now drawn too, in sapct.toml, the swapped CMFB gates in integrator1.toml), and every DAC edge spread row held. Both placed integrators meet their area goals (74,920 um2 and 62,465 um2 against 75,000 and 65,000) and every path's coefficient is within 1% of its design value (core.toml). The commit after it adds only the documents written from that run (results, datasheet tables, spectrum, this section) and the design notes. doc/linearity.md, doc/overload.md and doc/model_curves.md come from make targets on commits e858b5c and 10eeae6, doc/jitter.md from commit f49e389, doc/small_signal.md from commit b9d4e42 (its transistor idle tone from 21cf7cd) and doc/crossings.md from commit 90f2b56, all before both integrators were drawn, so they record the earlier layout of the same circuit.
 
 ## Using it
 

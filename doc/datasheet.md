@@ -98,45 +98,45 @@ The DAC draws a switched current from refp and refn on every edge, so the refere
 Every transistor figure comes from a simulation in which both integrators (the OTA and both networks) are their extracted layout and the other blocks are schematics with estimated wire loads. Model figures come from the model bench, whose block figures are simulated on those same netlists at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run.
 
 <!-- results table, written by scripts/results.py -->
-Figures from clean clone of commit 2652489, 2026-12-24, 45 minutes. A dash marks a corner where the row is not judged.
+Figures from clean clone of commit 5166367, 2026-12-24, 40 minutes. A dash marks a corner where the row is not judged.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.3429 | 0.318 | 0.4205 | transistors |
-| Second integrator peak, fast mode | at most 0.64 V | 0.1287 | 0.0983 | 0.228 | transistors |
-| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.3701 | 0.3481 | 0.4679 | transistors |
-| Second integrator peak, slow mode | at most 0.64 V | 0.1395 | 0.1093 | 0.2383 | transistors |
+| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.3307 | 0.2945 | 0.4334 | transistors |
+| Second integrator peak, fast mode | at most 0.64 V | 0.1255 | 0.09538 | 0.2222 | transistors |
+| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.3943 | 0.3218 | 0.4076 | transistors |
+| Second integrator peak, slow mode | at most 0.64 V | 0.1595 | 0.1035 | 0.1782 | transistors |
 | Tone gain, fast mode | 0.97 to 1.03 | 1 | 1 | 1 | transistors |
-| Tone gain, slow mode | 0.97 to 1.03 | 0.9998 | 0.9992 | 0.9995 | transistors |
-| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles (one such record spreads 1.18 dB std in the model at tt) | at least 68 dB | 70.6 | - | - | transistors |
-| SNDR at -6 dBFS, 80 kHz band, 65,536 cycles | at least 68 dB | 72.45 | 71.22 | 70.97 | model |
-| SNDR at -6 dBFS, 20 kHz band, 65,536 cycles | at least 68 dB | 72.67 | 71.44 | 70.85 | model |
-| Stretch: SNDR at -6 dBFS, fast mode | at least 72 dB | 72.45 | - | - | model |
-| Mean of 16 records of 4096 cycles against 65,536 cycles, fast mode | at most 1 dB | 0.23 | 0.48 | 0.42 | model |
-| Mean of 16 records of 4096 cycles against 65,536 cycles, slow mode | at most 1 dB | 0.18 | 0.18 | 0.11 | model |
-| First integrator peak, model against transistors | within 10% | 4.409 | 0.98 | 1.972 | model and transistors |
-| Third harmonic at -3 dBFS, 15 kHz, 2048 cycles | at most -80 dBc | -84.3 | - | - | transistors |
+| Tone gain, slow mode | 0.97 to 1.03 | 0.9997 | 0.999 | 0.9996 | transistors |
+| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles (one such record spreads 1.28 dB std in the model at tt) | at least 68 dB | 72.35 | - | - | transistors |
+| SNDR at -6 dBFS, 80 kHz band, 65,536 cycles | at least 68 dB | 73.04 | 71.23 | 70.96 | model |
+| SNDR at -6 dBFS, 20 kHz band, 65,536 cycles | at least 68 dB | 71.59 | 71.4 | 70.87 | model |
+| Stretch: SNDR at -6 dBFS, fast mode | at least 72 dB | 73.04 | - | - | model |
+| Mean of 16 records of 4096 cycles against 65,536 cycles, fast mode | at most 1 dB | 0.22 | 0.36 | 0.45 | model |
+| Mean of 16 records of 4096 cycles against 65,536 cycles, slow mode | at most 1 dB | 0.7 | 0.43 | 0.5 | model |
+| First integrator peak, model against transistors | within 10% | 0.849 | 3.199 | 2.248 | model and transistors |
+| Third harmonic at -3 dBFS, 15 kHz, 2048 cycles | at most -80 dBc | -91.22 | - | - | transistors |
 | Wake-up time, enable until the loop converts | at most 1.2 us | 0.8555 | 0.9531 | 0.6602 | transistors |
 | Wake-up time until the loop converts, worst of 5 mismatch samples | at most 1.2 us | 0.8555 | - | - | transistors |
-| Common modes within 20 mV of settled after enable | at most 4 us | 0.3672 | 0.4648 | 0.3672 | transistors |
-| Common-mode error 4 us after enable | at most 20 mV | 0.238 | 0.209 | 0.288 | transistors |
-| Peak over 256 cycles after wake-up | at most 0.64 V | 0.3201 | 0.2787 | 0.3663 | transistors |
+| Common modes within 20 mV of settled after enable | at most 4 us | 0.5625 | 0.5625 | 0.4648 | transistors |
+| Common-mode error 4 us after enable | at most 20 mV | 0.399 | 0.264 | 0.767 | transistors |
+| Peak over 256 cycles after wake-up | at most 0.64 V | 0.3523 | 0.2772 | 0.3765 | transistors |
 | Bitstream mean error after wake-up, worst of 5 mismatch samples | at most 2% | 0.702 | - | - | transistors |
-| First integrator phase margin, fast mode | at least 55 deg | 76.57 | 79.12 | 75.22 | transistors |
-| First integrator phase margin, slow mode | at least 55 deg | 67.42 | 71.18 | 63 | transistors |
-| Second integrator phase margin, fast mode | at least 55 deg | 77.45 | 79.87 | 73.14 | transistors |
-| Second integrator phase margin, slow mode | at least 55 deg | 68.13 | 71.87 | 63.94 | transistors |
+| First integrator phase margin, fast mode | at least 55 deg | 76.48 | 79.46 | 74.55 | transistors |
+| First integrator phase margin, slow mode | at least 55 deg | 66.48 | 70.53 | 63.18 | transistors |
+| Second integrator phase margin, fast mode | at least 55 deg | 77.3 | 80.16 | 70.52 | transistors |
+| Second integrator phase margin, slow mode | at least 55 deg | 67 | 71.11 | 61.58 | transistors |
 | Bias start-up time | at most 2 us | 0.284 | 0.2982 | 0.2606 | transistors |
-| Reference midpoint deviation from 1 us after enable | at most 5 mV | 0.122 | 0.107 | 0.136 | transistors |
-| Output common-mode error when ready rises | at most 20 mV | 3.746 | 2.981 | 2.449 | transistors |
+| Reference midpoint deviation from 1 us after enable | at most 5 mV | 0.12 | 0.095 | 0.154 | transistors |
+| Output common-mode error when ready rises | at most 20 mV | 4.007 | 6.681 | 2.759 | transistors |
 | Input-referred noise, 10 Hz to 80 kHz | at most 60 uV (budget 34 uV at tt) | 29.59 | 27.55 | 30.53 | .noise estimate |
-| Power, fast mode | at most 1.2 mW | 0.9458 | - | - | transistors |
-| Power, fast mode, every corner | at most 1.5 mW | 0.9458 | 0.6662 | 1.364 | transistors |
-| Power, slow mode | at most 0.4 mW | 0.2823 | - | - | transistors |
-| Power, slow mode, every corner | at most 0.45 mW | 0.2823 | 0.1982 | 0.4118 | transistors |
-| Offset, 3 sigma band over 30 mismatch samples | within ±8 mV | -8.791 | - | - | transistors |
-| Gain error, 3 sigma band over 30 mismatch samples | within ±2% | 0.5034 | - | - | transistors |
-| Power-down current, 85 C, worst of 1.7 to 1.9 V | at most 2 uA | 0.06637 | - | - | transistors |
+| Power, fast mode | at most 1.2 mW | 0.9469 | - | - | transistors |
+| Power, fast mode, every corner | at most 1.5 mW | 0.9469 | 0.6659 | 1.363 | transistors |
+| Power, slow mode | at most 0.4 mW | 0.2824 | - | - | transistors |
+| Power, slow mode, every corner | at most 0.45 mW | 0.2824 | 0.1984 | 0.4111 | transistors |
+| Offset, 3 sigma band over 30 mismatch samples | within ±8 mV | -8.607 | - | - | transistors |
+| Gain error, 3 sigma band over 30 mismatch samples | within ±2% | 0.3904 | - | - | transistors |
+| Power-down current, 85 C, worst of 1.7 to 1.9 V | at most 2 uA | 0.06638 | - | - | transistors |
 <!-- end of results table -->
 
 The input-referred noise is a .noise estimate of the first integrator in fast mode, 10 Hz to 80 kHz, since ngspice has no periodic noise analysis. It reads at most 34.94 uV at ff, 85 C with high resistors and capacitors, the crossing where the resistor noise is largest (`signoff run signoff/crossing.toml` in the same CI run, OTA and network1 extracted). At tt about 85% of the noise power comes from R1, Rdac1 and the resonator T, and the OTA adds 11.7 uV. doc/noise.md gives the share of every group of devices (`make noise-breakdown`).
@@ -219,11 +219,11 @@ Each bank's units are shrunk by the plate coupling that Magic extracts beside th
 
 | Cell | Area | Goal |
 |---|---|---|
-| ota | AREA_OTA | |
-| network1 | AREA_N1 | |
-| network2 | AREA_N2 | |
-| integrator1 (placed and wired) | AREA_I1 | at most 75,000 um2 |
-| integrator2 (placed and wired) | AREA_I2 | at most 65,000 um2 |
+| ota | 18,008 um2 | |
+| network1 | 53,556 um2 | |
+| network2 | 42,508 um2 | |
+| integrator1 (placed and wired) | 74,920 um2 | at most 75,000 um2 |
+| integrator2 (placed and wired) | 62,465 um2 | at most 65,000 um2 |
 
 The areas are the figures of integrator1.toml and core.toml in the CI run named under Results.
 

@@ -324,6 +324,12 @@ layout/ota.tcl, network1.tcl and network2.tcl draw the three leaf cells, and int
 
 **The planted resistor fault had to be drawn too.** Once network2 is drawn, a fault in its schematic alone fails LVS instead of the SNDR row it was planted for. The patch now lengthens the delay-compensation strips in layout/network2.tcl as well, and its configuration entry rebuilds the extraction.
 
+**The ring procedure left a boundary on the OTA.** After the shared rings, the OTA's area figure read 31,213 um2 against 18,008 um2 of drawn cell: the kit's ring procedure set a fixed bounding box on the cell being drawn, which Magic wrote as a boundary shape 120 um above the cell. The box is now cleared after each ring.
+
+**Timing of 64 cycles.** The fast swing deck cut to its wake-up and 64 cycles after ready (7.45 us at tt) ran three times on each netlist in turn on an otherwise idle machine (ngspice alone, same settings): 30.34, 30.21 and 27.80 s on the netlists of commit 4208493 (first integrator drawn with one strip a piece, second integrator a schematic) against 34.32, 29.01 and 31.63 s on both drawn integrators (14,649 and 14,527 time points). The medians are 30.21 s and 31.63 s, 4.7% more time a cycle. Runs of the two side by side on a loaded machine differed by up to 20% either way, so only runs in turn are compared.
+
+**The model's slow-mode segment gap moved with the netlists.** With the OTA of the commit before the shared rings, the model bench at tt read the slow-mode segment gap at 1.08 dB against the 1 dB row (whole record 71.46 dB, segment mean 72.54 dB), while the block figures had moved by a few percent. The same block figures run with twelve noise seeds read gaps of 0.15 to 0.97 dB (median 0.40 dB), and seed 1 read 0.70 dB when the figures were rounded to the six digits that the bench prints, so the gap of one record carries about 0.3 dB of spread from the loop's own chaotic path. On the final netlists the bench reads 0.70, 0.43 and 0.50 dB at tt, slow and fast. The slow-mode record gap reads at most 1.42 dB on the final netlists, so that row left signoff/pending. The offset's 3 sigma band met its row on the netlists before the shared rings and read -8.61 to +7.63 mV after them (CI run of commit 05cda5a), because every change of the netlists redraws the mismatch samples, so that row stays open as out of reach with its three attempts.
+
 ## Latch states in power-down
 
 **Both latches sat at their balance point in power-down.** With en low the SR latch and the retiming latch had both inputs inactive and no reset, so the operating point left q and qb at 0.85 V and dp and dn both high. Gear held them there and drew 133 uA through both sides, while the trapezoidal rule's ringing knocked them over and read 0.06 uA. ready now holds qb high through a third input of its NAND gate, so q is low, and holds clkd high through a NAND gate in the delay line's last stage, so the retiming latch follows q. dp is then low and dn high while the modulator is off and at the first cycle after ready, and the first fall of clkd closes the latch on that state. The power_down deck runs with the settings of every other deck, prints both latches at the operating point and after 4 us, and reads 0.051 to 0.065 uA at 85 C from 1.7 to 1.9 V with a latch split equal to the supply.
