@@ -449,7 +449,8 @@ proc trackvia {net x y} {
     v2 $x $y
 }
 
-# a cell: rows from the bottom, each {type devices}; ports in order
+# a cell: rows from the bottom, each {type devices ?rail?}; ports in order
+# The rail defaults to vdd for a p row and vss for the others.
 proc cell {name rows ports} {
     global TRACK SPINE CHAN0 GAP GAPP PORTSIDE portinfo vias2
     set vias2 [dict create]
@@ -458,8 +459,9 @@ proc cell {name rows ports} {
     set nrow [llength $rows]
     set xmin 0
     for {set i 0} {$i < $nrow} {incr i} {
-        lassign [lindex $rows $i] type devs
-        set rail [expr {$type eq "p" ? "vdd" : "vss"}]
+        lassign [lindex $rows $i] type devs rail
+        if {$rail eq ""} {set rail [expr {$type eq "p" ? "vdd" : "vss"}]}
+        set railof($i) $rail
         set x 0
         set placed {}
         set top 0
@@ -521,7 +523,7 @@ proc cell {name rows ports} {
     }
     for {set i 0} {$i < $nrow} {incr i} {
         set type [lindex [lindex $rows $i] 0]
-        set rail [expr {$type eq "p" ? "vdd" : "vss"}]
+        set rail $railof($i)
         foreach d $pl($i) {draw [lindex $d 0] [lindex $d 1] $base($i) $rail}
         if {$type ne "c"} {r m1 -1.0 [expr {$base($i) - 0.115}] $width($i) [expr {$base($i) + 0.115}]}
         foreach t $tm($i) {
