@@ -6,7 +6,7 @@ CONFIG := signoff/sapct.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all setup layout layout-png extracted main test signoff sim crossings wakeup-phases curves model-curves small-signal noise-breakdown overload mode-change linearity jitter clean
+.PHONY: all setup layout lef layout-png extracted main test signoff sim crossings wakeup-phases curves model-curves small-signal noise-breakdown overload mode-change linearity jitter clean
 
 all: main
 
@@ -16,31 +16,41 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	mkdir -p build && touch $@
 
-# leaf cells and the integrators placed from them, drawn from the kit's device generators
+# leaf cells, the integrators placed from them and the macro, drawn from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := ota network1 network2 integrator1 integrator2
-layout: build/layout/integrator2.gds
-build/layout/integrator2.gds: layout/core.tcl $(DRAWN:%=layout/%.tcl)
-	rm -rf build/layout && mkdir -p build/layout
+DRAWN := ota network1 network2 integrator1 integrator2 comparator dac bias vcm sapct
+layout: build/layout/sapct.gds
+build/layout/sapct.gds: layout/core.tcl $(DRAWN:%=layout/%.tcl)
+	rm -rf build/layout build/lef && mkdir -p build/layout build/lef
 	for cell in $(DRAWN); do \
 	    $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; \
 	    ! grep -n "^Error" build/layout/$$cell.log || exit 1; \
 	    test -s build/layout/$$cell.gds || exit 1; \
 	done
+	test -s build/lef/sapct.lef
+
+# the macro's LEF abstract, written from its layout
+lef: build/layout/sapct.gds
+	mkdir -p lef
+	cp build/lef/sapct.lef lef/sapct.lef
 
 # layout plot for the datasheet
-layout-png: build/layout/integrator2.gds
+layout-png: build/layout/sapct.gds
 	$(PYTHON_EXE) scripts/layout_png.py
 
 # their extraction by signoff, with parallel units and series strips merged to the schematic's pieces
-extracted: build/reduced/ota.spice
-LEAVES := ota network1 network2
-build/reduced/ota.spice: build/layout/integrator2.gds scripts/reduce_extracted.py $(LEAVES:%=cells/%.spice)
-	signoff extract signoff/integrator1.toml $(LEAVES)
+extracted: build/reduced/sapct.spice
+LEAVES := ota network1 network2 comparator dac bias vcm
+MACRO := sapct integrator1 integrator2 $(LEAVES)
+build/reduced/sapct.spice: build/layout/sapct.gds scripts/reduce_extracted.py $(MACRO:%=cells/%.spice)
+	signoff extract signoff/integrator1.toml ota network1 network2
+	signoff extract signoff/blocks.toml comparator dac bias vcm
+	signoff extract signoff/macro.toml sapct
 	mkdir -p build/reduced
 	for cell in $(LEAVES); do \
 	    $(PYTHON) scripts/reduce_extracted.py build/extracted/$$cell.spice build/reduced/$$cell.spice cells/$$cell.spice || exit 1; \
 	done
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/sapct.spice build/reduced/sapct.spice $(MACRO:%=cells/%.spice)
 
 # whole modulator at the typical corner in fast mode
 main: setup extracted

@@ -20,10 +20,22 @@ Rfast fast_source fast 1k
 Vclk clk_source 0 PULSE(0 {vdd} 9.95n 100p 100p 48.728n 97.65625n)
 Rclk clk_source clk 50
 
-* input steps between sampling edges, from a 0.9 V common mode through 2 kohm
+* input steps between sampling edges, about the trip point, from a 0.9 V common mode through 2 kohm
+.param steps=0 search=1 trip=0 first_step=60m period=97.65625n
 Vcm cm 0 0.9
-Vhalfp inp_source cm PWL(0n 0.005 82.7422n 0.005 83.7422n -0.005 180.398n -0.005 181.398n 0.005 278.055n 0.005 279.055n -0.005 375.711n -0.005 376.711n 5e-06 473.367n 5e-06 474.367n -5e-06 571.023n -5e-06 572.023n 0.0005 668.68n 0.0005 669.68n -0.0005 766.336n -0.0005 767.336n 0.05 863.992n 0.05 864.992n -0.05 961.648n -0.05 962.648n 0.15 1059.3n 0.15 1060.3n -0.15)
-Vhalfn cm inn_source PWL(0n 0.005 82.7422n 0.005 83.7422n -0.005 180.398n -0.005 181.398n 0.005 278.055n 0.005 279.055n -0.005 375.711n -0.005 376.711n 5e-06 473.367n 5e-06 474.367n -5e-06 571.023n -5e-06 572.023n 0.0005 668.68n 0.0005 669.68n -0.0005 766.336n -0.0005 767.336n 0.05 863.992n 0.05 864.992n -0.05 961.648n -0.05 962.648n 0.15 1059.3n 0.15 1060.3n -0.15)
+Bdrive drive 0 V = {trip} + v(track)
+Ecmp cmp cm drive 0 0.5
+Ecmn cmn cm drive 0 -0.5
+
+* binary search for the trip point
+* A behavioural current moves the tracking capacitor against each decision, between 0.3 and
+* 0.7 Ts after the sampling edge, by a step that halves every cycle.
+Vgate gate 0 pulse(0 1 {10n + 0.3*period} 1n 1n {0.4*period - 1n} {period})
+Ctrack track 0 1p
+Rtrack track 0 1e12
+Btrack 0 track I = {-search * 1p * first_step / (0.4*period)} * v(gate) * exp(-0.693147 * (time - 10n) / {period}) * tanh(20 * (v(dp) - v(dn)))
+Vhalfp inp_source cmp PWL(0n {0.005*steps} 82.7422n {0.005*steps} 83.7422n {-0.005*steps} 180.398n {-0.005*steps} 181.398n {0.005*steps} 278.055n {0.005*steps} 279.055n {-0.005*steps} 375.711n {-0.005*steps} 376.711n {5e-06*steps} 473.367n {5e-06*steps} 474.367n {-5e-06*steps} 571.023n {-5e-06*steps} 572.023n {0.0005*steps} 668.68n {0.0005*steps} 669.68n {-0.0005*steps} 766.336n {-0.0005*steps} 767.336n {0.05*steps} 863.992n {0.05*steps} 864.992n {-0.05*steps} 961.648n {-0.05*steps} 962.648n {0.15*steps} 1059.3n {0.15*steps} 1060.3n {-0.15*steps})
+Vhalfn cmn inn_source PWL(0n {0.005*steps} 82.7422n {0.005*steps} 83.7422n {-0.005*steps} 180.398n {-0.005*steps} 181.398n {0.005*steps} 278.055n {0.005*steps} 279.055n {-0.005*steps} 375.711n {-0.005*steps} 376.711n {5e-06*steps} 473.367n {5e-06*steps} 474.367n {-5e-06*steps} 571.023n {-5e-06*steps} 572.023n {0.0005*steps} 668.68n {0.0005*steps} 669.68n {-0.0005*steps} 766.336n {-0.0005*steps} 767.336n {0.05*steps} 863.992n {0.05*steps} 864.992n {-0.05*steps} 961.648n {-0.05*steps} 962.648n {0.15*steps} 1059.3n {0.15*steps} 1060.3n {-0.15*steps})
 Rinp inp_source inp 2k
 Rinn inn_source inn 2k
 
@@ -53,6 +65,18 @@ XR2n3 o2n_2 o2n_3 0 sky130_fd_pr__res_high_po w=0.69 l=165
 XR2n4 o2n_3 summing 0 sky130_fd_pr__res_high_po w=0.69 l=165
 
 .control
+* find the trip point over 18 decisions, about +-84 mV to 0.5 uV, so every overdrive is
+* taken from the comparator's own threshold and not from zero
+save v(track) v(dp) v(dn)
+tran 20p 1.86u 0 20p
+meas tran trip_v find v(track) at=1.855u
+let comparator_trip_mv = trip_v * 1e3
+print comparator_trip_mv
+alterparam trip = $&trip_v
+alterparam search = 0
+alterparam steps = 1
+reset
+
 save v(vdd) v(clk) v(o1p) v(o1n) v(o2p) v(dp) v(dn) v(xcomparator.q) i(Vdd) i(Vrefp) i(Vrefn)
 * Keep the step at 20 ps or below, because coarser steps let the StrongARM resolve 1 mV the
 * wrong way in the ff corner.

@@ -20,10 +20,22 @@ Rfast fast_source fast 1k
 Vclk clk_source 0 PULSE(0 {vdd} 9.95n 100p 100p 195.2125n 390.625n)
 Rclk clk_source clk 50
 
-* input steps between sampling edges, from a 0.9 V common mode through 2 kohm
+* input steps between sampling edges, about the trip point, from a 0.9 V common mode through 2 kohm
+.param steps=0 search=1 trip=0 first_step=60m period=390.625n
 Vcm cm 0 0.9
-Vhalfp inp_source cm PWL(0n 0.005 302.469n 0.005 303.469n -0.005 693.094n -0.005 694.094n 5e-06 1083.72n 5e-06 1084.72n -0.0005 1474.34n -0.0005 1475.34n 0.05 1864.97n 0.05 1865.97n -0.15)
-Vhalfn cm inn_source PWL(0n 0.005 302.469n 0.005 303.469n -0.005 693.094n -0.005 694.094n 5e-06 1083.72n 5e-06 1084.72n -0.0005 1474.34n -0.0005 1475.34n 0.05 1864.97n 0.05 1865.97n -0.15)
+Bdrive drive 0 V = {trip} + v(track)
+Ecmp cmp cm drive 0 0.5
+Ecmn cmn cm drive 0 -0.5
+
+* binary search for the trip point
+* A behavioural current moves the tracking capacitor against each decision, between 0.3 and
+* 0.7 Ts after the sampling edge, by a step that halves every cycle.
+Vgate gate 0 pulse(0 1 {10n + 0.3*period} 1n 1n {0.4*period - 1n} {period})
+Ctrack track 0 1p
+Rtrack track 0 1e12
+Btrack 0 track I = {-search * 1p * first_step / (0.4*period)} * v(gate) * exp(-0.693147 * (time - 10n) / {period}) * tanh(20 * (v(dp) - v(dn)))
+Vhalfp inp_source cmp PWL(0n {0.005*steps} 302.469n {0.005*steps} 303.469n {-0.005*steps} 693.094n {-0.005*steps} 694.094n {5e-06*steps} 1083.72n {5e-06*steps} 1084.72n {-0.0005*steps} 1474.34n {-0.0005*steps} 1475.34n {0.05*steps} 1864.97n {0.05*steps} 1865.97n {-0.15*steps})
+Vhalfn cmn inn_source PWL(0n {0.005*steps} 302.469n {0.005*steps} 303.469n {-0.005*steps} 693.094n {-0.005*steps} 694.094n {5e-06*steps} 1083.72n {5e-06*steps} 1084.72n {-0.0005*steps} 1474.34n {-0.0005*steps} 1475.34n {0.05*steps} 1864.97n {0.05*steps} 1865.97n {-0.15*steps})
 Rinp inp_source inp 2k
 Rinn inn_source inn 2k
 
@@ -53,6 +65,18 @@ XR2n3 o2n_2 o2n_3 0 sky130_fd_pr__res_high_po w=0.69 l=165
 XR2n4 o2n_3 summing 0 sky130_fd_pr__res_high_po w=0.69 l=165
 
 .control
+* find the trip point over 18 decisions, about +-84 mV to 0.5 uV, so every overdrive is
+* taken from the comparator's own threshold and not from zero
+save v(track) v(dp) v(dn)
+tran 20p 7.05u 0 20p
+meas tran trip_v find v(track) at=7.04u
+let comparator_trip_mv = trip_v * 1e3
+print comparator_trip_mv
+alterparam trip = $&trip_v
+alterparam search = 0
+alterparam steps = 1
+reset
+
 save v(vdd) v(clk) v(o1p) v(o1n) i(Vdd)
 * Keep the step at 20 ps or below, because coarser steps let the StrongARM resolve small
 * inputs the wrong way in the ff corner.

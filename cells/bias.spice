@@ -45,11 +45,23 @@ XMO2B ib2 pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 * The bias-gated source lets the capacitor charge only once the core runs, and is strong enough
 * that the resistor sets the time, whose RC spread over the corners is narrower than the bias current's.
 XMRL rs pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 20 uA capable, far above what R draws
-XRT1 rs rt1 vss sky130_fd_pr__res_high_po w=0.35 l=176 ; four equal strips
-XRT2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=176 ; four equal strips
-XRT3 rt2 rt3 vss sky130_fd_pr__res_high_po w=0.35 l=176 ; four equal strips
-XRT4 rt3 rc vss sky130_fd_pr__res_high_po w=0.35 l=176 ; four equal strips
-XCR rc vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 1.95 pF, ready about 0.8 us after en
+XRT1 rs rt1 vss sky130_fd_pr__res_high_po w=0.35 l=43.26 ; four pieces give one 176 um strip's resistance, each shortened by the heads it adds
+XRT2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT3 rt2 rt3 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT4 rt3 rt4 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT5 rt4 rt5 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT6 rt5 rt6 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT7 rt6 rt7 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT8 rt7 rt8 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT9 rt8 rt9 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT10 rt9 rt10 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT11 rt10 rt11 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT12 rt11 rt12 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT13 rt12 rt13 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT14 rt13 rt14 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT15 rt14 rt15 vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XRT16 rt15 rc vss sky130_fd_pr__res_high_po w=0.35 l=43.26
+XCR rc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=15.92 m=2 mult=2 ; 1.95 pF, ready about 0.8 us after en, two units because the kit draws at most 30 um a side
 
 * ready buffer
 XMB1N r1 rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long to limit crowbar on the slow ramp

@@ -7,22 +7,22 @@
 XMg1 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
 XMg2 clkn en vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
 XMg3 clkn ready vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMg4 clkn clk gate1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three in series
-XMg5 gate1 ready gate2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three in series
-XMg6 gate2 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three in series
+XMg4 clkn clk gate1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three in series, wide for the drawn clkn wiring
+XMg5 gate1 ready gate2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three in series, wide for the drawn clkn wiring
+XMg6 gate2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three in series, wide for the drawn clkn wiring
 
 * buffer the sampling clock
-XMc1 clks clkn vdd vdd sky130_fd_pr__pfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92 ; drives the tail and four precharge gates
+XMc1 clks clkn vdd vdd sky130_fd_pr__pfet_01v8 w=5.34 l=0.2 ad=1.5486 as=1.5486 pd=11.26 ps=11.26 ; drives the tail, four precharge gates and their drawn wiring
 XMc2 clks clkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the tail and four precharge gates
 
 * StrongARM latch
-XMtail tail clks vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; decision within about 1 ns at 1 mV
-XMinp fp inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gm against kickback from 2 kohm
-XMinn fn inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gm against kickback from 2 kohm
-XMxp sn rn fp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration
-XMxn rn sn fn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration
-XMlp sn rn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration
-XMln rn sn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration
+XMtail tail clks vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; decision within 3 ns at 1 mV with the drawn wiring
+XMinp fp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm against kickback from 2 kohm, and a fast first imbalance into the drawn latch wiring
+XMinn fn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm against kickback from 2 kohm, and a fast first imbalance into the drawn latch wiring
+XMxp sn rn fp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regeneration against the drawn wiring on sn and rn
+XMxn rn sn fn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regeneration against the drawn wiring on sn and rn
+XMlp sn rn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regeneration against the drawn wiring on sn and rn
+XMln rn sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regeneration against the drawn wiring on sn and rn
 XMp1 sn clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; precharge within a quarter period
 XMp2 rn clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; precharge within a quarter period
 XMp3 fp clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; clears the memory of the last decision
@@ -31,23 +31,23 @@ XMp4 fn clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * isolate the latch outputs
 * Two inverters sit between the StrongARM and the SR latch because the NAND input capacitance
 * depends on the stored state, which would otherwise give the comparator hysteresis.
-XMb1p s1 sn vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMb1p s1 sn vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.2 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 ; sets the decision edge into the drawn sb and rb wiring
 XMb1n s1 sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
 XMb2p sb s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMb2n sb s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
-XMb3p r1 rn vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMb2n sb s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; sets the decision edge into the drawn SR latch wiring
+XMb3p r1 rn vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.2 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 ; sets the decision edge into the drawn sb and rb wiring
 XMb3n r1 rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
 XMb4p rb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
-XMb4n rb r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
+XMb4n rb r1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; sets the decision edge into the drawn SR latch wiring
 
 * SR latch, q held low until ready
 * Without the ready input the latch sat at its balance point in power-down, where the
 * simulator's integration method decided whether it drew crowbar current.
-XMs1 q sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMs1 q sb vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.2 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 ; sets the decision edge of q and qb with their drawn wiring
 XMs2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
 XMs3 q sb set1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
 XMs4 set1 qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
-XMs5 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
+XMs5 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.2 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 ; sets the decision edge of q and qb with their drawn wiring
 XMs6 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; logic, long against leakage
 XMs9 qb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; sets qb while ready is low
 XMs7 qb rb reset1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; three in series
@@ -66,17 +66,29 @@ XMr2 clkr clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * The fixed load is half gate oxide, whose spread partly cancels that of the poly resistor,
 * and half MIM, which the solver's bypass cannot misplace (see the design notes). The edge
 * stays inside 0.1 Ts +/- 30% at every corner and crossing.
-XRd1 clkr delay1 vss sky130_fd_pr__res_high_po w=0.69 l=56.5 ; four pieces of about 26.5 kohm, with the slow last stage, set 0.1 Ts at typical
-XRd2 delay1 delay2 vss sky130_fd_pr__res_high_po w=0.69 l=56.5 ; four pieces of about 26.5 kohm, with the slow last stage, set 0.1 Ts at typical
-XRd3 delay2 delay3 vss sky130_fd_pr__res_high_po w=0.69 l=56.5 ; four pieces of about 26.5 kohm, with the slow last stage, set 0.1 Ts at typical
-XRd4 delay3 delay4 vss sky130_fd_pr__res_high_po w=0.69 l=56.5 ; four pieces of about 26.5 kohm, with the slow last stage, set 0.1 Ts at typical
+XRd1 clkr d1 vss sky130_fd_pr__res_high_po w=0.69 l=5 ; four pieces of about 26.5 kohm, each drawn as four strips shortened by the heads they add, with the slow last stage set 0.1 Ts at typical
+XRd2 d1 d2 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd3 d2 d3 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd4 d3 delay1 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd5 delay1 d5 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd6 d5 d6 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd7 d6 d7 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd8 d7 delay2 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd9 delay2 d9 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd10 d9 d10 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd11 d10 d11 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd12 d11 delay3 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd13 delay3 d13 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd14 d13 d14 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd15 d14 d15 vss sky130_fd_pr__res_high_po w=0.69 l=5
+XRd16 d15 delay4 vss sky130_fd_pr__res_high_po w=0.69 l=5
 XMk0 vdd delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; about 45 fF, half the fixed load, inverted over the whole ramp up to the trip point
 XCk0 delay4 vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 ; about 45 fF, half the fixed load, which bypass cannot misplace
 
 * add a MIM load in slow mode
 * MIM, not gate oxide: the solver's bypass misplaced the slow-mode edge by up to 74 ps on a
 * gate-oxide load this size, and 15 ps on MIM (see the design notes).
-XCk1 slow vss sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 ; about 0.48 pF, four times the delay in slow mode
+XCk1 slow vss sky130_fd_pr__cap_mim_m3_1 w=21.6 l=11 ; about 0.48 pF, four times the delay in slow mode, wide and low to keep the delay row short
 XMm1 delay4 fastb slow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a few kohm against 145 kohm
 XMm2 delay4 fast slow vdd sky130_fd_pr__pfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92 ; a few kohm against 145 kohm
 
@@ -89,9 +101,9 @@ XMt2 delayn delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1
 * hold the retiming latch open until ready
 * While ready is low the latch follows q, which the SR latch holds low, so dp is low and dn
 * high in power-down and at the first cycle. The first clkd fall then closes it on that state.
-XMt3p clkd delayn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the latch's clock edge takes about 1 ns
+XMt3p clkd delayn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the latch's clock edge takes about 1 ns with its drawn wiring
 XMt4p clkd ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static while running
-XMt3n clkd delayn open1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the latch's clock edge takes about 1 ns
+XMt3n clkd delayn open1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the latch's clock edge takes about 1 ns with its drawn wiring
 XMt4n open1 ready vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; wide, so the weak device still sets the edge
 
 * retiming latch, set and reset while clkd is high

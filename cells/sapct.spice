@@ -13,16 +13,4 @@ Xint2 vdd vss x1p x1n o2p o2n x2p x2n vcm ib2 en ready fast integrator2
 Xcmp vdd vss x2p x2n clk en ready fast bs dp dn comparator
 Xdac vdd vss refp refn en dp dn o1p o1n o2p o2n dac
 
-* estimated wire loads between blocks
-* Both integrators' outputs carry their drawn cells' extracted wiring.
-Cwo1p o1p vss 25f
-Cwo1n o1n vss 25f
-Cwo2p o2p vss 25f
-Cwo2n o2n vss 25f
-Cwdp dp vss 15f
-Cwdn dn vss 15f
-Cwib1 ib1 vss 30f
-Cwib2 ib2 vss 30f
-Cwcm vcm vss 40f
-Cwrdy ready vss 40f
 .ends sapct

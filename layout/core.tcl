@@ -30,11 +30,14 @@ set CHAN0 1.0     ;# row edge to first track
 set GAP 0.9       ;# between guard rings in a row
 set GAPP 1.9      ;# between pfet rings, for well spacing
 set PORTSIDE left ;# side of the port spines
+set PACK ""       ;# a drawn plan whose spines are kept while tracks share
+array set SPINEFIX {} ;# spines placed by the caller, by net
 
 # MOS geometry of the kit generator (um, about the device centre)
 # pitch of contact columns, gate contact and guard ring offsets
+# Below 0.185 um the kit stretches the finger pitch of a fingered device to 0.48 um.
 proc mosgeo {model w l nf} {
-    set p [expr {$l + 0.29}]
+    set p [expr {$nf > 1 && $l < 0.185 ? 0.48 : $l + 0.29}]
     if {[string match *pfet* $model]} {set g 0.32; set hy [expr {$w/2.0 + 0.83}]} \
     else {set g 0.275; set hy [expr {$w/2.0 + 0.785}]}
     set hx [expr {$nf*$p/2.0 + 0.57}]
@@ -273,7 +276,9 @@ proc draw {dev x base rail {guard 1}} {
         c {
             lassign $dev - name w l T B
             set cy [expr {$base + $l/2.0 + 1.6}]
-            place $name sky130_fd_pr__cap_mim_m3_1 "w $w l $l" $x $cy
+            # Contact a fifth of the top plate, because Magic counts the metal4 over the
+            # whole plate as wiring capacitance to the bottom plate.
+            place $name sky130_fd_pr__cap_mim_m3_1 "w $w l $l ccov 20" $x $cy
         }
         G {
             lassign [groupgeo $dev] hx centres
@@ -452,7 +457,7 @@ proc trackvia {net x y} {
 # a cell: rows from the bottom, each {type devices ?rail?}; ports in order
 # The rail defaults to vdd for a p row and vss for the others.
 proc cell {name rows ports} {
-    global TRACK SPINE CHAN0 GAP GAPP PORTSIDE portinfo vias2
+    global TRACK SPINE CHAN0 GAP GAPP PORTSIDE PACK SPINEFIX portinfo pinat spineat vias2
     set vias2 [dict create]
     load $name
     # pack rows: device x centres, terminal lists
@@ -505,10 +510,34 @@ proc cell {name rows ports} {
         foreach net $lo($c) {if {[lsearch $hi($c) $net] >= 0} {lappend both $net} else {lappend lonly $net}}
         foreach net $hi($c) {if {[lsearch $lo($c) $net] < 0} {lappend honly $net}}
         set k 0
-        foreach net [concat $lonly $both $honly] {
-            set trk($c,$net) [expr {$y + $CHAN0 + $k*$TRACK}]
-            lappend tracks($net) $trk($c,$net)
-            incr k
+        if {$PACK eq ""} {
+            foreach net [concat $lonly $both $honly] {
+                set trk($c,$net) [expr {$y + $CHAN0 + $k*$TRACK}]
+                lappend tracks($net) $trk($c,$net)
+                incr k
+            }
+        } else {
+            # nets of one group whose spans, spine included, lie 1 um apart share a track
+            foreach group [list $lonly $both $honly] {
+                set items {}
+                foreach net $group {
+                    set xl {}
+                    if {$c > 0} {foreach t $tm([expr {$c - 1}]) {if {[lindex $t 0] eq $net && [lindex $t 3] eq "up"} {lappend xl [lindex $t 1]}}}
+                    if {$c < $nrow} {foreach t $tm($c) {if {[lindex $t 0] eq $net && [lindex $t 3] eq "down"} {lappend xl [lindex $t 1]}}}
+                    if {[info exists spineat($PACK,$net)]} {lappend xl $spineat($PACK,$net)}
+                    lappend items [list $net [tcl::mathfunc::min {*}$xl] [tcl::mathfunc::max {*}$xl]]
+                }
+                set ends {}
+                foreach item [lsort -real -index 1 $items] {
+                    lassign $item net x1 x2
+                    set lane [llength $ends]
+                    for {set j 0} {$j < [llength $ends]} {incr j} {if {[lindex $ends $j] < $x1 - 1.0} {set lane $j; break}}
+                    if {$lane == [llength $ends]} {lappend ends $x2} else {lset ends $lane $x2}
+                    set trk($c,$net) [expr {$y + $CHAN0 + ($k + $lane)*$TRACK}]
+                    lappend tracks($net) $trk($c,$net)
+                }
+                incr k [llength $ends]
+            }
         }
         set y [expr {$y + 2*$CHAN0 + max($k - 1, 0)*$TRACK}]
         if {$c < $nrow} {set base($c) $y; set y [expr {$y + $height($c)}]}
@@ -579,14 +608,26 @@ proc cell {name rows ports} {
     set taken {}
     set wmax 0
     for {set i 0} {$i < $nrow} {incr i} {set wmax [expr {max($wmax, $width($i))}]}
-    foreach net [lsort [array names tracks]] {
+    set order [lsort [array names tracks]]
+    set fixed [lmap net $order {expr {[info exists SPINEFIX($net)] ? $net : [continue]}}]
+    foreach net [concat $fixed [lmap net $order {expr {$net in $fixed ? [continue] : $net}}]] {
         if {[llength $tracks($net)] < 2 && [lsearch $ports $net] < 0} {continue}
         set y1 [expr {[tcl::mathfunc::min {*}$tracks($net)] - 0.5}]
         set y2 [expr {[tcl::mathfunc::max {*}$tracks($net)] + 0.5}]
         set xl [lsort -real $xs($net)]
         set x0 [lindex $xl [expr {[llength $xl]/2}]]
         set free 0
-        if {[lsearch $ports $net] < 0 && ![crosses $capy $y1 $y2]} {
+        if {[info exists SPINEFIX($net)] && $PACK eq ""} {
+            # a spine placed by the caller, before all others
+            set x $SPINEFIX($net)
+            if {[blocked $taken $stubs $x $y1 $y2 [expr {$SPINE - 1e-6}]]} {error "$name: fixed spine of $net at x = $x meets another"}
+            set free 1
+        } elseif {$PACK ne ""} {
+            # the plan's spine, which must still clear every other
+            set x $spineat($PACK,$net)
+            if {[blocked $taken [expr {$x > 0 ? $stubs : {}}] $x $y1 $y2 [expr {$SPINE - 1e-6}]]} {error "$name: spine of $net at x = $x meets another"}
+            set free 1
+        } elseif {[lsearch $ports $net] < 0 && ![crosses $capy $y1 $y2]} {
             for {set d 0} {$d < 60} {incr d} {
                 set x [expr {$x0 + ($d % 2 ? -1 : 1)*(($d + 1)/2)*$SPINE}]
                 if {$x > 0 && ![blocked $taken $stubs $x $y1 $y2 $SPINE]} {set free 1; break}
@@ -598,6 +639,7 @@ proc cell {name rows ports} {
             incr k
         }
         set sx($net) $x
+        set spineat($name,$net) $x
         lappend taken [list $x $y1 $y2]
     }
     foreach key [array names tx] {
@@ -632,7 +674,10 @@ proc cell {name rows ports} {
     foreach net [array names xs] {
         if {[llength $xs($net)] < 2 && [lsearch $ports $net] < 0} {error "net $net has one terminal in $name"}
     }
-    foreach net $ports {set portinfo($name,$net) [list $sx($net) [lsort -real $tracks($net)]]}
+    foreach net $ports {
+        set portinfo($name,$net) [list $sx($net) [lsort -real $tracks($net)]]
+        set pinat($name,$net) [list $sx($net) [tcl::mathfunc::min {*}$tracks($net)]]
+    }
     select top cell
     puts "cell $name: [box values]"
 }
@@ -642,6 +687,21 @@ proc saveports {name} {
     global portinfo
     set f [open build/layout/$name.ports w]
     foreach key [array names portinfo $name,*] {puts $f [list $key $portinfo($key)]}
+    close $f
+    savepins $name
+}
+
+# port label points of a drawn cell, each on a metal4 line
+proc savepins {name} {
+    global pinat
+    set f [open build/layout/$name.pins w]
+    foreach key [lsort [array names pinat $name,*]] {puts $f [list [lindex [split $key ,] 1] {*}$pinat($key)]}
+    close $f
+}
+proc loadpins {name} {
+    global pinat
+    set f [open build/layout/$name.pins]
+    while {[gets $f line] >= 0} {set pinat($name,[lindex $line 0]) [lrange $line 1 2]}
     close $f
 }
 proc loadports {name} {
@@ -655,7 +715,7 @@ proc loadports {name} {
 # Each joined net leaves its two port spines on metal3 at one of its own
 # tracks and crosses the gap on its own metal4 line.
 proc integrate {top amp net joins own ports} {
-    global portinfo SPINE
+    global portinfo pinat SPINE
     loadports $amp
     loadports $net
     set orx -1e9
@@ -725,9 +785,34 @@ proc integrate {top amp net joins own ports} {
         box [q [expr {$x - 0.3}]]um [q [expr {$y - 0.3}]]um [q [expr {$x + 0.3}]]um [q [expr {$y + 0.3}]]um
         label $netname c metal4
         port make [incr idx]
+        set pinat($top,$netname) [list $x $y]
     }
     select top cell
     puts "cell $top: [box values]"
+}
+
+# Below 0.26 um the kit alternates a fingered device's poly contacts between its ends,
+# and the placer joins only the upper ones. Join the lower gate bar on metal2.
+proc joingates {devices} {
+    foreach dev $devices {
+        lassign $dev kind name model w l nf
+        if {$kind ne "m" || $nf < 2 || $l >= 0.26} {continue}
+        lassign [mosgeo $model $w $l $nf] p g
+        select cell $name
+        lassign [select bbox] x1 y1 x2 y2
+        set cx [expr {($x1 + $x2)/400.0}]
+        set cy [expr {($y1 + $y2)/400.0}]
+        set x0 [expr {$cx - $nf/2.0*$p}]
+        set x1 [expr {$x0 + $p}]
+        set ylb [expr {$cy - $w/2.0 - $g - 0.03}]
+        set ygt [expr {$cy + $w/2.0 + $g + 0.1}]
+        r m1 [expr {$x0 - 0.13}] [expr {$cy - $w/2.0 - $g - 0.175}] [expr {$x0 + 0.3}] [expr {$cy - $w/2.0 - $g + 0.115}]
+        v1 $x0 $ylb
+        r m2 [expr {$x0 - 0.1}] $ylb [expr {$x0 + 0.1}] [expr {$cy + 0.1}]
+        r m2 [expr {$x0 - 0.1}] [expr {$cy - 0.1}] [expr {$x1 + 0.1}] [expr {$cy + 0.1}]
+        r m2 [expr {$x1 - 0.1}] [expr {$cy - 0.1}] [expr {$x1 + 0.1}] $ygt
+    }
+    select clear
 }
 
 # kit devices
@@ -769,4 +854,237 @@ proc serp {a b n} {
         set in $next
     }
     return $out
+}
+
+# Macro assembly: drawn cells placed at their origins, joined in a
+# channel below and a channel above them. Each port leaves its cell on
+# its own metal4 line, straight up or down, to its net's metal3 track;
+# nets whose spans do not overlap share a track. Supplies have a metal3
+# strap under a metal5 strap, outermost in both channels.
+set STRAP 1.6    ;# supply strap width, the least of metal5
+array set TIER {} ;# channel tier of a net: 0 swinging, 1 quiet, 2 high impedance
+
+# a port line's via onto a track of half width h
+proc drop3 {x y h} {
+    if {$h <= 0.22} {v3 $x $y; return}
+    r m3 [expr {$x - 0.22}] [expr {$y - $h}] [expr {$x + 0.22}] [expr {$y + $h}]
+    r m4 [expr {$x - 0.22}] [expr {$y - $h}] [expr {$x + 0.22}] [expr {$y + $h}]
+    r via3 [expr {$x - 0.16}] [expr {$y - $h + 0.06}] [expr {$x + 0.16}] [expr {$y + $h - 0.06}]
+}
+
+# outline of a drawn cell in um, read once
+proc outline {cell} {
+    global outlines
+    if {![info exists outlines($cell)]} {
+        gds readonly true
+        gds read build/layout/$cell.gds
+        loadpins $cell
+        load $cell
+        select top cell
+        set outlines($cell) [lmap v [box values] {expr {$v/200.0}}]
+    }
+    return $outlines($cell)
+}
+
+# blocks {cell inst x y side}, with side the channel of its supplies
+# (both for a cell whose supply lines join the two channels' straps);
+# routes {net width {inst port dir ...}}, dir below, above or both, and
+# width one figure or {below above};
+# pins {net edge channel}; supplies {net ...}; rings, cells that get a
+# substrate ring of their own, tied to vss in their supply channel
+proc assemble {top blocks routes supplies pins {rings {}}} {
+    global pinat STRAP TIER
+    set ylo 1e9; set yhi -1e9; set xlo 1e9; set xhi -1e9
+    foreach {cell inst x y side} $blocks {
+        lassign [outline $cell] bx1 by1 bx2 by2
+        set grow [expr {$inst in $rings ? 2.5 : 0}]
+        set ylo [expr {min($ylo, $y + $by1 - $grow)}]
+        set yhi [expr {max($yhi, $y + $by2 + $grow)}]
+        set xlo [expr {min($xlo, $x + $bx1 - $grow)}]
+        set xhi [expr {max($xhi, $x + $bx2 + $grow)}]
+        set origin($inst) [list $cell $x $y]
+        if {$inst in $rings} {set ringbox($inst) [list [expr {$x + $bx1}] [expr {$y + $by1}] [expr {$x + $bx2}] [expr {$y + $by2}] $side]}
+    }
+    load $top
+    foreach {cell inst x y side} $blocks {
+        box [q $x]um [q $y]um [q $x]um [q $y]um
+        getcell $cell child 0 0
+        identify $inst
+    }
+    set left [expr {$xlo - 1.0}]
+    set right [expr {$xhi + 1.0}]
+
+    # port points of each net in each channel, pins at the edges
+    set nets {}
+    foreach {net width ends} $routes {
+        lappend nets $net
+        lassign $width wbelow wabove
+        if {$wabove eq ""} {set wabove $wbelow}
+        set wide($net,below) [expr {max($wbelow, 0.42)/2.0}]
+        set wide($net,above) [expr {max($wabove, 0.42)/2.0}]
+        foreach {inst port dir} $ends {
+            lassign $origin($inst) cell x0 y0
+            if {![info exists pinat($cell,$port)]} {error "$cell has no port $port"}
+            lassign $pinat($cell,$port) px py
+            set point [list [expr {$x0 + $px}] [expr {$y0 + $py}]]
+            foreach channel [expr {$dir eq "both" ? {below above} : $dir}] {lappend at($net,$channel) $point}
+            if {$dir eq "both"} {set linked($net) 1}
+        }
+        if {[info exists at($net,below)] && [info exists at($net,above)] && ![info exists linked($net)]} {
+            error "net $net is in both channels with no port line between them"
+        }
+    }
+    foreach {net edge channel} $pins {
+        if {[lsearch $supplies $net] >= 0} {continue}
+        if {![info exists at($net,$channel)]} {error "pin $net has no track in the $channel channel"}
+        lappend at($net,$channel) [list [expr {$edge eq "left" ? $left : $right}] {}]
+    }
+
+    # pack tracks by the left-edge rule, nearest the cells first
+    set drops {}
+    foreach channel {below above} {
+        set spans {}
+        foreach net $nets {
+            if {![info exists at($net,$channel)]} {continue}
+            set xs {}
+            foreach point $at($net,$channel) {lappend xs [lindex $point 0]}
+            lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        # Each tier of nets takes tracks of its own, outward from the cells, so that a
+        # quiet net lies between the swinging nets and a high-impedance one.
+        set ends {}
+        set halves {}
+        foreach tier {0 1 2} {
+            set first [llength $ends]
+            foreach span [lsort -real -index 1 $spans] {
+                lassign $span net x1 x2
+                if {[expr {[info exists TIER($net)] ? $TIER($net) : 0}] != $tier} {continue}
+                set k $first
+                foreach end [lrange $ends $first end] half [lrange $halves $first end] {
+                    if {$half == $wide($net,$channel) && $half < 0.3 && $end < $x1 - 1.0} {break}
+                    incr k
+                }
+                if {$k == [llength $ends]} {lappend ends $x2; lappend halves $wide($net,$channel)} else {lset ends $k $x2}
+                set slot($net,$channel) $k
+            }
+        }
+        set y [expr {$channel eq "below" ? $ylo - 1.5 : $yhi + 1.5}]
+        set sign [expr {$channel eq "below" ? -1 : 1}]
+        set k 0
+        foreach half $halves {
+            set ty($channel,$k) [expr {$y + $sign*$half}]
+            set y [expr {$y + $sign*(2*$half + 0.33)}]
+            incr k
+        }
+        set outer($channel) $y
+        foreach net $nets {
+            if {![info exists slot($net,$channel)]} {continue}
+            set yt $ty($channel,$slot($net,$channel))
+            set half $wide($net,$channel)
+            set xs {}
+            foreach point $at($net,$channel) {
+                lassign $point px py
+                lappend xs $px
+                if {$py eq {}} {continue}
+                r m4 [expr {$px - 0.22}] [expr {min($py, $yt - $half) - 0.22}] [expr {$px + 0.22}] [expr {max($py, $yt + $half) + 0.22}]
+                drop3 $px $yt $half
+                lappend drops $px
+            }
+            # at least the metal3 area rule
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.4)}]
+            r m3 [expr {$x1 - 0.21}] [expr {$yt - $half}] [expr {$x2 + 0.21}] [expr {$yt + $half}]
+            set track($net,$channel) [list $yt $half]
+        }
+    }
+
+    # supply lines of the cells, and of each substrate ring where no other line passes
+    foreach {cell inst x0 y0 side} $blocks {
+        foreach net $supplies {lappend drops [expr {$x0 + [lindex $pinat($cell,$net) 0]}]}
+    }
+    foreach inst $rings {
+        lassign $ringbox($inst) x1 y1 x2 y2 side
+        set cx [expr {($x1 + $x2)/2.0}]
+        set cy [expr {($y1 + $y2)/2.0}]
+        set ring [dict merge $sky130::ruleset [dict create plus_diff_type psd plus_contact_type psc \
+            sub_type psub full_metal 1]]
+        box [q $cx]um [q $cy]um [q $cx]um [q $cy]um
+        tech unlock *
+        sky130::guard_ring [expr {$x2 - $x1 + 3.0}] [expr {$y2 - $y1 + 3.0}] $ring
+        property FIXED_BBOX ""
+        set ye [expr {$side eq "below" ? $y1 - 1.5 : $y2 + 1.5}]
+        set tie ""
+        for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 1.0} {set x [expr {$x + 0.5}]} {
+            set free 1
+            foreach d $drops {if {abs($d - $x) < 1.6} {set free 0; break}}
+            if {$free} {set tie $x; break}
+        }
+        if {$tie eq ""} {error "no free place to tie the ring of $inst"}
+        lappend ringtie($side) [list $tie $ye]
+        lappend drops $tie
+    }
+
+    # supply straps, metal5 over metal3, joined where no port line passes
+    foreach channel {below above} {
+        set sign [expr {$channel eq "below" ? -1 : 1}]
+        set y $outer($channel)
+        if {![llength [lsearch -all -inline -regexp [lmap {c i x0 y0 side} $blocks {set side}] "^($channel|both)\$"]]} {continue}
+        foreach net $supplies {
+            set yt [expr {$y + $sign*$STRAP/2.0}]
+            set y [expr {$y + $sign*($STRAP + 1.6)}]
+            set strap($net,$channel) $yt
+            foreach {cell inst x0 y0 side} $blocks {
+                if {$side ne $channel && $side ne "both"} {continue}
+                lassign $pinat($cell,$net) px py
+                set px [expr {$x0 + $px}]
+                set py [expr {$y0 + $py}]
+                r m4 [expr {$px - 0.22}] [expr {min($py, $yt - $STRAP/2.0)}] [expr {$px + 0.22}] [expr {max($py, $yt + $STRAP/2.0)}]
+                drop3 $px $yt [expr {$STRAP/2.0}]
+                lappend drops $px
+            }
+            if {$net eq "vss" && [info exists ringtie($channel)]} {
+                foreach t $ringtie($channel) {
+                    lassign $t px py
+                    v1 $px $py
+                    v2 $px $py
+                    sq m3 $px $py 0.3
+                    v3 $px $py
+                    r m4 [expr {$px - 0.22}] [expr {min($py, $yt - $STRAP/2.0)}] [expr {$px + 0.22}] [expr {max($py, $yt + $STRAP/2.0)}]
+                    drop3 $px $yt [expr {$STRAP/2.0}]
+                }
+            }
+            r m3 $left [expr {$yt - $STRAP/2.0}] $right [expr {$yt + $STRAP/2.0}]
+            r m5 $left [expr {$yt - $STRAP/2.0}] $right [expr {$yt + $STRAP/2.0}]
+        }
+        set outer($channel) $y
+    }
+    foreach key [array names strap] {
+        set yt $strap($key)
+        for {set x [expr {$left + 2.0}]} {$x < $right - 2.0} {set x [expr {$x + 10.0}]} {
+            set free 1
+            foreach d $drops {if {abs($d - $x) < 1.6} {set free 0; break}}
+            if {!$free} {continue}
+            sq m3 $x $yt 0.7
+            sq m4 $x $yt 0.7
+            sq via3 $x $yt 0.5
+            sq via4 $x $yt 0.59
+        }
+    }
+
+    # ports labelled at the macro's edges
+    set idx 0
+    foreach {net edge channel} $pins {
+        if {[lsearch $supplies $net] >= 0} {
+            set yt $strap($net,$channel); set half [expr {$STRAP/2.0}]; set layer metal5
+        } else {
+            lassign $track($net,$channel) yt half; set layer metal3
+        }
+        set xe [expr {$edge eq "left" ? $left : $right}]
+        set xi [expr {$edge eq "left" ? $left + 1.0 : $right - 1.0}]
+        box [q [expr {min($xe, $xi)}]]um [q [expr {$yt - $half}]]um [q [expr {max($xe, $xi)}]]um [q [expr {$yt + $half}]]um
+        label $net [expr {$edge eq "left" ? "w" : "e"}] $layer
+        port make [incr idx]
+    }
+    select top cell
+    puts "cell $top: [box values]"
 }

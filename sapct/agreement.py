@@ -29,7 +29,7 @@ def transistor_deck(header, netlist):
     """The swing_fast deck as signoff composes it, with its project includes made absolute."""
     lines = DECK.read_text().splitlines()
     body = []
-    for line in lines[1:]:
+    for line in blocks.own_copies(lines[1:], netlist):
         found = re.match(r"\.include\s+(\S+)", line, re.I)
         if found and not Path(found.group(1)).is_absolute():
             line = f".include {ROOT / found.group(1)}"

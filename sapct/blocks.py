@@ -51,10 +51,32 @@ class BlockError(MeasureError):
     """Raised when a block run cannot give its figures."""
 
 
+SUBCKT = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
+INCLUDE = re.compile(r'(?i)^\s*\.include\s+"?([^"\s]+)"?\s*$')
+
+
+def own_copies(body, netlist, root=None):
+    """The deck's lines less each include of a cell file that defines a subcircuit the netlist
+    holds, as signoff drops a deck's own copies of its cells."""
+    root = Path(root) if root else Path(__file__).resolve().parent.parent
+    held = {name.lower() for name in SUBCKT.findall(Path(netlist).read_text())}
+    kept = []
+    for line in body:
+        found = INCLUDE.match(line)
+        if found:
+            path = Path(found[1]) if Path(found[1]).is_absolute() else root / found[1]
+            if not path.exists():
+                raise BlockError(f"the deck includes {found[1]}, which does not exist")
+            if held & {name.lower() for name in SUBCKT.findall(path.read_text())}:
+                continue
+        kept.append(line)
+    return kept
+
+
 def compose(deck, header, netlist):
     """The deck's title, the corner's header and the cells, then the deck's own lines."""
     lines = Path(deck).read_text().split("\n")
-    title, body = lines[0], lines[1:]
+    title, body = lines[0], own_copies(lines[1:], netlist)
     includes = [f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"']
     return "\n".join([title, *includes, *body])
 

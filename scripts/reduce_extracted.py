@@ -243,7 +243,8 @@ def flatten(cells, top):
                 copies = int(e.params.get("m", "1"))
                 for copy in range(copies):
                     suffix = f".{copy}" if copies > 1 else ""
-                    visit(e.model, mapped, f"{path}{e.name}{suffix}/", stack + [e.model])
+                    # signoff's flat extraction names an inner net x1/n as x1_n
+                    visit(e.model, mapped, f"{path}{e.name.lower()}{suffix}_", stack + [e.model])
             elif RES.search(e.model):
                 if len(set(mapped)) == 1:
                     continue

@@ -56,6 +56,7 @@ def test_block_error_is_a_measure_error():
 def test_compose_puts_includes_after_the_title(tmp_path):
     print("blocks: composed deck")
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
     text = blocks.compose(CASES / "blocks_deck.sp", header, netlist)
     lines = text.split("\n")
     assert lines[0] == "Two-resistor divider"
@@ -64,6 +65,28 @@ def test_compose_puts_includes_after_the_title(tmp_path):
     assert lines[3] == "Vdd vdd 0 {vdd}"
     assert lines[-2:] == [".end", ""]
     assert text.count("Two-resistor divider") == 1
+
+
+def test_own_copy_of_a_netlist_cell_is_dropped():
+    print("blocks: a deck's own copy of an extracted cell")
+    body = (CASES / "blocks_cells_deck.sp").read_text().split("\n")[1:]
+    kept = blocks.own_copies(body, CASES / "divider_extracted.spice", root=CASES)
+    assert ".include divider_cell.spice" not in kept
+    assert ".include load_cell.spice" in kept
+    assert len(kept) == len(body) - 1
+
+
+def test_cells_the_netlist_lacks_are_kept():
+    print("blocks: a deck's cells that the netlist does not hold")
+    body = (CASES / "blocks_cells_deck.sp").read_text().split("\n")[1:]
+    assert blocks.own_copies(body, CASES / "blocks_deck.sp", root=CASES) == body
+
+
+def test_missing_cell_file_fails():
+    print("blocks: a deck that includes a missing cell file must fail")
+    body = (CASES / "blocks_missing_deck.sp").read_text().split("\n")[1:]
+    with pytest.raises(BlockError):
+        blocks.own_copies(body, CASES / "divider_extracted.spice", root=CASES)
 
 
 def test_fit_recovers_gain_alpha_and_offset():

@@ -207,3 +207,10 @@ def test_garbled_device_fails():
 def test_missing_ends_fails():
     with pytest.raises(ValueError):
         mp.merge([".subckt c a b", "X0 a b sky130_fd_pr__cap_mim_m3_1 w=1 l=1"])
+
+
+def test_inner_nets_of_an_instance_keep_their_flat_names():
+    print("reduce: chain ends on an instance's inner nets, named as signoff flattens them")
+    out = reduced("extracted_inner_nets.spice")
+    assert pieces(out) == [(frozenset({"a", "xl_m"}), pytest.approx(100, abs=1e-3)),
+                           (frozenset({"xl_m", "xl_n"}), pytest.approx(100, abs=1e-3))]

@@ -1,6 +1,6 @@
 Comparator and DAC edge timing in both modes, and comparator offset
 
-.param period=97.65625n fastpin={vdd} steps=0 search=1 first_step=3m
+.param period=97.65625n fastpin={vdd} steps=0 search=1 first_step=60m trip=0
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -24,7 +24,8 @@ Rclk clk_source clk 50
 
 * input difference, changed at 0.75 Ts after each sampling edge: -10 mV, then +1 mV, -1 mV,
 * +100 mV and -100 mV for rising and falling decisions
-Vstep drive track pwl(0 {-10m*steps}
+Vtrip drive shifted dc {trip}
+Vstep shifted track pwl(0 {-10m*steps}
 + {10n + 0.75*period} {-10m*steps} {11n + 0.75*period} {1m*steps}
 + {10n + 1.75*period} {1m*steps} {11n + 1.75*period} {-1m*steps}
 + {10n + 2.75*period} {-1m*steps} {11n + 2.75*period} {100m*steps}
@@ -63,17 +64,18 @@ XR2p o2p summing 0 strips length=165
 XR2n o2n summing 0 strips length=165
 
 .control
-* search for the offset in fast mode over 13 decisions, about +-4.2 mV
+* search for the offset in fast mode over 18 decisions, about +-84 mV
 * Keep the step at 20 ps or below, because coarser steps let the StrongARM resolve small
 * inputs the wrong way in the ff corner. The offset is the input difference at which the
 * decision changes, read after the last step of 0.5 uV.
 save v(track) v(dp) v(dn)
-tran 20p 1.28u 0 20p
-meas tran offset find v(track) at=1.275u
+tran 20p 1.86u 0 20p
+meas tran offset find v(track) at=1.855u
 let comparator_offset_v = offset
 print comparator_offset_v
 
-* step the input instead
+* step the input about the offset instead
+alterparam trip = $&offset
 alterparam steps=1
 alterparam search=0
 reset

@@ -21,3 +21,14 @@ XR2 n1 a vss sky130_fd_pr__res_high_po w=0.69 l=60
 .subckt drain a g vss
 XR1 a vss vss sky130_fd_pr__res_high_po w=0.69 l=100
 .ends drain
+
+* a leg of two pieces ending on a transistor, inside an instance
+.subckt leg a g vss
+XR1 a m vss sky130_fd_pr__res_high_po w=0.69 l=100
+XR2 m n vss sky130_fd_pr__res_high_po w=0.69 l=100
+XM1 n g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends leg
+
+.subckt legs a g vss
+Xl a g vss leg
+.ends legs

@@ -56,12 +56,15 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make layout` | Draws the leaf cells ota, network1 and network2 and the placed and wired integrator1 and integrator2 in Magic from layout/*.tcl into build/layout |
-| `make extracted` | Extracts the three drawn leaf cells with `signoff extract` and writes the netlists that the whole-loop benches simulate (units merged, series strips merged back to the schematic's pieces, scripts/reduce_extracted.py) into build/reduced |
-| `make layout-png` | Redraws doc/layout.png from both placed integrators |
+| `make layout` | Draws every leaf cell (ota, network1, network2, comparator, dac, bias, vcm), the placed and wired integrator1 and integrator2, and the macro sapct with its LEF abstract in Magic from layout/*.tcl into build/layout and build/lef |
+| `make extracted` | Extracts the drawn leaf cells and the flat macro with `signoff extract` and writes the netlists that the benches simulate (units merged, series strips merged back to the schematic's pieces, scripts/reduce_extracted.py) into build/reduced |
+| `make layout` then `make lef` | Copies the LEF abstract written from the layout to lef/sapct.lef, which signoff checks against the one rebuilt |
+| `make layout-png` | Redraws doc/layout.png from the drawn macro, with each block outlined and named |
 | `make sim BENCH=wakeup CORNER=slow` | One bench at one corner |
 | `make signoff` | `signoff run signoff/sapct.toml`: every row at every corner, with mismatch where a row asks for it |
-| `signoff run signoff/integrator1.toml` | DRC, LVS and both integrators' phase margins of the drawn leaf cells on Magic's extraction, and the planted layout fault |
+| `signoff run signoff/integrator1.toml` | DRC, LVS and both integrators' phase margins of the drawn OTA and networks on Magic's extraction, and the planted layout fault |
+| `signoff run signoff/blocks.toml` | DRC, LVS and one row each on the extraction of the drawn comparator (DAC edge in both modes), DAC (on-resistance), bias block (ready time) and midpoint (accuracy) |
+| `signoff run signoff/macro.toml` | DRC, LVS, the LEF abstract and the area goal of the placed and wired macro sapct |
 | `signoff run signoff/core.toml` | DRC, LVS, bank ratios, every path's coefficient and the area goals of the placed and wired integrator1 and integrator2 |
 | `signoff run signoff/crossing.toml` | The noise row at ff, 85 C with high resistors and capacitors, the crossing where the resistor noise is largest |
 | `make noise-breakdown` | The noise bench at tt with every device's share printed; writes doc/noise.md |
@@ -74,7 +77,7 @@ Other targets:
 | `make jitter` | The model bench at tt, then the model's SNDR against rms clock jitter in both modes, the harmonic bench with 100 ohm references on the transistors and the conditions of use (doc/jitter.md, doc/jitter.png, about 20 minutes); run `make linearity` first, whose -3 dBFS row it compares against |
 | `make crossings` | Wake-up at four clock phases, with a full-scale input and from either rail, and the shortest benches at corners that the locked three do not cross, 4 runs at a time (about 35 minutes); writes doc/crossings.md |
 
-doc/crossings.md was recorded by `make crossings` on the design of commit 90f2b56, before both integrators were drawn, so its figures are those of the earlier layout of the same circuit. Every case that rows judge is within them, with the noise, reset, margin and wake-up rows included: the loop converts 0.66 to 1.15 us after enable over the crossings and 0.78 to 0.86 us over the four enable phases at tt. The wake-up case with a full-scale DC input is listed unjudged, because the wake-up rows are stated at -6 dBFS. Of the crossings, only the noise case at ff, 85 C with high resistors and capacitors also runs in CI, by signoff/crossing.toml.
+doc/crossings.md was recorded by `make crossings` on the design of commit 90f2b56, before any block was drawn, so its figures are those of the schematics of the same circuit before the comparator was resized for its drawn wiring. `make crossings` has not been run on the drawn macro. Every case that rows judge is within them, with the noise, reset, margin and wake-up rows included: the loop converts 0.66 to 1.15 us after enable over the crossings and 0.78 to 0.86 us over the four enable phases at tt. The wake-up case with a full-scale DC input is listed unjudged, because the wake-up rows are stated at -6 dBFS. Of the crossings, only the noise case at ff, 85 C with high resistors and capacitors also runs in CI, by signoff/crossing.toml.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row still missed, with its best figure, and every part not built yet.
 
@@ -82,8 +85,9 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | Path | Contents |
 |---|---|
-| cells/ | One SPICE subcircuit a block: ota, network1, network2, integrator1, integrator2, bias, vcm, comparator, dac, and the top level sapct |
-| layout/ | The Magic Tcl script of the first integrator's core and its row-and-channel placement procedures |
+| cells/ | One SPICE subcircuit a block: ota, network1, network2, integrator1, integrator2, bias, vcm, comparator, dac, and the top level sapct, which is also the macro's LVS reference |
+| lef/ | The macro's LEF abstract, written from the layout by `make lef` |
+| layout/ | The Magic Tcl scripts of every leaf cell, of both placed integrators and of the macro, and their shared row-and-channel placement and assembly procedures (core.tcl) |
 | benches/ | Plain ngspice decks, one a bench; benches/model holds the model's block runs and benches/records the recorded overload and mode-change runs |
 | sapct/ | Measurement code (bitstream sampling, sine fit, SNDR), the idealised loop, the error-and-noise model with its block runs, and the model and agreement benches |
 | signoff/ | The sign-off configurations, the locked limits, the pending list and the records of attempts at rows out of reach (signoff/attempts) |

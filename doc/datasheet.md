@@ -95,7 +95,7 @@ The DAC draws a switched current from refp and refn on every edge, so the refere
 
 ## Results
 
-Every transistor figure comes from a simulation in which both integrators (the OTA and both networks) are their extracted layout and the other blocks are schematics with estimated wire loads. Model figures come from the model bench, whose block figures are simulated on those same netlists at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run.
+Every whole-modulator transistor figure comes from a simulation of the drawn macro's flat extraction, the wiring between the blocks included, and every block figure from the block's own extraction. Model figures come from the model bench, whose block figures are simulated on the blocks' extractions at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run.
 
 <!-- results table, written by scripts/results.py -->
 Figures from clean clone of commit 5166367, 2026-12-24, 40 minutes. A dash marks a corner where the row is not judged.
@@ -203,7 +203,32 @@ One 4096-cycle record, the length of the transistor SNDR record, reads the loop 
 
 ## Layout
 
-Both integrators are drawn from the kit's device generators by `make layout`: three leaf cells (the OTA, which serves both integrators, network1 and network2), and the two integrators, each placed as its OTA left of its network and wired. Every bench of `signoff run signoff/sapct.toml` simulates the three leaf cells' extraction (capacitance only, parallel units and series strips merged to the schematic's pieces). The bias block, the reference midpoint, the comparator and the DAC are still schematics with estimated wire loads.
+The macro sapct is 857.1 um wide and 231.0 um high (198,000 um2 against a goal of at most 200,000 um2), drawn from the kit's device generators by `make layout`. The first integrator stands at the input edge, the second beside it, and the quantizer column holds the DAC and the bias block below and the reference midpoint and the comparator above. The comparator and the DAC each sit inside a substrate ring of their own, tied to vss. Every block's ports leave it on metal4 lines to metal3 tracks in a channel below and a channel above the blocks, and the supplies run as metal5 straps over metal3 straps along both channels. `make lef` writes the LEF abstract lef/sapct.lef from the layout, and signoff checks that it equals the one rebuilt.
+
+| Pin | Edge | Layer | Position (um from the lower left corner) |
+|---|---|---|---|
+| vdd | left | met5 | 0.2 to 1.6 wide, 3.2 to 4.8 high |
+| vss | left | met5 | 0.2 to 1.6 wide, 0.0 to 1.6 high |
+| inp | left | met3 | 13.8 to 14.2 high |
+| inn | left | met3 | 13.0 to 13.5 high |
+| refp | left | met3, 1 um wide | 9.5 to 10.5 high |
+| refn | left | met3, 1 um wide | 8.1 to 9.1 high |
+| en | left | met3 | 7.4 to 7.8 high |
+| fast | left | met3 | 6.6 to 7.1 high |
+| clk | right | met3 | 218.7 to 219.1 high |
+| bs | right | met3 | 219.5 to 219.9 high |
+
+| Block | Area | Goal |
+|---|---|---|
+| integrator1 (OTA and network1, placed and wired) | 74,920 um2 | at most 75,000 um2 |
+| integrator2 (OTA and network2, placed and wired) | 62,465 um2 | at most 65,000 um2 |
+| comparator | 11,160 um2 | |
+| dac | 2,437 um2 | |
+| bias | 5,801 um2 | |
+| vcm | 2,458 um2 | |
+| sapct (macro) | 198,000 um2 | at most 200,000 um2 |
+
+Every bench of `signoff run signoff/sapct.toml` simulates the macro's own flat extraction (capacitance only, with parallel units and series strips merged to the schematic's pieces), so the wiring between the blocks is simulated with them. The model bench characterises each block on its own extraction. The areas are the figures of core.toml, blocks.toml and macro.toml in the CI run named under Results.
 
 Matching is drawn as follows.
 
@@ -214,20 +239,12 @@ Matching is drawn as follows.
 | resonator T, R12, Rdac2 | chains of unit strips under the banks, the p side mirrored to the n side, a dummy strip at each end |
 | CMFB sense resistors | chains of unit strips mirrored about cms, under the Miller and lead capacitors |
 | input pair, CMFB pair, NMOS mirrors, PMOS loads | ABBA or interdigitated units with dummies, each group inside one shared tap ring |
+| StrongARM and its output inverters | two rows of their own on one centre line, the wiring of each pair of nodes mirrored about the tail, the clock on the centre line |
+| DAC drivers | each switch over its driver, the p and n outputs of each integrator mirrored about the centre |
+| divider halves | one array of unit strips, the upper half's strips either side of the lower half's, a dummy at each end |
+| beta multiplier | the NMOS units and the PMOS mirror units each in one common-centroid group with dummies |
 
-Each bank's units are shrunk by the plate coupling that Magic extracts beside them, the fast-mode units more than the slow-mode ones, so that every path's coefficient on the placed integrators is within 1% of its design value (core.toml).
-
-| Cell | Area | Goal |
-|---|---|---|
-| ota | 18,008 um2 | |
-| network1 | 53,556 um2 | |
-| network2 | 42,508 um2 | |
-| integrator1 (placed and wired) | 74,920 um2 | at most 75,000 um2 |
-| integrator2 (placed and wired) | 62,465 um2 | at most 65,000 um2 |
-
-The areas are the figures of integrator1.toml and core.toml in the CI run named under Results.
-
-![Layout of both integrators: integrator1 on the left and integrator2 on the right, each with its OTA at the left, the network's switch rows below and its capacitor bank with the resistor arrays under it above](layout.png)
+![Layout of the macro sapct: INT1 and INT2 from the input edge, then the quantizer column with the DAC and the bias block below and the midpoint and the comparator above](layout.png)
 
 ## Loop coefficients
 

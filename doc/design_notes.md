@@ -330,6 +330,36 @@ layout/ota.tcl, network1.tcl and network2.tcl draw the three leaf cells, and int
 
 **The model's slow-mode segment gap moved with the netlists.** With the OTA of the commit before the shared rings, the model bench at tt read the slow-mode segment gap at 1.08 dB against the 1 dB row (whole record 71.46 dB, segment mean 72.54 dB), while the block figures had moved by a few percent. The same block figures run with twelve noise seeds read gaps of 0.15 to 0.97 dB (median 0.40 dB), and seed 1 read 0.70 dB when the figures were rounded to the six digits that the bench prints, so the gap of one record carries about 0.3 dB of spread from the loop's own chaotic path. On the final netlists the bench reads 0.70, 0.43 and 0.50 dB at tt, slow and fast. The slow-mode record gap reads at most 1.42 dB on the final netlists, so that row left signoff/pending. The offset's 3 sigma band met its row on the netlists before the shared rings and read -8.61 to +7.63 mV after them (CI run of commit 05cda5a), because every change of the netlists redraws the mismatch samples, so that row stays open as out of reach with its three attempts.
 
+## The whole macro drawn
+
+layout/comparator.tcl, dac.tcl, bias.tcl and vcm.tcl draw the remaining leaf cells with the row procedures of layout/core.tcl, and layout/sapct.tcl places all six blocks and wires them in a channel below and a channel above the cells (core.tcl, assemble). Each port leaves its cell on its own metal4 line straight up or down to its net's metal3 track, nets whose spans do not overlap share a track, and the supplies run as metal3 straps under metal5 straps at the outer edge of both channels. signoff/blocks.toml holds the four leaves' DRC, LVS and one row each on their extraction, and signoff/macro.toml the macro's DRC, LVS, LEF abstract and area. Figures come from `signoff sim` of single benches on Magic's extraction unless a note says otherwise.
+
+**The top-level wiring is simulated as the macro's own extraction.** sapct.toml lists the macro as a cell with its layout, and every whole-modulator bench simulates the flat extraction of the drawn macro, reduced like the leaves (parallel units merged, series strips merged to the schematic's pieces, small couplings grounded). The estimated wire loads left cells/sapct.spice, which is now the macro's LVS reference, and the model bench still characterises each block on its own leaf extraction. Inner nets keep their schematic names with the instance path joined by underscores (xint1_xnet_rdn), which scripts/reduce_extracted.py now follows.
+
+**The comparator read 52 mV of offset from its wiring.** On the first extraction the StrongARM's fp node carried 9.2 fF and fn 6.6 fF, mostly from the clock's spine and track on the fp side, and a binary search found the trip point at 51.7 mV. The StrongARM and its inverters now fill two rows of their own on a shared centre line, the spines of fp and fn, sn and rn, s1 and r1, sb and rb are mirrored about the tail, and the clock's spine lies on the centre line. The trip point then read 7.4 mV (tt).
+
+**The comparator bench took every overdrive from zero.** A drawn comparator has a trip point far beyond the 10 uV and 1 mV overdrives of the timing rows, so the first extraction missed them by whole periods. benches/comparator.sp and comparator_slow.sp first find the trip point by a binary search over 18 decisions (about +-84 mV down to 0.5 uV, the method of the model's edge bench), print it as comparator_trip_mv, and step the inputs about it. The model's edge bench searched only +-4.2 mV and stepped its inputs about zero, so on the drawn comparator (16.4 mV on the reduced netlist at tt) it now searches +-84 mV over 18 decisions and steps about the offset it found; its fast-mode edge then reads 0.0968 Ts at tt.
+
+**The DAC edge doubled on extraction.** With the schematic's sizes the extracted DAC edge came 20.5 ns after the clock at tt (0.21 Ts) against 9.6 ns on the schematic. A trace of the edge chain put 6.1 ns in the delay line (delay4 carried 37 fF of wiring) and 6.5 ns in the clkd driver (w = 0.42, l = 1.5), whose 16 fF of drawn wiring made its edge six times slower than the 1 ns it was sized for. The clkd driver is now l = 0.35, which gives its edge about 1 ns again with the wiring, the squaring stage and the slow-mode gate sit in the rows beside the delay strips, the MIM top plates are contacted over a fifth of their width (Magic counts the metal4 over a whole plate as wiring capacitance to its bottom plate), and each delay piece is four strips of 5 um instead of 13.27 um.
+
+**The decision took 4.4 ns at the slow corner.** The minimum-size logic of the clock gate, the clock buffer, the inverters and the SR latch drove several times its schematic load in drawn wiring, and the decision at 1 mV read 2.7 ns at tt and 4.4 ns at the slow corner against the 3 ns row. The clock gate's series NMOS (w = 2), the clock buffer's PMOS (5.34 um), the inverter and SR latch devices on the decision edge, the cross-coupled pairs (w = 2), the tail (w = 4) and the input pair (w = 4) were widened in turn. The first two steps gave 3.68 and 3.42 ns at the slow corner, and the input pair brought it to 2.59 ns.
+
+**The upper channel's supply straps were a net of their own.** The comparator and the midpoint take their supplies from the upper channel, whose straps met the lower ones nowhere, so LVS found 45 PMOS bodies off vdd. The second integrator's supply lines now run through both channels and join the two strap pairs.
+
+**Long parallel tracks coupled the midpoint to the second integrator.** On the first macro the wake-up bench at tt missed two rows on the flat extraction: the midpoint moved 5.28 mV after 1 us (row 5 mV) and the integrators' common mode stood 26.4 mV off when ready rose (row 20 mV). The extraction showed why: vcm, a node of about 100 kOhm, ran 0.33 um from x2p for most of the macro's width, with 65.8 fF between them, and ib1 lay beside x1p (51.9 fF). Tracks now take three tiers outward from the cells: the swinging nets and ready first, then en, fast, refp and refn, then ib1, ib2 and vcm beside the supply straps. vcm's largest coupling is then to vdd (84.9 fF) and to fast (7.7 fF), and ib1's to fast (78.6 fF).
+
+**The drawn comparator misses 10 uV decisions.** With the settings of every deck (Gear, trtol = 1, bypass on) the drawn comparator resolves one or both 10 uV decisions of its timing bench the wrong way at one corner or another (tt on the final layout), about a trip point found to 0.5 uV, and a missed decision moves the bench's DAC edge by whole periods. With bypass off the same deck resolved them at tt with the same trip point (5.29 mV) and the same edges to 1 ps at the other overdrives, but missed the falling 10 uV decision at the slow corner, and the slow-mode deck stopped at 1.57 us with a time step too small, so bypass stays on in every configuration. A scan of the extraction in a helper's layout of the comparator (the StrongARM drawn as a half and its copy turned by 180 degrees) found that about 5 aF of imbalance on fp and fn or on sn and rn, or 0.7 fF from rb to the delayed clock, is enough to flip a 10 uV decision, and that making only the couplings to the clock nets symmetric in the extracted netlist made the decision right. The placer's mirrored spines leave about 1 fF. The comparator's timing rows stay open in signoff/pending: they need a hand-drawn, point-symmetric StrongARM and SR latch with their clock wiring symmetric to a few aF.
+
+**The slow-mode timing bench still takes its overdrives from zero.** The trip-point search of the fast-mode bench, run in slow mode on the drawn comparator, stopped the simulator, so comparator_slow.sp was left as it was, and its 10 uV and 1 mV cases lie inside the drawn comparator's 4 to 7 mV trip point.
+
+**dp and dn.** The top-level wiring of dp and dn reads 40.5 fF and 42.3 fF on the flat extraction (the macro's capacitance less that of the comparator's and the DAC's own extractions). Inside the drawn comparator dp reads 26.4 fF and dn 37.7 fF, because only the StrongARM's spines are mirrored.
+
+**Comparator as drawn.** The drawn comparator (11,160 um2, bypass on, blocks.toml benches) reads its trip point at 5.3, 4.0 and 6.9 mV, its DAC edge at 0.127 Ts at the slow corner and 0.076 Ts at the fast corner at every overdrive, and its decision at 1 mV in 2.59 and 1.34 ns there. Its schematic now carries the sizes that the drawn wiring needs, so the schematic's own DAC edge is early (0.054 Ts at the slow corner), and every bench simulates the drawn comparator's extraction.
+
+**Timing of 64 cycles.** The fast swing deck cut to its wake-up and 64 cycles after ready (7.45 us at tt) ran three times on each netlist in turn, ngspice alone, both with bypass off (tried then for every deck, see above): 36.0, 36.3 and 26.4 s on the netlists before this macro (both integrators drawn, the other blocks schematics with estimated loads) against 43.7, 30.4 and 39.6 s on the flat extraction of the whole macro (14,627 and 17,088 time points). The medians are 36.0 s and 39.6 s, 10% more time a cycle, within the 40% of headroom that the SNDR record has to CI's limit. The spread of single runs was as wide as in the earlier timing, so only the medians are compared.
+
+**Other failures met while drawing the leaves.** Fingered devices under l = 0.26 um had half their gates floating, because the kit alternates their poly contacts between the two ends and the placer joined only the upper ones; the DAC and comparator scripts join the lower gate bar on metal2. The kit stretches the finger pitch of devices under l = 0.185 um to 0.48 um, which the placer's geometry now follows in those scripts. PMOS rings 1.9 um apart left their wells too close, so the DAC and comparator rows use 2.1 um. The divider's and the ready timer's folded strips failed LVS on length, because LVS compares a piece's summed strip length, so their schematics list each strip as a piece of the length that keeps the resistance. The kit draws MIM capacitors of at most 30 um a side, so the 31 um ready capacitor is two units of 30 by 15.92 um. The ready timer's kick node first carried 12.6 fF of wiring, which put ready 0.10 us late at tt, and its devices now sit at the ends of their rows (7.4 fF).
+
 ## Latch states in power-down
 
 **Both latches sat at their balance point in power-down.** With en low the SR latch and the retiming latch had both inputs inactive and no reset, so the operating point left q and qb at 0.85 V and dp and dn both high. Gear held them there and drew 133 uA through both sides, while the trapezoidal rule's ringing knocked them over and read 0.06 uA. ready now holds qb high through a third input of its NAND gate, so q is low, and holds clkd high through a NAND gate in the delay line's last stage, so the retiming latch follows q. dp is then low and dn high while the modulator is off and at the first cycle after ready, and the first fall of clkd closes the latch on that state. The power_down deck runs with the settings of every other deck, prints both latches at the operating point and after 4 us, and reads 0.051 to 0.065 uA at 85 C from 1.7 to 1.9 V with a latch split equal to the supply.
