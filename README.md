@@ -20,7 +20,7 @@ The loop is two fully differential active-RC integrators in a cascade with distr
 
 ## Results
 
-The last whole CI run (`.ci/run` on a clean clone of commit 5166367, 2026-12-24, with an empty HOME) took 40 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 30 minutes) while the harmonic record and the 30 mismatch samples of the DC accuracy bench share the other cores. Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. Transistor figures simulate both integrators (the OTA and both networks) as their extracted layout and the other blocks as schematics; model figures come from the model bench of the same run. In short (the worst figures of the table below are from the CI run of commit 2652489, before both integrators were drawn; doc/results.md and the datasheet's table hold this run's figures):
+The macro is now drawn, and every whole-modulator bench simulates its flat extraction. A whole CI run on a clean clone of commit 6cc6eee, with an empty HOME, started at 15:47 on 2026-12-24: core.toml, integrator1.toml, crossing.toml and macro.toml ended SIGNOFF PASS and blocks.toml SIGNOFF OPEN (the drawn comparator's two timing rows in signoff/pending), while sapct.toml was still running its mismatch samples 30 minutes into sign-off when these documents were written, so its time and verdict are not known here. The last whole CI run that finished (`.ci/run` on a clean clone of commit 5166367, 2026-12-24, with an empty HOME) took 40 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 30 minutes) while the harmonic record and the 30 mismatch samples of the DC accuracy bench share the other cores. Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. Transistor figures simulate both integrators (the OTA and both networks) as their extracted layout and the other blocks as schematics; model figures come from the model bench of the same run. In short (the worst figures of the table below are from the CI run of commit 2652489, before both integrators were drawn; doc/results.md and the datasheet's table hold this run's figures):
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|

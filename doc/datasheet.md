@@ -95,7 +95,7 @@ The DAC draws a switched current from refp and refn on every edge, so the refere
 
 ## Results
 
-Every whole-modulator transistor figure comes from a simulation of the drawn macro's flat extraction, the wiring between the blocks included, and every block figure from the block's own extraction. Model figures come from the model bench, whose block figures are simulated on the blocks' extractions at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run.
+The table below comes from the CI run on commit 5166367, before the macro was drawn: every transistor figure in it comes from a simulation in which both integrators are their extracted layout and the other blocks are schematics with estimated wire loads, and model figures come from the model bench, whose block figures are simulated on those same netlists at each corner. The benches now simulate the drawn macro's flat extraction (see Layout), and a whole CI run of it had not finished when this table was last written. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run.
 
 <!-- results table, written by scripts/results.py -->
 Figures from clean clone of commit 5166367, 2026-12-24, 40 minutes. A dash marks a corner where the row is not judged.
@@ -228,7 +228,7 @@ The macro sapct is 857.1 um wide and 231.0 um high (198,000 um2 against a goal o
 | vcm | 2,458 um2 | |
 | sapct (macro) | 198,000 um2 | at most 200,000 um2 |
 
-Every bench of `signoff run signoff/sapct.toml` simulates the macro's own flat extraction (capacitance only, with parallel units and series strips merged to the schematic's pieces), so the wiring between the blocks is simulated with them. The model bench characterises each block on its own extraction. The areas are the figures of core.toml, blocks.toml and macro.toml in the CI run named under Results.
+Every bench of `signoff run signoff/sapct.toml` simulates the macro's own flat extraction (capacitance only, with parallel units and series strips merged to the schematic's pieces), so the wiring between the blocks is simulated with them. The model bench characterises each block on its own extraction. The areas are the figures of core.toml, blocks.toml and macro.toml in the CI run on a clean clone of commit 6cc6eee, in which those three configurations ended SIGNOFF PASS, SIGNOFF OPEN (the drawn comparator's two rows in signoff/pending) and SIGNOFF PASS.
 
 Matching is drawn as follows.
 
