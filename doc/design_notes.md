@@ -360,6 +360,8 @@ layout/comparator.tcl, dac.tcl, bias.tcl and vcm.tcl draw the remaining leaf cel
 
 **The macro's configuration had no row.** The first CI run with the macro (commit e029f3a) failed macro.toml, because a configuration of kind analog needs a [[spec]] row that a bench measures. It now holds the macro's power-down current on its own extraction (at most 2 uA) and its area (at most 200,000 um2) as rows, beside the area goal.
 
+**The offset row redrew inside its limit.** In the CI run on commit 6cc6eee, on the macro's flat extraction, the first 18 of the 30 mismatch samples of dc_accuracy read a mean of 0.22 mV and a 3 sigma band of -5.27 to +5.71 mV against 8 mV, read from each sample's log while the run went on. The row therefore left signoff/pending and lost its out-of-reach records (signoff/attempts keeps them). The full 30 samples had not finished when this was written.
+
 **Other failures met while drawing the leaves.** Fingered devices under l = 0.26 um had half their gates floating, because the kit alternates their poly contacts between the two ends and the placer joined only the upper ones; the DAC and comparator scripts join the lower gate bar on metal2. The kit stretches the finger pitch of devices under l = 0.185 um to 0.48 um, which the placer's geometry now follows in those scripts. PMOS rings 1.9 um apart left their wells too close, so the DAC and comparator rows use 2.1 um. The divider's and the ready timer's folded strips failed LVS on length, because LVS compares a piece's summed strip length, so their schematics list each strip as a piece of the length that keeps the resistance. The kit draws MIM capacitors of at most 30 um a side, so the 31 um ready capacitor is two units of 30 by 15.92 um. The ready timer's kick node first carried 12.6 fF of wiring, which put ready 0.10 us late at tt, and its devices now sit at the ends of their rows (7.4 fF).
 
 ## Latch states in power-down
