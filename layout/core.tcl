@@ -1040,7 +1040,6 @@ proc assemble {top blocks routes supplies pins {rings {}}} {
                 set py [expr {$y0 + $py}]
                 r m4 [expr {$px - 0.22}] [expr {min($py, $yt - $STRAP/2.0)}] [expr {$px + 0.22}] [expr {max($py, $yt + $STRAP/2.0)}]
                 drop3 $px $yt [expr {$STRAP/2.0}]
-                lappend drops $px
             }
             if {$net eq "vss" && [info exists ringtie($channel)]} {
                 foreach t $ringtie($channel) {

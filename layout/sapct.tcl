@@ -4,8 +4,8 @@ source layout/core.tcl
 
 # INT1 at the input edge, INT2 beside it
 set gap 2.0
-lassign [outline integrator1] - - r1
-lassign [outline integrator2] l2 - r2 t2
+lassign [outline integrator1] - - r1 top
+lassign [outline integrator2] l2 - r2
 set x2 [expr {$r1 + $gap - $l2}]
 
 # quantizer column: DAC and bias below, midpoint and comparator at the top
@@ -15,8 +15,7 @@ lassign [outline dac] ld - rd
 set xd [expr {$x2 + $r2 + $gap + 2.5 - $ld}]
 lassign [outline bias] lb
 set xb [expr {$xd + $rd + $gap - $lb}]
-lassign [outline vcm] lv bv rv tv
-lassign [outline integrator1] - - - top
+lassign [outline vcm] - - rv tv
 set xv [expr {$xd + 6.0}]
 set yv [expr {$top - $tv}]
 lassign [outline comparator] lc bc - tc
