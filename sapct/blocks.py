@@ -24,7 +24,8 @@ ONSET_STEP_V = 0.02
 ONSET_MARGIN_V = 0.1
 CLIP_DRIVE_V = 2.0
 CLIP_FLAT_V = 0.04
-SEARCH_V = 4e-3
+# the edge deck's binary search reaches about +-84 mV
+SEARCH_V = 80e-3
 MINUTES = 20
 
 SPICE_INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]

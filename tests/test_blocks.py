@@ -211,11 +211,11 @@ def test_too_few_points_fail():
 
 @pytest.mark.parametrize("figures", [{"edge_fast_ts": 1.08, "edge_slow_ts": 0.1, "comparator_offset_v": 0.0},
                                      {"edge_fast_ts": 0.1, "edge_slow_ts": -0.02, "comparator_offset_v": 0.0},
-                                     {"edge_fast_ts": 0.1, "edge_slow_ts": 0.1, "comparator_offset_v": -4.2e-3}])
+                                     {"edge_fast_ts": 0.1, "edge_slow_ts": 0.1, "comparator_offset_v": -84e-3}])
 def test_edge_from_another_cycle_or_offset_out_of_range_fails(figures):
     with pytest.raises(BlockError):
         blocks.check_edge(figures)
-    blocks.check_edge({"edge_fast_ts": 0.1, "edge_slow_ts": 0.1, "comparator_offset_v": -3e-7})
+    blocks.check_edge({"edge_fast_ts": 0.1, "edge_slow_ts": 0.1, "comparator_offset_v": -16e-3})
 
 
 def test_unknown_block_fails(tmp_path):

@@ -375,3 +375,7 @@ layout/comparator.tcl, dac.tcl, bias.tcl and vcm.tcl draw the remaining leaf cel
 **Gear integration read 95 uA of power-down current.** This was the balanced latches above. The power-down deck no longer keeps an integration method of its own.
 
 **The transistor SNDR read 46.2 dB at tt.** This was the misplaced DAC edge above. The SNDR record now reads 71.55 dB, with the DAC edge at 0.098 Ts and a spread of 4.2 ps (CI run of commit 0b9e117, schematic).
+
+**The model bench stopped at a stale search range.** The CI run of commit b9824a5 ended SIGNOFF FAIL for sapct.toml: the model's edge bench now searches about +-84 mV for the comparator's trip point, but the check after it still held the old +-4 mV range, so the trip point of 16.4 mV on the drawn comparator stopped the model bench and every model row with it (sndr_fast among them, so the copied-resistor fault could catch nothing). The check now holds the deck's range. On that bench alone (signoff sim, tt) sndr_fast then reads 73.4 dB and sndr_slow 73.2 dB.
+
+**The retiming fault gave no value in the slow swing run.** With the retiming clock gate stuck, the DAC follows each decision, and at the slow corner some cycles of swing_fast carry two DAC edges, which the edge measurement refuses as untrustworthy; a refused run is no catch. The fault is now judged on the comparator bench's edge spread across overdrives, the check that the design review names for this fault: with the fault it reads 777 ps at tt (row 20 ps), with the edge at 0.028 Ts.
