@@ -88,7 +88,8 @@ XCk0 delay4 vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 ; about 45 fF, half the f
 * add a MIM load in slow mode
 * MIM, not gate oxide: the solver's bypass misplaced the slow-mode edge by up to 74 ps on a
 * gate-oxide load this size, and 15 ps on MIM (see the design notes).
-XCk1 slow vss sky130_fd_pr__cap_mim_m3_1 w=21.6 l=11 ; about 0.48 pF, four times the delay in slow mode, wide and low to keep the delay row short
+XCk1 slow vss sky130_fd_pr__cap_mim_m3_1 w=25.6 l=11 ; about 0.57 pF, wide and low to keep the delay row short
+XCk2 vss slow sky130_fd_pr__cap_mim_m3_2 w=19.6 l=10.6 ; about 0.42 pF stacked over XCk1 on metal4 and metal5, so that with it the slow delay is four times the fast one
 XMm1 delay4 fastb slow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a few kohm against 145 kohm
 XMm2 delay4 fast slow vdd sky130_fd_pr__pfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92 ; a few kohm against 145 kohm
 

@@ -3,6 +3,9 @@
 source layout/core.tcl
 set PORTSIDE left
 set GAPP 2.1
+# stacked slow-mode MIM
+set CK2W 19.6
+set CK2L 10.6
 
 
 # clock gate, clock buffer, mode inverter, delay driver and SR latch
@@ -135,7 +138,7 @@ set row9 [list \
     [list m XMt4n $N 0.84 0.15 1 open1 ready vss] \
     [list c XCk0 4.7 4.7 delay4 vss] \
     [list m XMm1 $N 1 0.15 1 delay4 fastb slow] \
-    [list c XCk1 21.6 11 slow vss]]
+    [list c XCk1 25.6 11 slow vss]]
 
 set rows [list [list n $row0] [list p $row1] [list n $row2] [list p $row3] [list n [concat $row4 $row6]] [list p [concat $row5 $row7]] [list p $row8] [list n $row9]]
 # plan the spines, then draw with shared tracks
@@ -157,6 +160,23 @@ array unset SPINEFIX
 set PACK comparator_mirror
 cell comparator $rows $ports
 joingates [concat $row6 $row7]
+
+# second slow-mode MIM stacked over the first
+# Its metal4 plate is the first one's top contact, and its metal5 plate drops to the
+# first one's bottom-plate strip on the right, 1.34 um clear of the MIM2 plate.
+select cell XCk1
+lassign [select bbox] x1 y1 x2 y2
+set cx [expr {($x1 + $x2)/400.0}]
+set cy [expr {($y1 + $y2)/400.0}]
+set half [expr {($x2 - $x1)/400.0}]
+select clear
+place XCk2 sky130_fd_pr__cap_mim_m3_2 "w $CK2W l $CK2L" [expr {$cx - 0.3}] $cy
+select cell XCk2
+sideways
+select clear
+set vx [expr {$cx + $half - 0.61}]
+r m5 [expr {$cx + $CK2W/2.0 - 0.3}] [expr {$cy - 0.8}] [expr {$vx + 0.8}] [expr {$cy + 0.8}]
+sq via4 $vx $cy 0.59
 file mkdir build/layout
 gds write build/layout/comparator.gds
 saveports comparator

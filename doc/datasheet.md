@@ -203,7 +203,7 @@ One 4096-cycle record, the length of the transistor SNDR record, reads the loop 
 
 ## Layout
 
-The macro sapct is 857.1 um wide and 231.0 um high (198,000 um2 against a goal of at most 200,000 um2), drawn from the kit's device generators by `make layout`. The first integrator stands at the input edge, the second beside it, and the quantizer column holds the DAC and the bias block below and the reference midpoint and the comparator above. The comparator and the DAC each sit inside a substrate ring of their own, tied to vss. Every block's ports leave it on metal4 lines to metal3 tracks in a channel below and a channel above the blocks, and the supplies run as metal5 straps over metal3 straps along both channels. `make lef` writes the LEF abstract lef/sapct.lef from the layout, and signoff checks that it equals the one rebuilt.
+The macro sapct is 861.1 um wide and 231.0 um high (198,930 um2 against a goal of at most 200,000 um2), drawn from the kit's device generators by `make layout`. The first integrator stands at the input edge, the second beside it, and the quantizer column holds the DAC and the bias block below and the reference midpoint and the comparator above. The comparator and the DAC each sit inside a substrate ring of their own, tied to vss. Every block's ports leave it on metal4 lines to metal3 tracks in a channel below and a channel above the blocks, and the supplies run as metal5 straps over metal3 straps along both channels. `make lef` writes the LEF abstract lef/sapct.lef from the layout, and signoff checks that it equals the one rebuilt.
 
 | Pin | Edge | Layer | Position (um from the lower left corner) |
 |---|---|---|---|
@@ -222,11 +222,11 @@ The macro sapct is 857.1 um wide and 231.0 um high (198,000 um2 against a goal o
 |---|---|---|
 | integrator1 (OTA and network1, placed and wired) | 74,920 um2 | at most 75,000 um2 |
 | integrator2 (OTA and network2, placed and wired) | 62,465 um2 | at most 65,000 um2 |
-| comparator | 11,160 um2 | |
+| comparator | 11,661 um2 | |
 | dac | 2,437 um2 | |
 | bias | 5,801 um2 | |
 | vcm | 2,458 um2 | |
-| sapct (macro) | 198,000 um2 | at most 200,000 um2 |
+| sapct (macro) | 198,930 um2 | at most 200,000 um2 |
 
 Every bench of `signoff run signoff/sapct.toml` simulates the macro's own flat extraction (capacitance only, with parallel units and series strips merged to the schematic's pieces), so the wiring between the blocks is simulated with them. The model bench characterises each block on its own extraction. The areas are the figures of core.toml, blocks.toml and macro.toml in the CI run on a clean clone of commit 6cc6eee, in which those three configurations ended SIGNOFF PASS, SIGNOFF OPEN (the drawn comparator's two rows in signoff/pending) and SIGNOFF PASS.
 

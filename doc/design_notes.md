@@ -350,11 +350,11 @@ layout/comparator.tcl, dac.tcl, bias.tcl and vcm.tcl draw the remaining leaf cel
 
 **The drawn comparator misses 10 uV decisions.** With the settings of every deck (Gear, trtol = 1, bypass on) the drawn comparator resolves one or both 10 uV decisions of its timing bench the wrong way at one corner or another (tt on the final layout), about a trip point found to 0.5 uV, and a missed decision moves the bench's DAC edge by whole periods. With bypass off the same deck resolved them at tt with the same trip point (5.29 mV) and the same edges to 1 ps at the other overdrives, but missed the falling 10 uV decision at the slow corner, and the slow-mode deck stopped at 1.57 us with a time step too small, so bypass stays on in every configuration. A scan of the extraction in a helper's layout of the comparator (the StrongARM drawn as a half and its copy turned by 180 degrees) found that about 5 aF of imbalance on fp and fn or on sn and rn, or 0.7 fF from rb to the delayed clock, is enough to flip a 10 uV decision, and that making only the couplings to the clock nets symmetric in the extracted netlist made the decision right. The placer's mirrored spines leave about 1 fF. The comparator's timing rows stay open in signoff/pending: they need a hand-drawn, point-symmetric StrongARM and SR latch with their clock wiring symmetric to a few aF.
 
-**The slow-mode timing bench still takes its overdrives from zero.** The trip-point search of the fast-mode bench, run in slow mode on the drawn comparator, stopped the simulator, so comparator_slow.sp was left as it was, and its 10 uV and 1 mV cases lie inside the drawn comparator's 4 to 7 mV trip point.
+**The slow-mode timing bench first took its overdrives from zero.** The trip-point search of the fast-mode bench, run in slow mode on an early extraction of the comparator, stopped the simulator, and comparator_slow.sp was left without it for a while, with its 10 uV and 1 mV cases inside the trip point. On the comparator as drawn now it searches like the fast-mode bench and finds 16.4 mV on the reduced netlist and 5.3 mV on Magic's full extraction at tt.
 
 **dp and dn.** The top-level wiring of dp and dn reads 40.5 fF and 42.3 fF on the flat extraction (the macro's capacitance less that of the comparator's and the DAC's own extractions). Inside the drawn comparator dp reads 26.4 fF and dn 37.7 fF, because only the StrongARM's spines are mirrored.
 
-**Comparator as drawn.** The drawn comparator (11,160 um2, bypass on, blocks.toml benches) reads its trip point at 5.3, 4.0 and 6.9 mV, its DAC edge at 0.127 Ts at the slow corner and 0.076 Ts at the fast corner at every overdrive, and its decision at 1 mV in 2.59 and 1.34 ns there. Its schematic now carries the sizes that the drawn wiring needs, so the schematic's own DAC edge is early (0.054 Ts at the slow corner), and every bench simulates the drawn comparator's extraction.
+**Comparator as drawn.** The drawn comparator (11,160 um2 before the stacked MIM below, bypass on, blocks.toml benches) reads its trip point at 5.3, 4.0 and 6.9 mV, its DAC edge at 0.127 Ts at the slow corner and 0.076 Ts at the fast corner at every overdrive, and its decision at 1 mV in 2.59 and 1.34 ns there. Its schematic now carries the sizes that the drawn wiring needs, so the schematic's own DAC edge is early (0.054 Ts at the slow corner), and every bench simulates the drawn comparator's extraction.
 
 **Timing of 64 cycles.** The fast swing deck cut to its wake-up and 64 cycles after ready (7.45 us at tt) ran three times on each netlist in turn, ngspice alone, both with bypass off (tried then for every deck, see above): 36.0, 36.3 and 26.4 s on the netlists before this macro (both integrators drawn, the other blocks schematics with estimated loads) against 43.7, 30.4 and 39.6 s on the flat extraction of the whole macro (14,627 and 17,088 time points). The medians are 36.0 s and 39.6 s, 10% more time a cycle, within the 40% of headroom that the SNDR record has to CI's limit. The spread of single runs was as wide as in the earlier timing, so only the medians are compared.
 
@@ -379,3 +379,5 @@ layout/comparator.tcl, dac.tcl, bias.tcl and vcm.tcl draw the remaining leaf cel
 **The model bench stopped at a stale search range.** The CI run of commit b9824a5 ended SIGNOFF FAIL for sapct.toml: the model's edge bench now searches about +-84 mV for the comparator's trip point, but the check after it still held the old +-4 mV range, so the trip point of 16.4 mV on the drawn comparator stopped the model bench and every model row with it (sndr_fast among them, so the copied-resistor fault could catch nothing). The check now holds the deck's range. On that bench alone (signoff sim, tt) sndr_fast then reads 73.4 dB and sndr_slow 73.2 dB.
 
 **The retiming fault gave no value in the slow swing run.** With the retiming clock gate stuck, the DAC follows each decision, and at the slow corner some cycles of swing_fast carry two DAC edges, which the edge measurement refuses as untrustworthy; a refused run is no catch. The fault is now judged on the comparator bench's edge spread across overdrives, the check that the design review names for this fault: with the fault it reads 777 ps at tt (row 20 ps), with the edge at 0.028 Ts.
+
+**The slow-mode DAC edge came early on the drawn comparator.** Shortening the delay strips for the fast-mode edge left the slow-mode edge at 0.064, 0.078 and 0.051 Ts at tt, slow and fast (reduced netlist, row 0.07 to 0.13): the slow-mode load XCk1 (0.48 pF) needed about 1.6 times its capacitance, and a taller plate would have grown the quantizer column past the macro's area goal. Attempt 1: a second MIM (the kit's metal4 to metal5 capacitor, XCk2) stacked over XCk1, its metal4 plate on XCk1's top contact and its metal5 plate dropped to XCk1's bottom-plate strip 1.34 um clear of its own plate, so it takes no area. At 15.6 x 10.6 um it read 0.088 Ts at tt, which the corners' spread (x0.8 at the fast corner) would have put at the row's edge. XCk1 then went from 21.6 to 25.6 um wide and XCk2 to 19.6 um, which widens the macro by 4.0 um (198,930 um2). The slow-mode edge then reads 0.0976, 0.1105 and 0.0812 Ts at tt, slow and fast on the reduced netlist, 0.0968 Ts at tt on Magic's full extraction (blocks.toml), the fast-mode edge 0.0978 Ts at tt, unchanged, and swing_slow at tt 8.3 ps of edge spread (signoff sim, one corner each).
