@@ -381,3 +381,5 @@ layout/comparator.tcl, dac.tcl, bias.tcl and vcm.tcl draw the remaining leaf cel
 **The retiming fault gave no value in the slow swing run.** With the retiming clock gate stuck, the DAC follows each decision, and at the slow corner some cycles of swing_fast carry two DAC edges, which the edge measurement refuses as untrustworthy; a refused run is no catch. The fault is now judged on the comparator bench's edge spread across overdrives, the check that the design review names for this fault: with the fault it reads 777 ps at tt (row 20 ps), with the edge at 0.028 Ts.
 
 **The slow-mode DAC edge came early on the drawn comparator.** Shortening the delay strips for the fast-mode edge left the slow-mode edge at 0.064, 0.078 and 0.051 Ts at tt, slow and fast (reduced netlist, row 0.07 to 0.13): the slow-mode load XCk1 (0.48 pF) needed about 1.6 times its capacitance, and a taller plate would have grown the quantizer column past the macro's area goal. Attempt 1: a second MIM (the kit's metal4 to metal5 capacitor, XCk2) stacked over XCk1, its metal4 plate on XCk1's top contact and its metal5 plate dropped to XCk1's bottom-plate strip 1.34 um clear of its own plate, so it takes no area. At 15.6 x 10.6 um it read 0.088 Ts at tt, which the corners' spread (x0.8 at the fast corner) would have put at the row's edge. XCk1 then went from 21.6 to 25.6 um wide and XCk2 to 19.6 um, which widens the macro by 4.0 um (198,930 um2). The slow-mode edge then reads 0.0976, 0.1105 and 0.0812 Ts at tt, slow and fast on the reduced netlist, 0.0968 Ts at tt on Magic's full extraction (blocks.toml), the fast-mode edge 0.0978 Ts at tt, unchanged, and swing_slow at tt 8.3 ps of edge spread (signoff sim, one corner each).
+
+**The 10 uV decisions of the drawn comparator were the solver's.** On Magic's full extraction at tt (blocks.toml, comparator bench) the +10 uV decision after -10 mV stayed on the old side, and the bench's mean edge read 0.471 Ts. The same deck run at tighter reltol, all else equal, read the trip point at 5.3016 mV (reltol 1e-3, the default), 5.2602 mV (1e-4), 5.2605 mV (1e-5) and 5.2576 mV (1e-6): at the default the solver places the trip point about 41 uV off, four times the smallest overdrive, and at 1e-5 within about 3 uV. At 1e-4 the +10 uV step still went the wrong way; at 1e-5 and 1e-6 every decision went the right way, with the DAC edges within 1 ps of each other and the 10 uV decisions within 0.13 ns. blocks.toml, whose benches decide 10 uV on one block, now runs at reltol 1e-5 (the comparator deck took about 5 times as long, the slow-mode deck 12.7 minutes at tt while CI ran beside it, and read 0.0964 Ts against 0.0968 Ts). sapct.toml keeps the default, because its whole-loop records cannot afford it; its comparator benches on the reduced netlist therefore decide their 10 uV cases at a solver accuracy of tens of microvolts, and the row on the block alone is the one judged at an accuracy that resolves them.
