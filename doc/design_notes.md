@@ -348,7 +348,7 @@ layout/comparator.tcl, dac.tcl, bias.tcl and vcm.tcl draw the remaining leaf cel
 
 **Long parallel tracks coupled the midpoint to the second integrator.** On the first macro the wake-up bench at tt missed two rows on the flat extraction: the midpoint moved 5.28 mV after 1 us (row 5 mV) and the integrators' common mode stood 26.4 mV off when ready rose (row 20 mV). The extraction showed why: vcm, a node of about 100 kOhm, ran 0.33 um from x2p for most of the macro's width, with 65.8 fF between them, and ib1 lay beside x1p (51.9 fF). Tracks now take three tiers outward from the cells: the swinging nets and ready first, then en, fast, refp and refn, then ib1, ib2 and vcm beside the supply straps. vcm's largest coupling is then to vdd (84.9 fF) and to fast (7.7 fF), and ib1's to fast (78.6 fF).
 
-**The drawn comparator misses 10 uV decisions.** With the settings of every deck (Gear, trtol = 1, bypass on) the drawn comparator resolves one or both 10 uV decisions of its timing bench the wrong way at one corner or another (tt on the final layout), about a trip point found to 0.5 uV, and a missed decision moves the bench's DAC edge by whole periods. With bypass off the same deck resolved them at tt with the same trip point (5.29 mV) and the same edges to 1 ps at the other overdrives, but missed the falling 10 uV decision at the slow corner, and the slow-mode deck stopped at 1.57 us with a time step too small, so bypass stays on in every configuration. A scan of the extraction in a helper's layout of the comparator (the StrongARM drawn as a half and its copy turned by 180 degrees) found that about 5 aF of imbalance on fp and fn or on sn and rn, or 0.7 fF from rb to the delayed clock, is enough to flip a 10 uV decision, and that making only the couplings to the clock nets symmetric in the extracted netlist made the decision right. The placer's mirrored spines leave about 1 fF. The comparator's timing rows stay open in signoff/pending: they need a hand-drawn, point-symmetric StrongARM and SR latch with their clock wiring symmetric to a few aF.
+**The drawn comparator misses 10 uV decisions.** With the settings of every deck (Gear, trtol = 1, bypass on) the drawn comparator resolves one or both 10 uV decisions of its timing bench the wrong way at one corner or another (tt on the final layout), about a trip point found to 0.5 uV, and a missed decision moves the bench's DAC edge by whole periods. With bypass off the same deck resolved them at tt with the same trip point (5.29 mV) and the same edges to 1 ps at the other overdrives, but missed the falling 10 uV decision at the slow corner, and the slow-mode deck stopped at 1.57 us with a time step too small, so bypass stays on in every configuration. A scan of the extraction in a helper's layout of the comparator (the StrongARM drawn as a half and its copy turned by 180 degrees) found that about 5 aF of imbalance on fp and fn or on sn and rn, or 0.7 fF from rb to the delayed clock, is enough to flip a 10 uV decision, and that making only the couplings to the clock nets symmetric in the extracted netlist made the decision right. The placer's mirrored spines leave about 1 fF. The comparator's timing rows were then left open in signoff/pending as a matter of layout symmetry; the note on the solver's 10 uV decisions below finds the cause in the solver's accuracy instead.
 
 **The slow-mode timing bench first took its overdrives from zero.** The trip-point search of the fast-mode bench, run in slow mode on an early extraction of the comparator, stopped the simulator, and comparator_slow.sp was left without it for a while, with its 10 uV and 1 mV cases inside the trip point. On the comparator as drawn now it searches like the fast-mode bench and finds 16.4 mV on the reduced netlist and 5.3 mV on Magic's full extraction at tt.
 
