@@ -76,12 +76,12 @@ def replayed_peak(loop, folder, high):
     delay, _ = dac_edges(drive[:, 0], drive[:, 1], CLOCK_HZ, first, count)
     edge = float(delay.mean() * CLOCK_HZ)
 
-    # x2 polarity from the decisions it made
-    decided = np.sign(np.interp(edges, swing[:, 0], swing[:, 2]))
-    agree = np.mean(decided == bits)
-    if 0.1 < agree < 0.9:
-        raise MeasureError(f"x2 agrees with only {agree:.0%} of the decisions in either polarity")
-    x2_sign = 1.0 if agree >= 0.9 else -1.0
+    # x2 polarity from the decisions it made about the comparator's trip point
+    x2_at = np.interp(edges, swing[:, 0], swing[:, 2])
+    agree = {sign: np.mean(np.where(sign * x2_at > loop.comparator_offset, 1.0, -1.0) == bits) for sign in (1.0, -1.0)}
+    x2_sign = max(agree, key=agree.get)
+    if agree[x2_sign] < 0.9:
+        raise MeasureError(f"x2 agrees with only {agree[x2_sign]:.0%} of the decisions in either polarity")
 
     # x1 polarity from its steps against the input less the DAC
     x1_edges = np.interp(edges, swing[:, 0], swing[:, 1])

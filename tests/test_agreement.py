@@ -31,7 +31,7 @@ def write_record(folder, loop, peak_scale=1.0):
     stepper.advance(-lead, lead, input_at, loop.full_scale)
     bits, level = [], loop.full_scale
     for n in range(count):
-        bit = 1.0 if stepper.outputs()[1] > 0 else -1.0
+        bit = 1.0 if stepper.outputs()[1] > loop.comparator_offset else -1.0
         stepper.cycle(n, input_at, level, loop.full_scale * bit)
         level = loop.full_scale * bit
         bits.append(bit)
@@ -77,6 +77,38 @@ def test_replay_of_its_own_record_agrees(tmp_path):
     assert measured == pytest.approx(peak, rel=1e-5)
     assert edge == pytest.approx(loop.loop_delay, abs=1e-3)
     assert agreement.swing_error_pct(replayed, measured) < 1.0
+
+
+@pytest.mark.parametrize("offset", [0.05, -0.05])
+def test_replay_about_a_comparator_trip_point_agrees(tmp_path, offset):
+    print(f"agreement: a comparator tripping at {offset * 1e3:+.0f} mV")
+    loop = model.replace(model.Loop(), comparator_offset=offset)
+    peak = write_record(tmp_path, loop)
+    replayed, measured, _ = agreement.replayed_peak(loop, tmp_path, HIGH)
+    assert measured == pytest.approx(peak, rel=1e-5)
+    assert agreement.swing_error_pct(replayed, measured) < 1.0
+
+
+def test_inverted_x2_is_read_in_its_own_polarity(tmp_path):
+    print("agreement: x2 recorded the other way round")
+    loop = model.Loop()
+    write_record(tmp_path, loop)
+    swing = np.loadtxt(tmp_path / "swing.txt")
+    swing[:, 2] = -swing[:, 2]
+    np.savetxt(tmp_path / "swing.txt", swing)
+    replayed, measured, _ = agreement.replayed_peak(loop, tmp_path, HIGH)
+    assert agreement.swing_error_pct(replayed, measured) < 1.0
+
+
+def test_x2_unrelated_to_the_decisions_fails(tmp_path):
+    print("agreement: x2 that does not follow the decisions")
+    loop = model.Loop()
+    write_record(tmp_path, loop)
+    swing = np.loadtxt(tmp_path / "swing.txt")
+    swing[:, 2] = 0.1 * np.sin(2 * math.pi * 1.37e6 * swing[:, 0])
+    np.savetxt(tmp_path / "swing.txt", swing)
+    with pytest.raises(MeasureError):
+        agreement.replayed_peak(loop, tmp_path, HIGH)
 
 
 def test_ten_percent_coefficient_error_reads_about_ten_percent(tmp_path):

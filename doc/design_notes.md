@@ -383,3 +383,7 @@ layout/comparator.tcl, dac.tcl, bias.tcl and vcm.tcl draw the remaining leaf cel
 **The slow-mode DAC edge came early on the drawn comparator.** Shortening the delay strips for the fast-mode edge left the slow-mode edge at 0.064, 0.078 and 0.051 Ts at tt, slow and fast (reduced netlist, row 0.07 to 0.13): the slow-mode load XCk1 (0.48 pF) needed about 1.6 times its capacitance, and a taller plate would have grown the quantizer column past the macro's area goal. Attempt 1: a second MIM (the kit's metal4 to metal5 capacitor, XCk2) stacked over XCk1, its metal4 plate on XCk1's top contact and its metal5 plate dropped to XCk1's bottom-plate strip 1.34 um clear of its own plate, so it takes no area. At 15.6 x 10.6 um it read 0.088 Ts at tt, which the corners' spread (x0.8 at the fast corner) would have put at the row's edge. XCk1 then went from 21.6 to 25.6 um wide and XCk2 to 19.6 um, which widens the macro by 4.0 um (198,930 um2). The slow-mode edge then reads 0.0976, 0.1105 and 0.0812 Ts at tt, slow and fast on the reduced netlist, 0.0968 Ts at tt on Magic's full extraction (blocks.toml), the fast-mode edge 0.0978 Ts at tt, unchanged, and swing_slow at tt 8.3 ps of edge spread (signoff sim, one corner each).
 
 **The 10 uV decisions of the drawn comparator were the solver's.** On Magic's full extraction at tt (blocks.toml, comparator bench) the +10 uV decision after -10 mV stayed on the old side, and the bench's mean edge read 0.471 Ts. The same deck run at tighter reltol, all else equal, read the trip point at 5.3016 mV (reltol 1e-3, the default), 5.2602 mV (1e-4), 5.2605 mV (1e-5) and 5.2576 mV (1e-6): at the default the solver places the trip point about 41 uV off, four times the smallest overdrive, and at 1e-5 within about 3 uV. At 1e-4 the +10 uV step still went the wrong way; at 1e-5 and 1e-6 every decision went the right way, with the DAC edges within 1 ps of each other and the 10 uV decisions within 0.13 ns. blocks.toml, whose benches decide 10 uV on one block, now runs at reltol 1e-5 (the comparator deck took about 5 times as long, the slow-mode deck 12.7 minutes at tt while CI ran beside it, and read 0.0964 Ts against 0.0968 Ts). sapct.toml keeps the default, because its whole-loop records cannot afford it; its comparator benches on the reduced netlist therefore decide their 10 uV cases at a solver accuracy of tens of microvolts, and the row on the block alone is the one judged at an accuracy that resolves them.
+
+**The agreement replay read the trip point as zero.** In the CI run of commit 84b2338 the agreement bench stopped at tt: it takes x2's polarity from the decisions, as the sign of x2 at each sampling edge, and with the drawn comparator tripping at 16.4 mV (reduced netlist) only 89% of the decisions matched it. The bench now compares x2 with the trip point that its own edge run measures, in both polarities (tests: a record made by the model with a comparator tripping at +50 mV and at -50 mV, which the old check refused, and an inverted x2).
+
+**The slow-mode segment gap left its row at the fast corner.** The same CI run read the mean of the model's 16 slow-mode segments 1.23 dB above the whole record at the fast corner (row 1 dB; 0.24 dB at tt, 0.07 dB at the slow corner), and the first 4096 cycles 2.22 dB from the whole at tt (row 2 dB, out of reach before with three attempts). Swapping each group of the fast corner's block figures for its tt value on the model put the cause in the passives: at the fast corner every coefficient is about 20% high, the whole record holds 9.7% of its in-band noise within 16 bins of the tone and 7.8% below a segment's first bin, which each segment's own fits take away, and the gap of one record is a draw of about 0.35 dB spread about 0.6 to 0.9 dB. The slow-mode DAC edge, a comparator without offset and the OTA gain at its tt value were tried on the model and kept seeds above 1 dB; the three attempts are in signoff/attempts, and both rows stand in signoff/pending as out of reach. Every SNDR row holds: 70.09 dB at worst in slow mode (fast corner), 71.38 dB in fast mode (slow corner), and the transistor record 72.85 dB at tt.
