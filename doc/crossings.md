@@ -1,6 +1,6 @@
 # Recorded runs outside CI
 
-scripts/crossings.py generated this file from the runs of build/crossings/crossings.toml, a configuration it writes with the [spice], [library] and [[cell]] tables of signoff/sapct.toml. The runs record the design of commit 90f2b56. Each case is one `signoff sim`, and its records are in build/signoff/crossings.sim.CASE. Run `make crossings` to record them again.
+scripts/crossings.py generated this file from the runs of build/crossings/crossings.toml, a configuration it writes with the [spice], [library] and [[cell]] tables of signoff/sapct.toml. The runs record the design of commit ab620dc. Each case is one `signoff sim`, and its records are in build/signoff/crossings.sim.CASE. Run `make crossings` to record them again.
 
 Each block's shortest bench, and the whole loop's swing_fast and wakeup, ran once at each corner below, none of which the locked three cross. The wakeup bench also ran at tt with enable at four clock phases, with a full-scale DC input, and with the integrator nodes starting at 0 V and at vdd.
 
@@ -15,58 +15,58 @@ The figures are as the run printed them, and a failed run shows its reason in th
 
 | Case | Corner | Status | Figures | Rows |
 |---|---|---|---|---|
-| wakeup_phase0 | tt | within | x1_hi=3.200699e-01, x1_lo=-3.268511e-02, x2_hi=1.159887e-01, x2_lo=-6.321685e-02, peak_v=3.2006990000e-01, t_ready=1.768407e-06, x1_start=-6.612198e-04, x2_start=-4.017923e-05, start_state_mv=6.6121980000e-01, enable_s=1e-6, wake_time_us=0.3672, cm_error_mv=0.238, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.122, ready_time_us=0.7675, ready_cm_error_mv=3.746, convert_time_us=0.8555, dac_edge_mean_ts=0.09828, dac_edge_spread_ps=3.201, dac_edge_skew_ps=3.547 | dac_edge_wake_spread met on the schematic: 3.201 ps (at most 10) at tt, wake_start_state met on the schematic: 0.6612198 mV (at most 20) at tt, convert_time met on the schematic: 0.8555 us (at most 1.2) at tt, wake_vcm_hold met on the schematic: 0.122 mV (at most 5) at tt, wake_ready_cm met on the schematic: 3.746 mV (at most 20) at tt, wake_time met on the schematic: 0.3672 us (at most 4) at tt, wake_cm_error met on the schematic: 0.238 mV (at most 20) at tt, wake_peak met on the schematic: 0.3200699 V (at most 0.64) at tt, wake_mean_error met on the schematic: 0.08 % (at most 2) at tt |
-| wakeup_phase1 | tt | within | x1_hi=3.581934e-01, x1_lo=-6.004637e-02, x2_hi=1.441856e-01, x2_lo=-7.136078e-02, peak_v=3.5819340000e-01, t_ready=1.792863e-06, x1_start=-6.416201e-04, x2_start=-1.224619e-05, start_state_mv=6.4162010000e-01, enable_s=1.02441e-6, wake_time_us=0.4404, cm_error_mv=0.263, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.127, ready_time_us=0.7681, ready_cm_error_mv=2.917, convert_time_us=0.8311, dac_edge_mean_ts=0.09828, dac_edge_spread_ps=4.088, dac_edge_skew_ps=1.453 | dac_edge_wake_spread met on the schematic: 4.088 ps (at most 10) at tt, wake_start_state met on the schematic: 0.6416201 mV (at most 20) at tt, convert_time met on the schematic: 0.8311 us (at most 1.2) at tt, wake_vcm_hold met on the schematic: 0.127 mV (at most 5) at tt, wake_ready_cm met on the schematic: 2.917 mV (at most 20) at tt, wake_time met on the schematic: 0.4404 us (at most 4) at tt, wake_cm_error met on the schematic: 0.263 mV (at most 20) at tt, wake_peak met on the schematic: 0.3581934 V (at most 0.64) at tt, wake_mean_error met on the schematic: 0.08 % (at most 2) at tt |
-| wakeup_phase2 | tt | within | x1_hi=3.193279e-01, x1_lo=-2.811908e-02, x2_hi=1.166739e-01, x2_lo=-6.196929e-02, peak_v=3.1932790000e-01, t_ready=1.817284e-06, x1_start=-6.430751e-04, x2_start=-4.737048e-05, start_state_mv=6.4307510000e-01, enable_s=1.04883e-6, wake_time_us=0.4160, cm_error_mv=0.231, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.123, ready_time_us=0.7687, ready_cm_error_mv=2.157, convert_time_us=0.8066, dac_edge_mean_ts=0.09828, dac_edge_spread_ps=3.619, dac_edge_skew_ps=1.510 | dac_edge_wake_spread met on the schematic: 3.619 ps (at most 10) at tt, wake_start_state met on the schematic: 0.6430751 mV (at most 20) at tt, convert_time met on the schematic: 0.8066 us (at most 1.2) at tt, wake_vcm_hold met on the schematic: 0.123 mV (at most 5) at tt, wake_ready_cm met on the schematic: 2.157 mV (at most 20) at tt, wake_time met on the schematic: 0.416 us (at most 4) at tt, wake_cm_error met on the schematic: 0.231 mV (at most 20) at tt, wake_peak met on the schematic: 0.3193279 V (at most 0.64) at tt, wake_mean_error met on the schematic: 0.08 % (at most 2) at tt |
-| wakeup_phase3 | tt | within | x1_hi=2.962754e-01, x1_lo=-5.856055e-02, x2_hi=1.094192e-01, x2_lo=-6.778800e-02, peak_v=2.9627540000e-01, t_ready=1.841705e-06, x1_start=-6.494341e-04, x2_start=-4.355239e-05, start_state_mv=6.4943410000e-01, enable_s=1.07324e-6, wake_time_us=0.3916, cm_error_mv=0.243, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.123, ready_time_us=0.7693, ready_cm_error_mv=1.531, convert_time_us=0.7822, dac_edge_mean_ts=0.09828, dac_edge_spread_ps=3.749, dac_edge_skew_ps=2.267 | dac_edge_wake_spread met on the schematic: 3.749 ps (at most 10) at tt, wake_start_state met on the schematic: 0.6494341 mV (at most 20) at tt, convert_time met on the schematic: 0.7822 us (at most 1.2) at tt, wake_vcm_hold met on the schematic: 0.123 mV (at most 5) at tt, wake_ready_cm met on the schematic: 1.531 mV (at most 20) at tt, wake_time met on the schematic: 0.3916 us (at most 4) at tt, wake_cm_error met on the schematic: 0.243 mV (at most 20) at tt, wake_peak met on the schematic: 0.2962754 V (at most 0.64) at tt, wake_mean_error met on the schematic: 0.08 % (at most 2) at tt |
-| wakeup_full_scale | tt | not judged | x1_hi=4.644887e-01, x1_lo=-3.120035e-02, x2_hi=1.735059e+00, x2_lo=-3.574916e-02, peak_v=1.7350590000e+00, t_ready=1.768403e-06, x1_start=-6.437210e-04, x2_start=-4.054362e-05, start_state_mv=6.4372100000e-01, enable_s=1e-6, wake_time_us=0.3672, cm_error_mv=9.743, mean_error_pct=1.484, vcm_settled_v=0.89976, vcm_error_mv=0.134, ready_time_us=0.7675, ready_cm_error_mv=4.082 | listed, not judged: the wake-up rows are stated at a -6 dBFS DC input, and a full-scale DC input lies beyond the largest DC input that converts (the Overload page, DC input) |
-| wakeup_from_ground | tt | within | x1_hi=3.176491e-01, x1_lo=-3.260751e-02, x2_hi=1.158765e-01, x2_lo=-6.289798e-02, peak_v=3.1764910000e-01, t_ready=1.768492e-06, x1_start=-6.585337e-04, x2_start=-2.967071e-05, start_state_mv=6.5853370000e-01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.261, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.120, ready_time_us=0.7675, ready_cm_error_mv=7.207, convert_time_us=0.8555, dac_edge_mean_ts=0.09828, dac_edge_spread_ps=3.323, dac_edge_skew_ps=2.299 | dac_edge_wake_spread met on the schematic: 3.323 ps (at most 10) at tt, wake_start_state met on the schematic: 0.6585337 mV (at most 20) at tt, convert_time met on the schematic: 0.8555 us (at most 1.2) at tt, wake_vcm_hold met on the schematic: 0.12 mV (at most 5) at tt, wake_ready_cm met on the schematic: 7.207 mV (at most 20) at tt, wake_time met on the schematic: 0.4648 us (at most 4) at tt, wake_cm_error met on the schematic: 0.261 mV (at most 20) at tt, wake_peak met on the schematic: 0.3176491 V (at most 0.64) at tt, wake_mean_error met on the schematic: 0.08 % (at most 2) at tt |
-| wakeup_from_supply | tt | within | x1_hi=3.217540e-01, x1_lo=-3.252210e-02, x2_hi=1.165243e-01, x2_lo=-6.273370e-02, peak_v=3.2175400000e-01, t_ready=1.768439e-06, x1_start=-6.333201e-04, x2_start=-2.134213e-05, start_state_mv=6.3332010000e-01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.242, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.124, ready_time_us=0.7675, ready_cm_error_mv=3.580, convert_time_us=0.8555, dac_edge_mean_ts=0.09828, dac_edge_spread_ps=3.426, dac_edge_skew_ps=1.076 | dac_edge_wake_spread met on the schematic: 3.426 ps (at most 10) at tt, wake_start_state met on the schematic: 0.6333201 mV (at most 20) at tt, convert_time met on the schematic: 0.8555 us (at most 1.2) at tt, wake_vcm_hold met on the schematic: 0.124 mV (at most 5) at tt, wake_ready_cm met on the schematic: 3.58 mV (at most 20) at tt, wake_time met on the schematic: 0.4648 us (at most 4) at tt, wake_cm_error met on the schematic: 0.242 mV (at most 20) at tt, wake_peak met on the schematic: 0.321754 V (at most 0.64) at tt, wake_mean_error met on the schematic: 0.08 % (at most 2) at tt |
-| swing_fast_ss_cold | ss_cold | within | t_ready=9.313415e-07, x1_hi=3.380923e-01, x1_lo=-3.743175e-01, x2_hi=1.234097e-01, x2_lo=-1.543554e-01, x1_peak_v=3.7431750000e-01, x2_peak_v=1.5435540000e-01, window_start_s=7.18134E-06, tone_gain=1.00040, dac_edge_mean_ts=0.10688, dac_edge_spread_ps=5.949, dac_edge_skew_ps=-0.980 | dac_edge_swing_spread met on the schematic: 5.949 ps (at most 10) at ss_cold, swing_fast_int1 met on the schematic: 0.3743175 V (at most 0.64) at ss_cold, swing_fast_int2 met on the schematic: 0.1543554 V (at most 0.64) at ss_cold, tone_gain met on the schematic: 1.0004 (at least 0.97, at most 1.03) at ss_cold |
-| swing_fast_ff_hot_low_supply | ff_hot_low_supply | within | t_ready=1.036735e-06, x1_hi=3.388845e-01, x1_lo=-3.326391e-01, x2_hi=1.129443e-01, x2_lo=-1.153306e-01, x1_peak_v=3.3888450000e-01, x2_peak_v=1.1533060000e-01, window_start_s=7.28673E-06, tone_gain=0.99987, dac_edge_mean_ts=0.10115, dac_edge_spread_ps=4.683, dac_edge_skew_ps=0.678 | dac_edge_swing_spread met on the schematic: 4.683 ps (at most 10) at ff_hot_low_supply, swing_fast_int1 met on the schematic: 0.3388845 V (at most 0.64) at ff_hot_low_supply, swing_fast_int2 met on the schematic: 0.1153306 V (at most 0.64) at ff_hot_low_supply, tone_gain met on the schematic: 0.99987 (at least 0.97, at most 1.03) at ff_hot_low_supply |
-| swing_fast_ss_rc_low | ss_rc_low | within | t_ready=7.629619e-07, x1_hi=4.095342e-01, x1_lo=-4.264286e-01, x2_hi=2.111037e-01, x2_lo=-2.175121e-01, x1_peak_v=4.2642860000e-01, x2_peak_v=2.1751210000e-01, window_start_s=7.01296E-06, tone_gain=1.00026, dac_edge_mean_ts=0.09096, dac_edge_spread_ps=6.112, dac_edge_skew_ps=1.352 | dac_edge_swing_spread met on the schematic: 6.112 ps (at most 10) at ss_rc_low, swing_fast_int1 met on the schematic: 0.4264286 V (at most 0.64) at ss_rc_low, swing_fast_int2 met on the schematic: 0.2175121 V (at most 0.64) at ss_rc_low, tone_gain met on the schematic: 1.00026 (at least 0.97, at most 1.03) at ss_rc_low |
-| swing_fast_ff_rc_high | ff_rc_high | within | t_ready=1.258118e-06, x1_hi=2.798515e-01, x1_lo=-2.958297e-01, x2_hi=8.339076e-02, x2_lo=-8.816673e-02, x1_peak_v=2.9582970000e-01, x2_peak_v=8.8166730000e-02, window_start_s=7.50812E-06, tone_gain=0.99936, dac_edge_mean_ts=0.11166, dac_edge_spread_ps=2.818, dac_edge_skew_ps=-2.381 | dac_edge_swing_spread met on the schematic: 2.818 ps (at most 10) at ff_rc_high, swing_fast_int1 met on the schematic: 0.2958297 V (at most 0.64) at ff_rc_high, swing_fast_int2 met on the schematic: 0.08816673 V (at most 0.64) at ff_rc_high, tone_gain met on the schematic: 0.99936 (at least 0.97, at most 1.03) at ff_rc_high |
-| wakeup_ss_cold | ss_cold | within | x1_hi=3.306070e-01, x1_lo=-4.974709e-02, x2_hi=1.266329e-01, x2_lo=-7.388297e-02, peak_v=3.3060700000e-01, t_ready=1.731414e-06, x1_start=-5.590832e-04, x2_start=2.885397e-04, start_state_mv=5.5908320000e-01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.229, mean_error_pct=0.703, vcm_settled_v=0.89945, vcm_error_mv=0.130, ready_time_us=0.7325, ready_cm_error_mv=2.102, convert_time_us=0.7578, dac_edge_mean_ts=0.10687, dac_edge_spread_ps=7.022, dac_edge_skew_ps=0.431 | dac_edge_wake_spread met on the schematic: 7.022 ps (at most 10) at ss_cold, wake_start_state met on the schematic: 0.5590832 mV (at most 20) at ss_cold, convert_time met on the schematic: 0.7578 us (at most 1.2) at ss_cold, wake_vcm_hold met on the schematic: 0.13 mV (at most 5) at ss_cold, wake_ready_cm met on the schematic: 2.102 mV (at most 20) at ss_cold, wake_time met on the schematic: 0.4648 us (at most 4) at ss_cold, wake_cm_error met on the schematic: 0.229 mV (at most 20) at ss_cold, wake_peak met on the schematic: 0.330607 V (at most 0.64) at ss_cold, wake_mean_error met on the schematic: 0.703 % (at most 2) at ss_cold |
-| wakeup_ff_hot_low_supply | ff_hot_low_supply | within | x1_hi=2.898122e-01, x1_lo=-4.827950e-02, x2_hi=1.033116e-01, x2_lo=-6.374855e-02, peak_v=2.8981220000e-01, t_ready=1.836758e-06, x1_start=-6.487108e-04, x2_start=-2.563450e-05, start_state_mv=6.4871080000e-01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.247, mean_error_pct=0.700, vcm_settled_v=0.90035, vcm_error_mv=0.139, ready_time_us=0.8375, ready_cm_error_mv=1.087, convert_time_us=0.8555, dac_edge_mean_ts=0.10114, dac_edge_spread_ps=4.921, dac_edge_skew_ps=-2.095 | dac_edge_wake_spread met on the schematic: 4.921 ps (at most 10) at ff_hot_low_supply, wake_start_state met on the schematic: 0.6487108 mV (at most 20) at ff_hot_low_supply, convert_time met on the schematic: 0.8555 us (at most 1.2) at ff_hot_low_supply, wake_vcm_hold met on the schematic: 0.139 mV (at most 5) at ff_hot_low_supply, wake_ready_cm met on the schematic: 1.087 mV (at most 20) at ff_hot_low_supply, wake_time met on the schematic: 0.4648 us (at most 4) at ff_hot_low_supply, wake_cm_error met on the schematic: 0.247 mV (at most 20) at ff_hot_low_supply, wake_peak met on the schematic: 0.2898122 V (at most 0.64) at ff_hot_low_supply, wake_mean_error met on the schematic: 0.7 % (at most 2) at ff_hot_low_supply |
-| wakeup_ss_rc_low | ss_rc_low | within | x1_hi=4.367677e-01, x1_lo=-1.356699e-01, x2_hi=2.100523e-01, x2_lo=-1.248855e-01, peak_v=4.3676770000e-01, t_ready=1.562989e-06, x1_start=-9.573001e-04, x2_start=-1.048284e-04, start_state_mv=9.5730010000e-01, enable_s=1e-6, wake_time_us=0.2695, cm_error_mv=0.169, mean_error_pct=0.071, vcm_settled_v=0.89936, vcm_error_mv=0.124, ready_time_us=0.5625, ready_cm_error_mv=6.684, convert_time_us=0.6602, dac_edge_mean_ts=0.09098, dac_edge_spread_ps=5.633, dac_edge_skew_ps=3.021 | dac_edge_wake_spread met on the schematic: 5.633 ps (at most 10) at ss_rc_low, wake_start_state met on the schematic: 0.9573001 mV (at most 20) at ss_rc_low, convert_time met on the schematic: 0.6602 us (at most 1.2) at ss_rc_low, wake_vcm_hold met on the schematic: 0.124 mV (at most 5) at ss_rc_low, wake_ready_cm met on the schematic: 6.684 mV (at most 20) at ss_rc_low, wake_time met on the schematic: 0.2695 us (at most 4) at ss_rc_low, wake_cm_error met on the schematic: 0.169 mV (at most 20) at ss_rc_low, wake_peak met on the schematic: 0.4367677 V (at most 0.64) at ss_rc_low, wake_mean_error met on the schematic: 0.071 % (at most 2) at ss_rc_low |
-| wakeup_ff_rc_high | ff_rc_high | within | x1_hi=2.513010e-01, x1_lo=-2.362143e-02, x2_hi=7.662296e-02, x2_lo=-4.351904e-02, peak_v=2.5130100000e-01, t_ready=2.058136e-06, x1_start=-6.310028e-04, x2_start=-3.165439e-05, start_state_mv=6.3100280000e-01, enable_s=1e-6, wake_time_us=0.5625, cm_error_mv=0.279, mean_error_pct=0.086, vcm_settled_v=0.89991, vcm_error_mv=0.150, ready_time_us=1.0575, ready_cm_error_mv=1.973, convert_time_us=1.1484, dac_edge_mean_ts=0.11166, dac_edge_spread_ps=2.684, dac_edge_skew_ps=-3.036 | dac_edge_wake_spread met on the schematic: 2.684 ps (at most 10) at ff_rc_high, wake_start_state met on the schematic: 0.6310028 mV (at most 20) at ff_rc_high, convert_time met on the schematic: 1.1484 us (at most 1.2) at ff_rc_high, wake_vcm_hold met on the schematic: 0.15 mV (at most 5) at ff_rc_high, wake_ready_cm met on the schematic: 1.973 mV (at most 20) at ff_rc_high, wake_time met on the schematic: 0.5625 us (at most 4) at ff_rc_high, wake_cm_error met on the schematic: 0.279 mV (at most 20) at ff_rc_high, wake_peak met on the schematic: 0.251301 V (at most 0.64) at ff_rc_high, wake_mean_error met on the schematic: 0.086 % (at most 2) at ff_rc_high |
-| startup_ss_cold | ss_cold | within | vfinal=1.699974e+00, ifast=8.504150e-06, iout2=8.504150e-06, isupply=-2.592754e-05, ioff=-3.756362e-11, islow=2.129232e-06, tsettle=1.274089e-06, tready=1.731458e-06, treadyslow=1.729606e-06, readyoff=1.151933e-09, start_time_us=0.274089, ready_time_us=0.731458, ready_margin_us=0.457369, ready_slow_us=0.729606, ready_off_v=1.15193E-09, ib_fast_ua=8.50415, ib_slow_ua=2.12923, ib_match_pct=0, bias_current_ua=8.91924, off_current_ua=3.75636E-05, iramp=8.505847e-06, iramplong=8.505847e-06, ramp_ratio=1.0002, ramp_1ms_ratio=1.0002 | ready_time met on the schematic: 0.731458 us (at most 3) at ss_cold, ready_time_slow met on the schematic: 0.729606 us (at most 3) at ss_cold, ready_after_bias met on the schematic: 0.457369 us (at least 0.3) at ss_cold, bias_ramp_start_1ms met on the schematic: 1.0002 (at least 0.95, at most 1.05) at ss_cold, bias_start_time met on the schematic: 0.274089 us (at most 2) at ss_cold, bias_ramp_start met on the schematic: 1.0002 (at least 0.95, at most 1.05) at ss_cold |
-| startup_ff_hot_low_supply | ff_hot_low_supply | within | vfinal=1.699967e+00, ifast=1.096079e-05, iout2=1.096079e-05, isupply=-3.339363e-05, ioff=-1.783620e-09, islow=2.743085e-06, tsettle=1.278647e-06, tready=1.836785e-06, treadyslow=1.834759e-06, readyoff=2.872202e-09, start_time_us=0.278647, ready_time_us=0.836785, ready_margin_us=0.558138, ready_slow_us=0.834759, ready_off_v=2.8722E-09, ib_fast_ua=10.9608, ib_slow_ua=2.74308, ib_match_pct=0, bias_current_ua=11.472, off_current_ua=0.00178362, iramp=1.095775e-05, iramplong=1.095775e-05, ramp_ratio=0.999723, ramp_1ms_ratio=0.999723 | ready_time met on the schematic: 0.836785 us (at most 3) at ff_hot_low_supply, ready_time_slow met on the schematic: 0.834759 us (at most 3) at ff_hot_low_supply, ready_after_bias met on the schematic: 0.558138 us (at least 0.3) at ff_hot_low_supply, bias_ramp_start_1ms met on the schematic: 0.999723 (at least 0.95, at most 1.05) at ff_hot_low_supply, bias_start_time met on the schematic: 0.278647 us (at most 2) at ff_hot_low_supply, bias_ramp_start met on the schematic: 0.999723 (at least 0.95, at most 1.05) at ff_hot_low_supply |
-| startup_ss_rc_low | ss_rc_low | within | vfinal=1.699967e+00, ifast=1.098354e-05, iout2=1.098354e-05, isupply=-3.337048e-05, ioff=-3.917622e-11, islow=2.747977e-06, tsettle=1.241271e-06, tready=1.563067e-06, treadyslow=1.561166e-06, readyoff=1.151933e-09, start_time_us=0.241271, ready_time_us=0.563067, ready_margin_us=0.321796, ready_slow_us=0.561166, ready_off_v=1.15193E-09, ib_fast_ua=10.9835, ib_slow_ua=2.74798, ib_match_pct=0, bias_current_ua=11.4034, off_current_ua=3.91762E-05, iramp=1.098732e-05, iramplong=1.098732e-05, ramp_ratio=1.00034, ramp_1ms_ratio=1.00034 | ready_time met on the schematic: 0.563067 us (at most 3) at ss_rc_low, ready_time_slow met on the schematic: 0.561166 us (at most 3) at ss_rc_low, ready_after_bias met on the schematic: 0.321796 us (at least 0.3) at ss_rc_low, bias_ramp_start_1ms met on the schematic: 1.00034 (at least 0.95, at most 1.05) at ss_rc_low, bias_start_time met on the schematic: 0.241271 us (at most 2) at ss_rc_low, bias_ramp_start met on the schematic: 1.00034 (at least 0.95, at most 1.05) at ss_rc_low |
-| startup_ff_rc_high | ff_rc_high | within | vfinal=1.899972e+00, ifast=9.105948e-06, iout2=9.105948e-06, isupply=-2.806516e-05, ioff=-2.291394e-09, islow=2.277231e-06, tsettle=1.314787e-06, tready=2.058126e-06, treadyslow=2.056599e-06, readyoff=2.962806e-09, start_time_us=0.314787, ready_time_us=1.05813, ready_margin_us=0.743339, ready_slow_us=1.0566, ready_off_v=2.96281E-09, ib_fast_ua=9.10595, ib_slow_ua=2.27723, ib_match_pct=0, bias_current_ua=9.85326, off_current_ua=0.00229139, iramp=9.101164e-06, iramplong=9.101164e-06, ramp_ratio=0.999475, ramp_1ms_ratio=0.999475 | ready_time met on the schematic: 1.05813 us (at most 3) at ff_rc_high, ready_time_slow met on the schematic: 1.0566 us (at most 3) at ff_rc_high, ready_after_bias met on the schematic: 0.743339 us (at least 0.3) at ff_rc_high, bias_ramp_start_1ms met on the schematic: 0.999475 (at least 0.95, at most 1.05) at ff_rc_high, bias_start_time met on the schematic: 0.314787 us (at most 2) at ff_rc_high, bias_ramp_start met on the schematic: 0.999475 (at least 0.95, at most 1.05) at ff_rc_high |
-| ota_ac_ss_cold | ss_cold | not judged | a0_db=66.3395, ugf=5.861620e+07, phase_ugf=-1.143763e+02, gbw_mhz=58.6162, pm_deg=65.6237 | none |
-| ota_ac_ff_hot_low_supply | ff_hot_low_supply | not judged | a0_db=62.8776, ugf=3.231075e+07, phase_ugf=-1.095024e+02, gbw_mhz=32.3107, pm_deg=70.4976 | none |
-| ota_ac_ss_rc_low | ss_rc_low | not judged | a0_db=66.24, ugf=4.943259e+07, phase_ugf=-1.115258e+02, gbw_mhz=49.4326, pm_deg=68.4742 | none |
-| ota_ac_ff_rc_high | ff_rc_high | not judged | a0_db=63.3819, ugf=3.658274e+07, phase_ugf=-1.079014e+02, gbw_mhz=36.5827, pm_deg=72.0986 | none |
-| ota_start_ss_cold | ss_cold | within | cm_end=9.020001e-01, dm_end=-6.550942e-07, settle=5.845378e-07, start_lofast_cm_error_mv=7.4771, start_lofast_dm_mv=0.00299318, start_lofast_settle_us=0.528199, start_hifast_cm_error_mv=7.4069, start_hifast_dm_mv=0.00536697, start_hifast_settle_us=0.260551, start_loslow_cm_error_mv=2.0163, start_loslow_dm_mv=0.000600652, start_loslow_settle_us=0.565019, start_hislow_cm_error_mv=2.0001, start_hislow_dm_mv=0.000655094, start_hislow_settle_us=0.584538 | ota_start_lofast met: 7.4771 mV (at most 20) at ss_cold, ota_start_hifast met: 7.4069 mV (at most 20) at ss_cold, ota_start_loslow met: 2.0163 mV (at most 20) at ss_cold, ota_start_hislow met: 2.0001 mV (at most 20) at ss_cold |
-| ota_start_ff_hot_low_supply | ff_hot_low_supply | within | cm_end=9.026450e-01, dm_end=-5.418110e-06, settle=7.180120e-07, start_lofast_cm_error_mv=9.2215, start_lofast_dm_mv=0.000989281, start_lofast_settle_us=0.569553, start_hifast_cm_error_mv=9.2858, start_hifast_dm_mv=0.00134426, start_hifast_settle_us=0.314841, start_loslow_cm_error_mv=2.6763, start_loslow_dm_mv=0.000206211, start_loslow_settle_us=0.636149, start_hislow_cm_error_mv=2.645, start_hislow_dm_mv=0.00541811, start_hislow_settle_us=0.718012 | ota_start_lofast met: 9.2215 mV (at most 20) at ff_hot_low_supply, ota_start_hifast met: 9.2858 mV (at most 20) at ff_hot_low_supply, ota_start_loslow met: 2.6763 mV (at most 20) at ff_hot_low_supply, ota_start_hislow met: 2.645 mV (at most 20) at ff_hot_low_supply |
-| ota_start_ss_rc_low | ss_rc_low | within | cm_end=9.019221e-01, dm_end=8.270236e-07, settle=3.747043e-07, start_lofast_cm_error_mv=6.7503, start_lofast_dm_mv=0.00415573, start_lofast_settle_us=0.412747, start_hifast_cm_error_mv=6.7841, start_hifast_dm_mv=0.00333415, start_hifast_settle_us=0.242892, start_loslow_cm_error_mv=1.8859, start_loslow_dm_mv=0.00806871, start_loslow_settle_us=0.486658, start_hislow_cm_error_mv=1.9221, start_hislow_dm_mv=0.000827024, start_hislow_settle_us=0.374704 | ota_start_lofast met: 6.7503 mV (at most 20) at ss_rc_low, ota_start_hifast met: 6.7841 mV (at most 20) at ss_rc_low, ota_start_loslow met: 1.8859 mV (at most 20) at ss_rc_low, ota_start_hislow met: 1.9221 mV (at most 20) at ss_rc_low |
-| ota_start_ff_rc_high | ff_rc_high | within | cm_end=9.028719e-01, dm_end=-2.470176e-06, settle=9.355445e-07, start_lofast_cm_error_mv=10.0929, start_lofast_dm_mv=0.00534862, start_lofast_settle_us=0.716532, start_hifast_cm_error_mv=10.1, start_hifast_dm_mv=0.00242364, start_hifast_settle_us=0.446556, start_loslow_cm_error_mv=2.8584, start_loslow_dm_mv=0.00262186, start_loslow_settle_us=0.747898, start_hislow_cm_error_mv=2.8719, start_hislow_dm_mv=0.00247018, start_hislow_settle_us=0.935544 | ota_start_lofast met: 10.0929 mV (at most 20) at ff_rc_high, ota_start_hifast met: 10.1 mV (at most 20) at ff_rc_high, ota_start_loslow met: 2.8584 mV (at most 20) at ff_rc_high, ota_start_hislow met: 2.8719 mV (at most 20) at ff_rc_high |
-| stability_int1_ss_cold | ss_cold | within | fdm=6.960720e+06, phdm=-1.084709e+02, a0=6.069380e+01, fcm=2.183736e+06, phcm=-1.102972e+02, pm_dm_fast_deg=82.5662, pm_cm_fast_deg=77.8072, gbw_fast_mhz=30.2215, cm_bw_fast_mhz=4.14643, a0_fast_db=65.7761, out_cm_fast_v=0.906037, pm_fast_deg=77.8072, a0_db=65.7761, pm_dm_slow_deg=71.5291, pm_cm_slow_deg=69.7028, gbw_slow_mhz=6.96072, cm_bw_slow_mhz=2.18374, a0_slow_db=60.6938, out_cm_slow_v=0.901832, pm_slow_deg=69.7028, pm_deg=69.7028 | pm_int1_fast_margin met on the schematic: 77.8072 deg (at least 60) at ss_cold, pm_int1_slow_margin met on the schematic: 69.7028 deg (at least 60) at ss_cold, pm_int1_fast met on the schematic: 77.8072 deg (at least 55) at ss_cold, pm_int1_slow met on the schematic: 69.7028 deg (at least 55) at ss_cold |
-| stability_int1_ff_hot_low_supply | ff_hot_low_supply | within | fdm=6.785914e+06, phdm=-1.137969e+02, a0=5.819513e+01, fcm=2.044622e+06, phcm=-1.132565e+02, pm_dm_fast_deg=81.8394, pm_cm_fast_deg=75.9134, gbw_fast_mhz=28.9608, cm_bw_fast_mhz=3.72818, a0_fast_db=63.2059, out_cm_fast_v=0.910319, pm_fast_deg=75.9134, a0_db=63.2059, pm_dm_slow_deg=66.2031, pm_cm_slow_deg=66.7435, gbw_slow_mhz=6.78591, cm_bw_slow_mhz=2.04462, a0_slow_db=58.1951, out_cm_slow_v=0.902828, pm_slow_deg=66.2031, pm_deg=66.2031 | pm_int1_fast_margin met on the schematic: 75.9134 deg (at least 60) at ff_hot_low_supply, pm_int1_slow_margin met on the schematic: 66.2031 deg (at least 60) at ff_hot_low_supply, pm_int1_fast met on the schematic: 75.9134 deg (at least 55) at ff_hot_low_supply, pm_int1_slow met on the schematic: 66.2031 deg (at least 55) at ff_hot_low_supply |
-| stability_int1_ss_rc_low | ss_rc_low | within | fdm=9.659182e+06, phdm=-1.113544e+02, a0=6.099486e+01, fcm=2.951201e+06, phcm=-1.121444e+02, pm_dm_fast_deg=74.8623, pm_cm_fast_deg=76.6067, gbw_fast_mhz=38.492, cm_bw_fast_mhz=5.4268, a0_fast_db=65.8401, out_cm_fast_v=0.907672, pm_fast_deg=74.8623, a0_db=65.8401, pm_dm_slow_deg=68.6456, pm_cm_slow_deg=67.8556, gbw_slow_mhz=9.65918, cm_bw_slow_mhz=2.9512, a0_slow_db=60.9949, out_cm_slow_v=0.902017, pm_slow_deg=67.8556, pm_deg=67.8556 | pm_int1_fast_margin met on the schematic: 74.8623 deg (at least 60) at ss_rc_low, pm_int1_slow_margin met on the schematic: 67.8556 deg (at least 60) at ss_rc_low, pm_int1_fast met on the schematic: 74.8623 deg (at least 55) at ss_rc_low, pm_int1_slow met on the schematic: 67.8556 deg (at least 55) at ss_rc_low |
-| stability_int1_ff_rc_high | ff_rc_high | within | fdm=5.253883e+06, phdm=-1.108782e+02, a0=5.819637e+01, fcm=1.600003e+06, phcm=-1.114091e+02, pm_dm_fast_deg=88.0962, pm_cm_fast_deg=77.2263, gbw_fast_mhz=24.3903, cm_bw_fast_mhz=2.98306, a0_fast_db=63.7042, out_cm_fast_v=0.90897, pm_fast_deg=77.2263, a0_db=63.7042, pm_dm_slow_deg=69.1218, pm_cm_slow_deg=68.5909, gbw_slow_mhz=5.25388, cm_bw_slow_mhz=1.6, a0_slow_db=58.1964, out_cm_slow_v=0.902728, pm_slow_deg=68.5909, pm_deg=68.5909 | pm_int1_fast_margin met on the schematic: 77.2263 deg (at least 60) at ff_rc_high, pm_int1_slow_margin met on the schematic: 68.5909 deg (at least 60) at ff_rc_high, pm_int1_fast met on the schematic: 77.2263 deg (at least 55) at ff_rc_high, pm_int1_slow met on the schematic: 68.5909 deg (at least 55) at ff_rc_high |
-| stability_int2_ss_cold | ss_cold | within | fdm=7.713711e+06, phdm=-1.069105e+02, a0=6.728704e+01, fcm=2.280138e+06, phcm=-1.095808e+02, pm_dm_fast_deg=82.3393, pm_cm_fast_deg=78.6215, gbw_fast_mhz=32.9184, cm_bw_fast_mhz=4.22911, a0_fast_db=69.5733, out_cm_fast_v=0.906038, pm_fast_deg=78.6215, a0_db=69.5733, pm_dm_slow_deg=73.0895, pm_cm_slow_deg=70.4192, gbw_slow_mhz=7.71371, cm_bw_slow_mhz=2.28014, a0_slow_db=67.287, out_cm_slow_v=0.901827, pm_slow_deg=70.4192 | pm_int2_fast_margin met on the schematic: 78.6215 deg (at least 60) at ss_cold, pm_int2_slow_margin met on the schematic: 70.4192 deg (at least 60) at ss_cold, pm_int2_fast met on the schematic: 78.6215 deg (at least 55) at ss_cold, pm_int2_slow met on the schematic: 70.4192 deg (at least 55) at ss_cold |
-| stability_int2_ff_hot_low_supply | ff_hot_low_supply | within | fdm=7.576838e+06, phdm=-1.125730e+02, a0=6.527494e+01, fcm=2.149684e+06, phcm=-1.126643e+02, pm_dm_fast_deg=79.4364, pm_cm_fast_deg=76.7925, gbw_fast_mhz=32.9084, cm_bw_fast_mhz=3.81411, a0_fast_db=67.2053, out_cm_fast_v=0.910325, pm_fast_deg=76.7925, a0_db=67.2053, pm_dm_slow_deg=67.427, pm_cm_slow_deg=67.3357, gbw_slow_mhz=7.57684, cm_bw_slow_mhz=2.14968, a0_slow_db=65.2749, out_cm_slow_v=0.90281, pm_slow_deg=67.3357 | pm_int2_fast_margin met on the schematic: 76.7925 deg (at least 60) at ff_hot_low_supply, pm_int2_slow_margin met on the schematic: 67.3357 deg (at least 60) at ff_hot_low_supply, pm_int2_fast met on the schematic: 76.7925 deg (at least 55) at ff_hot_low_supply, pm_int2_slow met on the schematic: 67.3357 deg (at least 55) at ff_hot_low_supply |
-| stability_int2_ss_rc_low | ss_rc_low | within | fdm=1.073565e+07, phdm=-1.099824e+02, a0=6.755203e+01, fcm=3.080047e+06, phcm=-1.113727e+02, pm_dm_fast_deg=75.4059, pm_cm_fast_deg=77.5017, gbw_fast_mhz=42.1016, cm_bw_fast_mhz=5.53337, a0_fast_db=69.6578, out_cm_fast_v=0.907674, pm_fast_deg=75.4059, a0_db=69.6578, pm_dm_slow_deg=70.0176, pm_cm_slow_deg=68.6273, gbw_slow_mhz=10.7356, cm_bw_slow_mhz=3.08005, a0_slow_db=67.552, out_cm_slow_v=0.902013, pm_slow_deg=68.6273 | pm_int2_fast_margin met on the schematic: 75.4059 deg (at least 60) at ss_rc_low, pm_int2_slow_margin met on the schematic: 68.6273 deg (at least 60) at ss_rc_low, pm_int2_fast met on the schematic: 75.4059 deg (at least 55) at ss_rc_low, pm_int2_slow met on the schematic: 68.6273 deg (at least 55) at ss_rc_low |
-| stability_int2_ff_rc_high | ff_rc_high | within | fdm=5.831859e+06, phdm=-1.094677e+02, a0=6.536834e+01, fcm=1.682770e+06, phcm=-1.108640e+02, pm_dm_fast_deg=85.174, pm_cm_fast_deg=78.0483, gbw_fast_mhz=27.6956, cm_bw_fast_mhz=3.04941, a0_fast_db=67.8722, out_cm_fast_v=0.908974, pm_fast_deg=78.0483, a0_db=67.8722, pm_dm_slow_deg=70.5323, pm_cm_slow_deg=69.136, gbw_slow_mhz=5.83186, cm_bw_slow_mhz=1.68277, a0_slow_db=65.3683, out_cm_slow_v=0.902707, pm_slow_deg=69.136 | pm_int2_fast_margin met on the schematic: 78.0483 deg (at least 60) at ff_rc_high, pm_int2_slow_margin met on the schematic: 69.136 deg (at least 60) at ff_rc_high, pm_int2_fast met on the schematic: 78.0483 deg (at least 55) at ff_rc_high, pm_int2_slow met on the schematic: 69.136 deg (at least 55) at ff_rc_high |
-| comparator_ss_cold | ss_cold | within | supply=1.700000e+00, clock_edge=1.084219e-06, dac_edge=1.094651e-06, dac_edge_n=1.094611e-06, latch_edge=1.084805e-06, dp_edge=1.094539e-06, dn_edge=1.094563e-06, dac_rise=7.124887e-11, dac_fall=4.967618e-11, supply_current=-7.421923e-06, refp_current=-5.084216e-06, edge_10u_ns=1.0411400000e+01, edge_1m_ns=1.0411550000e+01, edge_100m_ns=1.0414100000e+01, edge_300m_ns=1.0413200000e+01, edge_mean_ts=1.0662464000e-01, edge_spread_ps=2.7000000000e+00, decision_1m_ns=1.0401000000e+00, edge_rise_fall_ps=3.7600000000e+01, dp_dn_skew_ps=2.4100000000e+01, dac_skew_ps=4.0100000000e+01, dac_slope_ns=7.1248870000e-02, idd_fast_ua=7.4219230000e+00, irefp_fast_ua=5.0842160000e+00 | dac_edge_time met on the schematic: 0.1066246 (at least 0.07, at most 0.13) at ss_cold, dac_edge_spread met on the schematic: 2.7 ps (at most 20) at ss_cold, comparator_decision met on the schematic: 1.0401 ns (at most 3) at ss_cold |
-| comparator_ff_hot_low_supply | ff_hot_low_supply | within | supply=1.700000e+00, clock_edge=1.084219e-06, dac_edge=1.094019e-06, dac_edge_n=1.093975e-06, latch_edge=1.084640e-06, dp_edge=1.093939e-06, dn_edge=1.093956e-06, dac_rise=4.885446e-11, dac_fall=4.467401e-11, supply_current=-8.395529e-06, refp_current=-4.672296e-06, edge_10u_ns=9.7762500000e+00, edge_1m_ns=9.7787000000e+00, edge_100m_ns=9.7787000000e+00, edge_300m_ns=9.7785000000e+00, edge_mean_ts=1.0012710400e-01, edge_spread_ps=2.4500000001e+00, decision_1m_ns=5.7120000000e-01, edge_rise_fall_ps=4.3000000000e+01, dp_dn_skew_ps=1.7500000000e+01, dac_skew_ps=4.4000000000e+01, dac_slope_ns=4.8854460000e-02, idd_fast_ua=8.3955290000e+00, irefp_fast_ua=4.6722960000e+00 | dac_edge_time met on the schematic: 0.1001271 (at least 0.07, at most 0.13) at ff_hot_low_supply, dac_edge_spread met on the schematic: 2.45 ps (at most 20) at ff_hot_low_supply, comparator_decision met on the schematic: 0.5712 ns (at most 3) at ff_hot_low_supply |
-| comparator_ss_rc_low | ss_rc_low | within | supply=1.700000e+00, clock_edge=1.084219e-06, dac_edge=1.093143e-06, dac_edge_n=1.093103e-06, latch_edge=1.084805e-06, dp_edge=1.093031e-06, dn_edge=1.093055e-06, dac_rise=7.093544e-11, dac_fall=4.950645e-11, supply_current=-7.263749e-06, refp_current=-5.718526e-06, edge_10u_ns=8.9010500000e+00, edge_1m_ns=8.9013500000e+00, edge_100m_ns=8.9028000000e+00, edge_300m_ns=8.9046000000e+00, edge_mean_ts=9.1161088000e-02, edge_spread_ps=3.5499999999e+00, decision_1m_ns=1.0406000000e+00, edge_rise_fall_ps=3.8800000000e+01, dp_dn_skew_ps=2.4000000000e+01, dac_skew_ps=4.0000000000e+01, dac_slope_ns=7.0935440000e-02, idd_fast_ua=7.2637490000e+00, irefp_fast_ua=5.7185260000e+00 | dac_edge_time met on the schematic: 0.09116109 (at least 0.07, at most 0.13) at ss_rc_low, dac_edge_spread met on the schematic: 3.55 ps (at most 20) at ss_rc_low, comparator_decision met on the schematic: 1.0406 ns (at most 3) at ss_rc_low |
-| comparator_ff_rc_high | ff_rc_high | within | supply=1.900000e+00, clock_edge=1.084219e-06, dac_edge=1.094949e-06, dac_edge_n=1.094928e-06, latch_edge=1.084584e-06, dp_edge=1.094891e-06, dn_edge=1.094903e-06, dac_rise=4.771133e-11, dac_fall=3.483721e-11, supply_current=-1.031840e-05, refp_current=-4.322278e-06, edge_10u_ns=1.0719400000e+01, edge_1m_ns=1.0719550000e+01, edge_100m_ns=1.0720250000e+01, edge_300m_ns=1.0720250000e+01, edge_mean_ts=1.0977139200e-01, edge_spread_ps=8.5000000007e-01, decision_1m_ns=5.0140000000e-01, edge_rise_fall_ps=2.0200000000e+01, dp_dn_skew_ps=1.2400000000e+01, dac_skew_ps=2.1000000000e+01, dac_slope_ns=4.7711330000e-02, idd_fast_ua=1.0318400000e+01, irefp_fast_ua=4.3222780000e+00 | dac_edge_time met on the schematic: 0.1097714 (at least 0.07, at most 0.13) at ff_rc_high, dac_edge_spread met on the schematic: 0.85 ps (at most 20) at ff_rc_high, comparator_decision met on the schematic: 0.5014 ns (at most 3) at ff_rc_high |
-| comparator_slow_ss_cold | ss_cold | within | supply=1.700000e+00, clock_edge=1.963125e-06, dac_edge=2.000470e-06, supply_current=-3.727009e-06, edge_slow_mean_ts=9.5554240000e-02, edge_slow_spread_ps=4.1500000000e+01, idd_slow_ua=3.7270090000e+00 | dac_edge_time_slow met on the schematic: 0.09555424 (at least 0.07, at most 0.13) at ss_cold |
-| comparator_slow_ff_hot_low_supply | ff_hot_low_supply | within | supply=1.700000e+00, clock_edge=1.963125e-06, dac_edge=2.002474e-06, supply_current=-4.465162e-06, edge_slow_mean_ts=1.0068320000e-01, edge_slow_spread_ps=3.9500000000e+01, idd_slow_ua=4.4651620000e+00 | dac_edge_time_slow met on the schematic: 0.1006832 (at least 0.07, at most 0.13) at ff_hot_low_supply |
-| comparator_slow_ss_rc_low | ss_rc_low | within | supply=1.700000e+00, clock_edge=1.963125e-06, dac_edge=1.993902e-06, supply_current=-3.597019e-06, edge_slow_mean_ts=7.8721472000e-02, edge_slow_spread_ps=5.9700000000e+01, idd_slow_ua=3.5970190000e+00 | dac_edge_time_slow met on the schematic: 0.07872147 (at least 0.07, at most 0.13) at ss_rc_low |
-| comparator_slow_ff_rc_high | ff_rc_high | within | supply=1.900000e+00, clock_edge=1.963125e-06, dac_edge=2.007891e-06, supply_current=-6.115175e-06, edge_slow_mean_ts=1.1457081600e-01, edge_slow_spread_ps=2.4100000000e+01, idd_slow_ua=6.1151750000e+00 | dac_edge_time_slow met on the schematic: 0.1145708 (at least 0.07, at most 0.13) at ff_rc_high |
-| dac_ron_ss_cold | ss_cold | within | ron1_ohm=2.1589318815e+02, ron2_ohm=5.3891625461e+02 | dac_ron_int1 met on the schematic: 215.8932 ohm (at most 256) at ss_cold, dac_ron_int2 met on the schematic: 538.9163 ohm (at most 600) at ss_cold |
-| dac_ron_ff_hot_low_supply | ff_hot_low_supply | within | ron1_ohm=1.9073188309e+02, ron2_ohm=4.8192135645e+02 | dac_ron_int1 met on the schematic: 190.7319 ohm (at most 256) at ff_hot_low_supply, dac_ron_int2 met on the schematic: 481.9214 ohm (at most 600) at ff_hot_low_supply |
-| dac_ron_ss_rc_low | ss_rc_low | within | ron1_ohm=2.1589318815e+02, ron2_ohm=5.3891625461e+02 | dac_ron_int1 met on the schematic: 215.8932 ohm (at most 256) at ss_rc_low, dac_ron_int2 met on the schematic: 538.9163 ohm (at most 600) at ss_rc_low |
-| dac_ron_ff_rc_high | ff_rc_high | within | ron1_ohm=1.4943730090e+02, ron2_ohm=3.7652314359e+02 | dac_ron_int1 met on the schematic: 149.4373 ohm (at most 256) at ff_rc_high, dac_ron_int2 met on the schematic: 376.5231 ohm (at most 600) at ff_rc_high |
-| vcm_ss_cold | ss_cold | within | vmid=8.994575e-01, iref=-2.068876e-06, irefoff=4.000134e-13, irefnoff=-5.000028e-13, vcm_error_mv=-0.5425, ref_current_ua=2.06888, off_current_na=0.000900016 | vcm_accuracy met on the schematic: -0.5425 mV (at least -5, at most 5) at ss_cold |
-| vcm_ff_hot_low_supply | ff_hot_low_supply | within | vmid=9.003568e-01, iref=-1.891786e-06, irefoff=1.529971e-12, irefnoff=-1.031314e-12, vcm_error_mv=0.3568, ref_current_ua=1.89179, off_current_na=0.00256128 | vcm_accuracy met on the schematic: 0.3568 mV (at least -5, at most 5) at ff_hot_low_supply |
-| vcm_ss_rc_low | ss_rc_low | within | vmid=8.993636e-01, iref=-2.422490e-06, irefoff=4.000134e-13, irefnoff=-5.000028e-13, vcm_error_mv=-0.6364, ref_current_ua=2.42249, off_current_na=0.000900016 | vcm_accuracy met on the schematic: -0.6364 mV (at least -5, at most 5) at ss_rc_low |
-| vcm_ff_rc_high | ff_rc_high | within | vmid=8.999147e-01, iref=-1.664550e-06, irefoff=1.841971e-12, irefnoff=-1.031314e-12, vcm_error_mv=-0.0853, ref_current_ua=1.66455, off_current_na=0.00287329 | vcm_accuracy met on the schematic: -0.0853 mV (at least -5, at most 5) at ff_rc_high |
-| noise_ss_cold | ss_cold | within | offset_mv=3.1942589240e-02, noise_uv=2.5949589899e+01 | noise_corners met on the schematic: 25.94959 uV (at most 38) at ss_cold, noise_fast met on the schematic: 25.94959 uV (at most 60) at ss_cold |
-| noise_ff_hot_low_supply | ff_hot_low_supply | within | offset_mv=2.9424329023e-02, noise_uv=3.2909295281e+01 | noise_corners met on the schematic: 32.9093 uV (at most 38) at ff_hot_low_supply, noise_fast met on the schematic: 32.9093 uV (at most 60) at ff_hot_low_supply |
-| noise_ss_rc_low | ss_rc_low | within | offset_mv=4.2962752362e-02, noise_uv=2.4143802575e+01 | noise_corners met on the schematic: 24.1438 uV (at most 38) at ss_rc_low, noise_fast met on the schematic: 24.1438 uV (at most 60) at ss_rc_low |
-| noise_ff_rc_high | ff_rc_high | within | offset_mv=1.8663417352e-02, noise_uv=3.4944459130e+01 | noise_corners met on the schematic: 34.94446 uV (at most 38) at ff_rc_high, noise_fast met on the schematic: 34.94446 uV (at most 60) at ff_rc_high |
+| wakeup_phase0 | tt | within | x1_hi=3.108651e-01, x1_lo=-5.348011e-02, x2_hi=1.299277e-01, x2_lo=-4.994219e-02, peak_v=3.1086510000e-01, t_ready=1.832664e-06, x1_start=-1.263196e-02, x2_start=-1.252077e-02, start_state_mv=1.2631960000e+01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.601, mean_error_pct=0.080, vcm_settled_v=0.89975, vcm_error_mv=0.560, ready_time_us=0.8326, ready_cm_error_mv=6.756, convert_time_us=0.8555, dac_edge_mean_ts=0.09963, dac_edge_spread_ps=1.824, dac_edge_skew_ps=39.890 | dac_edge_wake_spread met: 1.824 ps (at most 10) at tt, wake_start_state met: 12.63196 mV (at most 20) at tt, convert_time met: 0.8555 us (at most 1.2) at tt, wake_vcm_hold met: 0.56 mV (at most 5) at tt, wake_ready_cm met: 6.756 mV (at most 20) at tt, wake_time met: 0.4648 us (at most 4) at tt, wake_cm_error met: 0.601 mV (at most 20) at tt, wake_peak met: 0.3108651 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
+| wakeup_phase1 | tt | within | x1_hi=3.167340e-01, x1_lo=-3.952886e-02, x2_hi=1.305424e-01, x2_lo=-5.068556e-02, peak_v=3.1673400000e-01, t_ready=1.857071e-06, x1_start=-1.256562e-02, x2_start=-1.268388e-02, start_state_mv=1.2683880000e+01, enable_s=1.02441e-6, wake_time_us=0.5381, cm_error_mv=0.540, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.671, ready_time_us=0.8331, ready_cm_error_mv=5.934, convert_time_us=0.9287, dac_edge_mean_ts=0.09963, dac_edge_spread_ps=2.211, dac_edge_skew_ps=39.244 | dac_edge_wake_spread met: 2.211 ps (at most 10) at tt, wake_start_state met: 12.68388 mV (at most 20) at tt, convert_time met: 0.9287 us (at most 1.2) at tt, wake_vcm_hold met: 0.671 mV (at most 5) at tt, wake_ready_cm met: 5.934 mV (at most 20) at tt, wake_time met: 0.5381 us (at most 4) at tt, wake_cm_error met: 0.54 mV (at most 20) at tt, wake_peak met: 0.316734 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
+| wakeup_phase2 | tt | within | x1_hi=2.776850e-01, x1_lo=-3.954449e-02, x2_hi=1.193384e-01, x2_lo=-4.352297e-02, peak_v=2.7768500000e-01, t_ready=1.881511e-06, x1_start=-1.269416e-02, x2_start=-1.255749e-02, start_state_mv=1.2694160000e+01, enable_s=1.04883e-6, wake_time_us=0.5137, cm_error_mv=0.435, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.675, ready_time_us=0.8337, ready_cm_error_mv=4.681, convert_time_us=0.9043, dac_edge_mean_ts=0.09963, dac_edge_spread_ps=2.030, dac_edge_skew_ps=39.845 | dac_edge_wake_spread met: 2.03 ps (at most 10) at tt, wake_start_state met: 12.69416 mV (at most 20) at tt, convert_time met: 0.9043 us (at most 1.2) at tt, wake_vcm_hold met: 0.675 mV (at most 5) at tt, wake_ready_cm met: 4.681 mV (at most 20) at tt, wake_time met: 0.5137 us (at most 4) at tt, wake_cm_error met: 0.435 mV (at most 20) at tt, wake_peak met: 0.277685 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
+| wakeup_phase3 | tt | within | x1_hi=3.544378e-01, x1_lo=-5.856662e-02, x2_hi=1.589806e-01, x2_lo=-5.608374e-02, peak_v=3.5443780000e-01, t_ready=1.905886e-06, x1_start=-1.260253e-02, x2_start=-1.264582e-02, start_state_mv=1.2645820000e+01, enable_s=1.07324e-6, wake_time_us=0.4893, cm_error_mv=0.507, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.655, ready_time_us=0.8337, ready_cm_error_mv=5.364, convert_time_us=0.8799, dac_edge_mean_ts=0.09963, dac_edge_spread_ps=1.865, dac_edge_skew_ps=39.414 | dac_edge_wake_spread met: 1.865 ps (at most 10) at tt, wake_start_state met: 12.64582 mV (at most 20) at tt, convert_time met: 0.8799 us (at most 1.2) at tt, wake_vcm_hold met: 0.655 mV (at most 5) at tt, wake_ready_cm met: 5.364 mV (at most 20) at tt, wake_time met: 0.4893 us (at most 4) at tt, wake_cm_error met: 0.507 mV (at most 20) at tt, wake_peak met: 0.3544378 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
+| wakeup_full_scale | tt | not judged | x1_hi=3.977721e-01, x1_lo=-4.392300e-02, x2_hi=1.247630e+00, x2_lo=-1.619656e-02, peak_v=1.2476300000e+00, t_ready=1.832657e-06, x1_start=-1.269364e-02, x2_start=-1.251738e-02, start_state_mv=1.2693640000e+01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.648, mean_error_pct=1.484, vcm_settled_v=0.89976, vcm_error_mv=0.394, ready_time_us=0.8326, ready_cm_error_mv=7.013 | listed, not judged: the wake-up rows are stated at a -6 dBFS DC input, and a full-scale DC input lies beyond the largest DC input that converts (the Overload page, DC input) |
+| wakeup_from_ground | tt | within | x1_hi=3.070168e-01, x1_lo=-5.432824e-02, x2_hi=1.261434e-01, x2_lo=-5.347486e-02, peak_v=3.0701680000e-01, t_ready=1.832724e-06, x1_start=-1.268045e-02, x2_start=-1.255949e-02, start_state_mv=1.2680450000e+01, enable_s=1e-6, wake_time_us=0.5625, cm_error_mv=0.711, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.566, ready_time_us=0.8326, ready_cm_error_mv=13.811, convert_time_us=0.8555, dac_edge_mean_ts=0.09963, dac_edge_spread_ps=1.623, dac_edge_skew_ps=39.776 | dac_edge_wake_spread met: 1.623 ps (at most 10) at tt, wake_start_state met: 12.68045 mV (at most 20) at tt, convert_time met: 0.8555 us (at most 1.2) at tt, wake_vcm_hold met: 0.566 mV (at most 5) at tt, wake_ready_cm met: 13.811 mV (at most 20) at tt, wake_time met: 0.5625 us (at most 4) at tt, wake_cm_error met: 0.711 mV (at most 20) at tt, wake_peak met: 0.3070168 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
+| wakeup_from_supply | tt | within | x1_hi=3.115724e-01, x1_lo=-5.347844e-02, x2_hi=1.296454e-01, x2_lo=-5.180502e-02, peak_v=3.1157240000e-01, t_ready=1.832673e-06, x1_start=-1.264790e-02, x2_start=-1.251403e-02, start_state_mv=1.2647900000e+01, enable_s=1e-6, wake_time_us=0.5625, cm_error_mv=0.578, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.557, ready_time_us=0.8326, ready_cm_error_mv=6.099, convert_time_us=0.8555, dac_edge_mean_ts=0.09963, dac_edge_spread_ps=1.864, dac_edge_skew_ps=39.357 | dac_edge_wake_spread met: 1.864 ps (at most 10) at tt, wake_start_state met: 12.6479 mV (at most 20) at tt, convert_time met: 0.8555 us (at most 1.2) at tt, wake_vcm_hold met: 0.557 mV (at most 5) at tt, wake_ready_cm met: 6.099 mV (at most 20) at tt, wake_time met: 0.5625 us (at most 4) at tt, wake_cm_error met: 0.578 mV (at most 20) at tt, wake_peak met: 0.3115724 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
+| swing_fast_ss_cold | ss_cold | within | t_ready=1.036897e-06, x1_hi=3.544236e-01, x1_lo=-3.426631e-01, x2_hi=1.554232e-01, x2_lo=-1.134208e-01, x1_peak_v=3.5442360000e-01, x2_peak_v=1.5542320000e-01, window_start_s=7.2869E-06, tone_gain=1.00033, dac_edge_mean_ts=0.12082, dac_edge_spread_ps=4.466, dac_edge_skew_ps=51.415 | dac_edge_swing_spread met: 4.466 ps (at most 10) at ss_cold, swing_fast_int1 met: 0.3544236 V (at most 0.64) at ss_cold, swing_fast_int2 met: 0.1554232 V (at most 0.64) at ss_cold, tone_gain met: 1.00033 (at least 0.97, at most 1.03) at ss_cold |
+| swing_fast_ff_hot_low_supply | ff_hot_low_supply | within | t_ready=1.100379e-06, x1_hi=2.980942e-01, x1_lo=-3.444400e-01, x2_hi=1.194537e-01, x2_lo=-1.149591e-01, x1_peak_v=3.4444000000e-01, x2_peak_v=1.1945370000e-01, window_start_s=7.35038E-06, tone_gain=0.99968, dac_edge_mean_ts=0.09792, dac_edge_spread_ps=2.727, dac_edge_skew_ps=32.267 | dac_edge_swing_spread met: 2.727 ps (at most 10) at ff_hot_low_supply, swing_fast_int1 met: 0.34444 V (at most 0.64) at ff_hot_low_supply, swing_fast_int2 met: 0.1194537 V (at most 0.64) at ff_hot_low_supply, tone_gain met: 0.99968 (at least 0.97, at most 1.03) at ff_hot_low_supply |
+| swing_fast_ss_rc_low | ss_rc_low | within | t_ready=8.568300e-07, x1_hi=4.198714e-01, x1_lo=-4.383245e-01, x2_hi=2.327527e-01, x2_lo=-2.234299e-01, x1_peak_v=4.3832450000e-01, x2_peak_v=2.3275270000e-01, window_start_s=7.10683E-06, tone_gain=1.00013, dac_edge_mean_ts=0.11046, dac_edge_spread_ps=4.693, dac_edge_skew_ps=45.483 | dac_edge_swing_spread met: 4.693 ps (at most 10) at ss_rc_low, swing_fast_int1 met: 0.4383245 V (at most 0.64) at ss_rc_low, swing_fast_int2 met: 0.2327527 V (at most 0.64) at ss_rc_low, tone_gain met: 1.00013 (at least 0.97, at most 1.03) at ss_rc_low |
+| swing_fast_ff_rc_high | ff_rc_high | within | t_ready=1.317070e-06, x1_hi=2.870249e-01, x1_lo=-2.790585e-01, x2_hi=1.036642e-01, x2_lo=-5.653831e-02, x1_peak_v=2.8702490000e-01, x2_peak_v=1.0366420000e-01, window_start_s=7.56707E-06, tone_gain=0.99915, dac_edge_mean_ts=0.09787, dac_edge_spread_ps=4.345, dac_edge_skew_ps=32.661 | dac_edge_swing_spread met: 4.345 ps (at most 10) at ff_rc_high, swing_fast_int1 met: 0.2870249 V (at most 0.64) at ff_rc_high, swing_fast_int2 met: 0.1036642 V (at most 0.64) at ff_rc_high, tone_gain met: 0.99915 (at least 0.97, at most 1.03) at ff_rc_high |
+| wakeup_ss_cold | ss_cold | within | x1_hi=3.213261e-01, x1_lo=-5.990785e-02, x2_hi=1.327989e-01, x2_lo=-6.413987e-02, peak_v=3.2132610000e-01, t_ready=1.836810e-06, x1_start=-1.205341e-02, x2_start=-1.168336e-02, start_state_mv=1.2053410000e+01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.874, mean_error_pct=0.078, vcm_settled_v=0.89945, vcm_error_mv=0.501, ready_time_us=0.8374, ready_cm_error_mv=10.360, convert_time_us=0.8555, dac_edge_mean_ts=0.12084, dac_edge_spread_ps=4.429, dac_edge_skew_ps=48.608 | dac_edge_wake_spread met: 4.429 ps (at most 10) at ss_cold, wake_start_state met: 12.05341 mV (at most 20) at ss_cold, convert_time met: 0.8555 us (at most 1.2) at ss_cold, wake_vcm_hold met: 0.501 mV (at most 5) at ss_cold, wake_ready_cm met: 10.36 mV (at most 20) at ss_cold, wake_time met: 0.4648 us (at most 4) at ss_cold, wake_cm_error met: 0.874 mV (at most 20) at ss_cold, wake_peak met: 0.3213261 V (at most 0.64) at ss_cold, wake_mean_error met: 0.078 % (at most 2) at ss_cold |
+| wakeup_ff_hot_low_supply | ff_hot_low_supply | within | x1_hi=3.458551e-01, x1_lo=-5.182702e-02, x2_hi=1.558621e-01, x2_lo=-4.799218e-02, peak_v=3.4585510000e-01, t_ready=1.900424e-06, x1_start=-1.274502e-02, x2_start=-1.216296e-02, start_state_mv=1.2745020000e+01, enable_s=1e-6, wake_time_us=0.5625, cm_error_mv=0.534, mean_error_pct=0.082, vcm_settled_v=0.90035, vcm_error_mv=0.611, ready_time_us=0.9009, ready_cm_error_mv=6.914, convert_time_us=0.9531, dac_edge_mean_ts=0.09792, dac_edge_spread_ps=2.601, dac_edge_skew_ps=32.234 | dac_edge_wake_spread met: 2.601 ps (at most 10) at ff_hot_low_supply, wake_start_state met: 12.74502 mV (at most 20) at ff_hot_low_supply, convert_time met: 0.9531 us (at most 1.2) at ff_hot_low_supply, wake_vcm_hold met: 0.611 mV (at most 5) at ff_hot_low_supply, wake_ready_cm met: 6.914 mV (at most 20) at ff_hot_low_supply, wake_time met: 0.5625 us (at most 4) at ff_hot_low_supply, wake_cm_error met: 0.534 mV (at most 20) at ff_hot_low_supply, wake_peak met: 0.3458551 V (at most 0.64) at ff_hot_low_supply, wake_mean_error met: 0.082 % (at most 2) at ff_hot_low_supply |
+| wakeup_ss_rc_low | ss_rc_low | within | x1_hi=4.377669e-01, x1_lo=-1.324597e-01, x2_hi=2.403533e-01, x2_lo=-1.101137e-01, peak_v=4.3776690000e-01, t_ready=1.656820e-06, x1_start=-1.158508e-02, x2_start=-1.114344e-02, start_state_mv=1.1585080000e+01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.829, mean_error_pct=0.071, vcm_settled_v=0.89935, vcm_error_mv=0.644, ready_time_us=0.6574, ready_cm_error_mv=9.942, convert_time_us=0.6602, dac_edge_mean_ts=0.11046, dac_edge_spread_ps=5.222, dac_edge_skew_ps=43.454 | dac_edge_wake_spread met: 5.222 ps (at most 10) at ss_rc_low, wake_start_state met: 11.58508 mV (at most 20) at ss_rc_low, convert_time met: 0.6602 us (at most 1.2) at ss_rc_low, wake_vcm_hold met: 0.644 mV (at most 5) at ss_rc_low, wake_ready_cm met: 9.942 mV (at most 20) at ss_rc_low, wake_time met: 0.4648 us (at most 4) at ss_rc_low, wake_cm_error met: 0.829 mV (at most 20) at ss_rc_low, wake_peak met: 0.4377669 V (at most 0.64) at ss_rc_low, wake_mean_error met: 0.071 % (at most 2) at ss_rc_low |
+| wakeup_ff_rc_high | ff_rc_high | within | x1_hi=2.504967e-01, x1_lo=-4.494763e-02, x2_hi=9.903124e-02, x2_lo=-1.988244e-02, peak_v=2.5049670000e-01, t_ready=2.117088e-06, x1_start=-1.282289e-02, x2_start=-1.232072e-02, start_state_mv=1.2822890000e+01, enable_s=1e-6, wake_time_us=0.7578, cm_error_mv=0.683, mean_error_pct=0.695, vcm_settled_v=0.89991, vcm_error_mv=0.541, ready_time_us=1.1175, ready_cm_error_mv=5.753, convert_time_us=1.1484, dac_edge_mean_ts=0.09787, dac_edge_spread_ps=4.074, dac_edge_skew_ps=32.745 | dac_edge_wake_spread met: 4.074 ps (at most 10) at ff_rc_high, wake_start_state met: 12.82289 mV (at most 20) at ff_rc_high, convert_time met: 1.1484 us (at most 1.2) at ff_rc_high, wake_vcm_hold met: 0.541 mV (at most 5) at ff_rc_high, wake_ready_cm met: 5.753 mV (at most 20) at ff_rc_high, wake_time met: 0.7578 us (at most 4) at ff_rc_high, wake_cm_error met: 0.683 mV (at most 20) at ff_rc_high, wake_peak met: 0.2504967 V (at most 0.64) at ff_rc_high, wake_mean_error met: 0.695 % (at most 2) at ff_rc_high |
+| startup_ss_cold | ss_cold | within | vfinal=1.699974e+00, ifast=8.507152e-06, iout2=8.507171e-06, isupply=-2.593195e-05, ioff=1.562056e-09, islow=2.128276e-06, tsettle=1.333329e-06, tready=1.834782e-06, treadyslow=1.831945e-06, readyoff=1.265791e-09, start_time_us=0.333329, ready_time_us=0.834782, ready_margin_us=0.501453, ready_slow_us=0.831945, ready_off_v=1.26579E-09, ib_fast_ua=8.50715, ib_slow_ua=2.12828, ib_match_pct=0.000223341, bias_current_ua=8.91763, off_current_ua=-0.00156206, iramp=8.505847e-06, iramplong=8.505847e-06, ramp_ratio=0.999847, ramp_1ms_ratio=0.999847 | ready_time met: 0.834782 us (at most 3) at ss_cold, ready_time_slow met: 0.831945 us (at most 3) at ss_cold, ready_after_bias met: 0.501453 us (at least 0.3) at ss_cold, bias_ramp_start_1ms met: 0.999847 (at least 0.95, at most 1.05) at ss_cold, bias_start_time met: 0.333329 us (at most 2) at ss_cold, bias_ramp_start met: 0.999847 (at least 0.95, at most 1.05) at ss_cold |
+| startup_ff_hot_low_supply | ff_hot_low_supply | within | vfinal=1.699967e+00, ifast=1.096079e-05, iout2=1.096117e-05, isupply=-3.340085e-05, ioff=-3.781820e-09, islow=2.742784e-06, tsettle=1.330913e-06, tready=1.898809e-06, treadyslow=1.895757e-06, readyoff=2.873052e-09, start_time_us=0.330913, ready_time_us=0.898809, ready_margin_us=0.567896, ready_slow_us=0.895757, ready_off_v=2.87305E-09, ib_fast_ua=10.9608, ib_slow_ua=2.74278, ib_match_pct=0.0034669, bias_current_ua=11.4789, off_current_ua=0.00378182, iramp=1.095775e-05, iramplong=1.095775e-05, ramp_ratio=0.999723, ramp_1ms_ratio=0.999723 | ready_time met: 0.898809 us (at most 3) at ff_hot_low_supply, ready_time_slow met: 0.895757 us (at most 3) at ff_hot_low_supply, ready_after_bias met: 0.567896 us (at least 0.3) at ff_hot_low_supply, bias_ramp_start_1ms met: 0.999723 (at least 0.95, at most 1.05) at ff_hot_low_supply, bias_start_time met: 0.330913 us (at most 2) at ff_hot_low_supply, bias_ramp_start met: 0.999723 (at least 0.95, at most 1.05) at ff_hot_low_supply |
+| startup_ss_rc_low | ss_rc_low | within | vfinal=1.699967e+00, ifast=1.098599e-05, iout2=1.098587e-05, isupply=-3.337315e-05, ioff=9.751919e-11, islow=2.749340e-06, tsettle=1.296975e-06, tready=1.654772e-06, treadyslow=1.651880e-06, readyoff=1.261358e-09, start_time_us=0.296975, ready_time_us=0.654772, ready_margin_us=0.357797, ready_slow_us=0.65188, ready_off_v=1.26136E-09, ib_fast_ua=10.986, ib_slow_ua=2.74934, ib_match_pct=-0.0010923, bias_current_ua=11.4013, off_current_ua=-9.75192E-05, iramp=1.098732e-05, iramplong=1.098732e-05, ramp_ratio=1.00012, ramp_1ms_ratio=1.00012 | ready_time met: 0.654772 us (at most 3) at ss_rc_low, ready_time_slow met: 0.65188 us (at most 3) at ss_rc_low, ready_after_bias met: 0.357797 us (at least 0.3) at ss_rc_low, bias_ramp_start_1ms met: 1.00012 (at least 0.95, at most 1.05) at ss_rc_low, bias_start_time met: 0.296975 us (at most 2) at ss_rc_low, bias_ramp_start met: 1.00012 (at least 0.95, at most 1.05) at ss_rc_low |
+| startup_ff_rc_high | ff_rc_high | within | vfinal=1.899972e+00, ifast=9.101488e-06, iout2=9.101486e-06, isupply=-2.805857e-05, ioff=-4.367676e-09, islow=2.276823e-06, tsettle=1.357652e-06, tready=2.115852e-06, treadyslow=2.113537e-06, readyoff=2.965767e-09, start_time_us=0.357652, ready_time_us=1.11585, ready_margin_us=0.7582, ready_slow_us=1.11354, ready_off_v=2.96577E-09, ib_fast_ua=9.10149, ib_slow_ua=2.27682, ib_match_pct=-2.19744E-05, bias_current_ua=9.8556, off_current_ua=0.00436768, iramp=9.101163e-06, iramplong=9.101164e-06, ramp_ratio=0.999964, ramp_1ms_ratio=0.999964 | ready_time met: 1.11585 us (at most 3) at ff_rc_high, ready_time_slow met: 1.11354 us (at most 3) at ff_rc_high, ready_after_bias met: 0.7582 us (at least 0.3) at ff_rc_high, bias_ramp_start_1ms met: 0.999964 (at least 0.95, at most 1.05) at ff_rc_high, bias_start_time met: 0.357652 us (at most 2) at ff_rc_high, bias_ramp_start met: 0.999964 (at least 0.95, at most 1.05) at ff_rc_high |
+| ota_ac_ss_cold | ss_cold | not judged | a0_db=66.3398, ugf=6.585101e+07, phase_ugf=-1.185577e+02, gbw_mhz=65.851, pm_deg=61.4423 | none |
+| ota_ac_ff_hot_low_supply | ff_hot_low_supply | not judged | a0_db=62.8762, ugf=3.538985e+07, phase_ugf=-1.066465e+02, gbw_mhz=35.3899, pm_deg=73.3535 | none |
+| ota_ac_ss_rc_low | ss_rc_low | not judged | a0_db=66.2402, ugf=5.490577e+07, phase_ugf=-1.108374e+02, gbw_mhz=54.9058, pm_deg=69.1626 | none |
+| ota_ac_ff_rc_high | ff_rc_high | not judged | a0_db=63.3814, ugf=4.137402e+07, phase_ugf=-1.096108e+02, gbw_mhz=41.374, pm_deg=70.3892 | none |
+| ota_start_ss_cold | ss_cold | within | cm_end=9.020229e-01, dm_end=-1.953790e-07, settle=6.140207e-07, start_lofast_cm_error_mv=7.5135, start_lofast_dm_mv=0.00132047, start_lofast_settle_us=0.649493, start_hifast_cm_error_mv=7.4572, start_hifast_dm_mv=2.14035E-05, start_hifast_settle_us=0.101305, start_loslow_cm_error_mv=2.0054, start_loslow_dm_mv=6.49896E-05, start_loslow_settle_us=0.665348, start_hislow_cm_error_mv=2.0229, start_hislow_dm_mv=0.000195379, start_hislow_settle_us=0.614021 | ota_start_lofast met: 7.5135 mV (at most 20) at ss_cold, ota_start_hifast met: 7.4572 mV (at most 20) at ss_cold, ota_start_loslow met: 2.0054 mV (at most 20) at ss_cold, ota_start_hislow met: 2.0229 mV (at most 20) at ss_cold |
+| ota_start_ff_hot_low_supply | ff_hot_low_supply | within | cm_end=9.026443e-01, dm_end=-7.238341e-06, settle=7.869206e-07, start_lofast_cm_error_mv=9.2526, start_lofast_dm_mv=0.00273618, start_lofast_settle_us=0.699891, start_hifast_cm_error_mv=9.2021, start_hifast_dm_mv=0.017522, start_hifast_settle_us=0.154451, start_loslow_cm_error_mv=2.5766, start_loslow_dm_mv=0.00299085, start_loslow_settle_us=0.746692, start_hislow_cm_error_mv=2.6443, start_hislow_dm_mv=0.00723834, start_hislow_settle_us=0.786921 | ota_start_lofast met: 9.2526 mV (at most 20) at ff_hot_low_supply, ota_start_hifast met: 9.2021 mV (at most 20) at ff_hot_low_supply, ota_start_loslow met: 2.5766 mV (at most 20) at ff_hot_low_supply, ota_start_hislow met: 2.6443 mV (at most 20) at ff_hot_low_supply |
+| ota_start_ss_rc_low | ss_rc_low | within | cm_end=9.019072e-01, dm_end=-4.869999e-07, settle=5.513601e-07, start_lofast_cm_error_mv=6.7559, start_lofast_dm_mv=0.000780361, start_lofast_settle_us=0.506086, start_hifast_cm_error_mv=6.7918, start_hifast_dm_mv=0.000357919, start_hifast_settle_us=0.20586, start_loslow_cm_error_mv=1.9051, start_loslow_dm_mv=0.000284011, start_loslow_settle_us=0.535645, start_hislow_cm_error_mv=1.9072, start_hislow_dm_mv=0.000487, start_hislow_settle_us=0.55136 | ota_start_lofast met: 6.7559 mV (at most 20) at ss_rc_low, ota_start_hifast met: 6.7918 mV (at most 20) at ss_rc_low, ota_start_loslow met: 1.9051 mV (at most 20) at ss_rc_low, ota_start_hislow met: 1.9072 mV (at most 20) at ss_rc_low |
+| ota_start_ff_rc_high | ff_rc_high | within | cm_end=9.028709e-01, dm_end=-4.688577e-07, settle=1.034559e-06, start_lofast_cm_error_mv=10.0884, start_lofast_dm_mv=0.000648477, start_lofast_settle_us=0.884647, start_hifast_cm_error_mv=10.0385, start_hifast_dm_mv=0.000523542, start_hifast_settle_us=0.467873, start_loslow_cm_error_mv=2.8722, start_loslow_dm_mv=0.00369274, start_loslow_settle_us=0.934925, start_hislow_cm_error_mv=2.8709, start_hislow_dm_mv=0.000468858, start_hislow_settle_us=1.03456 | ota_start_lofast met: 10.0884 mV (at most 20) at ff_rc_high, ota_start_hifast met: 10.0385 mV (at most 20) at ff_rc_high, ota_start_loslow met: 2.8722 mV (at most 20) at ff_rc_high, ota_start_hislow met: 2.8709 mV (at most 20) at ff_rc_high |
+| stability_int1_ss_cold | ss_cold | within | fdm=6.435833e+06, phdm=-1.056099e+02, a0=6.069432e+01, fcm=2.005998e+06, phcm=-1.112697e+02, pm_dm_fast_deg=84.0288, pm_cm_fast_deg=77.7726, gbw_fast_mhz=33.3432, cm_bw_fast_mhz=3.83156, a0_fast_db=65.7781, out_cm_fast_v=0.906036, pm_fast_deg=77.7726, a0_db=65.7781, pm_dm_slow_deg=74.3901, pm_cm_slow_deg=68.7303, gbw_slow_mhz=6.43583, cm_bw_slow_mhz=2.006, a0_slow_db=60.6943, out_cm_slow_v=0.901832, pm_slow_deg=68.7303, pm_deg=68.7303 | pm_int1_fast_margin met: 77.7726 deg (at least 60) at ss_cold, pm_int1_slow_margin met: 68.7303 deg (at least 60) at ss_cold, pm_int1_fast met: 77.7726 deg (at least 55) at ss_cold, pm_int1_slow met: 68.7303 deg (at least 55) at ss_cold |
+| stability_int1_ff_hot_low_supply | ff_hot_low_supply | within | fdm=6.258445e+06, phdm=-1.106550e+02, a0=5.819465e+01, fcm=1.878786e+06, phcm=-1.142674e+02, pm_dm_fast_deg=83.8604, pm_cm_fast_deg=75.7387, gbw_fast_mhz=31.2437, cm_bw_fast_mhz=3.4387, a0_fast_db=63.2065, out_cm_fast_v=0.910318, pm_fast_deg=75.7387, a0_db=63.2065, pm_dm_slow_deg=69.345, pm_cm_slow_deg=65.7326, gbw_slow_mhz=6.25845, cm_bw_slow_mhz=1.87879, a0_slow_db=58.1947, out_cm_slow_v=0.902829, pm_slow_deg=65.7326, pm_deg=65.7326 | pm_int1_fast_margin met: 75.7387 deg (at least 60) at ff_hot_low_supply, pm_int1_slow_margin met: 65.7326 deg (at least 60) at ff_hot_low_supply, pm_int1_fast met: 75.7387 deg (at least 55) at ff_hot_low_supply, pm_int1_slow met: 65.7326 deg (at least 55) at ff_hot_low_supply |
+| stability_int1_ss_rc_low | ss_rc_low | within | fdm=8.972594e+06, phdm=-1.083051e+02, a0=6.099478e+01, fcm=2.724844e+06, phcm=-1.135416e+02, pm_dm_fast_deg=76.1077, pm_cm_fast_deg=76.0732, gbw_fast_mhz=42.0194, cm_bw_fast_mhz=5.02592, a0_fast_db=65.8398, out_cm_fast_v=0.907673, pm_fast_deg=76.0732, a0_db=65.8398, pm_dm_slow_deg=71.6949, pm_cm_slow_deg=66.4584, gbw_slow_mhz=8.97259, cm_bw_slow_mhz=2.72484, a0_slow_db=60.9948, out_cm_slow_v=0.902017, pm_slow_deg=66.4584, pm_deg=66.4584 | pm_int1_fast_margin met: 76.0732 deg (at least 60) at ss_rc_low, pm_int1_slow_margin met: 66.4584 deg (at least 60) at ss_rc_low, pm_int1_fast met: 76.0732 deg (at least 55) at ss_rc_low, pm_int1_slow met: 66.4584 deg (at least 55) at ss_rc_low |
+| stability_int1_ff_rc_high | ff_rc_high | within | fdm=4.823974e+06, phdm=-1.078272e+02, a0=5.819466e+01, fcm=1.464162e+06, phcm=-1.120375e+02, pm_dm_fast_deg=89.7743, pm_cm_fast_deg=77.5035, gbw_fast_mhz=26.7304, cm_bw_fast_mhz=2.73956, a0_fast_db=63.7056, out_cm_fast_v=0.908965, pm_fast_deg=77.5035, a0_db=63.7056, pm_dm_slow_deg=72.1728, pm_cm_slow_deg=67.9625, gbw_slow_mhz=4.82397, cm_bw_slow_mhz=1.46416, a0_slow_db=58.1947, out_cm_slow_v=0.902729, pm_slow_deg=67.9625, pm_deg=67.9625 | pm_int1_fast_margin met: 77.5035 deg (at least 60) at ff_rc_high, pm_int1_slow_margin met: 67.9625 deg (at least 60) at ff_rc_high, pm_int1_fast met: 77.5035 deg (at least 55) at ff_rc_high, pm_int1_slow met: 67.9625 deg (at least 55) at ff_rc_high |
+| stability_int2_ss_cold | ss_cold | within | fdm=6.796950e+06, phdm=-1.089169e+02, a0=6.728719e+01, fcm=2.095658e+06, phcm=-1.106915e+02, pm_dm_fast_deg=77.3876, pm_cm_fast_deg=78.5349, gbw_fast_mhz=27.6843, cm_bw_fast_mhz=3.8975, a0_fast_db=69.5749, out_cm_fast_v=0.906038, pm_fast_deg=77.3876, a0_db=69.5749, pm_dm_slow_deg=71.0831, pm_cm_slow_deg=69.3085, gbw_slow_mhz=6.79695, cm_bw_slow_mhz=2.09566, a0_slow_db=67.2872, out_cm_slow_v=0.901827, pm_slow_deg=69.3085 | pm_int2_fast_margin met: 77.3876 deg (at least 60) at ss_cold, pm_int2_slow_margin met: 69.3085 deg (at least 60) at ss_cold, pm_int2_fast met: 77.3876 deg (at least 55) at ss_cold, pm_int2_slow met: 69.3085 deg (at least 55) at ss_cold |
+| stability_int2_ff_hot_low_supply | ff_hot_low_supply | within | fdm=6.611067e+06, phdm=-1.145989e+02, a0=6.527480e+01, fcm=1.968938e+06, phcm=-1.138075e+02, pm_dm_fast_deg=75.7549, pm_cm_fast_deg=76.556, gbw_fast_mhz=26.5723, cm_bw_fast_mhz=3.50794, a0_fast_db=67.2057, out_cm_fast_v=0.910324, pm_fast_deg=75.7549, a0_db=67.2057, pm_dm_slow_deg=65.4011, pm_cm_slow_deg=66.1925, gbw_slow_mhz=6.61107, cm_bw_slow_mhz=1.96894, a0_slow_db=65.2748, out_cm_slow_v=0.90281, pm_slow_deg=65.4011 | pm_int2_fast_margin met: 75.7549 deg (at least 60) at ff_hot_low_supply, pm_int2_slow_margin met: 65.4011 deg (at least 60) at ff_hot_low_supply, pm_int2_fast met: 75.7549 deg (at least 55) at ff_hot_low_supply, pm_int2_slow met: 65.4011 deg (at least 55) at ff_hot_low_supply |
+| stability_int2_ss_rc_low | ss_rc_low | within | fdm=9.415191e+06, phdm=-1.124156e+02, a0=6.755119e+01, fcm=2.837442e+06, phcm=-1.128948e+02, pm_dm_fast_deg=70.4381, pm_cm_fast_deg=76.8963, gbw_fast_mhz=35.0897, cm_bw_fast_mhz=5.12003, a0_fast_db=69.6577, out_cm_fast_v=0.907674, pm_fast_deg=70.4381, a0_db=69.6577, pm_dm_slow_deg=67.5844, pm_cm_slow_deg=67.1052, gbw_slow_mhz=9.41519, cm_bw_slow_mhz=2.83744, a0_slow_db=67.5512, out_cm_slow_v=0.902013, pm_slow_deg=67.1052 | pm_int2_fast_margin met: 70.4381 deg (at least 60) at ss_rc_low, pm_int2_slow_margin met: 67.1052 deg (at least 60) at ss_rc_low, pm_int2_fast met: 70.4381 deg (at least 55) at ss_rc_low, pm_int2_slow met: 67.1052 deg (at least 55) at ss_rc_low |
+| stability_int2_ff_rc_high | ff_rc_high | within | fdm=5.104893e+06, phdm=-1.111444e+02, a0=6.536900e+01, fcm=1.535661e+06, phcm=-1.116072e+02, pm_dm_fast_deg=81.3304, pm_cm_fast_deg=78.2612, gbw_fast_mhz=22.4325, cm_bw_fast_mhz=2.7939, a0_fast_db=67.8731, out_cm_fast_v=0.90897, pm_fast_deg=78.2612, a0_db=67.8731, pm_dm_slow_deg=68.8556, pm_cm_slow_deg=68.3928, gbw_slow_mhz=5.10489, cm_bw_slow_mhz=1.53566, a0_slow_db=65.369, out_cm_slow_v=0.902708, pm_slow_deg=68.3928 | pm_int2_fast_margin met: 78.2612 deg (at least 60) at ff_rc_high, pm_int2_slow_margin met: 68.3928 deg (at least 60) at ff_rc_high, pm_int2_fast met: 78.2612 deg (at least 55) at ff_rc_high, pm_int2_slow met: 68.3928 deg (at least 55) at ff_rc_high |
+| comparator_ss_cold | ss_cold | within | trip_v=1.230798e-02, comparator_trip_mv=1.2307980000e+01, supply=1.700000e+00, clock_edge=1.084219e-06, dac_edge=1.095853e-06, dac_edge_n=1.095681e-06, latch_edge=1.085798e-06, dp_edge=1.095589e-06, dn_edge=1.095728e-06, dac_rise=7.747216e-11, dac_fall=6.560991e-11, supply_current=-1.681066e-05, refp_current=-5.321920e-06, edge_10u_ns=1.1592600000e+01, edge_1m_ns=1.1593000000e+01, edge_100m_ns=1.1593600000e+01, edge_300m_ns=1.1594400000e+01, edge_mean_ts=1.1871641600e-01, edge_spread_ps=1.8000000001e+00, decision_1m_ns=2.5716000000e+00, edge_rise_fall_ps=8.1800000000e+01, dp_dn_skew_ps=1.3930000000e+02, dac_skew_ps=1.7220000000e+02, dac_slope_ns=7.7472160000e-02, idd_fast_ua=1.6810660000e+01, irefp_fast_ua=5.3219200000e+00 | dac_edge_time met: 0.1187164 (at least 0.07, at most 0.13) at ss_cold, dac_edge_spread met: 1.8 ps (at most 20) at ss_cold, comparator_decision met: 2.5716 ns (at most 3) at ss_cold |
+| comparator_ff_hot_low_supply | ff_hot_low_supply | within | trip_v=2.051289e-02, comparator_trip_mv=2.0512890000e+01, supply=1.700000e+00, clock_edge=1.084219e-06, dac_edge=1.093649e-06, dac_edge_n=1.093496e-06, latch_edge=1.085393e-06, dp_edge=1.093441e-06, dn_edge=1.093568e-06, dac_rise=4.415340e-11, dac_fall=5.617580e-11, supply_current=-1.777337e-05, refp_current=-4.878364e-06, edge_10u_ns=9.3815000000e+00, edge_1m_ns=9.3818000000e+00, edge_100m_ns=9.3832500000e+00, edge_300m_ns=9.3818500000e+00, edge_mean_ts=9.6072704000e-02, edge_spread_ps=1.7500000000e+00, decision_1m_ns=1.5383000000e+00, edge_rise_fall_ps=9.6300000000e+01, dp_dn_skew_ps=1.2700000000e+02, dac_skew_ps=1.5300000000e+02, dac_slope_ns=5.6175800000e-02, idd_fast_ua=1.7773370000e+01, irefp_fast_ua=4.8783640000e+00 | dac_edge_time met: 0.0960727 (at least 0.07, at most 0.13) at ff_hot_low_supply, dac_edge_spread met: 1.75 ps (at most 20) at ff_hot_low_supply, comparator_decision met: 1.5383 ns (at most 3) at ff_hot_low_supply |
+| comparator_ss_rc_low | ss_rc_low | within | trip_v=1.230669e-02, comparator_trip_mv=1.2306690000e+01, supply=1.700000e+00, clock_edge=1.084219e-06, dac_edge=1.094848e-06, dac_edge_n=1.094676e-06, latch_edge=1.085798e-06, dp_edge=1.094584e-06, dn_edge=1.094723e-06, dac_rise=7.702381e-11, dac_fall=6.545775e-11, supply_current=-1.665790e-05, refp_current=-5.956582e-06, edge_10u_ns=1.0585350000e+01, edge_1m_ns=1.0586200000e+01, edge_100m_ns=1.0586650000e+01, edge_300m_ns=1.0587800000e+01, edge_mean_ts=1.0840576000e-01, edge_spread_ps=2.4500000000e+00, decision_1m_ns=2.5721000000e+00, edge_rise_fall_ps=8.2400000000e+01, dp_dn_skew_ps=1.3910000000e+02, dac_skew_ps=1.7210000000e+02, dac_slope_ns=7.7023810000e-02, idd_fast_ua=1.6657900000e+01, irefp_fast_ua=5.9565820000e+00 | dac_edge_time met: 0.1084058 (at least 0.07, at most 0.13) at ss_rc_low, dac_edge_spread met: 2.45 ps (at most 20) at ss_rc_low, comparator_decision met: 2.5721 ns (at most 3) at ss_rc_low |
+| comparator_ff_rc_high | ff_rc_high | within | trip_v=2.037667e-02, comparator_trip_mv=2.0376670000e+01, supply=1.900000e+00, clock_edge=1.084219e-06, dac_edge=1.093636e-06, dac_edge_n=1.093532e-06, latch_edge=1.085220e-06, dp_edge=1.093478e-06, dn_edge=1.093580e-06, dac_rise=4.803521e-11, dac_fall=4.263976e-11, supply_current=-2.062338e-05, refp_current=-4.523302e-06, edge_10u_ns=9.3889500000e+00, edge_1m_ns=9.3894000000e+00, edge_100m_ns=9.3961000000e+00, edge_300m_ns=9.3898500000e+00, edge_mean_ts=9.6164608000e-02, edge_spread_ps=7.1500000000e+00, decision_1m_ns=1.3284000000e+00, edge_rise_fall_ps=5.4300000000e+01, dp_dn_skew_ps=1.0230000000e+02, dac_skew_ps=1.0460000000e+02, dac_slope_ns=4.8035210000e-02, idd_fast_ua=2.0623380000e+01, irefp_fast_ua=4.5233020000e+00 | dac_edge_time met: 0.09616461 (at least 0.07, at most 0.13) at ff_rc_high, dac_edge_spread met: 7.15 ps (at most 20) at ff_rc_high, comparator_decision met: 1.3284 ns (at most 3) at ff_rc_high |
+| comparator_slow_ss_cold | ss_cold | within | trip_v=1.232690e-02, comparator_trip_mv=1.2326900000e+01, supply=1.700000e+00, clock_edge=1.963126e-06, dac_edge=2.001166e-06, supply_current=-8.297908e-06, edge_slow_mean_ts=9.7277120000e-02, edge_slow_spread_ps=8.3500000000e+01, idd_slow_ua=8.2979080000e+00 | dac_edge_time_slow met: 0.09727712 (at least 0.07, at most 0.13) at ss_cold |
+| comparator_slow_ff_hot_low_supply | ff_hot_low_supply | outside | trip_v=2.047999e-02, comparator_trip_mv=2.0479990000e+01, supply=1.700000e+00, clock_edge=1.963126e-06, dac_edge=2.002100e-06, supply_current=-7.994300e-06, edge_slow_mean_ts=8.4960089600e-01, edge_slow_spread_ps=7.8125040000e+05, idd_slow_ua=7.9943000000e+00 | dac_edge_time_slow missed: 0.8496009 (at least 0.07, at most 0.13) at ff_hot_low_supply |
+| comparator_slow_ss_rc_low | ss_rc_low | within | trip_v=1.232366e-02, comparator_trip_mv=1.2323660000e+01, supply=1.700000e+00, clock_edge=1.963126e-06, dac_edge=1.995258e-06, supply_current=-8.029317e-06, edge_slow_mean_ts=8.2152960000e-02, edge_slow_spread_ps=8.2000000000e+01, idd_slow_ua=8.0293170000e+00 | dac_edge_time_slow met: 0.08215296 (at least 0.07, at most 0.13) at ss_rc_low |
+| comparator_slow_ff_rc_high | ff_rc_high | within | trip_v=2.037292e-02, comparator_trip_mv=2.0372920000e+01, supply=1.900000e+00, clock_edge=1.963126e-06, dac_edge=2.006934e-06, supply_current=-1.129564e-05, edge_slow_mean_ts=1.1209401600e-01, edge_slow_spread_ps=5.1000000000e+01, idd_slow_ua=1.1295640000e+01 | dac_edge_time_slow met: 0.112094 (at least 0.07, at most 0.13) at ff_rc_high |
+| dac_ron_ss_cold | ss_cold | within | ron1_ohm=2.1501118372e+02, ron2_ohm=5.3618770826e+02 | dac_ron_int1 met: 215.0112 ohm (at most 256) at ss_cold, dac_ron_int2 met: 536.1877 ohm (at most 600) at ss_cold |
+| dac_ron_ff_hot_low_supply | ff_hot_low_supply | within | ron1_ohm=1.8885498015e+02, ron2_ohm=4.8295410539e+02 | dac_ron_int1 met: 188.855 ohm (at most 256) at ff_hot_low_supply, dac_ron_int2 met: 482.9541 ohm (at most 600) at ff_hot_low_supply |
+| dac_ron_ss_rc_low | ss_rc_low | within | ron1_ohm=2.1501118372e+02, ron2_ohm=5.3618770826e+02 | dac_ron_int1 met: 215.0112 ohm (at most 256) at ss_rc_low, dac_ron_int2 met: 536.1877 ohm (at most 600) at ss_rc_low |
+| dac_ron_ff_rc_high | ff_rc_high | within | ron1_ohm=1.4606126437e+02, ron2_ohm=3.7091111475e+02 | dac_ron_int1 met: 146.0613 ohm (at most 256) at ff_rc_high, dac_ron_int2 met: 370.9111 ohm (at most 600) at ff_rc_high |
+| vcm_ss_cold | ss_cold | within | vmid=8.994576e-01, iref=-2.068394e-06, irefoff=3.999856e-13, irefnoff=-5.000028e-13, vcm_error_mv=-0.5424, ref_current_ua=2.06839, off_current_na=0.000899988 | vcm_accuracy met: -0.5424 mV (at least -5, at most 5) at ss_cold |
+| vcm_ff_hot_low_supply | ff_hot_low_supply | within | vmid=9.003571e-01, iref=-1.893167e-06, irefoff=1.528860e-12, irefnoff=-1.031307e-12, vcm_error_mv=0.3571, ref_current_ua=1.89317, off_current_na=0.00256017 | vcm_accuracy met: 0.3571 mV (at least -5, at most 5) at ff_hot_low_supply |
+| vcm_ss_rc_low | ss_rc_low | within | vmid=8.993640e-01, iref=-2.420986e-06, irefoff=4.000134e-13, irefnoff=-4.999959e-13, vcm_error_mv=-0.636, ref_current_ua=2.42099, off_current_na=0.000900009 | vcm_accuracy met: -0.636 mV (at least -5, at most 5) at ss_rc_low |
+| vcm_ff_rc_high | ff_rc_high | within | vmid=8.999146e-01, iref=-1.666038e-06, irefoff=1.841943e-12, irefnoff=-1.031307e-12, vcm_error_mv=-0.0854, ref_current_ua=1.66604, off_current_na=0.00287325 | vcm_accuracy met: -0.0854 mV (at least -5, at most 5) at ff_rc_high |
+| noise_ss_cold | ss_cold | within | offset_mv=3.3147249382e-02, noise_uv=2.5948649488e+01 | noise_corners met: 25.94865 uV (at most 38) at ss_cold, noise_fast met: 25.94865 uV (at most 60) at ss_cold |
+| noise_ff_hot_low_supply | ff_hot_low_supply | within | offset_mv=2.9203790881e-02, noise_uv=3.2909376177e+01 | noise_corners met: 32.90938 uV (at most 38) at ff_hot_low_supply, noise_fast met: 32.90938 uV (at most 60) at ff_hot_low_supply |
+| noise_ss_rc_low | ss_rc_low | within | offset_mv=4.4580464367e-02, noise_uv=2.4143158566e+01 | noise_corners met: 24.14316 uV (at most 38) at ss_rc_low, noise_fast met: 24.14316 uV (at most 60) at ss_rc_low |
+| noise_ff_rc_high | ff_rc_high | within | offset_mv=1.8404772773e-02, noise_uv=3.4943920388e+01 | noise_corners met: 34.94392 uV (at most 38) at ff_rc_high, noise_fast met: 34.94392 uV (at most 60) at ff_rc_high |
