@@ -1,7 +1,10 @@
 Comparator and DAC timing, slow mode
 
 * supplies and references
-Vdd vdd 0 {vdd}
+* The supply has 1 ohm of source resistance, like the references. From an ideal source the
+* solver stopped the slow-mode deck at a clock edge with bypass off, its current unconverged.
+Vdd vdd_source 0 {vdd}
+Rdd vdd_source vdd 1
 Vrefp refp_source 0 1.3
 Vrefn refn_source 0 0.5
 Rrefp refp_source refp 5

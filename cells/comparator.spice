@@ -27,6 +27,7 @@ XMp1 sn clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XMp2 rn clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; precharge within a quarter period
 XMp3 fp clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; clears the memory of the last decision
 XMp4 fn clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; clears the memory of the last decision
+XMp5 tail clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sets the floating tail to vdd, which the last decision left 9 mV apart at the slow corner
 
 * isolate the latch outputs
 * Two inverters sit between the StrongARM and the SR latch because the NAND input capacitance

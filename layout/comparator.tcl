@@ -51,6 +51,7 @@ set row3 [list \
     [list m XMp3 $P 0.5 0.15 1 fp clks vdd] \
     [list m XMp1 $P 0.5 0.15 1 sn clks vdd] \
     [list m XMlp $P 2 0.15 1 sn rn vdd] \
+    [list m XMp5 $P 0.5 0.15 1 tail clks vdd] \
     [list m XMln $P 2 0.15 1 rn sn vdd] \
     [list m XMp2 $P 0.5 0.15 1 rn clks vdd] \
     [list m XMp4 $P 0.5 0.15 1 fn clks vdd] \

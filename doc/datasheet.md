@@ -239,7 +239,7 @@ Matching is drawn as follows.
 | resonator T, R12, Rdac2 | chains of unit strips under the banks, the p side mirrored to the n side, a dummy strip at each end |
 | CMFB sense resistors | chains of unit strips mirrored about cms, under the Miller and lead capacitors |
 | input pair, CMFB pair, NMOS mirrors, PMOS loads | ABBA or interdigitated units with dummies, each group inside one shared tap ring |
-| StrongARM and its output inverters | two rows of their own on one centre line, the wiring of each pair of nodes mirrored about the tail, the clock on the centre line |
+| StrongARM and its output inverters | two rows of their own on one centre line, the wiring of each pair of nodes mirrored about the tail, the clock and the tail's precharge device on the centre line |
 | DAC drivers | each switch over its driver, the p and n outputs of each integrator mirrored about the centre |
 | divider halves | one array of unit strips, the upper half's strips either side of the lower half's, a dummy at each end |
 | beta multiplier | the NMOS units and the PMOS mirror units each in one common-centroid group with dummies |

@@ -348,7 +348,7 @@ layout/comparator.tcl, dac.tcl, bias.tcl and vcm.tcl draw the remaining leaf cel
 
 **Long parallel tracks coupled the midpoint to the second integrator.** On the first macro the wake-up bench at tt missed two rows on the flat extraction: the midpoint moved 5.28 mV after 1 us (row 5 mV) and the integrators' common mode stood 26.4 mV off when ready rose (row 20 mV). The extraction showed why: vcm, a node of about 100 kOhm, ran 0.33 um from x2p for most of the macro's width, with 65.8 fF between them, and ib1 lay beside x1p (51.9 fF). Tracks now take three tiers outward from the cells: the swinging nets and ready first, then en, fast, refp and refn, then ib1, ib2 and vcm beside the supply straps. vcm's largest coupling is then to vdd (84.9 fF) and to fast (7.7 fF), and ib1's to fast (78.6 fF).
 
-**The drawn comparator misses 10 uV decisions.** With the settings of every deck (Gear, trtol = 1, bypass on) the drawn comparator resolves one or both 10 uV decisions of its timing bench the wrong way at one corner or another (tt on the final layout), about a trip point found to 0.5 uV, and a missed decision moves the bench's DAC edge by whole periods. With bypass off the same deck resolved them at tt with the same trip point (5.29 mV) and the same edges to 1 ps at the other overdrives, but missed the falling 10 uV decision at the slow corner, and the slow-mode deck stopped at 1.57 us with a time step too small, so bypass stays on in every configuration. A scan of the extraction in a helper's layout of the comparator (the StrongARM drawn as a half and its copy turned by 180 degrees) found that about 5 aF of imbalance on fp and fn or on sn and rn, or 0.7 fF from rb to the delayed clock, is enough to flip a 10 uV decision, and that making only the couplings to the clock nets symmetric in the extracted netlist made the decision right. The placer's mirrored spines leave about 1 fF. The comparator's timing rows were then left open in signoff/pending as a matter of layout symmetry; the note on the solver's 10 uV decisions below finds the cause in the solver's accuracy instead.
+**The drawn comparator misses 10 uV decisions.** With the settings of every deck (Gear, trtol = 1, bypass on) the drawn comparator resolves one or both 10 uV decisions of its timing bench the wrong way at one corner or another (tt on the final layout), about a trip point found to 0.5 uV, and a missed decision moves the bench's DAC edge by whole periods. With bypass off the same deck resolved them at tt with the same trip point (5.29 mV) and the same edges to 1 ps at the other overdrives, but missed the falling 10 uV decision at the slow corner, and the slow-mode deck stopped at 1.57 us with a time step too small, so bypass stays on in every configuration. A scan of the extraction in a helper's layout of the comparator (the StrongARM drawn as a half and its copy turned by 180 degrees) found that about 5 aF of imbalance on fp and fn or on sn and rn, or 0.7 fF from rb to the delayed clock, is enough to flip a 10 uV decision, and that making only the couplings to the clock nets symmetric in the extracted netlist made the decision right. The placer's mirrored spines leave about 1 fF. The comparator's timing rows were then left open in signoff/pending as a matter of layout symmetry; the note on the solver's 10 uV decisions below finds a cause in the solver's accuracy, and the note on the comparator's memory below the rest in the floating tail.
 
 **The slow-mode timing bench first took its overdrives from zero.** The trip-point search of the fast-mode bench, run in slow mode on an early extraction of the comparator, stopped the simulator, and comparator_slow.sp was left without it for a while, with its 10 uV and 1 mV cases inside the trip point. On the comparator as drawn now it searches like the fast-mode bench and finds 16.4 mV on the reduced netlist and 5.3 mV on Magic's full extraction at tt.
 
@@ -387,3 +387,11 @@ layout/comparator.tcl, dac.tcl, bias.tcl and vcm.tcl draw the remaining leaf cel
 **The agreement replay read the trip point as zero.** In the CI run of commit 84b2338 the agreement bench stopped at tt: it takes x2's polarity from the decisions, as the sign of x2 at each sampling edge, and with the drawn comparator tripping at 16.4 mV (reduced netlist) only 89% of the decisions matched it. The bench now compares x2 with the trip point that its own edge run measures, in both polarities (tests: a record made by the model with a comparator tripping at +50 mV and at -50 mV, which the old check refused, and an inverted x2).
 
 **The slow-mode segment gap left its row at the fast corner.** The same CI run read the mean of the model's 16 slow-mode segments 1.23 dB above the whole record at the fast corner (row 1 dB; 0.24 dB at tt, 0.07 dB at the slow corner), and the first 4096 cycles 2.22 dB from the whole at tt (row 2 dB, out of reach before with three attempts). Swapping each group of the fast corner's block figures for its tt value on the model put the cause in the passives: at the fast corner every coefficient is about 20% high, the whole record holds 9.7% of its in-band noise within 16 bins of the tone and 7.8% below a segment's first bin, which each segment's own fits take away, and the gap of one record is a draw of about 0.35 dB spread about 0.6 to 0.9 dB. The slow-mode DAC edge, a comparator without offset and the OTA gain at its tt value were tried on the model and kept seeds above 1 dB; the three attempts are in signoff/attempts, and both rows stand in signoff/pending as out of reach. Every SNDR row holds: 70.09 dB at worst in slow mode (fast corner), 71.38 dB in fast mode (slow corner), and the transistor record 72.85 dB at tt.
+
+**The drawn comparator remembered its last decision at the slow corner.** On Magic's full extraction at the slow corner (blocks.toml, comparator bench) the +10 uV step after -10 mV went the wrong way, and the mean edge read 0.502 Ts against the 0.07 to 0.13 Ts row. The same deck went wrong with bypass on at reltol 1e-5 and 1e-6 and with bypass off at 1e-6, and right only with bypass off at 1e-5 (0.1274 Ts), so the cause was not the solver: the more accurate the run, the surer the wrong decision. A run that saved the StrongARM's nodes found the memory in the tail. While the clock is low the tail floats and charges through the input pair, the precharge transient of the side that had fallen set its start, and at the next sampling edge it stood at 0.364 V after a low decision and 0.373 V after a high one, still creeping. The trip point moved with it by about 10 uV either way: the same +10 uV after a +10 mV decision resolved right. A PMOS of w = 0.5 um (XMp5) now sets the tail to vdd with the other precharge devices, so every decision starts from the same tail (1.700 V before every edge). It sits at the centre of the StrongARM's PMOS row, which makes the comparator 11,745 um2 and the macro 861.12 by 231.91 um (199,700 um2, against 198,930 um2 before). On the drawn comparator the fast-mode edge reads 0.0960, 0.1275 and 0.0758 Ts at tt, slow and fast, the slow-mode edge 0.0964, 0.1092 and 0.0800 Ts, and the decision at 1 mV 1.66, 2.55 and 1.31 ns, with every decision right (blocks.toml benches, one `signoff sim` each). At the slow corner the 10 uV decisions now take 3.41 ns (rising) and 3.89 ns (falling) to the SR latch. On the reduced netlist of sapct.toml the fast-mode edge reads 0.0978, 0.1295 and 0.0773 Ts, as before the change (0.1295 Ts at the slow corner on the old cell).
+
+**KLU stopped the slow-mode deck with bypass off.** With bypass off the slow-mode deck stopped at the fifth clock edge (1.57245 us) with a time step too small and the supply's branch current unconverged, at every corner with KLU and at the fast corner with the sparse solver, whatever input it held. Moving the clock by 1 ps or giving the supply 1 ohm of source resistance let it run past that edge, and itl4 = 50 did not. Both timing benches now give the supply 1 ohm, like the references' 5 ohm. Where both solvers ran, the sparse solver gave KLU's edges to five digits.
+
+**blocks.toml keeps bypass off.** Against the comparator deck at the slow corner with bypass off at reltol 1e-6 (edge 0.1274607 Ts, trip point 4.0018 mV), bypass off at 1e-5 read 0.1274612 Ts and bypass on at 1e-5 read 0.1274545 Ts, both with a trip point of 4.0073 mV and every decision right. Bypass off is the closer of the two, so blocks.toml runs Gear with trtol 1, reltol 1e-5, bypass off and KLU; sapct.toml keeps bypass on and the default reltol for its whole-loop records.
+
+**make crossings on the drawn macro.** The record of the design of commit ab620dc ran all 55 cases with none failed. One case lies outside its row: comparator_slow at ff, 1.7 V, 85 C read a mean slow-mode edge of 0.85 Ts, because one small-overdrive decision went the wrong way, which moves the edge by whole periods. The crossings run with the settings of sapct.toml on the reduced netlist, whose default reltol places the trip point tens of microvolts off. The same deck with reltol 1e-5 added read the trip point at 20.55 mV and the edge at 0.0989 Ts, inside the row, with a spread of 88.2 ps. That case and the tail memory above came before the tail's precharge device, and the crossings have not been recorded on the comparator with it.
