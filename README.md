@@ -20,28 +20,40 @@ The loop is two fully differential active-RC integrators in a cascade with distr
 
 ## Results
 
-The macro is now drawn, and every whole-modulator bench simulates its flat extraction. A whole CI run on a clean clone of commit 6cc6eee, with an empty HOME, started at 15:47 on 2026-12-24: core.toml, integrator1.toml, crossing.toml and macro.toml ended SIGNOFF PASS and blocks.toml SIGNOFF OPEN (the drawn comparator's two timing rows in signoff/pending), while sapct.toml was still running its mismatch samples 30 minutes into sign-off when these documents were written, so its time and verdict are not known here. The last whole CI run that finished (`.ci/run` on a clean clone of commit 5166367, 2026-12-24, with an empty HOME) took 40 minutes on 8 cores. It runs the four configurations side by side, and its longest part is the 4352-cycle SNDR record at tt, which runs on one core (about 30 minutes) while the harmonic record and the 30 mismatch samples of the DC accuracy bench share the other cores. Its table at every corner, with the run behind each figure, is in the datasheet (doc/datasheet.md, written by scripts/results.py), and doc/results.md holds every row. Transistor figures simulate both integrators (the OTA and both networks) as their extracted layout and the other blocks as schematics; model figures come from the model bench of the same run. In short (the worst figures of the table below are from the CI run of commit 2652489, before both integrators were drawn; doc/results.md and the datasheet's table hold this run's figures):
+Every whole-modulator bench simulates the drawn macro's flat extraction (Magic, capacitance only, parallel units and series strips merged to the schematic's pieces), and the block benches of blocks.toml simulate each drawn leaf cell's full extraction. The figures below come from one whole CI run (`.ci/run`) on a clean clone of commit a5dd8fb with an empty HOME, on 2026-12-25, which took 42 minutes on 8 cores (41 min 39 s, of which sign-off 40 min 51 s). It runs the six configurations side by side; its longest part is sapct.toml, whose 4352-cycle SNDR record at tt runs on one core while the other benches share the rest. Its verdicts:
+
+| Configuration | What it holds | Verdict |
+|---|---|---|
+| core.toml | DRC, LVS, bank ratios, coefficients and area goals of both placed integrators | SIGNOFF PASS |
+| integrator1.toml | DRC, LVS and phase margins of the drawn OTA and networks, and the planted CMFB fault | SIGNOFF PASS |
+| blocks.toml | DRC, LVS and one row each on the drawn comparator, DAC, bias block and midpoint | SIGNOFF PASS |
+| macro.toml | DRC, LVS, LEF abstract and area goal of the macro sapct | SIGNOFF PASS |
+| crossing.toml | The noise row at the crossing where resistor noise is largest | SIGNOFF PASS |
+| sapct.toml | Every row of the specification at every corner, the mismatch samples and two planted faults | SIGNOFF OPEN |
+
+sapct.toml ends SIGNOFF OPEN because one row stands in signoff/pending: the mean of the model's 16 fast-mode segments of 4096 cycles reads 1.04 dB above its 65,536-cycle record at the fast corner, against 1 dB. At that corner the passives set every coefficient about 20% high, and the gap of one record is a draw of about 0.35 dB spread about 0.7 dB; three attempts (signoff/attempts) show that only a trim of the capacitor banks would hold it. Both slow-mode record rows, which have three attempts of their own, are met in this run. The datasheet (doc/datasheet.md, its table written by scripts/results.py) gives every row at every corner with the run behind each figure, and doc/results.md holds every row. Transistor figures come from the drawn macro's extraction; model figures come from the model bench of the same run, whose block figures are simulated on the drawn blocks at each corner. In short:
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| SNDR at -6 dBFS, fast mode, 65,536 cycles | at least 68 dB | 70.97 dB (fast) | model |
-| SNDR at -6 dBFS, slow mode, 65,536 cycles | at least 68 dB | 70.85 dB (fast) | model |
-| Stretch: SNDR, fast mode, tt | at least 72 dB | 72.45 dB | model |
-| Mean of 16 records of 4096 cycles against 65,536 cycles, both modes | at most 1 dB | 0.48 dB (slow) | model |
-| Model against transistors, first integrator peak | within 10% | 4.41% (tt) | model and transistors |
-| SNDR at -6 dBFS, 4096 cycles, tt | at least 68 dB | 70.6 dB | transistors |
-| Third harmonic at -3 dBFS, 2048 cycles, tt | at most -80 dBc | -84.3 dBc | transistors |
-| Integrator peaks, both modes | at most 0.64 V | 0.468 V (fast) | transistors |
-| Wake-up time, enable until the loop converts | at most 1.2 us (project row) | 0.95 us (slow), 0.86 us over 5 mismatch samples | transistors |
-| Common modes within 20 mV of settled after enable | at most 4 us | 0.46 us (slow) | transistors |
-| Reference midpoint from 1 us after enable, and common modes when ready rises | within 5 mV and 20 mV of settled | 0.14 mV and 3.7 mV | transistors |
-| Phase margins, every corner | at least 55 deg (60 deg project rows) | 63.0 deg (fast) | transistors |
-| Offset and gain error, 3 sigma band of 30 mismatch samples at tt | within 8 mV and 2% | -8.79 mV (open, see below) and 0.50% | transistors |
+| SNDR at -6 dBFS, fast mode, 65,536 cycles | at least 68 dB | 70.45 dB (fast) | model |
+| SNDR at -6 dBFS, slow mode, 65,536 cycles | at least 68 dB | 70.26 dB (fast) | model |
+| Stretch: SNDR, fast mode, tt | at least 72 dB | 73.06 dB | model |
+| Mean of 16 records of 4096 cycles against 65,536 cycles | at most 1 dB | 1.04 dB (fast mode, fast; open), 0.42 dB (slow mode, tt) | model |
+| Model against transistors, first integrator peak | within 10% | 4.45% (slow) | model and transistors |
+| SNDR at -6 dBFS, 4096 cycles, tt | at least 68 dB | 70.93 dB | transistors |
+| Third harmonic at -3 dBFS, 2048 cycles, tt | at most -80 dBc | -84.67 dBc | transistors |
+| Integrator peaks, both modes | at most 0.64 V | 0.461 V (slow mode, fast) | transistors |
+| Wake-up time, enable until the loop converts | at most 1.2 us | 1.05 us (slow), 0.95 us over 5 mismatch samples | transistors |
+| Common modes within 20 mV of settled after enable | at most 4 us | 0.56 us (slow) | transistors |
+| Reference midpoint from 1 us after enable, and common modes when ready rises | within 5 mV and 20 mV of settled | 0.70 mV and 10.7 mV (slow) | transistors |
+| Phase margins, every corner | at least 55 deg | 61.6 deg (fast) | transistors |
+| Offset and gain error, 3 sigma band of 30 mismatch samples at tt | within 8 mV and 2% | -7.95 mV and -0.47% | transistors |
 | Input-referred noise, 10 Hz to 80 kHz | at most 60 uV (34 uV budget at tt) | 29.6 uV (tt), 30.5 uV (fast), 34.94 uV (ff, 85 C, res and cap high) | .noise estimate |
-| Power, fast / slow mode | at most 1.2 / 0.4 mW at tt (1.08 / 0.36 mW project rows) | 0.95 / 0.28 mW (tt), 1.36 / 0.41 mW (fast) | transistors |
-| Power-down current | at most 2 uA | 0.066 uA | transistors |
+| Power, fast / slow mode | at most 1.2 / 0.4 mW at tt | 0.97 / 0.29 mW (tt), 1.38 / 0.42 mW (fast) | transistors |
+| Power-down current | at most 2 uA | 0.078 uA | transistors |
+| Macro area | at most 200,000 um2 | 199,700 um2 (861.1 by 231.9 um) | layout |
 
-That run ended SIGNOFF PASS for core.toml, integrator1.toml and crossing.toml, and SIGNOFF OPEN for sapct.toml, whose one failure is the offset row in signoff/pending, out of reach with its three attempts in signoff/attempts. The offset's 3 sigma band over 30 mismatch samples reads -8.61 to +7.63 mV against 8 mV: every change of the netlists redraws the mismatch samples, the band met the row on the redraw's intermediate netlists, and the OTA's own 200-sample spread puts the modulator's 3 sigma near 6.5 to 7 mV, so whether 30 samples meet the row depends on their draw. The three attempts at a larger input pair each lowered a 60 degree phase-margin row below its limit (design notes). The slow-mode record row, open before both integrators were drawn, now reads 1.42 dB at tt against 2 dB. All three planted faults were caught (the retiming clock gate and the copied Rs strip, now drawn too, in sapct.toml, the swapped CMFB gates in integrator1.toml), and every DAC edge spread row held. Both placed integrators meet their area goals (74,920 um2 and 62,465 um2 against 75,000 and 65,000) and every path's coefficient is within 1% of its design value (core.toml). The commit after it adds only the documents written from that run (results, datasheet tables, spectrum, this section) and the design notes. doc/linearity.md, doc/overload.md and doc/model_curves.md come from make targets on commits e858b5c and 10eeae6, doc/jitter.md from commit f49e389, doc/small_signal.md from commit b9d4e42 (its transistor idle tone from 21cf7cd) and doc/crossings.md from commit 90f2b56, all before both integrators were drawn, so they record the earlier layout of the same circuit.
+All three planted faults were caught (the retiming clock gate and the copied Rs strip in sapct.toml, the swapped CMFB gates in integrator1.toml), and every DAC edge row held in every whole-loop run. blocks.toml runs its benches with Gear, reltol 1e-5 and bypass off, since they decide 10 uV inputs on the comparator's full extraction; sapct.toml keeps the default reltol and bypass for its whole-loop records (design notes). doc/linearity.md, doc/overload.md and doc/model_curves.md come from make targets on commits e858b5c and 10eeae6, doc/jitter.md from commit f49e389 and doc/small_signal.md from commit b9d4e42 (its transistor idle tone from 21cf7cd), all before any block was drawn, so they record the schematics of the same circuit.
 
 ## Using it
 
@@ -77,7 +89,7 @@ Other targets:
 | `make jitter` | The model bench at tt, then the model's SNDR against rms clock jitter in both modes, the harmonic bench with 100 ohm references on the transistors and the conditions of use (doc/jitter.md, doc/jitter.png, about 20 minutes); run `make linearity` first, whose -3 dBFS row it compares against |
 | `make crossings` | Wake-up at four clock phases, with a full-scale input and from either rail, and the shortest benches at corners that the locked three do not cross, 4 runs at a time (about 35 minutes); writes doc/crossings.md |
 
-doc/crossings.md was recorded by `make crossings` on the design of commit 90f2b56, before any block was drawn, so its figures are those of the schematics of the same circuit before the comparator was resized for its drawn wiring. `make crossings` has not been run on the drawn macro. Every case that rows judge is within them, with the noise, reset, margin and wake-up rows included: the loop converts 0.66 to 1.15 us after enable over the crossings and 0.78 to 0.86 us over the four enable phases at tt. The wake-up case with a full-scale DC input is listed unjudged, because the wake-up rows are stated at -6 dBFS. Of the crossings, only the noise case at ff, 85 C with high resistors and capacitors also runs in CI, by signoff/crossing.toml.
+doc/crossings.md was recorded by `make crossings` on the design of commit 903b007, the drawn macro with the comparator's tail precharge device (reduced extraction, the settings of sapct.toml). All 55 cases ran and every case that rows judge is within them, with the noise, reset, margin, DAC edge and wake-up rows included: the loop converts 0.66 to 1.15 us after enable over the crossings and 0.86 to 0.93 us over the four enable phases at tt, and the slow-mode DAC edge reads 0.082 to 0.112 Ts. The wake-up case with a full-scale DC input is listed unjudged, because the wake-up rows are stated at -6 dBFS. Of the crossings, only the noise case at ff, 85 C with high resistors and capacitors also runs in CI, by signoff/crossing.toml.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row still missed, with its best figure, and every part not built yet.
 

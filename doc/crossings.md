@@ -1,6 +1,6 @@
 # Recorded runs outside CI
 
-scripts/crossings.py generated this file from the runs of build/crossings/crossings.toml, a configuration it writes with the [spice], [library] and [[cell]] tables of signoff/sapct.toml. The runs record the design of commit ab620dc. Each case is one `signoff sim`, and its records are in build/signoff/crossings.sim.CASE. Run `make crossings` to record them again.
+scripts/crossings.py generated this file from the runs of build/crossings/crossings.toml, a configuration it writes with the [spice], [library] and [[cell]] tables of signoff/sapct.toml. The runs record the design of commit 903b007. Each case is one `signoff sim`, and its records are in build/signoff/crossings.sim.CASE. Run `make crossings` to record them again.
 
 Each block's shortest bench, and the whole loop's swing_fast and wakeup, ran once at each corner below, none of which the locked three cross. The wakeup bench also ran at tt with enable at four clock phases, with a full-scale DC input, and with the integrator nodes starting at 0 V and at vdd.
 
@@ -15,21 +15,21 @@ The figures are as the run printed them, and a failed run shows its reason in th
 
 | Case | Corner | Status | Figures | Rows |
 |---|---|---|---|---|
-| wakeup_phase0 | tt | within | x1_hi=3.108651e-01, x1_lo=-5.348011e-02, x2_hi=1.299277e-01, x2_lo=-4.994219e-02, peak_v=3.1086510000e-01, t_ready=1.832664e-06, x1_start=-1.263196e-02, x2_start=-1.252077e-02, start_state_mv=1.2631960000e+01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.601, mean_error_pct=0.080, vcm_settled_v=0.89975, vcm_error_mv=0.560, ready_time_us=0.8326, ready_cm_error_mv=6.756, convert_time_us=0.8555, dac_edge_mean_ts=0.09963, dac_edge_spread_ps=1.824, dac_edge_skew_ps=39.890 | dac_edge_wake_spread met: 1.824 ps (at most 10) at tt, wake_start_state met: 12.63196 mV (at most 20) at tt, convert_time met: 0.8555 us (at most 1.2) at tt, wake_vcm_hold met: 0.56 mV (at most 5) at tt, wake_ready_cm met: 6.756 mV (at most 20) at tt, wake_time met: 0.4648 us (at most 4) at tt, wake_cm_error met: 0.601 mV (at most 20) at tt, wake_peak met: 0.3108651 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
-| wakeup_phase1 | tt | within | x1_hi=3.167340e-01, x1_lo=-3.952886e-02, x2_hi=1.305424e-01, x2_lo=-5.068556e-02, peak_v=3.1673400000e-01, t_ready=1.857071e-06, x1_start=-1.256562e-02, x2_start=-1.268388e-02, start_state_mv=1.2683880000e+01, enable_s=1.02441e-6, wake_time_us=0.5381, cm_error_mv=0.540, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.671, ready_time_us=0.8331, ready_cm_error_mv=5.934, convert_time_us=0.9287, dac_edge_mean_ts=0.09963, dac_edge_spread_ps=2.211, dac_edge_skew_ps=39.244 | dac_edge_wake_spread met: 2.211 ps (at most 10) at tt, wake_start_state met: 12.68388 mV (at most 20) at tt, convert_time met: 0.9287 us (at most 1.2) at tt, wake_vcm_hold met: 0.671 mV (at most 5) at tt, wake_ready_cm met: 5.934 mV (at most 20) at tt, wake_time met: 0.5381 us (at most 4) at tt, wake_cm_error met: 0.54 mV (at most 20) at tt, wake_peak met: 0.316734 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
-| wakeup_phase2 | tt | within | x1_hi=2.776850e-01, x1_lo=-3.954449e-02, x2_hi=1.193384e-01, x2_lo=-4.352297e-02, peak_v=2.7768500000e-01, t_ready=1.881511e-06, x1_start=-1.269416e-02, x2_start=-1.255749e-02, start_state_mv=1.2694160000e+01, enable_s=1.04883e-6, wake_time_us=0.5137, cm_error_mv=0.435, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.675, ready_time_us=0.8337, ready_cm_error_mv=4.681, convert_time_us=0.9043, dac_edge_mean_ts=0.09963, dac_edge_spread_ps=2.030, dac_edge_skew_ps=39.845 | dac_edge_wake_spread met: 2.03 ps (at most 10) at tt, wake_start_state met: 12.69416 mV (at most 20) at tt, convert_time met: 0.9043 us (at most 1.2) at tt, wake_vcm_hold met: 0.675 mV (at most 5) at tt, wake_ready_cm met: 4.681 mV (at most 20) at tt, wake_time met: 0.5137 us (at most 4) at tt, wake_cm_error met: 0.435 mV (at most 20) at tt, wake_peak met: 0.277685 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
-| wakeup_phase3 | tt | within | x1_hi=3.544378e-01, x1_lo=-5.856662e-02, x2_hi=1.589806e-01, x2_lo=-5.608374e-02, peak_v=3.5443780000e-01, t_ready=1.905886e-06, x1_start=-1.260253e-02, x2_start=-1.264582e-02, start_state_mv=1.2645820000e+01, enable_s=1.07324e-6, wake_time_us=0.4893, cm_error_mv=0.507, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.655, ready_time_us=0.8337, ready_cm_error_mv=5.364, convert_time_us=0.8799, dac_edge_mean_ts=0.09963, dac_edge_spread_ps=1.865, dac_edge_skew_ps=39.414 | dac_edge_wake_spread met: 1.865 ps (at most 10) at tt, wake_start_state met: 12.64582 mV (at most 20) at tt, convert_time met: 0.8799 us (at most 1.2) at tt, wake_vcm_hold met: 0.655 mV (at most 5) at tt, wake_ready_cm met: 5.364 mV (at most 20) at tt, wake_time met: 0.4893 us (at most 4) at tt, wake_cm_error met: 0.507 mV (at most 20) at tt, wake_peak met: 0.3544378 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
-| wakeup_full_scale | tt | not judged | x1_hi=3.977721e-01, x1_lo=-4.392300e-02, x2_hi=1.247630e+00, x2_lo=-1.619656e-02, peak_v=1.2476300000e+00, t_ready=1.832657e-06, x1_start=-1.269364e-02, x2_start=-1.251738e-02, start_state_mv=1.2693640000e+01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.648, mean_error_pct=1.484, vcm_settled_v=0.89976, vcm_error_mv=0.394, ready_time_us=0.8326, ready_cm_error_mv=7.013 | listed, not judged: the wake-up rows are stated at a -6 dBFS DC input, and a full-scale DC input lies beyond the largest DC input that converts (the Overload page, DC input) |
-| wakeup_from_ground | tt | within | x1_hi=3.070168e-01, x1_lo=-5.432824e-02, x2_hi=1.261434e-01, x2_lo=-5.347486e-02, peak_v=3.0701680000e-01, t_ready=1.832724e-06, x1_start=-1.268045e-02, x2_start=-1.255949e-02, start_state_mv=1.2680450000e+01, enable_s=1e-6, wake_time_us=0.5625, cm_error_mv=0.711, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.566, ready_time_us=0.8326, ready_cm_error_mv=13.811, convert_time_us=0.8555, dac_edge_mean_ts=0.09963, dac_edge_spread_ps=1.623, dac_edge_skew_ps=39.776 | dac_edge_wake_spread met: 1.623 ps (at most 10) at tt, wake_start_state met: 12.68045 mV (at most 20) at tt, convert_time met: 0.8555 us (at most 1.2) at tt, wake_vcm_hold met: 0.566 mV (at most 5) at tt, wake_ready_cm met: 13.811 mV (at most 20) at tt, wake_time met: 0.5625 us (at most 4) at tt, wake_cm_error met: 0.711 mV (at most 20) at tt, wake_peak met: 0.3070168 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
-| wakeup_from_supply | tt | within | x1_hi=3.115724e-01, x1_lo=-5.347844e-02, x2_hi=1.296454e-01, x2_lo=-5.180502e-02, peak_v=3.1157240000e-01, t_ready=1.832673e-06, x1_start=-1.264790e-02, x2_start=-1.251403e-02, start_state_mv=1.2647900000e+01, enable_s=1e-6, wake_time_us=0.5625, cm_error_mv=0.578, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.557, ready_time_us=0.8326, ready_cm_error_mv=6.099, convert_time_us=0.8555, dac_edge_mean_ts=0.09963, dac_edge_spread_ps=1.864, dac_edge_skew_ps=39.357 | dac_edge_wake_spread met: 1.864 ps (at most 10) at tt, wake_start_state met: 12.6479 mV (at most 20) at tt, convert_time met: 0.8555 us (at most 1.2) at tt, wake_vcm_hold met: 0.557 mV (at most 5) at tt, wake_ready_cm met: 6.099 mV (at most 20) at tt, wake_time met: 0.5625 us (at most 4) at tt, wake_cm_error met: 0.578 mV (at most 20) at tt, wake_peak met: 0.3115724 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
-| swing_fast_ss_cold | ss_cold | within | t_ready=1.036897e-06, x1_hi=3.544236e-01, x1_lo=-3.426631e-01, x2_hi=1.554232e-01, x2_lo=-1.134208e-01, x1_peak_v=3.5442360000e-01, x2_peak_v=1.5542320000e-01, window_start_s=7.2869E-06, tone_gain=1.00033, dac_edge_mean_ts=0.12082, dac_edge_spread_ps=4.466, dac_edge_skew_ps=51.415 | dac_edge_swing_spread met: 4.466 ps (at most 10) at ss_cold, swing_fast_int1 met: 0.3544236 V (at most 0.64) at ss_cold, swing_fast_int2 met: 0.1554232 V (at most 0.64) at ss_cold, tone_gain met: 1.00033 (at least 0.97, at most 1.03) at ss_cold |
-| swing_fast_ff_hot_low_supply | ff_hot_low_supply | within | t_ready=1.100379e-06, x1_hi=2.980942e-01, x1_lo=-3.444400e-01, x2_hi=1.194537e-01, x2_lo=-1.149591e-01, x1_peak_v=3.4444000000e-01, x2_peak_v=1.1945370000e-01, window_start_s=7.35038E-06, tone_gain=0.99968, dac_edge_mean_ts=0.09792, dac_edge_spread_ps=2.727, dac_edge_skew_ps=32.267 | dac_edge_swing_spread met: 2.727 ps (at most 10) at ff_hot_low_supply, swing_fast_int1 met: 0.34444 V (at most 0.64) at ff_hot_low_supply, swing_fast_int2 met: 0.1194537 V (at most 0.64) at ff_hot_low_supply, tone_gain met: 0.99968 (at least 0.97, at most 1.03) at ff_hot_low_supply |
-| swing_fast_ss_rc_low | ss_rc_low | within | t_ready=8.568300e-07, x1_hi=4.198714e-01, x1_lo=-4.383245e-01, x2_hi=2.327527e-01, x2_lo=-2.234299e-01, x1_peak_v=4.3832450000e-01, x2_peak_v=2.3275270000e-01, window_start_s=7.10683E-06, tone_gain=1.00013, dac_edge_mean_ts=0.11046, dac_edge_spread_ps=4.693, dac_edge_skew_ps=45.483 | dac_edge_swing_spread met: 4.693 ps (at most 10) at ss_rc_low, swing_fast_int1 met: 0.4383245 V (at most 0.64) at ss_rc_low, swing_fast_int2 met: 0.2327527 V (at most 0.64) at ss_rc_low, tone_gain met: 1.00013 (at least 0.97, at most 1.03) at ss_rc_low |
-| swing_fast_ff_rc_high | ff_rc_high | within | t_ready=1.317070e-06, x1_hi=2.870249e-01, x1_lo=-2.790585e-01, x2_hi=1.036642e-01, x2_lo=-5.653831e-02, x1_peak_v=2.8702490000e-01, x2_peak_v=1.0366420000e-01, window_start_s=7.56707E-06, tone_gain=0.99915, dac_edge_mean_ts=0.09787, dac_edge_spread_ps=4.345, dac_edge_skew_ps=32.661 | dac_edge_swing_spread met: 4.345 ps (at most 10) at ff_rc_high, swing_fast_int1 met: 0.2870249 V (at most 0.64) at ff_rc_high, swing_fast_int2 met: 0.1036642 V (at most 0.64) at ff_rc_high, tone_gain met: 0.99915 (at least 0.97, at most 1.03) at ff_rc_high |
-| wakeup_ss_cold | ss_cold | within | x1_hi=3.213261e-01, x1_lo=-5.990785e-02, x2_hi=1.327989e-01, x2_lo=-6.413987e-02, peak_v=3.2132610000e-01, t_ready=1.836810e-06, x1_start=-1.205341e-02, x2_start=-1.168336e-02, start_state_mv=1.2053410000e+01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.874, mean_error_pct=0.078, vcm_settled_v=0.89945, vcm_error_mv=0.501, ready_time_us=0.8374, ready_cm_error_mv=10.360, convert_time_us=0.8555, dac_edge_mean_ts=0.12084, dac_edge_spread_ps=4.429, dac_edge_skew_ps=48.608 | dac_edge_wake_spread met: 4.429 ps (at most 10) at ss_cold, wake_start_state met: 12.05341 mV (at most 20) at ss_cold, convert_time met: 0.8555 us (at most 1.2) at ss_cold, wake_vcm_hold met: 0.501 mV (at most 5) at ss_cold, wake_ready_cm met: 10.36 mV (at most 20) at ss_cold, wake_time met: 0.4648 us (at most 4) at ss_cold, wake_cm_error met: 0.874 mV (at most 20) at ss_cold, wake_peak met: 0.3213261 V (at most 0.64) at ss_cold, wake_mean_error met: 0.078 % (at most 2) at ss_cold |
-| wakeup_ff_hot_low_supply | ff_hot_low_supply | within | x1_hi=3.458551e-01, x1_lo=-5.182702e-02, x2_hi=1.558621e-01, x2_lo=-4.799218e-02, peak_v=3.4585510000e-01, t_ready=1.900424e-06, x1_start=-1.274502e-02, x2_start=-1.216296e-02, start_state_mv=1.2745020000e+01, enable_s=1e-6, wake_time_us=0.5625, cm_error_mv=0.534, mean_error_pct=0.082, vcm_settled_v=0.90035, vcm_error_mv=0.611, ready_time_us=0.9009, ready_cm_error_mv=6.914, convert_time_us=0.9531, dac_edge_mean_ts=0.09792, dac_edge_spread_ps=2.601, dac_edge_skew_ps=32.234 | dac_edge_wake_spread met: 2.601 ps (at most 10) at ff_hot_low_supply, wake_start_state met: 12.74502 mV (at most 20) at ff_hot_low_supply, convert_time met: 0.9531 us (at most 1.2) at ff_hot_low_supply, wake_vcm_hold met: 0.611 mV (at most 5) at ff_hot_low_supply, wake_ready_cm met: 6.914 mV (at most 20) at ff_hot_low_supply, wake_time met: 0.5625 us (at most 4) at ff_hot_low_supply, wake_cm_error met: 0.534 mV (at most 20) at ff_hot_low_supply, wake_peak met: 0.3458551 V (at most 0.64) at ff_hot_low_supply, wake_mean_error met: 0.082 % (at most 2) at ff_hot_low_supply |
-| wakeup_ss_rc_low | ss_rc_low | within | x1_hi=4.377669e-01, x1_lo=-1.324597e-01, x2_hi=2.403533e-01, x2_lo=-1.101137e-01, peak_v=4.3776690000e-01, t_ready=1.656820e-06, x1_start=-1.158508e-02, x2_start=-1.114344e-02, start_state_mv=1.1585080000e+01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.829, mean_error_pct=0.071, vcm_settled_v=0.89935, vcm_error_mv=0.644, ready_time_us=0.6574, ready_cm_error_mv=9.942, convert_time_us=0.6602, dac_edge_mean_ts=0.11046, dac_edge_spread_ps=5.222, dac_edge_skew_ps=43.454 | dac_edge_wake_spread met: 5.222 ps (at most 10) at ss_rc_low, wake_start_state met: 11.58508 mV (at most 20) at ss_rc_low, convert_time met: 0.6602 us (at most 1.2) at ss_rc_low, wake_vcm_hold met: 0.644 mV (at most 5) at ss_rc_low, wake_ready_cm met: 9.942 mV (at most 20) at ss_rc_low, wake_time met: 0.4648 us (at most 4) at ss_rc_low, wake_cm_error met: 0.829 mV (at most 20) at ss_rc_low, wake_peak met: 0.4377669 V (at most 0.64) at ss_rc_low, wake_mean_error met: 0.071 % (at most 2) at ss_rc_low |
-| wakeup_ff_rc_high | ff_rc_high | within | x1_hi=2.504967e-01, x1_lo=-4.494763e-02, x2_hi=9.903124e-02, x2_lo=-1.988244e-02, peak_v=2.5049670000e-01, t_ready=2.117088e-06, x1_start=-1.282289e-02, x2_start=-1.232072e-02, start_state_mv=1.2822890000e+01, enable_s=1e-6, wake_time_us=0.7578, cm_error_mv=0.683, mean_error_pct=0.695, vcm_settled_v=0.89991, vcm_error_mv=0.541, ready_time_us=1.1175, ready_cm_error_mv=5.753, convert_time_us=1.1484, dac_edge_mean_ts=0.09787, dac_edge_spread_ps=4.074, dac_edge_skew_ps=32.745 | dac_edge_wake_spread met: 4.074 ps (at most 10) at ff_rc_high, wake_start_state met: 12.82289 mV (at most 20) at ff_rc_high, convert_time met: 1.1484 us (at most 1.2) at ff_rc_high, wake_vcm_hold met: 0.541 mV (at most 5) at ff_rc_high, wake_ready_cm met: 5.753 mV (at most 20) at ff_rc_high, wake_time met: 0.7578 us (at most 4) at ff_rc_high, wake_cm_error met: 0.683 mV (at most 20) at ff_rc_high, wake_peak met: 0.2504967 V (at most 0.64) at ff_rc_high, wake_mean_error met: 0.695 % (at most 2) at ff_rc_high |
+| wakeup_phase0 | tt | within | x1_hi=3.599327e-01, x1_lo=-5.331583e-02, x2_hi=1.577808e-01, x2_lo=-6.202376e-02, peak_v=3.5993270000e-01, t_ready=1.832658e-06, x1_start=-1.270866e-02, x2_start=-1.253035e-02, start_state_mv=1.2708660000e+01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.743, mean_error_pct=0.861, vcm_settled_v=0.89976, vcm_error_mv=0.545, ready_time_us=0.8326, ready_cm_error_mv=6.811, convert_time_us=0.8555, dac_edge_mean_ts=0.09960, dac_edge_spread_ps=3.222, dac_edge_skew_ps=34.954 | dac_edge_wake_spread met: 3.222 ps (at most 10) at tt, wake_start_state met: 12.70866 mV (at most 20) at tt, convert_time met: 0.8555 us (at most 1.2) at tt, wake_vcm_hold met: 0.545 mV (at most 5) at tt, wake_ready_cm met: 6.811 mV (at most 20) at tt, wake_time met: 0.4648 us (at most 4) at tt, wake_cm_error met: 0.743 mV (at most 20) at tt, wake_peak met: 0.3599327 V (at most 0.64) at tt, wake_mean_error met: 0.861 % (at most 2) at tt |
+| wakeup_phase1 | tt | within | x1_hi=3.172955e-01, x1_lo=-3.953103e-02, x2_hi=1.233606e-01, x2_lo=-5.722843e-02, peak_v=3.1729550000e-01, t_ready=1.857073e-06, x1_start=-1.258145e-02, x2_start=-1.265091e-02, start_state_mv=1.2650910000e+01, enable_s=1.02441e-6, wake_time_us=0.5381, cm_error_mv=0.718, mean_error_pct=0.861, vcm_settled_v=0.89976, vcm_error_mv=0.551, ready_time_us=0.8331, ready_cm_error_mv=6.011, convert_time_us=0.9287, dac_edge_mean_ts=0.09960, dac_edge_spread_ps=2.741, dac_edge_skew_ps=33.531 | dac_edge_wake_spread met: 2.741 ps (at most 10) at tt, wake_start_state met: 12.65091 mV (at most 20) at tt, convert_time met: 0.9287 us (at most 1.2) at tt, wake_vcm_hold met: 0.551 mV (at most 5) at tt, wake_ready_cm met: 6.011 mV (at most 20) at tt, wake_time met: 0.5381 us (at most 4) at tt, wake_cm_error met: 0.718 mV (at most 20) at tt, wake_peak met: 0.3172955 V (at most 0.64) at tt, wake_mean_error met: 0.861 % (at most 2) at tt |
+| wakeup_phase2 | tt | within | x1_hi=2.817267e-01, x1_lo=-3.956755e-02, x2_hi=1.125622e-01, x2_lo=-5.405801e-02, peak_v=2.8172670000e-01, t_ready=1.881505e-06, x1_start=-1.265671e-02, x2_start=-1.250074e-02, start_state_mv=1.2656710000e+01, enable_s=1.04883e-6, wake_time_us=0.5137, cm_error_mv=0.489, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.679, ready_time_us=0.8337, ready_cm_error_mv=4.781, convert_time_us=0.9043, dac_edge_mean_ts=0.09960, dac_edge_spread_ps=2.734, dac_edge_skew_ps=33.330 | dac_edge_wake_spread met: 2.734 ps (at most 10) at tt, wake_start_state met: 12.65671 mV (at most 20) at tt, convert_time met: 0.9043 us (at most 1.2) at tt, wake_vcm_hold met: 0.679 mV (at most 5) at tt, wake_ready_cm met: 4.781 mV (at most 20) at tt, wake_time met: 0.5137 us (at most 4) at tt, wake_cm_error met: 0.489 mV (at most 20) at tt, wake_peak met: 0.2817267 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
+| wakeup_phase3 | tt | within | x1_hi=3.555986e-01, x1_lo=-6.316236e-02, x2_hi=1.533664e-01, x2_lo=-6.492983e-02, peak_v=3.5559860000e-01, t_ready=1.905881e-06, x1_start=-1.252965e-02, x2_start=-1.259847e-02, start_state_mv=1.2598470000e+01, enable_s=1.07324e-6, wake_time_us=0.4893, cm_error_mv=0.895, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.657, ready_time_us=0.8337, ready_cm_error_mv=5.259, convert_time_us=0.8799, dac_edge_mean_ts=0.09960, dac_edge_spread_ps=3.071, dac_edge_skew_ps=33.992 | dac_edge_wake_spread met: 3.071 ps (at most 10) at tt, wake_start_state met: 12.59847 mV (at most 20) at tt, convert_time met: 0.8799 us (at most 1.2) at tt, wake_vcm_hold met: 0.657 mV (at most 5) at tt, wake_ready_cm met: 5.259 mV (at most 20) at tt, wake_time met: 0.4893 us (at most 4) at tt, wake_cm_error met: 0.895 mV (at most 20) at tt, wake_peak met: 0.3555986 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
+| wakeup_full_scale | tt | not judged | x1_hi=3.976693e-01, x1_lo=-4.393206e-02, x2_hi=1.245756e+00, x2_lo=-2.751203e-02, peak_v=1.2457560000e+00, t_ready=1.832659e-06, x1_start=-1.270775e-02, x2_start=-1.252569e-02, start_state_mv=1.2707750000e+01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.956, mean_error_pct=1.484, vcm_settled_v=0.89975, vcm_error_mv=0.479, ready_time_us=0.8326, ready_cm_error_mv=7.184 | listed, not judged: the wake-up rows are stated at a -6 dBFS DC input, and a full-scale DC input lies beyond the largest DC input that converts (the Overload page, DC input) |
+| wakeup_from_ground | tt | within | x1_hi=3.598519e-01, x1_lo=-5.331188e-02, x2_hi=1.567670e-01, x2_lo=-6.283765e-02, peak_v=3.5985190000e-01, t_ready=1.832722e-06, x1_start=-1.267475e-02, x2_start=-1.253797e-02, start_state_mv=1.2674750000e+01, enable_s=1e-6, wake_time_us=0.5625, cm_error_mv=0.711, mean_error_pct=0.861, vcm_settled_v=0.89976, vcm_error_mv=0.544, ready_time_us=0.8326, ready_cm_error_mv=13.833, convert_time_us=0.8555, dac_edge_mean_ts=0.09960, dac_edge_spread_ps=2.936, dac_edge_skew_ps=33.970 | dac_edge_wake_spread met: 2.936 ps (at most 10) at tt, wake_start_state met: 12.67475 mV (at most 20) at tt, convert_time met: 0.8555 us (at most 1.2) at tt, wake_vcm_hold met: 0.544 mV (at most 5) at tt, wake_ready_cm met: 13.833 mV (at most 20) at tt, wake_time met: 0.5625 us (at most 4) at tt, wake_cm_error met: 0.711 mV (at most 20) at tt, wake_peak met: 0.3598519 V (at most 0.64) at tt, wake_mean_error met: 0.861 % (at most 2) at tt |
+| wakeup_from_supply | tt | within | x1_hi=3.598361e-01, x1_lo=-5.325384e-02, x2_hi=1.566488e-01, x2_lo=-6.301271e-02, peak_v=3.5983610000e-01, t_ready=1.832670e-06, x1_start=-1.269324e-02, x2_start=-1.252287e-02, start_state_mv=1.2693240000e+01, enable_s=1e-6, wake_time_us=0.5625, cm_error_mv=0.753, mean_error_pct=0.080, vcm_settled_v=0.89976, vcm_error_mv=0.540, ready_time_us=0.8326, ready_cm_error_mv=6.258, convert_time_us=0.8555, dac_edge_mean_ts=0.09960, dac_edge_spread_ps=2.969, dac_edge_skew_ps=33.684 | dac_edge_wake_spread met: 2.969 ps (at most 10) at tt, wake_start_state met: 12.69324 mV (at most 20) at tt, convert_time met: 0.8555 us (at most 1.2) at tt, wake_vcm_hold met: 0.54 mV (at most 5) at tt, wake_ready_cm met: 6.258 mV (at most 20) at tt, wake_time met: 0.5625 us (at most 4) at tt, wake_cm_error met: 0.753 mV (at most 20) at tt, wake_peak met: 0.3598361 V (at most 0.64) at tt, wake_mean_error met: 0.08 % (at most 2) at tt |
+| swing_fast_ss_cold | ss_cold | within | t_ready=1.036852e-06, x1_hi=3.474220e-01, x1_lo=-3.196394e-01, x2_hi=1.409394e-01, x2_lo=-1.205573e-01, x1_peak_v=3.4742200000e-01, x2_peak_v=1.4093940000e-01, window_start_s=7.28685E-06, tone_gain=1.00041, dac_edge_mean_ts=0.12083, dac_edge_spread_ps=4.854, dac_edge_skew_ps=46.299 | dac_edge_swing_spread met: 4.854 ps (at most 10) at ss_cold, swing_fast_int1 met: 0.347422 V (at most 0.64) at ss_cold, swing_fast_int2 met: 0.1409394 V (at most 0.64) at ss_cold, tone_gain met: 1.00041 (at least 0.97, at most 1.03) at ss_cold |
+| swing_fast_ff_hot_low_supply | ff_hot_low_supply | within | t_ready=1.100335e-06, x1_hi=3.041503e-01, x1_lo=-3.416878e-01, x2_hi=1.209803e-01, x2_lo=-1.162901e-01, x1_peak_v=3.4168780000e-01, x2_peak_v=1.2098030000e-01, window_start_s=7.35034E-06, tone_gain=1.00022, dac_edge_mean_ts=0.09787, dac_edge_spread_ps=3.846, dac_edge_skew_ps=27.826 | dac_edge_swing_spread met: 3.846 ps (at most 10) at ff_hot_low_supply, swing_fast_int1 met: 0.3416878 V (at most 0.64) at ff_hot_low_supply, swing_fast_int2 met: 0.1209803 V (at most 0.64) at ff_hot_low_supply, tone_gain met: 1.00022 (at least 0.97, at most 1.03) at ff_hot_low_supply |
+| swing_fast_ss_rc_low | ss_rc_low | within | t_ready=8.568376e-07, x1_hi=4.994981e-01, x1_lo=-4.270690e-01, x2_hi=3.623869e-01, x2_lo=-2.244706e-01, x1_peak_v=4.9949810000e-01, x2_peak_v=3.6238690000e-01, window_start_s=7.10684E-06, tone_gain=1.00033, dac_edge_mean_ts=0.11048, dac_edge_spread_ps=4.803, dac_edge_skew_ps=48.275 | dac_edge_swing_spread met: 4.803 ps (at most 10) at ss_rc_low, swing_fast_int1 met: 0.4994981 V (at most 0.64) at ss_rc_low, swing_fast_int2 met: 0.3623869 V (at most 0.64) at ss_rc_low, tone_gain met: 1.00033 (at least 0.97, at most 1.03) at ss_rc_low |
+| swing_fast_ff_rc_high | ff_rc_high | within | t_ready=1.317081e-06, x1_hi=2.835822e-01, x1_lo=-2.879976e-01, x2_hi=8.619508e-02, x2_lo=-7.159132e-02, x1_peak_v=2.8799760000e-01, x2_peak_v=8.6195080000e-02, window_start_s=7.56708E-06, tone_gain=0.99921, dac_edge_mean_ts=0.09790, dac_edge_spread_ps=3.922, dac_edge_skew_ps=31.484 | dac_edge_swing_spread met: 3.922 ps (at most 10) at ff_rc_high, swing_fast_int1 met: 0.2879976 V (at most 0.64) at ff_rc_high, swing_fast_int2 met: 0.08619508 V (at most 0.64) at ff_rc_high, tone_gain met: 0.99921 (at least 0.97, at most 1.03) at ff_rc_high |
+| wakeup_ss_cold | ss_cold | within | x1_hi=3.274858e-01, x1_lo=-5.909015e-02, x2_hi=1.331332e-01, x2_lo=-6.706879e-02, peak_v=3.2748580000e-01, t_ready=1.836875e-06, x1_start=-1.204991e-02, x2_start=-1.166317e-02, start_state_mv=1.2049910000e+01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.907, mean_error_pct=0.078, vcm_settled_v=0.89944, vcm_error_mv=0.523, ready_time_us=0.8374, ready_cm_error_mv=10.385, convert_time_us=0.8555, dac_edge_mean_ts=0.12083, dac_edge_spread_ps=4.769, dac_edge_skew_ps=45.461 | dac_edge_wake_spread met: 4.769 ps (at most 10) at ss_cold, wake_start_state met: 12.04991 mV (at most 20) at ss_cold, convert_time met: 0.8555 us (at most 1.2) at ss_cold, wake_vcm_hold met: 0.523 mV (at most 5) at ss_cold, wake_ready_cm met: 10.385 mV (at most 20) at ss_cold, wake_time met: 0.4648 us (at most 4) at ss_cold, wake_cm_error met: 0.907 mV (at most 20) at ss_cold, wake_peak met: 0.3274858 V (at most 0.64) at ss_cold, wake_mean_error met: 0.078 % (at most 2) at ss_cold |
+| wakeup_ff_hot_low_supply | ff_hot_low_supply | within | x1_hi=3.456599e-01, x1_lo=-5.118767e-02, x2_hi=1.444770e-01, x2_lo=-5.908553e-02, peak_v=3.4565990000e-01, t_ready=1.900404e-06, x1_start=-1.271675e-02, x2_start=-1.219006e-02, start_state_mv=1.2716750000e+01, enable_s=1e-6, wake_time_us=0.5625, cm_error_mv=0.765, mean_error_pct=0.082, vcm_settled_v=0.90035, vcm_error_mv=0.569, ready_time_us=0.9009, ready_cm_error_mv=7.081, convert_time_us=0.9531, dac_edge_mean_ts=0.09787, dac_edge_spread_ps=3.860, dac_edge_skew_ps=31.707 | dac_edge_wake_spread met: 3.86 ps (at most 10) at ff_hot_low_supply, wake_start_state met: 12.71675 mV (at most 20) at ff_hot_low_supply, convert_time met: 0.9531 us (at most 1.2) at ff_hot_low_supply, wake_vcm_hold met: 0.569 mV (at most 5) at ff_hot_low_supply, wake_ready_cm met: 7.081 mV (at most 20) at ff_hot_low_supply, wake_time met: 0.5625 us (at most 4) at ff_hot_low_supply, wake_cm_error met: 0.765 mV (at most 20) at ff_hot_low_supply, wake_peak met: 0.3456599 V (at most 0.64) at ff_hot_low_supply, wake_mean_error met: 0.082 % (at most 2) at ff_hot_low_supply |
+| wakeup_ss_rc_low | ss_rc_low | within | x1_hi=4.387854e-01, x1_lo=-1.313565e-01, x2_hi=2.409288e-01, x2_lo=-1.170147e-01, peak_v=4.3878540000e-01, t_ready=1.656814e-06, x1_start=-1.155978e-02, x2_start=-1.118628e-02, start_state_mv=1.1559780000e+01, enable_s=1e-6, wake_time_us=0.4648, cm_error_mv=0.932, mean_error_pct=0.071, vcm_settled_v=0.89935, vcm_error_mv=0.657, ready_time_us=0.6574, ready_cm_error_mv=10.029, convert_time_us=0.6602, dac_edge_mean_ts=0.11048, dac_edge_spread_ps=4.608, dac_edge_skew_ps=45.283 | dac_edge_wake_spread met: 4.608 ps (at most 10) at ss_rc_low, wake_start_state met: 11.55978 mV (at most 20) at ss_rc_low, convert_time met: 0.6602 us (at most 1.2) at ss_rc_low, wake_vcm_hold met: 0.657 mV (at most 5) at ss_rc_low, wake_ready_cm met: 10.029 mV (at most 20) at ss_rc_low, wake_time met: 0.4648 us (at most 4) at ss_rc_low, wake_cm_error met: 0.932 mV (at most 20) at ss_rc_low, wake_peak met: 0.4387854 V (at most 0.64) at ss_rc_low, wake_mean_error met: 0.071 % (at most 2) at ss_rc_low |
+| wakeup_ff_rc_high | ff_rc_high | within | x1_hi=2.497444e-01, x1_lo=-4.495827e-02, x2_hi=8.748881e-02, x2_lo=-3.014200e-02, peak_v=2.4974440000e-01, t_ready=2.117086e-06, x1_start=-1.285147e-02, x2_start=-1.230240e-02, start_state_mv=1.2851470000e+01, enable_s=1e-6, wake_time_us=0.7578, cm_error_mv=0.532, mean_error_pct=0.086, vcm_settled_v=0.89990, vcm_error_mv=0.607, ready_time_us=1.1175, ready_cm_error_mv=5.924, convert_time_us=1.1484, dac_edge_mean_ts=0.09791, dac_edge_spread_ps=3.752, dac_edge_skew_ps=30.977 | dac_edge_wake_spread met: 3.752 ps (at most 10) at ff_rc_high, wake_start_state met: 12.85147 mV (at most 20) at ff_rc_high, convert_time met: 1.1484 us (at most 1.2) at ff_rc_high, wake_vcm_hold met: 0.607 mV (at most 5) at ff_rc_high, wake_ready_cm met: 5.924 mV (at most 20) at ff_rc_high, wake_time met: 0.7578 us (at most 4) at ff_rc_high, wake_cm_error met: 0.532 mV (at most 20) at ff_rc_high, wake_peak met: 0.2497444 V (at most 0.64) at ff_rc_high, wake_mean_error met: 0.086 % (at most 2) at ff_rc_high |
 | startup_ss_cold | ss_cold | within | vfinal=1.699974e+00, ifast=8.507152e-06, iout2=8.507171e-06, isupply=-2.593195e-05, ioff=1.562056e-09, islow=2.128276e-06, tsettle=1.333329e-06, tready=1.834782e-06, treadyslow=1.831945e-06, readyoff=1.265791e-09, start_time_us=0.333329, ready_time_us=0.834782, ready_margin_us=0.501453, ready_slow_us=0.831945, ready_off_v=1.26579E-09, ib_fast_ua=8.50715, ib_slow_ua=2.12828, ib_match_pct=0.000223341, bias_current_ua=8.91763, off_current_ua=-0.00156206, iramp=8.505847e-06, iramplong=8.505847e-06, ramp_ratio=0.999847, ramp_1ms_ratio=0.999847 | ready_time met: 0.834782 us (at most 3) at ss_cold, ready_time_slow met: 0.831945 us (at most 3) at ss_cold, ready_after_bias met: 0.501453 us (at least 0.3) at ss_cold, bias_ramp_start_1ms met: 0.999847 (at least 0.95, at most 1.05) at ss_cold, bias_start_time met: 0.333329 us (at most 2) at ss_cold, bias_ramp_start met: 0.999847 (at least 0.95, at most 1.05) at ss_cold |
 | startup_ff_hot_low_supply | ff_hot_low_supply | within | vfinal=1.699967e+00, ifast=1.096079e-05, iout2=1.096117e-05, isupply=-3.340085e-05, ioff=-3.781820e-09, islow=2.742784e-06, tsettle=1.330913e-06, tready=1.898809e-06, treadyslow=1.895757e-06, readyoff=2.873052e-09, start_time_us=0.330913, ready_time_us=0.898809, ready_margin_us=0.567896, ready_slow_us=0.895757, ready_off_v=2.87305E-09, ib_fast_ua=10.9608, ib_slow_ua=2.74278, ib_match_pct=0.0034669, bias_current_ua=11.4789, off_current_ua=0.00378182, iramp=1.095775e-05, iramplong=1.095775e-05, ramp_ratio=0.999723, ramp_1ms_ratio=0.999723 | ready_time met: 0.898809 us (at most 3) at ff_hot_low_supply, ready_time_slow met: 0.895757 us (at most 3) at ff_hot_low_supply, ready_after_bias met: 0.567896 us (at least 0.3) at ff_hot_low_supply, bias_ramp_start_1ms met: 0.999723 (at least 0.95, at most 1.05) at ff_hot_low_supply, bias_start_time met: 0.330913 us (at most 2) at ff_hot_low_supply, bias_ramp_start met: 0.999723 (at least 0.95, at most 1.05) at ff_hot_low_supply |
 | startup_ss_rc_low | ss_rc_low | within | vfinal=1.699967e+00, ifast=1.098599e-05, iout2=1.098587e-05, isupply=-3.337315e-05, ioff=9.751919e-11, islow=2.749340e-06, tsettle=1.296975e-06, tready=1.654772e-06, treadyslow=1.651880e-06, readyoff=1.261358e-09, start_time_us=0.296975, ready_time_us=0.654772, ready_margin_us=0.357797, ready_slow_us=0.65188, ready_off_v=1.26136E-09, ib_fast_ua=10.986, ib_slow_ua=2.74934, ib_match_pct=-0.0010923, bias_current_ua=11.4013, off_current_ua=-9.75192E-05, iramp=1.098732e-05, iramplong=1.098732e-05, ramp_ratio=1.00012, ramp_1ms_ratio=1.00012 | ready_time met: 0.654772 us (at most 3) at ss_rc_low, ready_time_slow met: 0.65188 us (at most 3) at ss_rc_low, ready_after_bias met: 0.357797 us (at least 0.3) at ss_rc_low, bias_ramp_start_1ms met: 1.00012 (at least 0.95, at most 1.05) at ss_rc_low, bias_start_time met: 0.296975 us (at most 2) at ss_rc_low, bias_ramp_start met: 1.00012 (at least 0.95, at most 1.05) at ss_rc_low |
@@ -50,14 +50,14 @@ The figures are as the run printed them, and a failed run shows its reason in th
 | stability_int2_ff_hot_low_supply | ff_hot_low_supply | within | fdm=6.611067e+06, phdm=-1.145989e+02, a0=6.527480e+01, fcm=1.968938e+06, phcm=-1.138075e+02, pm_dm_fast_deg=75.7549, pm_cm_fast_deg=76.556, gbw_fast_mhz=26.5723, cm_bw_fast_mhz=3.50794, a0_fast_db=67.2057, out_cm_fast_v=0.910324, pm_fast_deg=75.7549, a0_db=67.2057, pm_dm_slow_deg=65.4011, pm_cm_slow_deg=66.1925, gbw_slow_mhz=6.61107, cm_bw_slow_mhz=1.96894, a0_slow_db=65.2748, out_cm_slow_v=0.90281, pm_slow_deg=65.4011 | pm_int2_fast_margin met: 75.7549 deg (at least 60) at ff_hot_low_supply, pm_int2_slow_margin met: 65.4011 deg (at least 60) at ff_hot_low_supply, pm_int2_fast met: 75.7549 deg (at least 55) at ff_hot_low_supply, pm_int2_slow met: 65.4011 deg (at least 55) at ff_hot_low_supply |
 | stability_int2_ss_rc_low | ss_rc_low | within | fdm=9.415191e+06, phdm=-1.124156e+02, a0=6.755119e+01, fcm=2.837442e+06, phcm=-1.128948e+02, pm_dm_fast_deg=70.4381, pm_cm_fast_deg=76.8963, gbw_fast_mhz=35.0897, cm_bw_fast_mhz=5.12003, a0_fast_db=69.6577, out_cm_fast_v=0.907674, pm_fast_deg=70.4381, a0_db=69.6577, pm_dm_slow_deg=67.5844, pm_cm_slow_deg=67.1052, gbw_slow_mhz=9.41519, cm_bw_slow_mhz=2.83744, a0_slow_db=67.5512, out_cm_slow_v=0.902013, pm_slow_deg=67.1052 | pm_int2_fast_margin met: 70.4381 deg (at least 60) at ss_rc_low, pm_int2_slow_margin met: 67.1052 deg (at least 60) at ss_rc_low, pm_int2_fast met: 70.4381 deg (at least 55) at ss_rc_low, pm_int2_slow met: 67.1052 deg (at least 55) at ss_rc_low |
 | stability_int2_ff_rc_high | ff_rc_high | within | fdm=5.104893e+06, phdm=-1.111444e+02, a0=6.536900e+01, fcm=1.535661e+06, phcm=-1.116072e+02, pm_dm_fast_deg=81.3304, pm_cm_fast_deg=78.2612, gbw_fast_mhz=22.4325, cm_bw_fast_mhz=2.7939, a0_fast_db=67.8731, out_cm_fast_v=0.90897, pm_fast_deg=78.2612, a0_db=67.8731, pm_dm_slow_deg=68.8556, pm_cm_slow_deg=68.3928, gbw_slow_mhz=5.10489, cm_bw_slow_mhz=1.53566, a0_slow_db=65.369, out_cm_slow_v=0.902708, pm_slow_deg=68.3928 | pm_int2_fast_margin met: 78.2612 deg (at least 60) at ff_rc_high, pm_int2_slow_margin met: 68.3928 deg (at least 60) at ff_rc_high, pm_int2_fast met: 78.2612 deg (at least 55) at ff_rc_high, pm_int2_slow met: 68.3928 deg (at least 55) at ff_rc_high |
-| comparator_ss_cold | ss_cold | within | trip_v=1.230798e-02, comparator_trip_mv=1.2307980000e+01, supply=1.700000e+00, clock_edge=1.084219e-06, dac_edge=1.095853e-06, dac_edge_n=1.095681e-06, latch_edge=1.085798e-06, dp_edge=1.095589e-06, dn_edge=1.095728e-06, dac_rise=7.747216e-11, dac_fall=6.560991e-11, supply_current=-1.681066e-05, refp_current=-5.321920e-06, edge_10u_ns=1.1592600000e+01, edge_1m_ns=1.1593000000e+01, edge_100m_ns=1.1593600000e+01, edge_300m_ns=1.1594400000e+01, edge_mean_ts=1.1871641600e-01, edge_spread_ps=1.8000000001e+00, decision_1m_ns=2.5716000000e+00, edge_rise_fall_ps=8.1800000000e+01, dp_dn_skew_ps=1.3930000000e+02, dac_skew_ps=1.7220000000e+02, dac_slope_ns=7.7472160000e-02, idd_fast_ua=1.6810660000e+01, irefp_fast_ua=5.3219200000e+00 | dac_edge_time met: 0.1187164 (at least 0.07, at most 0.13) at ss_cold, dac_edge_spread met: 1.8 ps (at most 20) at ss_cold, comparator_decision met: 2.5716 ns (at most 3) at ss_cold |
-| comparator_ff_hot_low_supply | ff_hot_low_supply | within | trip_v=2.051289e-02, comparator_trip_mv=2.0512890000e+01, supply=1.700000e+00, clock_edge=1.084219e-06, dac_edge=1.093649e-06, dac_edge_n=1.093496e-06, latch_edge=1.085393e-06, dp_edge=1.093441e-06, dn_edge=1.093568e-06, dac_rise=4.415340e-11, dac_fall=5.617580e-11, supply_current=-1.777337e-05, refp_current=-4.878364e-06, edge_10u_ns=9.3815000000e+00, edge_1m_ns=9.3818000000e+00, edge_100m_ns=9.3832500000e+00, edge_300m_ns=9.3818500000e+00, edge_mean_ts=9.6072704000e-02, edge_spread_ps=1.7500000000e+00, decision_1m_ns=1.5383000000e+00, edge_rise_fall_ps=9.6300000000e+01, dp_dn_skew_ps=1.2700000000e+02, dac_skew_ps=1.5300000000e+02, dac_slope_ns=5.6175800000e-02, idd_fast_ua=1.7773370000e+01, irefp_fast_ua=4.8783640000e+00 | dac_edge_time met: 0.0960727 (at least 0.07, at most 0.13) at ff_hot_low_supply, dac_edge_spread met: 1.75 ps (at most 20) at ff_hot_low_supply, comparator_decision met: 1.5383 ns (at most 3) at ff_hot_low_supply |
-| comparator_ss_rc_low | ss_rc_low | within | trip_v=1.230669e-02, comparator_trip_mv=1.2306690000e+01, supply=1.700000e+00, clock_edge=1.084219e-06, dac_edge=1.094848e-06, dac_edge_n=1.094676e-06, latch_edge=1.085798e-06, dp_edge=1.094584e-06, dn_edge=1.094723e-06, dac_rise=7.702381e-11, dac_fall=6.545775e-11, supply_current=-1.665790e-05, refp_current=-5.956582e-06, edge_10u_ns=1.0585350000e+01, edge_1m_ns=1.0586200000e+01, edge_100m_ns=1.0586650000e+01, edge_300m_ns=1.0587800000e+01, edge_mean_ts=1.0840576000e-01, edge_spread_ps=2.4500000000e+00, decision_1m_ns=2.5721000000e+00, edge_rise_fall_ps=8.2400000000e+01, dp_dn_skew_ps=1.3910000000e+02, dac_skew_ps=1.7210000000e+02, dac_slope_ns=7.7023810000e-02, idd_fast_ua=1.6657900000e+01, irefp_fast_ua=5.9565820000e+00 | dac_edge_time met: 0.1084058 (at least 0.07, at most 0.13) at ss_rc_low, dac_edge_spread met: 2.45 ps (at most 20) at ss_rc_low, comparator_decision met: 2.5721 ns (at most 3) at ss_rc_low |
-| comparator_ff_rc_high | ff_rc_high | within | trip_v=2.037667e-02, comparator_trip_mv=2.0376670000e+01, supply=1.900000e+00, clock_edge=1.084219e-06, dac_edge=1.093636e-06, dac_edge_n=1.093532e-06, latch_edge=1.085220e-06, dp_edge=1.093478e-06, dn_edge=1.093580e-06, dac_rise=4.803521e-11, dac_fall=4.263976e-11, supply_current=-2.062338e-05, refp_current=-4.523302e-06, edge_10u_ns=9.3889500000e+00, edge_1m_ns=9.3894000000e+00, edge_100m_ns=9.3961000000e+00, edge_300m_ns=9.3898500000e+00, edge_mean_ts=9.6164608000e-02, edge_spread_ps=7.1500000000e+00, decision_1m_ns=1.3284000000e+00, edge_rise_fall_ps=5.4300000000e+01, dp_dn_skew_ps=1.0230000000e+02, dac_skew_ps=1.0460000000e+02, dac_slope_ns=4.8035210000e-02, idd_fast_ua=2.0623380000e+01, irefp_fast_ua=4.5233020000e+00 | dac_edge_time met: 0.09616461 (at least 0.07, at most 0.13) at ff_rc_high, dac_edge_spread met: 7.15 ps (at most 20) at ff_rc_high, comparator_decision met: 1.3284 ns (at most 3) at ff_rc_high |
-| comparator_slow_ss_cold | ss_cold | within | trip_v=1.232690e-02, comparator_trip_mv=1.2326900000e+01, supply=1.700000e+00, clock_edge=1.963126e-06, dac_edge=2.001166e-06, supply_current=-8.297908e-06, edge_slow_mean_ts=9.7277120000e-02, edge_slow_spread_ps=8.3500000000e+01, idd_slow_ua=8.2979080000e+00 | dac_edge_time_slow met: 0.09727712 (at least 0.07, at most 0.13) at ss_cold |
-| comparator_slow_ff_hot_low_supply | ff_hot_low_supply | outside | trip_v=2.047999e-02, comparator_trip_mv=2.0479990000e+01, supply=1.700000e+00, clock_edge=1.963126e-06, dac_edge=2.002100e-06, supply_current=-7.994300e-06, edge_slow_mean_ts=8.4960089600e-01, edge_slow_spread_ps=7.8125040000e+05, idd_slow_ua=7.9943000000e+00 | dac_edge_time_slow missed: 0.8496009 (at least 0.07, at most 0.13) at ff_hot_low_supply |
-| comparator_slow_ss_rc_low | ss_rc_low | within | trip_v=1.232366e-02, comparator_trip_mv=1.2323660000e+01, supply=1.700000e+00, clock_edge=1.963126e-06, dac_edge=1.995258e-06, supply_current=-8.029317e-06, edge_slow_mean_ts=8.2152960000e-02, edge_slow_spread_ps=8.2000000000e+01, idd_slow_ua=8.0293170000e+00 | dac_edge_time_slow met: 0.08215296 (at least 0.07, at most 0.13) at ss_rc_low |
-| comparator_slow_ff_rc_high | ff_rc_high | within | trip_v=2.037292e-02, comparator_trip_mv=2.0372920000e+01, supply=1.900000e+00, clock_edge=1.963126e-06, dac_edge=2.006934e-06, supply_current=-1.129564e-05, edge_slow_mean_ts=1.1209401600e-01, edge_slow_spread_ps=5.1000000000e+01, idd_slow_ua=1.1295640000e+01 | dac_edge_time_slow met: 0.112094 (at least 0.07, at most 0.13) at ff_rc_high |
+| comparator_ss_cold | ss_cold | within | trip_v=5.599292e-03, comparator_trip_mv=5.5992920000e+00, supply=1.700000e+00, clock_edge=1.084219e-06, dac_edge=1.095855e-06, dac_edge_n=1.095682e-06, latch_edge=1.085753e-06, dp_edge=1.095589e-06, dn_edge=1.095730e-06, dac_rise=7.829257e-11, dac_fall=6.590465e-11, supply_current=-1.703020e-05, refp_current=-5.319565e-06, edge_10u_ns=1.1593700000e+01, edge_1m_ns=1.1593900000e+01, edge_100m_ns=1.1594200000e+01, edge_300m_ns=1.1594550000e+01, edge_mean_ts=1.1872345600e-01, edge_spread_ps=8.5000000009e-01, decision_1m_ns=2.5230000000e+00, edge_rise_fall_ps=8.2900000000e+01, dp_dn_skew_ps=1.4100000000e+02, dac_skew_ps=1.7370000000e+02, dac_slope_ns=7.8292570000e-02, idd_fast_ua=1.7030200000e+01, irefp_fast_ua=5.3195650000e+00 | dac_edge_time met: 0.1187235 (at least 0.07, at most 0.13) at ss_cold, dac_edge_spread met: 0.85 ps (at most 20) at ss_cold, comparator_decision met: 2.523 ns (at most 3) at ss_cold |
+| comparator_ff_hot_low_supply | ff_hot_low_supply | within | trip_v=7.996341e-03, comparator_trip_mv=7.9963410000e+00, supply=1.700000e+00, clock_edge=1.084219e-06, dac_edge=1.093644e-06, dac_edge_n=1.093491e-06, latch_edge=1.085358e-06, dp_edge=1.093436e-06, dn_edge=1.093564e-06, dac_rise=4.504708e-11, dac_fall=5.555525e-11, supply_current=-1.795234e-05, refp_current=-4.879911e-06, edge_10u_ns=9.3789500000e+00, edge_1m_ns=9.3786000000e+00, edge_100m_ns=9.3788000000e+00, edge_300m_ns=9.3795000000e+00, edge_mean_ts=9.6040576000e-02, edge_spread_ps=8.9999999993e-01, decision_1m_ns=1.5015000000e+00, edge_rise_fall_ps=9.1300000000e+01, dp_dn_skew_ps=1.2800000000e+02, dac_skew_ps=1.5380000000e+02, dac_slope_ns=5.5555250000e-02, idd_fast_ua=1.7952340000e+01, irefp_fast_ua=4.8799110000e+00 | dac_edge_time met: 0.09604058 (at least 0.07, at most 0.13) at ff_hot_low_supply, dac_edge_spread met: 0.9 ps (at most 20) at ff_hot_low_supply, comparator_decision met: 1.5015 ns (at most 3) at ff_hot_low_supply |
+| comparator_ss_rc_low | ss_rc_low | within | trip_v=5.599292e-03, comparator_trip_mv=5.5992920000e+00, supply=1.700000e+00, clock_edge=1.084219e-06, dac_edge=1.094851e-06, dac_edge_n=1.094677e-06, latch_edge=1.085753e-06, dp_edge=1.094585e-06, dn_edge=1.094726e-06, dac_rise=7.781171e-11, dac_fall=6.559063e-11, supply_current=-1.687774e-05, refp_current=-5.956245e-06, edge_10u_ns=1.0588950000e+01, edge_1m_ns=1.0589750000e+01, edge_100m_ns=1.0590150000e+01, edge_300m_ns=1.0590250000e+01, edge_mean_ts=1.0843929600e-01, edge_spread_ps=1.3000000001e+00, decision_1m_ns=2.5230000000e+00, edge_rise_fall_ps=8.3500000000e+01, dp_dn_skew_ps=1.4100000000e+02, dac_skew_ps=1.7400000000e+02, dac_slope_ns=7.7811710000e-02, idd_fast_ua=1.6877740000e+01, irefp_fast_ua=5.9562450000e+00 | dac_edge_time met: 0.1084393 (at least 0.07, at most 0.13) at ss_rc_low, dac_edge_spread met: 1.3 ps (at most 20) at ss_rc_low, comparator_decision met: 2.523 ns (at most 3) at ss_rc_low |
+| comparator_ff_rc_high | ff_rc_high | within | trip_v=7.762398e-03, comparator_trip_mv=7.7623980000e+00, supply=1.900000e+00, clock_edge=1.084219e-06, dac_edge=1.093635e-06, dac_edge_n=1.093529e-06, latch_edge=1.085192e-06, dp_edge=1.093475e-06, dn_edge=1.093578e-06, dac_rise=4.956812e-11, dac_fall=4.289116e-11, supply_current=-2.084318e-05, refp_current=-4.526068e-06, edge_10u_ns=9.3888500000e+00, edge_1m_ns=9.3890000000e+00, edge_100m_ns=9.3897500000e+00, edge_300m_ns=9.3898000000e+00, edge_mean_ts=9.6146944000e-02, edge_spread_ps=9.4999999987e-01, decision_1m_ns=1.2988000000e+00, edge_rise_fall_ps=5.2400000000e+01, dp_dn_skew_ps=1.0320000000e+02, dac_skew_ps=1.0600000000e+02, dac_slope_ns=4.9568120000e-02, idd_fast_ua=2.0843180000e+01, irefp_fast_ua=4.5260680000e+00 | dac_edge_time met: 0.09614694 (at least 0.07, at most 0.13) at ff_rc_high, dac_edge_spread met: 0.95 ps (at most 20) at ff_rc_high, comparator_decision met: 1.2988 ns (at most 3) at ff_rc_high |
+| comparator_slow_ss_cold | ss_cold | within | trip_v=5.598748e-03, comparator_trip_mv=5.5987480000e+00, supply=1.700000e+00, clock_edge=1.963126e-06, dac_edge=2.001171e-06, supply_current=-8.349361e-06, edge_slow_mean_ts=9.7285696000e-02, edge_slow_spread_ps=8.4100000000e+01, idd_slow_ua=8.3493610000e+00 | dac_edge_time_slow met: 0.0972857 (at least 0.07, at most 0.13) at ss_cold |
+| comparator_slow_ff_hot_low_supply | ff_hot_low_supply | within | trip_v=7.995034e-03, comparator_trip_mv=7.9950340000e+00, supply=1.699974e+00, clock_edge=1.963126e-06, dac_edge=2.002099e-06, supply_current=-9.113338e-06, edge_slow_mean_ts=9.9658944000e-02, edge_slow_spread_ps=9.0900000000e+01, idd_slow_ua=9.1133380000e+00 | dac_edge_time_slow met: 0.09965894 (at least 0.07, at most 0.13) at ff_hot_low_supply |
+| comparator_slow_ss_rc_low | ss_rc_low | within | trip_v=5.600046e-03, comparator_trip_mv=5.6000460000e+00, supply=1.700000e+00, clock_edge=1.963126e-06, dac_edge=1.995260e-06, supply_current=-8.079987e-06, edge_slow_mean_ts=8.2158720000e-02, edge_slow_spread_ps=8.1000000000e+01, idd_slow_ua=8.0799870000e+00 | dac_edge_time_slow met: 0.08215872 (at least 0.07, at most 0.13) at ss_rc_low |
+| comparator_slow_ff_rc_high | ff_rc_high | within | trip_v=7.759496e-03, comparator_trip_mv=7.7594960000e+00, supply=1.900000e+00, clock_edge=1.963126e-06, dac_edge=2.006934e-06, supply_current=-1.135492e-05, edge_slow_mean_ts=1.1209036800e-01, edge_slow_spread_ps=4.6000000000e+01, idd_slow_ua=1.1354920000e+01 | dac_edge_time_slow met: 0.1120904 (at least 0.07, at most 0.13) at ff_rc_high |
 | dac_ron_ss_cold | ss_cold | within | ron1_ohm=2.1501118372e+02, ron2_ohm=5.3618770826e+02 | dac_ron_int1 met: 215.0112 ohm (at most 256) at ss_cold, dac_ron_int2 met: 536.1877 ohm (at most 600) at ss_cold |
 | dac_ron_ff_hot_low_supply | ff_hot_low_supply | within | ron1_ohm=1.8885498015e+02, ron2_ohm=4.8295410539e+02 | dac_ron_int1 met: 188.855 ohm (at most 256) at ff_hot_low_supply, dac_ron_int2 met: 482.9541 ohm (at most 600) at ff_hot_low_supply |
 | dac_ron_ss_rc_low | ss_rc_low | within | ron1_ohm=2.1501118372e+02, ron2_ohm=5.3618770826e+02 | dac_ron_int1 met: 215.0112 ohm (at most 256) at ss_rc_low, dac_ron_int2 met: 536.1877 ohm (at most 600) at ss_rc_low |

@@ -95,48 +95,48 @@ The DAC draws a switched current from refp and refn on every edge, so the refere
 
 ## Results
 
-The table below comes from the CI run on commit 5166367, before the macro was drawn: every transistor figure in it comes from a simulation in which both integrators are their extracted layout and the other blocks are schematics with estimated wire loads, and model figures come from the model bench, whose block figures are simulated on those same netlists at each corner. The benches now simulate the drawn macro's flat extraction (see Layout), and a whole CI run of it had not finished when this table was last written. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run.
+The table below comes from one whole CI run on a clean clone (named in its first line). Every transistor figure in it comes from a simulation of the drawn macro's flat extraction (see Layout), and model figures come from the model bench, whose block figures are simulated on the drawn blocks' extractions at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high) and fast (ff, 1.9 V, 85 C, res and cap low). doc/results.md holds every row of the same run. The fast-mode segment row at the fast corner (1.04 dB against 1 dB) is the one row missed, and stands in signoff/pending as out of reach with three attempts (Model).
 
 <!-- results table, written by scripts/results.py -->
-Figures from clean clone of commit 5166367, 2026-12-24, 40 minutes. A dash marks a corner where the row is not judged.
+Figures from clean clone of commit a5dd8fb, 2026-12-25, 42 minutes. A dash marks a corner where the row is not judged.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.3307 | 0.2945 | 0.4334 | transistors |
-| Second integrator peak, fast mode | at most 0.64 V | 0.1255 | 0.09538 | 0.2222 | transistors |
-| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.3943 | 0.3218 | 0.4076 | transistors |
-| Second integrator peak, slow mode | at most 0.64 V | 0.1595 | 0.1035 | 0.1782 | transistors |
-| Tone gain, fast mode | 0.97 to 1.03 | 1 | 1 | 1 | transistors |
-| Tone gain, slow mode | 0.97 to 1.03 | 0.9997 | 0.999 | 0.9996 | transistors |
-| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles (one such record spreads 1.28 dB std in the model at tt) | at least 68 dB | 72.35 | - | - | transistors |
-| SNDR at -6 dBFS, 80 kHz band, 65,536 cycles | at least 68 dB | 73.04 | 71.23 | 70.96 | model |
-| SNDR at -6 dBFS, 20 kHz band, 65,536 cycles | at least 68 dB | 71.59 | 71.4 | 70.87 | model |
-| Stretch: SNDR at -6 dBFS, fast mode | at least 72 dB | 73.04 | - | - | model |
-| Mean of 16 records of 4096 cycles against 65,536 cycles, fast mode | at most 1 dB | 0.22 | 0.36 | 0.45 | model |
-| Mean of 16 records of 4096 cycles against 65,536 cycles, slow mode | at most 1 dB | 0.7 | 0.43 | 0.5 | model |
-| First integrator peak, model against transistors | within 10% | 0.849 | 3.199 | 2.248 | model and transistors |
-| Third harmonic at -3 dBFS, 15 kHz, 2048 cycles | at most -80 dBc | -91.22 | - | - | transistors |
-| Wake-up time, enable until the loop converts | at most 1.2 us | 0.8555 | 0.9531 | 0.6602 | transistors |
-| Wake-up time until the loop converts, worst of 5 mismatch samples | at most 1.2 us | 0.8555 | - | - | transistors |
-| Common modes within 20 mV of settled after enable | at most 4 us | 0.5625 | 0.5625 | 0.4648 | transistors |
-| Common-mode error 4 us after enable | at most 20 mV | 0.399 | 0.264 | 0.767 | transistors |
-| Peak over 256 cycles after wake-up | at most 0.64 V | 0.3523 | 0.2772 | 0.3765 | transistors |
-| Bitstream mean error after wake-up, worst of 5 mismatch samples | at most 2% | 0.702 | - | - | transistors |
-| First integrator phase margin, fast mode | at least 55 deg | 76.48 | 79.46 | 74.55 | transistors |
-| First integrator phase margin, slow mode | at least 55 deg | 66.48 | 70.53 | 63.18 | transistors |
-| Second integrator phase margin, fast mode | at least 55 deg | 77.3 | 80.16 | 70.52 | transistors |
-| Second integrator phase margin, slow mode | at least 55 deg | 67 | 71.11 | 61.58 | transistors |
-| Bias start-up time | at most 2 us | 0.284 | 0.2982 | 0.2606 | transistors |
-| Reference midpoint deviation from 1 us after enable | at most 5 mV | 0.12 | 0.095 | 0.154 | transistors |
-| Output common-mode error when ready rises | at most 20 mV | 4.007 | 6.681 | 2.759 | transistors |
+| First integrator peak, fast mode, -3 dBFS at 60 kHz | at most 0.64 V | 0.3385 | 0.2954 | 0.4325 | transistors |
+| Second integrator peak, fast mode | at most 0.64 V | 0.1276 | 0.09782 | 0.2185 | transistors |
+| First integrator peak, slow mode, -3 dBFS at 15 kHz | at most 0.64 V | 0.3677 | 0.3179 | 0.4609 | transistors |
+| Second integrator peak, slow mode | at most 0.64 V | 0.1348 | 0.1008 | 0.2585 | transistors |
+| Tone gain, fast mode | 0.97 to 1.03 | 1 | 0.9994 | 1 | transistors |
+| Tone gain, slow mode | 0.97 to 1.03 | 0.9997 | 0.9995 | 0.9993 | transistors |
+| SNDR at -6 dBFS, 12.5 kHz, 4096 cycles (one such record spreads 1.24 dB std in the model at tt) | at least 68 dB | 70.93 | - | - | transistors |
+| SNDR at -6 dBFS, 80 kHz band, 65,536 cycles | at least 68 dB | 73.06 | 71.48 | 70.45 | model |
+| SNDR at -6 dBFS, 20 kHz band, 65,536 cycles | at least 68 dB | 72.28 | 71.45 | 70.26 | model |
+| Stretch: SNDR at -6 dBFS, fast mode | at least 72 dB | 73.06 | - | - | model |
+| Mean of 16 records of 4096 cycles against 65,536 cycles, fast mode | at most 1 dB | 0.08 | 0.09 | 1.04 | model |
+| Mean of 16 records of 4096 cycles against 65,536 cycles, slow mode | at most 1 dB | 0.42 | 0.29 | 0.37 | model |
+| First integrator peak, model against transistors | within 10% | 0.818 | 4.453 | 4.329 | model and transistors |
+| Third harmonic at -3 dBFS, 15 kHz, 2048 cycles | at most -80 dBc | -84.67 | - | - | transistors |
+| Wake-up time, enable until the loop converts | at most 1.2 us | 0.8555 | 1.051 | 0.7578 | transistors |
+| Wake-up time until the loop converts, worst of 5 mismatch samples | at most 1.2 us | 0.9531 | - | - | transistors |
+| Common modes within 20 mV of settled after enable | at most 4 us | 0.4648 | 0.5625 | 0.4648 | transistors |
+| Common-mode error 4 us after enable | at most 20 mV | 0.743 | 0.777 | 0.979 | transistors |
+| Peak over 256 cycles after wake-up | at most 0.64 V | 0.3599 | 0.2542 | 0.4171 | transistors |
+| Bitstream mean error after wake-up, worst of 5 mismatch samples | at most 2% | 0.861 | - | - | transistors |
+| First integrator phase margin, fast mode | at least 55 deg | 76.48 | 79.46 | 74.56 | transistors |
+| First integrator phase margin, slow mode | at least 55 deg | 66.48 | 70.54 | 63.18 | transistors |
+| Second integrator phase margin, fast mode | at least 55 deg | 77.3 | 80.17 | 70.52 | transistors |
+| Second integrator phase margin, slow mode | at least 55 deg | 67.01 | 71.12 | 61.58 | transistors |
+| Bias start-up time | at most 2 us | 0.3317 | 0.3598 | 0.3038 | transistors |
+| Reference midpoint deviation from 1 us after enable | at most 5 mV | 0.545 | 0.696 | 0.629 | transistors |
+| Output common-mode error when ready rises | at most 20 mV | 6.811 | 10.67 | 6.933 | transistors |
 | Input-referred noise, 10 Hz to 80 kHz | at most 60 uV (budget 34 uV at tt) | 29.59 | 27.55 | 30.53 | .noise estimate |
-| Power, fast mode | at most 1.2 mW | 0.9469 | - | - | transistors |
-| Power, fast mode, every corner | at most 1.5 mW | 0.9469 | 0.6659 | 1.363 | transistors |
-| Power, slow mode | at most 0.4 mW | 0.2824 | - | - | transistors |
-| Power, slow mode, every corner | at most 0.45 mW | 0.2824 | 0.1984 | 0.4111 | transistors |
-| Offset, 3 sigma band over 30 mismatch samples | within ±8 mV | -8.607 | - | - | transistors |
-| Gain error, 3 sigma band over 30 mismatch samples | within ±2% | 0.3904 | - | - | transistors |
-| Power-down current, 85 C, worst of 1.7 to 1.9 V | at most 2 uA | 0.06638 | - | - | transistors |
+| Power, fast mode | at most 1.2 mW | 0.9684 | - | - | transistors |
+| Power, fast mode, every corner | at most 1.5 mW | 0.9684 | 0.6902 | 1.384 | transistors |
+| Power, slow mode | at most 0.4 mW | 0.2936 | - | - | transistors |
+| Power, slow mode, every corner | at most 0.45 mW | 0.2936 | 0.2058 | 0.4216 | transistors |
+| Offset, 3 sigma band over 30 mismatch samples | within ±8 mV | -7.947 | - | - | transistors |
+| Gain error, 3 sigma band over 30 mismatch samples | within ±2% | -0.4692 | - | - | transistors |
+| Power-down current, 85 C, worst of 1.7 to 1.9 V | at most 2 uA | 0.0779 | - | - | transistors |
 <!-- end of results table -->
 
 The input-referred noise is a .noise estimate of the first integrator in fast mode, 10 Hz to 80 kHz, since ngspice has no periodic noise analysis. It reads at most 34.94 uV at ff, 85 C with high resistors and capacitors, the crossing where the resistor noise is largest (`signoff run signoff/crossing.toml` in the same CI run, OTA and network1 extracted). At tt about 85% of the noise power comes from R1, Rdac1 and the resonator T, and the OTA adds 11.7 uV. doc/noise.md gives the share of every group of devices (`make noise-breakdown`).
@@ -157,14 +157,14 @@ A single 2048-cycle or 4096-cycle record reads SNDR only to within a few dB, so 
 
 ### Offset and gain error
 
-Offset and gain are not trimmed. The dc_accuracy bench applies +0.4 V and then -0.4 V to the whole modulator in fast mode and reads each level with a sinc-cubed window of 256 cycles. Over 30 fixed-seed mismatch samples at tt (transistors, OTA and network1 extracted, the dc_accuracy bench of the CI run named in the results table) it reads:
+Offset and gain are not trimmed. The dc_accuracy bench applies +0.4 V and then -0.4 V to the whole modulator in fast mode and reads each level with a sinc-cubed window of 256 cycles. Over 30 fixed-seed mismatch samples at tt (transistors, the drawn macro's extraction, the dc_accuracy bench of the CI run named in the results table) it reads:
 
 | Figure | Mean | 3 sigma | Range of the 30 samples | Without mismatch |
 |---|---|---|---|---|
-| Input-referred offset | -0.30 mV | 8.49 mV | -7.98 to +2.97 mV | +0.04 mV |
-| Gain error | +0.017% | 0.49% | -0.32% to +0.34% | +0.009% |
+| Input-referred offset | -0.22 mV | 7.73 mV | -6.97 to +5.04 mV | +0.04 mV |
+| Gain error | -0.069% | 0.40% | -0.36% to +0.13% | +0.009% |
 
-The offset's 3 sigma band, -8.79 to +8.18 mV, is 1.1% of full scale, and misses the project's 1% row, which stays open (signoff/pending). Most of it comes from the first OTA's LVT input pair and LVT PMOS loads. The OTA alone over 200 mismatch samples reads 1.09 mV, and the modulator's offset is about twice the OTA's, so its 3 sigma lies near 6.5 to 7 mV and one set of 30 samples can read 8.5 mV. The column without mismatch comes from a single run of the same OTA and loop before the ready timer changed (design notes, Linearity, margins and DC accuracy), since CI runs this bench with mismatch only. The wake-up mean error is a plain mean of 256 decisions, so it moves in whole counts of 0.78% of full scale, and an offset of one count (6.25 mV) moves it by one count.
+The offset's 3 sigma band, -7.95 to +7.51 mV, meets the row of 8 mV (1% of full scale) with little margin. Most of it comes from the first OTA's LVT input pair and LVT PMOS loads. The OTA alone over 200 mismatch samples reads 1.09 mV, and the modulator's offset is about twice the OTA's, so its 3 sigma lies near 6.5 to 7 mV and one set of 30 samples can read near 8.5 mV: every change of the netlists redraws the samples. The column without mismatch comes from a single run of the same OTA and loop on the schematics, before the ready timer changed (design notes, Linearity, margins and DC accuracy), since CI runs this bench with mismatch only. The wake-up mean error is a plain mean of 256 decisions, so it moves in whole counts of 0.78% of full scale, and an offset of one count (6.25 mV) moves it by one count.
 
 The plot below is the bitstream spectrum of the transistor SNDR record at tt, from the function bench of the same run, drawn by scripts/plots.py. The model's spectrum of the same tone over 65,536 cycles is in the Model section.
 
@@ -183,27 +183,28 @@ The block figures below come from the model bench of the same CI run as the resu
 | Block figure (benches/model) | tt | slow | fast |
 |---|---|---|---|
 | OTA1 DC gain, fast / slow mode | 1976 / 1106 | 1872 / 1018 | 1596 / 943 |
-| OTA1 unity-gain frequency, fast / slow mode | 30.2 / 4.7 MHz | 26.6 / 3.9 MHz | 35.5 / 5.9 MHz |
-| OTA2 unity-gain frequency, fast / slow mode | 31.5 / 4.6 MHz | 24.5 / 3.6 MHz | 43.8 / 6.2 MHz |
+| OTA1 unity-gain frequency, fast / slow mode | 32.3 / 4.5 MHz | 29.0 / 3.7 MHz | 37.7 / 5.6 MHz |
+| OTA2 unity-gain frequency, fast / slow mode | 37.9 / 4.3 MHz | 28.1 / 3.4 MHz | 56.6 / 5.8 MHz |
 | OTA1 compression alpha, fast mode | 0.051 /V | 0.046 /V | 0.054 /V |
 | OTA1 output clip, fast mode (differential) | 1.744 V | 1.576 V | 1.834 V |
 | Input-referred noise, fast (80 kHz) / slow (20 kHz) band | 29.6 / 17.7 uV | 27.6 / 17.0 uV | 30.5 / 17.9 uV |
-| R1 and C1 (fast mode) | 128.1 kOhm, 4.44 pF | 140.5 kOhm, 4.97 pF | 114.6 kOhm, 3.95 pF |
-| K of the input path | 0.172 | 0.140 | 0.216 |
-| Rs and the delay zero Fs Rs C2 | 2.54 kOhm, 0.105 | 3.80 kOhm, 0.176 | 2.20 kOhm, 0.080 |
-| DAC edge, fast / slow mode | 0.097 / 0.097 Ts | 0.122 / 0.110 Ts | 0.080 / 0.082 Ts |
+| R1 and C1 (fast mode) | 128.1 kOhm, 4.44 pF | 140.5 kOhm, 4.95 pF | 114.6 kOhm, 3.96 pF |
+| K of the input path | 0.172 | 0.141 | 0.215 |
+| Rs and the delay zero Fs Rs C2 | 2.79 kOhm, 0.113 | 4.07 kOhm, 0.183 | 2.45 kOhm, 0.088 |
+| DAC edge, fast / slow mode | 0.097 / 0.097 Ts | 0.128 / 0.110 Ts | 0.077 / 0.081 Ts |
+| Comparator trip point | 6.8 mV | 5.6 mV | 7.8 mV |
 
 The agreement bench (`python3 -m sapct.agreement`) runs the swing_fast deck itself and replays its input and bitstream through the model's first integrator, with the record's own DAC edge and the transistors' own x2 in the resonator path, from the last clock edge before the 320-cycle window. It compares the first integrator's peak over that window with the transistors'. The replay starts from the transistors' x1 because an integrator keeps any difference from the start-up, and takes their x2 because an open replay of the second integrator walks away from the record (design notes).
 
-With 29.6 uV of thermal noise in the band, the model reads 72.45 dB at tt in fast mode on its record at bin 80, which meets the stretch row of 72 dB. Over tones at bins 72 to 92 the same blocks read 72.49 dB (power mean, the zero-jitter point of `make jitter`, model), so the stretch row does not hang on the draw of one record.
+With 29.6 uV of thermal noise in the band, the model reads 73.06 dB at tt in fast mode on its record at bin 80, which meets the stretch row of 72 dB. Over tones at bins 72 to 92 the blocks of commit f49e389 (schematics before any block was drawn) read 72.49 dB (power mean, the zero-jitter point of `make jitter`, model), so the stretch row does not hang on the draw of one record.
 
-One 4096-cycle record, the length of the transistor SNDR record, reads the loop only to within its own spread. The model bench cuts its 65,536-cycle record into 16 such segments, whose standard deviation is 1.18 to 2.03 dB over both modes and the three corners, and whose mean lies within 0.5 dB of the whole record (model bench of the CI run named in the results table, model). The rows model_segment_gap_fast and model_segment_gap_slow hold that mean within 1 dB, so the estimator is unbiased, while the transistor reading at tt carries the spread of one record. The first 4096 cycles alone read 2.33 dB from the whole at tt and 3.75 dB at the slow corner in slow mode, so the row asking one record for 2 dB stays open.
+One 4096-cycle record, the length of the transistor SNDR record, reads the loop only to within its own spread. The model bench cuts its 65,536-cycle record into 16 such segments, whose standard deviation is 0.96 to 1.87 dB over both modes and the three corners (model bench of the CI run named in the results table, model). The rows model_segment_gap_fast and model_segment_gap_slow hold the segments' mean within 1 dB of the whole record, so the estimator carries little bias, while the transistor reading at tt carries the spread of one record. The mean reads 0.08 to 0.42 dB from the whole at tt and the slow corner, and at the fast corner 0.37 dB in slow mode and 1.04 dB in fast mode, which misses its row. At the fast corner the passives set every coefficient about 20% high, which moves the resonator's notch from 46 to about 59 kHz, so more of the in-band noise lies near the tone and below a segment's first bin, where a segment's own fits take it away; the gap of one record is then a draw of about 0.35 dB spread about 0.7 dB (signoff/attempts). The first 4096 cycles alone read 0.05 to 1.13 dB from the whole over both modes and the three corners, within the 2 dB row, which one record of this spread meets only by its draw.
 
 ![Model bitstream spectrum, fast mode, tt](spectrum_model.png)
 
 ## Layout
 
-The macro sapct is 861.1 um wide and 231.0 um high (198,930 um2 against a goal of at most 200,000 um2), drawn from the kit's device generators by `make layout`. The first integrator stands at the input edge, the second beside it, and the quantizer column holds the DAC and the bias block below and the reference midpoint and the comparator above. The comparator and the DAC each sit inside a substrate ring of their own, tied to vss. Every block's ports leave it on metal4 lines to metal3 tracks in a channel below and a channel above the blocks, and the supplies run as metal5 straps over metal3 straps along both channels. `make lef` writes the LEF abstract lef/sapct.lef from the layout, and signoff checks that it equals the one rebuilt.
+The macro sapct is 861.1 um wide and 231.9 um high (199,700 um2 against a goal of at most 200,000 um2), drawn from the kit's device generators by `make layout`. The first integrator stands at the input edge, the second beside it, and the quantizer column holds the DAC and the bias block below and the reference midpoint and the comparator above. The comparator and the DAC each sit inside a substrate ring of their own, tied to vss. Every block's ports leave it on metal4 lines to metal3 tracks in a channel below and a channel above the blocks, and the supplies run as metal5 straps over metal3 straps along both channels. `make lef` writes the LEF abstract lef/sapct.lef from the layout, and signoff checks that it equals the one rebuilt.
 
 | Pin | Edge | Layer | Position (um from the lower left corner) |
 |---|---|---|---|
@@ -215,20 +216,20 @@ The macro sapct is 861.1 um wide and 231.0 um high (198,930 um2 against a goal o
 | refn | left | met3, 1 um wide | 8.1 to 9.1 high |
 | en | left | met3 | 7.4 to 7.8 high |
 | fast | left | met3 | 6.6 to 7.1 high |
-| clk | right | met3 | 218.7 to 219.1 high |
-| bs | right | met3 | 219.5 to 219.9 high |
+| clk | right | met3 | 219.6 to 220.0 high |
+| bs | right | met3 | 220.4 to 220.8 high |
 
 | Block | Area | Goal |
 |---|---|---|
 | integrator1 (OTA and network1, placed and wired) | 74,920 um2 | at most 75,000 um2 |
 | integrator2 (OTA and network2, placed and wired) | 62,465 um2 | at most 65,000 um2 |
-| comparator | 11,661 um2 | |
+| comparator | 11,745 um2 | |
 | dac | 2,437 um2 | |
 | bias | 5,801 um2 | |
 | vcm | 2,458 um2 | |
-| sapct (macro) | 198,930 um2 | at most 200,000 um2 |
+| sapct (macro) | 199,700 um2 | at most 200,000 um2 |
 
-Every bench of `signoff run signoff/sapct.toml` simulates the macro's own flat extraction (capacitance only, with parallel units and series strips merged to the schematic's pieces), so the wiring between the blocks is simulated with them. The model bench characterises each block on its own extraction. The areas are the figures of core.toml, blocks.toml and macro.toml in the CI run on a clean clone of commit 6cc6eee, in which those three configurations ended SIGNOFF PASS, SIGNOFF OPEN (the drawn comparator's two rows in signoff/pending) and SIGNOFF PASS.
+Every bench of `signoff run signoff/sapct.toml` simulates the macro's own flat extraction (capacitance only, with parallel units and series strips merged to the schematic's pieces), so the wiring between the blocks is simulated with them. The model bench characterises each block on its own extraction. The areas are the figures of core.toml, blocks.toml and macro.toml in the CI run named in the results table, in which all three ended SIGNOFF PASS; the pin positions are read from lef/sapct.lef.
 
 Matching is drawn as follows.
 
