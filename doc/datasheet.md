@@ -26,7 +26,7 @@ You must change the fast pin only while en is low. A change from slow to fast wh
 
 ![Wake-up from enable at the typical corner](wakeup.png)
 
-The plot shows a wake-up at tt with a -6 dBFS DC input: en, ready and the bitstream, both integrators' output common modes with their 20 mV bands, and the differential outputs. Both common modes are within 20 mV of settled 0.37 us after enable, ready rises at 0.77 us, and the loop converts from the clock edge at 0.86 us (green line). It comes from the wakeup bench run by `make curves` (transistors, OTA and network1 extracted, other blocks schematics), drawn by scripts/plots.py.
+The plot shows a wake-up at tt with a -6 dBFS DC input: en, ready and the bitstream, both integrators' output common modes with their 20 mV bands, and the differential outputs. Both common modes are within 20 mV of settled 0.46 us after enable, ready rises at 0.83 us, and the loop converts from the clock edge at 0.86 us (green line). It comes from the wakeup bench at tt of the CI run named in the results table (transistors, the drawn macro's extraction), drawn by scripts/plots.py, the plot that `make curves` draws.
 
 ## Input range and overload
 
@@ -164,13 +164,13 @@ Offset and gain are not trimmed. The dc_accuracy bench applies +0.4 V and then -
 | Input-referred offset | -0.22 mV | 7.73 mV | -6.97 to +5.04 mV | +0.04 mV |
 | Gain error | -0.069% | 0.40% | -0.36% to +0.13% | +0.009% |
 
-The offset's 3 sigma band, -7.95 to +7.51 mV, meets the row of 8 mV (1% of full scale) with little margin. Most of it comes from the first OTA's LVT input pair and LVT PMOS loads. The OTA alone over 200 mismatch samples reads 1.09 mV, and the modulator's offset is about twice the OTA's, so its 3 sigma lies near 6.5 to 7 mV and one set of 30 samples can read near 8.5 mV: every change of the netlists redraws the samples. The column without mismatch comes from a single run of the same OTA and loop on the schematics, before the ready timer changed (design notes, Linearity, margins and DC accuracy), since CI runs this bench with mismatch only. The wake-up mean error is a plain mean of 256 decisions, so it moves in whole counts of 0.78% of full scale, and an offset of one count (6.25 mV) moves it by one count.
+The offset's 3 sigma band, -7.95 to +7.51 mV, meets the row of 8 mV (1% of full scale) with little margin. Most of it comes from the first OTA's LVT input pair and LVT PMOS loads. The OTA alone over 200 mismatch samples reads 1.09 mV, and the modulator's offset is about twice the OTA's, so its 3 sigma lies near 6.5 to 7 mV and one set of 30 samples can read near 8.5 mV: every change of the netlists redraws the samples. The column without mismatch comes from a single run of the same OTA and loop before the ready timer changed (design notes, Linearity, margins and DC accuracy), since CI runs this bench with mismatch only. The wake-up mean error is a plain mean of 256 decisions, so it moves in whole counts of 0.78% of full scale, and an offset of one count (6.25 mV) moves it by one count.
 
-The plot below is the bitstream spectrum of the transistor SNDR record at tt, from the function bench of the same run, drawn by scripts/plots.py. The model's spectrum of the same tone over 65,536 cycles is in the Model section.
+The plot below is the bitstream spectrum of the transistor SNDR record at tt, from the function bench of the CI run named in the results table (the drawn macro's extraction), drawn by scripts/plots.py. The model's spectrum of the same tone over 65,536 cycles is in the Model section.
 
 ![Transistor bitstream spectrum, fast mode, tt](spectrum.png)
 
-The integrator swing over the fast swing record at tt is below, from the swing_fast bench run by `make curves` (transistors, OTA and network1 extracted), drawn by scripts/plots.py.
+The integrator swing over the fast swing record at tt is below, from the swing_fast bench at tt of the CI run named in the results table (transistors, the drawn macro's extraction), drawn by scripts/plots.py, the plot that `make curves` draws.
 
 ![First and second integrator outputs over the fast swing record](swing.png)
 

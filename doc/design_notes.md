@@ -396,4 +396,4 @@ layout/comparator.tcl, dac.tcl, bias.tcl and vcm.tcl draw the remaining leaf cel
 
 **make crossings on the drawn macro.** The record of the design of commit ab620dc ran all 55 cases with none failed. One case lies outside its row: comparator_slow at ff, 1.7 V, 85 C read a mean slow-mode edge of 0.85 Ts, because one small-overdrive decision went the wrong way, which moves the edge by whole periods. The crossings run with the settings of sapct.toml on the reduced netlist, whose default reltol places the trip point tens of microvolts off. The same deck with reltol 1e-5 added read the trip point at 20.55 mV and the edge at 0.0989 Ts, inside the row, with a spread of 88.2 ps. That case and the tail memory above came before the tail's precharge device. `make crossings` on the design of commit 903b007, with the tail device, ran all 55 cases with none failed and none outside its row: comparator_slow at ff, 1.7 V, 85 C now reads 0.0997 Ts with every decision right, at the same default reltol.
 
-**The fast-mode segment gap left its row at the fast corner, and the slow-mode rows came back.** The CI run of commit 903b007 read the mean of the model's 16 fast-mode segments 1.04 dB above the whole record at the fast corner (row 1 dB; 0.08 dB at tt, 0.09 dB at the slow corner), while both slow-mode rows held (segment gap 0.42, 0.29 and 0.37 dB, first 4096 cycles 1.13, 0.09 and 0.07 dB at tt, slow and fast). The tail device had moved the comparator's trip point, which redraws every record: the same figures rounded to six digits read 0.62 dB. On the model at the fast corner, seeds 1 to 16 read 0.02 to 1.33 dB (mean 0.7 dB), and without thermal noise -0.09 dB. With every coefficient about 20% high the resonator's notch sits near 59 kHz instead of 46 kHz, and the whole record holds 10 to 14% of its in-band noise within a segment's bin of the tone and about 5% below a segment's first bin, which each segment's own fits take away. The DAC edge over its row, the comparator's trip point, four times the OTA gain, half the OTA compression, a higher resonator resistor and Rs at its tt value were tried (signoff/attempts, three attempts); each leaves seeds at or above 1 dB, and only the passives at their tt values or OTAs without compression hold every seed. The row stands in signoff/pending as out of reach; the slow-mode rows keep their attempts and are met in that run by the draw of their records.
+**The fast-mode segment gap left its row at the fast corner, and the slow-mode rows came back.** The CI run of commit 903b007 read the mean of the model's 16 fast-mode segments 1.04 dB above the whole record at the fast corner (row 1 dB; 0.08 dB at tt, 0.09 dB at the slow corner), while both slow-mode rows held (segment gap 0.42, 0.29 and 0.37 dB, first 4096 cycles 1.13, 0.09 and 0.07 dB at tt, slow and fast). The tail device had moved the comparator's trip point, which redraws every record: the same figures rounded to six digits read 0.62 dB. On the model at the fast corner, seeds 1 to 16 read 0.02 to 1.33 dB (mean 0.7 dB), and without thermal noise -0.09 dB. With every coefficient about 20% high the resonator's notch sits near 59 kHz instead of 46 kHz, and the whole record holds 10 to 14% of its in-band noise within a segment's bin of the tone and about 5% below a segment's first bin, which each segment's own fits take away. Three attempts were run on the model at the fast corner, 8 seeds each (signoff/attempts): attempt 1 moved the fast-mode DAC edge over its row (0.07 to 0.13 Ts, means 0.77 to 1.01 dB); attempt 2 moved the comparator's trip point (0, -7.76 and +16.4 mV, means 0.86 to 0.96 dB); attempt 3 took four times the OTA gain, half the compression of both OTAs or none in the first, a 30% higher resonator resistor and Rs at its tt value (means 0.64 to 0.90 dB). Each leaves seeds at or above 1 dB, and only the passives at their tt values or OTAs without compression hold every seed. The row stands in signoff/pending as out of reach; the slow-mode rows keep their attempts and are met in that run by the draw of their records.

@@ -2,7 +2,7 @@
 
 Row: the mean model SNDR of the 16 consecutive 4096-cycle segments of the 65,536-cycle fast-mode record within 1 dB of the whole record.
 
-The CI run of commit 903b007 read 1.04 dB at the fast corner (0.08 dB at tt, 0.09 dB at the slow corner). The row had held in every earlier CI run (0.45 dB at the fast corner in the run of commit 5166367). The commit before it added the comparator's tail precharge device, which moved the comparator's trip point and the edge figures that the model takes from the blocks, and so redrew the record.
+The CI run of commit 903b007 read 1.04 dB at the fast corner (0.08 dB at tt, 0.09 dB at the slow corner). The row had held in every earlier CI run that measured it (0.45 dB at the fast corner in the run of commit 5166367). The commit before it added the comparator's tail precharge device, which moved the comparator's trip point and the edge figures that the model takes from the blocks, and so redrew the record.
 
 The same block figures as that run printed them (six digits) read 0.62 dB with noise seed 1 instead of 1.04 dB: a change of a figure in its seventh digit redraws the record.
 
