@@ -324,8 +324,8 @@ it and the run that covers it. Where the run is not built yet, the case stands i
        from which both common modes stay within 20 mV and the next 256 cycles meet the
        wake-up rows. The ready timer is now an RC after the bias starts (four 176 um strips of
        res_high_po into 1.95 pF), whose spread over the corners is narrower than the bias
-       current's, so ready rises 0.63 to 0.92 us after enable and the loop converts 0.66 to
-       0.95 us after it (at most 1.15 us over the crossings).
+       current's. The datasheet's Operation section gives the ready window, and the results
+       page the time to convert.
      - ``wakeup`` at every corner and over 5 mismatch samples, rows ``convert_time`` and
        ``convert_time_mismatch`` (at most 1.2 us), beside ``wake_ready_cm``,
        ``ready_after_bias`` and every wake-up row. ``tests/test_post.py`` (known answers for
@@ -375,3 +375,9 @@ it and the run that covers it. Where the run is not built yet, the case stands i
        ``tests/test_blocks.py`` (a sweep with a known clip onset and alpha, both sides in
        both orders, a clip too low to fit). ``make overload`` (doc/overload.md) and the
        model bench at every corner.
+   * - RV19
+     - The datasheet gave ready 0.63 to 0.92 us after enable (1.04 us at the slow corner) and
+       never said the clock must run when ready rises.
+     - minor
+     - Operation section and clock condition corrected.
+     - Rows ``ready_time`` and ``ready_time_slow``, doc/crossings.md.

@@ -16,9 +16,9 @@ SAPCT is a second-order continuous-time sigma-delta modulator for SKY130 with a 
 
 ## Operation
 
-While en is low every current source is off, the clock is stopped at the first gate after the pin, both capacitor banks are shorted with each integrator output tied to its own summing node, and the input, DAC and reference paths are open. When you raise en the reference midpoint settles within a few tens of nanoseconds and the bias starts within about 0.3 us. Each OTA then works as a unity-gain buffer, and its CMFB brings the outputs and summing nodes to the midpoint within about 0.6 us of enable. Nothing but the CMFB inputs loads the midpoint. Once the bias runs, an RC timer in the bias block raises the ready output 0.63 to 0.92 us after enable (0.56 to 1.06 us over the crossings in doc/crossings.md), by which time both common modes are within a few millivolts of their settled values, and only then are the banks released, the paths closed and the comparator clock started. The loop therefore starts from zero state with its common modes settled.
+While en is low every current source is off, the clock is stopped at the first gate after the pin, both capacitor banks are shorted with each integrator output tied to its own summing node, and the input, DAC and reference paths are open. When you raise en the reference midpoint settles within a few tens of nanoseconds and the bias starts within about 0.3 us. Each OTA then works as a unity-gain buffer, and its CMFB brings the outputs and summing nodes to the midpoint within about 0.6 us of enable. Nothing but the CMFB inputs loads the midpoint. Once the bias runs, an RC timer in the bias block raises the ready output 0.68 to 1.04 us after enable at the three corners (0.65 to 1.12 us over the crossings in doc/crossings.md), by which time both common modes are within a few millivolts of their settled values, and only then are the banks released, the paths closed and the comparator clock started. The loop therefore starts from zero state with its common modes settled.
 
-The bitstream is valid from the first clock edge after ready. The wake-up time in the results table is the time from enable to the first clock edge from which both common modes stay within 20 mV of settled and the next 256 decisions meet the wake-up rows (mean within 2% of full scale of the input, both integrators within 0.64 V). It is that first edge at every corner, so it lies at most one clock period after ready. The mean of the bitstream equals the input over full scale, so an input of +0.4 V differential gives a bitstream that is high 75% of the time. Offset is not trimmed.
+The bitstream is valid from the first clock edge after ready. The clock must already run when ready rises, because ready releases the loop whether clock edges arrive or not. If the clock starts after ready, it finds both integrators at a rail, and the first decisions after it starts are not valid. The wake-up time in the results table is the time from enable to the first clock edge from which both common modes stay within 20 mV of settled and the next 256 decisions meet the wake-up rows (mean within 2% of full scale of the input, both integrators within 0.64 V). It is that first edge at every corner, so it lies at most one clock period after ready. The mean of the bitstream equals the input over full scale, so an input of +0.4 V differential gives a bitstream that is high 75% of the time. Offset is not trimmed.
 
 Ready does not depend on the mode, while the OTAs run at a quarter of their current in slow mode. In slow mode the common modes are within 6.2 mV of settled when ready rises at tt, and within 17.0 mV at the slow corner (a copy of the wakeup deck in slow mode, design notes). The wake-up rows are stated in fast mode.
 
@@ -74,7 +74,7 @@ Every figure of this datasheet holds when you drive SAPCT as the benches do. The
 | Input source resistance | 100 ohm on each input | gain error -0.078% at 100 ohm, -0.78% at 1 kOhm | R1 from the model bench at tt |
 | Reference source | 10 ohm and 1 nF to ground on each of refp and refn | at 100 ohm, HD3 at -3 dBFS stays within its -80 dBc row (table below) | harmonic bench, transistors |
 | Supply | 0.5 ohm and 1 nF to ground | | |
-| Clock | 100 ps edges through 50 ohm, 50% duty | rms edge jitter at most 57 ps (fast) and 230 ps (slow) for 68 dB, 22 ps and 96 ps for at most 1 dB of loss | `make jitter`, model |
+| Clock | running before enable, 100 ps edges through 50 ohm, 50% duty | rms edge jitter at most 57 ps (fast) and 230 ps (slow) for 68 dB, 22 ps and 96 ps for at most 1 dB of loss | `make jitter`, model |
 | Load on bs | 50 fF | | |
 
 The DAC switches the full reference step on every clock edge, so clock jitter moves charge by the whole step at the input, where the loop does not shape it. The table gives the model's SNDR at -6 dBFS against the rms jitter of the DAC edges at tt, each point the power mean of 21 records of 65,536 cycles (tones at bins 72 to 92, `make jitter` on commit f49e389, model). The same jitter costs 12 dB less in slow mode, whose period is four times longer. doc/jitter.md gives every point and the figure.
