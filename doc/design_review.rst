@@ -376,8 +376,8 @@ it and the run that covers it. Where the run is not built yet, the case stands i
        both orders, a clip too low to fit). ``make overload`` (doc/overload.md) and the
        model bench at every corner.
    * - RV19
-     - The datasheet gave ready 0.63 to 0.92 us after enable (1.04 us at the slow corner) and
-       never said the clock must run when ready rises.
+     - The datasheet gave ready 0.63 to 0.92 us after enable (1.04 us at the slow corner, results
+       page) and never said the clock must run when ready rises.
      - minor
      - Operation section and clock condition corrected.
      - Rows ``ready_time`` and ``ready_time_slow``, doc/crossings.md.

@@ -16,7 +16,7 @@ SAPCT is a second-order continuous-time sigma-delta modulator for SKY130 with a 
 
 ## Operation
 
-While en is low every current source is off, the clock is stopped at the first gate after the pin, both capacitor banks are shorted with each integrator output tied to its own summing node, and the input, DAC and reference paths are open. When you raise en the reference midpoint settles within a few tens of nanoseconds and the bias starts within about 0.3 us. Each OTA then works as a unity-gain buffer, and its CMFB brings the outputs and summing nodes to the midpoint within about 0.6 us of enable. Nothing but the CMFB inputs loads the midpoint. Once the bias runs, an RC timer in the bias block raises the ready output 0.68 to 1.04 us after enable at the three corners (0.65 to 1.12 us over the crossings in doc/crossings.md), by which time both common modes are within a few millivolts of their settled values, and only then are the banks released, the paths closed and the comparator clock started. The loop therefore starts from zero state with its common modes settled.
+While en is low every current source is off, the clock is stopped at the first gate after the pin, both capacitor banks are shorted with each integrator output tied to its own summing node, and the input, DAC and reference paths are open. When you raise en the reference midpoint settles within a few tens of nanoseconds and the bias starts within about 0.3 us. Each OTA then works as a unity-gain buffer, and its CMFB brings the outputs and summing nodes to the midpoint within about 0.6 us of enable. Nothing but the CMFB inputs loads the midpoint. Once the bias runs, an RC timer in the bias block raises the ready output 0.68 to 1.04 us after enable at the three corners (startup bench of the CI run named in the results table, transistors, the drawn bias block's extraction) and 0.65 to 1.12 us over the crossings in doc/crossings.md (make crossings on the design of commit 903b007, transistors, extracted), by which time both common modes are within a few millivolts of their settled values, and only then are the banks released, the paths closed and the comparator clock started. The loop therefore starts from zero state with its common modes settled.
 
 The bitstream is valid from the first clock edge after ready. The clock must already run when ready rises, because ready releases the loop whether clock edges arrive or not. If the clock starts after ready, it finds both integrators at a rail, and the first decisions after it starts are not valid. The wake-up time in the results table is the time from enable to the first clock edge from which both common modes stay within 20 mV of settled and the next 256 decisions meet the wake-up rows (mean within 2% of full scale of the input, both integrators within 0.64 V). It is that first edge at every corner, so it lies at most one clock period after ready. The mean of the bitstream equals the input over full scale, so an input of +0.4 V differential gives a bitstream that is high 75% of the time. Offset is not trimmed.
 
