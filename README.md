@@ -20,7 +20,7 @@ The loop is two fully differential active-RC integrators in a cascade with distr
 
 ## Results
 
-Every whole-modulator bench simulates the drawn macro's flat extraction (Magic, capacitance only, parallel units and series strips merged to the schematic's pieces), and the block benches of blocks.toml simulate each drawn leaf cell's full extraction. The figures below come from one whole CI run (`.ci/run`) on a clean clone of commit a5dd8fb with an empty HOME, on 2026-12-25, which took 42 minutes on 8 cores (41 min 39 s, of which sign-off 40 min 51 s). The last whole CI run, on a clean clone of commit 27b05bb (which changed documents only) with an empty HOME on 2026-12-25, took 51 minutes (50 min 49 s, of which sign-off 49 min 48 s), gave the same verdicts, and scripts/results.py wrote the same table from it. CI runs the six configurations side by side; its longest part is sapct.toml, whose 4352-cycle SNDR record at tt runs on one core while the other benches share the rest. Its verdicts:
+Every whole-modulator bench simulates the drawn macro's flat extraction (Magic, capacitance only, parallel units and series strips merged to the schematic's pieces), and the block benches of blocks.toml simulate each drawn leaf cell's full extraction. The figures below come from one whole CI run (`.ci/run`) on a clean clone of commit a5dd8fb with an empty HOME, on 2026-12-25, which took 42 minutes on 8 cores (41 min 39 s, of which sign-off 40 min 51 s). The last whole CI run, on a clean clone of commit c693e46 (which changed documents only) with the locked limits beside it and an empty HOME on 2026-12-25, took 65 minutes (64 min 52 s, of which sign-off 63 min 26 s) and gave the same verdicts, with every lock comparison passed. A run of commit 27b05bb in a clone without the locked limits, where the lock comparison could not run, took 51 minutes, and scripts/results.py wrote the same table from it. CI runs the six configurations side by side; its longest part is sapct.toml, whose 4352-cycle SNDR record at tt runs on one core while the other benches share the rest. Its verdicts:
 
 | Configuration | What it holds | Verdict |
 |---|---|---|
